@@ -1,0 +1,89 @@
+# Build steps run from bin/quellgen
+foreach file {rules ring views} {
+    source [file join [file dirname [file normalize [info script]]] $file.tcl]
+}
+namespace eval qg {}
+
+proc qg::kit {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "quellgen: PDK_ROOT is not set"
+    }
+    return [file join $::env(PDK_ROOT) ihp-sg13g2]
+}
+
+proc qg::run {what args} {
+    puts "quellgen: $what"
+    if {[catch {exec {*}$args 2>@1} output options]} {
+        puts $output
+        error "quellgen: $what failed"
+    }
+    return $output
+}
+
+proc qg::build_cell {root cell} {
+    set kit [kit]
+    set schematic [file join $root cells $cell $cell.sch]
+    if {![file readable $schematic]} {
+        error "quellgen build: $schematic is missing"
+    }
+    foreach needed {rules ring} {
+        if {![file readable [file join $root build $needed.tcl]]} {
+            error "quellgen build: build/$needed.tcl is missing, run `quellgen $needed` first"
+        }
+    }
+
+    # netlist; xschem stops without a settings folder in HOME
+    file mkdir [file join $::env(HOME) .xschem]
+    set netlists [file join $root build schematic]
+    file mkdir $netlists
+    file delete [file join $netlists $cell.spice]
+    run "xschem netlist of $cell" xschem -n -s -q -x --rcfile [file join $kit libs.tech xschem xschemrc] \
+        -o $netlists --tcl {set undo_type memory; set top_is_subckt 1} $schematic
+    set netlist [file join $netlists $cell.spice]
+    if {![file exists $netlist]} {
+        error "quellgen build: xschem wrote no $netlist"
+    }
+    set handle [open $netlist]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line "^\\.subckt $cell " $text]} {
+        error "quellgen build: $netlist holds no .subckt $cell"
+    }
+
+    # devices from the kit's PCells, one per emitter count
+    set sizes [lsort -unique [regexp -all -inline -nocase {Nx=\d+} $text]]
+    foreach size $sizes {
+        set nx [lindex [split $size =] 1]
+        set ::env(KLAYOUT_PATH) [file join $kit libs.tech klayout]
+        run "npn13G2 Nx=$nx from SG13_dev" klayout -zz -r [file join $root devices npn.py] \
+            -rd MODEL=npn13G2 -rd NX=$nx -rd OUTDIR=[file join $root build devices]
+    }
+
+    # layout
+    set gds [file join $root build gds $cell.gds]
+    file delete $gds
+    set ::env(QG_CELL) $cell
+    set log [run "Magic layout of $cell" magic -dnull -noconsole \
+        -rcfile [file join $kit libs.tech magic ihp-sg13g2.magicrc] [file join $root src build_cell.tcl]]
+    foreach line [split $log \n] {
+        if {[string match "quellgen build:*" $line]} {
+            puts $line
+        }
+    }
+    if {![file exists $gds]} {
+        puts $log
+        error "quellgen build: Magic wrote no $gds"
+    }
+}
+
+proc qg::views_cell {root cell} {
+    set planFile [file join $root build gds $cell.plan.tcl]
+    if {![file readable $planFile]} {
+        error "quellgen views: $planFile is missing, run `quellgen build $cell` first"
+    }
+    source $planFile
+    qg::ring::load [file join $root build ring.tcl]
+    set output [file join $root build lef $cell.lef]
+    qg::views::write [qg::views::lef $cell $::qg::plan($cell) $::qg::ring::frame] $output
+    puts "quellgen views: build/lef/$cell.lef"
+}

@@ -1,0 +1,50 @@
+# Magic entry for one cell
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach file {rules ring floorplan netlist draw} {
+    source [file join $root src $file.tcl]
+}
+
+proc qg::build {root cell} {
+    qg::rules::load [file join $root build rules.tcl]
+    qg::ring::load [file join $root build ring.tcl]
+    set frame $::qg::ring::frame
+    set netlist [qg::netlist::read [file join $root build schematic $cell.spice] $cell]
+    set devices [dict get $netlist devices]
+
+    # one device cell for every size in the netlist
+    set sizes [lsort -unique [lmap device $devices {dict get $device parameters nx}]]
+    if {[llength $sizes] != 1} {
+        error "quellgen build: $cell mixes emitter counts ($sizes), which the floorplan does not place"
+    }
+    set deviceCell npn13G2_nx[lindex $sizes 0]
+    source [file join $root build devices $deviceCell.tcl]
+    set geometry $::qg::device::geometry($deviceCell)
+
+    set plan [qg::floorplan::string_plan $geometry $devices $frame]
+    dict set plan cell $cell
+    puts "quellgen build: $cell [dict get $plan cell_width] x [dict get $plan cell_height] um,\
+        [dict get $plan columns] columns, [dict get $plan rows] rows a stage, [llength [dict get $plan shapes]] shapes"
+
+    # draw
+    gds readonly true
+    gds rescale false
+    gds read [file join $root build devices $deviceCell.gds]
+    qg::draw::place_devices $plan $deviceCell
+    qg::draw::paint_shapes [dict get $plan shapes]
+    qg::draw::label_ports [dict get $plan shapes] [dict get $netlist ports]
+    qg::draw::set_boundary [dict get $plan cell_width] [dict get $plan cell_height]
+    qg::draw::write_gds $cell [file join $root build gds $cell.gds]
+
+    # keep the plan for the views and the resistance figures
+    set handle [open [file join $root build gds $cell.plan.tcl] w]
+    puts $handle "# $cell floorplan, written by src/build_cell.tcl, do not edit"
+    puts $handle [list set ::qg::plan($cell) $plan]
+    close $handle
+}
+
+if {[catch {qg::build $root $::env(QG_CELL)} message]} {
+    puts stderr $message
+    puts stderr $::errorInfo
+    exit 1
+}
+quit -noprompt

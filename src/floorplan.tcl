@@ -1,0 +1,605 @@
+# String floorplan
+#
+# Pure geometry: every shape the string cells need, as lists of rectangles in um, so the same
+# plan can be drawn by Magic, measured for resistance and tested in tclsh.
+namespace eval qg::floorplan {}
+namespace eval qg::device {
+    variable geometry
+}
+
+# Map a point of the device's own frame into a placement orientation
+proc qg::floorplan::turn {orient x y} {
+    switch -- $orient {
+        R0   { return [list $x $y] }
+        MX   { return [list $x [expr {-$y}]] }
+        R90  { return [list [expr {-$y}] $x] }
+        R270 { return [list $y [expr {-$x}]] }
+        default { error "quellgen floorplan: unknown orientation $orient" }
+    }
+}
+
+proc qg::floorplan::turn_rect {orient rect} {
+    lassign $rect x0 y0 x1 y1
+    lassign [turn $orient $x0 $y0] ax ay
+    lassign [turn $orient $x1 $y1] bx by
+    return [list [expr {min($ax, $bx)}] [expr {min($ay, $by)}] [expr {max($ax, $bx)}] [expr {max($ay, $by)}]]
+}
+
+# Translation that puts the turned outline's lower left corner at (x, y)
+proc qg::floorplan::place {geometry orient x y} {
+    lassign [turn_rect $orient [dict get $geometry outline]] ox0 oy0
+    return [dict create orient $orient dx [round [expr {$x - $ox0}]] dy [round [expr {$y - $oy0}]]]
+}
+
+proc qg::floorplan::map {placement rect} {
+    lassign [turn_rect [dict get $placement orient] $rect] x0 y0 x1 y1
+    set dx [dict get $placement dx]
+    set dy [dict get $placement dy]
+    return [lmap value [list [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]] {round $value}]
+}
+
+proc qg::floorplan::round {value} {
+    return [expr {double(round($value * 10000.0)) / 10000.0}]
+}
+
+# Snap up to the deck's grid
+proc qg::floorplan::snap_up {value} {
+    set grid [qg::rule grid]
+    return [round [expr {ceil($value / $grid - 1e-6) * $grid}]]
+}
+
+proc qg::floorplan::device_size {geometry} {
+    lassign [dict get $geometry outline] x0 y0 x1 y1
+    return [list [round [expr {$x1 - $x0}]] [round [expr {$y1 - $y0}]]]
+}
+
+# Stages of a string from its netlist: the chain of nodes from vdd to vss, and the reverse diodes
+proc qg::floorplan::stages {devices} {
+    set stages {}
+    set reverse {}
+    set node vdd
+    set remaining $devices
+    while {$node ne "vss"} {
+        set stage {}
+        set next {}
+        set others {}
+        foreach device $remaining {
+            if {[dict get $device base] eq $node && [dict get $device collector] ne "vdd"} {
+                lappend stage $device
+                lappend next [dict get $device collector]
+            } else {
+                lappend others $device
+            }
+        }
+        set next [lsort -unique $next]
+        if {![llength $stage] || [llength $next] != 1} {
+            error "quellgen floorplan: the string breaks at node $node (cathodes: $next)"
+        }
+        lappend stages $stage
+        set node [lindex $next 0]
+        set remaining $others
+    }
+    foreach device $remaining {
+        if {[dict get $device base] ne "vss" || [dict get $device collector] ne "vdd"} {
+            error "quellgen floorplan: device [dict get $device name] is neither in the string nor a reverse diode"
+        }
+        lappend reverse $device
+    }
+    return [list $stages $reverse]
+}
+
+# Plan a folded string: the first half of the stages runs down the left half from vdd, the second
+# half climbs the right half to vss, and the reverse diodes sit above the right half
+proc qg::floorplan::string_plan {geometry devices frame} {
+    lassign [stages $devices] stages reverse
+    set count [llength $stages]
+    if {$count % 2} {
+        error "quellgen floorplan: the folded plan needs an even number of stages, not $count"
+    }
+    set perStage [llength [lindex $stages 0]]
+    foreach stage $stages {
+        if {[llength $stage] != $perStage} {
+            error "quellgen floorplan: stages of unequal size ([llength $stage] and $perStage)"
+        }
+    }
+    lassign [device_size $geometry] length thickness
+    lassign [dict get $geometry outline] ox0 oy0 ox1 oy1
+    lassign [dict get $geometry emitter] ex0 ey0 ex1 ey1
+    set endMargin [round [expr {$ex0 - $ox0}]]
+    set height [dict get $frame site height]
+    set pitch [dict get $frame pitch]
+    set siteWidth [dict get $frame site width]
+
+    # rule values
+    set wideSpace [qg::rule Mn_e]
+    set plateSpace [qg::rule Mn_f]
+    set cut [qg::rule V1_a]
+    set cutSpace [qg::rule V1_b]
+    set m1Enclosure [qg::rule V1_c]
+    set m1Endcap [qg::rule V1_c1]
+    set mnEnclosure [qg::rule Vn_c]
+    set mnEndcap [qg::rule Vn_c1]
+    set contact [qg::rule Cnt_a]
+
+    # side margin: the neighbour's overhang and the ring's tap spacing to a foreign well
+    set margin [side_margin $frame $geometry]
+
+    # columns a half and rows a stage, turned devices standing on their ends
+    set halfStages [expr {$count / 2}]
+    set best {}
+    for {set columns 1} {$columns <= 20} {incr columns} {
+        set rows [expr {int(ceil(double($perStage) / $columns))}]
+        set halfHeight [expr {$halfStages * $rows * $length}]
+        set width [expr {2 * $margin + 2 * $columns * $thickness + $plateSpace}]
+        if {$halfHeight <= $height} {
+            set best [list $columns $rows $halfHeight $width]
+            break
+        }
+    }
+    if {![llength $best]} {
+        error "quellgen floorplan: no column count fits $halfStages stages of $perStage devices in $height um"
+    }
+    lassign $best columns rows halfHeight rawWidth
+    set width [expr {ceil($rawWidth / $siteWidth - 1e-6) * $siteWidth}]
+    if {$width > $pitch} {
+        error "quellgen floorplan: the plan is $width um wide, more than the pad pitch $pitch um"
+    }
+    set spare [expr {($width - $rawWidth) / 2.0}]
+    set leftX [round [expr {$margin + $spare}]]
+    set rightX [round [expr {$leftX + $columns * $thickness + $plateSpace}]]
+
+    # heights: the left half ends under vdd's Metal3, the right half under vss's Metal3
+    set vddTop [lindex [dict get $frame rails vdd Metal3] end end]
+    set vssTop [lindex [dict get $frame rails vss Metal3] end end]
+    set leftTop $vddTop
+    set rightTop $vssTop
+    set leftBottom [round [expr {$leftTop - $halfHeight}]]
+    set rightBottom [round [expr {$rightTop - $halfHeight}]]
+    set reverseTop [expr {$rightTop + [llength $reverse] * $thickness}]
+    if {$reverseTop > $height} {
+        error "quellgen floorplan: [llength $reverse] reverse diodes reach [round $reverseTop] um, above the cell's $height um"
+    }
+    if {$rightBottom < $plateSpace + 1.0 || $leftBottom < 0} {
+        error "quellgen floorplan: the halves leave no room for the return plate"
+    }
+
+    set plan [dict create cell_width $width cell_height $height columns $columns rows $rows \
+        margin $margin left_x $leftX right_x $rightX left [list $leftBottom $leftTop] \
+        right [list $rightBottom $rightTop] devices {} shapes {} notes {}]
+
+    # devices of each half, rows counted from where the current enters
+    set nodes [list vdd]
+    foreach stage $stages {
+        lappend nodes [dict get [lindex $stage 0] collector]
+    }
+    set blocks {}
+    for {set index 0} {$index < $count} {incr index} {
+        if {$index < $halfStages} {
+            set half left
+            set x $leftX
+            set blockTop [expr {$leftTop - $index * $rows * $length}]
+            set blockBottom [expr {$blockTop - $rows * $length}]
+            set entry top
+        } else {
+            set half right
+            set x $rightX
+            set position [expr {$index - $halfStages}]
+            set blockBottom [expr {$rightBottom + $position * $rows * $length}]
+            set blockTop [expr {$blockBottom + $rows * $length}]
+            set entry bottom
+        }
+        lappend blocks [dict create stage [expr {$index + 1}] half $half x $x bottom [round $blockBottom] \
+            top [round $blockTop] entry $entry anode [lindex $nodes $index] cathode [lindex $nodes [expr {$index + 1}]] \
+            devices [lindex $stages $index]]
+    }
+    dict set plan blocks $blocks
+
+    set shapes {}
+    set placed {}
+    foreach block $blocks {
+        set slot 0
+        foreach device [dict get $block devices] {
+            set column [expr {$slot % $columns}]
+            set row [expr {$slot / $columns}]
+            set orient [expr {$column % 2 ? "R90" : "R270"}]
+            set x [expr {[dict get $block x] + $column * $thickness}]
+            set y [expr {[dict get $block top] - ($row + 1) * $length}]
+            set placement [place $geometry $orient $x $y]
+            set first [expr {$row == 0}]
+            set last [expr {$row == ($rows - 1) || $slot + $columns >= [llength [dict get $block devices]]}]
+            lappend placed [dict create name [dict get $device name] placement $placement \
+                anode [dict get $block anode] cathode [dict get $block cathode] \
+                outer_left [expr {$column == 0}] outer_right [expr {$column == $columns - 1}] \
+                top_end [expr {$first ? "block" : "inner"}] bottom_end [expr {$last ? "block" : "inner"}] \
+                block $block]
+            incr slot
+        }
+    }
+
+    # reverse diodes above the right half, alternately flipped so that neighbours share straps
+    set reverseX [expr {$rightX + $columns * $thickness - $length}]
+    set row 0
+    foreach device $reverse {
+        set orient [expr {$row % 2 ? "MX" : "R0"}]
+        set placement [place $geometry $orient $reverseX [expr {$rightTop + $row * $thickness}]]
+        lappend placed [dict create name [dict get $device name] placement $placement anode vss cathode vdd \
+            reverse $row reverse_count [llength $reverse]]
+        incr row
+    }
+    dict set plan devices $placed
+
+    # draw each device's share of straps, vias and ties
+    foreach device $placed {
+        lappend shapes {*}[device_shapes $geometry $device $frame]
+    }
+    lappend shapes {*}[bus_shapes $geometry $plan $frame]
+    lappend shapes {*}[rail_shapes $frame $width]
+    dict set plan shapes $shapes
+    return $plan
+}
+
+# Margin from a side edge: the neighbour's deepest overhang or strip band plus the spacing it needs
+proc qg::floorplan::side_margin {frame geometry} {
+    lassign [dict get $geometry outline] ox0 oy0 ox1 oy1
+    lassign [dict get $geometry ring] rx0 ry0 rx1 ry1
+    set inset [expr {min($rx0 - $ox0, $ry0 - $oy0)}]
+    set margin 0.0
+    foreach {layer spacing} [list Metal1 [qg::rule M1_b] Metal2 [qg::rule Mn_f] NWell [qg::rule NW_f] \
+            Activ [qg::rule Act_b] pSD [qg::rule pSD_b]] {
+        foreach band [qg::ring::keepout $frame $layer $spacing] {
+            set depth [lindex $band 2]
+            # the ring's Activ sits inside the outline, metal reaches the outline
+            if {$layer in {NWell Activ}} {
+                set depth [expr {$depth - $inset}]
+            }
+            set margin [expr {max($margin, $depth)}]
+        }
+    }
+    return [snap_up $margin]
+}
+
+proc qg::floorplan::shape {layer net rect {label ""}} {
+    return [list $layer $net [lmap value $rect {round $value}] $label]
+}
+
+proc qg::floorplan::grow {rect by} {
+    lassign $rect x0 y0 x1 y1
+    return [list [expr {$x0 - $by}] [expr {$y0 - $by}] [expr {$x1 + $by}] [expr {$y1 + $by}]]
+}
+
+proc qg::floorplan::clip_y {rect y0 y1} {
+    lassign $rect rx0 ry0 rx1 ry1
+    set low [expr {max($ry0, $y0)}]
+    set high [expr {min($ry1, $y1)}]
+    if {$high <= $low} {
+        return {}
+    }
+    return [list $rx0 $low $rx1 $high]
+}
+
+# A via region as Magic wants it: the cut area grown by the border its square generator keeps
+proc qg::floorplan::via_region {rect} {
+    return [grow $rect [qg::rule Vn_c]]
+}
+
+# Metal3 windows of a net where a Metal2 to Metal3 stack lands on that net alone
+proc qg::floorplan::windows {frame net} {
+    set endcap [qg::rule Vn_c1]
+    set result {}
+    foreach range [dict get $frame rails $net Metal3] {
+        lassign $range y0 y1
+        if {[qg::ring::stack_ok $frame $net $y0 $y1 Metal2 Metal3]} {
+            lappend result [list [expr {$y0 + $endcap}] [expr {$y1 - $endcap}]]
+        }
+    }
+    return $result
+}
+
+proc qg::floorplan::device_shapes {geometry device frame} {
+    set placement [dict get $device placement]
+    lassign [dict get $geometry outline] ox0 oy0 ox1 oy1
+    lassign [dict get $geometry ring] rx0 ry0 rx1 ry1
+    lassign [dict get $geometry emitter] ex0 ey0 ex1 ey1
+    lassign [dict get $geometry collector] cx0 cy0 cx1 cy1
+    lassign [dict get $geometry base] bx0 by0 bx1 by1
+    set ringWidth [dict get $geometry ring_width]
+    set anode [dict get $device anode]
+    set cathode [dict get $device cathode]
+    set wideSpace [qg::rule Mn_e]
+    set cut [qg::rule V1_a]
+    set m1Enclosure [qg::rule V1_c]
+    set m1Endcap [qg::rule V1_c1]
+    set mnEndcap [qg::rule Vn_c1]
+    set viaSpace [qg::rule Vn_b]
+    set border [qg::rule Vn_c]
+    set contact [qg::rule Cnt_a]
+    set shapes {}
+    set reverse [dict exists $device reverse]
+
+    # straps: anode below the emitter's top edge, cathode above it
+    set anodeRect [list $ex0 $oy0 $ex1 $ey1]
+    set cathodeRect [list $ex0 [expr {$ey1 + $wideSpace}] $ex1 $oy1]
+    if {$reverse} {
+        set anodeRect [list $ex0 $oy0 $ox1 $ey1]
+        set cathodeRect [list $ox0 [expr {$ey1 + $wideSpace}] $ex1 $oy1]
+    }
+    set anodeCell [map $placement $anodeRect]
+    set cathodeCell [map $placement $cathodeRect]
+    if {!$reverse} {
+        lassign [map $placement [list $ox0 $oy0 $ox1 $oy1]] dx0 dy0 dx1 dy1
+        set block [dict get $device block]
+        set entry [dict get $block entry]
+        foreach end {top bottom} {
+            set kind [dict get $device ${end}_end]
+            set edge [expr {$end eq "top" ? $dy1 : $dy0}]
+            set joinAnode [expr {$kind eq "inner" || ($end eq $entry && $anode ne "vdd")}]
+            set joinCathode [expr {$kind eq "inner" || $end ne $entry}]
+            if {$joinAnode} {
+                set anodeCell [stretch $anodeCell $end $edge]
+            }
+            if {$joinCathode} {
+                set cathodeCell [stretch $cathodeCell $end $edge]
+            }
+        }
+    }
+    lappend shapes [shape metal2 $anode $anodeCell] [shape metal2 $cathode $cathodeCell]
+
+    # collector strip to its strap: one row of cuts above the contacts
+    set top [expr {$cy1 - $m1Enclosure}]
+    set contactTop [tcl::mathfunc::max {*}[lmap box [dict get $geometry collector_cuts] {lindex $box 3}]]
+    if {$top - $cut - $border < $contactTop} {
+        error "quellgen floorplan: no room for Via1 above the collector contacts of [dict get $geometry name]"
+    }
+    set collectorVias [list [expr {$cx0 + $m1Endcap}] [expr {$top - $cut}] [expr {$cx1 - $m1Endcap}] $top]
+    lappend shapes [shape via1 $cathode [map $placement [via_region $collectorVias]]]
+
+    # base strip to the anode strap: one cut in each gap between base contacts
+    set middle [expr {($by0 + $by1) / 2.0}]
+    set previous {}
+    set gaps 0
+    foreach box [dict get $geometry base_cuts] {
+        if {[llength $previous]} {
+            set gap [expr {[lindex $box 0] - [lindex $previous 2]}]
+            if {$gap >= $cut + 4 * $border} {
+                set centre [expr {([lindex $box 0] + [lindex $previous 2]) / 2.0}]
+                set rect [list [expr {$centre - $cut / 2}] [expr {$middle - $cut / 2}] [expr {$centre + $cut / 2}] [expr {$middle + $cut / 2}]]
+                lappend shapes [shape via1 $anode [map $placement [via_region $rect]]]
+                incr gaps
+            }
+        }
+        set previous $box
+    }
+    if {!$gaps} {
+        error "quellgen floorplan: no gap between the base contacts of [dict get $geometry name] takes a Via1"
+    }
+    set baseViaBottom [expr {$middle - $cut / 2 - $border}]
+    set collectorViaTop [expr {$top + $border}]
+
+    # substrate ring: Metal1 out to the outline so that neighbours meet, contacts along each side
+    set inner [list [expr {$rx0 + $ringWidth}] [expr {$ry0 + $ringWidth}] [expr {$rx1 - $ringWidth}] [expr {$ry1 - $ringWidth}]]
+    lassign $inner ix0 iy0 ix1 iy1
+    foreach rect [list [list $ox0 $oy0 $ox1 $iy0] [list $ox0 $iy1 $ox1 $oy1] [list $ox0 $oy0 $ix0 $oy1] [list $ix1 $oy0 $ox1 $oy1]] {
+        lappend shapes [shape metal1 vss [map $placement $rect]]
+    }
+    set half [expr {$contact / 2.0}]
+    set centres [list [expr {$ry0 + $ringWidth / 2}] [expr {$ry1 - $ringWidth / 2}]]
+    foreach centre $centres {
+        lappend shapes [shape ptapc vss [map $placement [list $ix0 [expr {$centre - $half}] $ix1 [expr {$centre + $half}]]]]
+    }
+    foreach centre [list [expr {$rx0 + $ringWidth / 2}] [expr {$rx1 - $ringWidth / 2}]] {
+        lappend shapes [shape ptapc vss [map $placement [list [expr {$centre - $half}] $iy0 [expr {$centre + $half}] $iy1]]]
+    }
+
+    # Via2 to the rail where the strap's net has a Metal3 window
+    set anodeVia [list [expr {$ex0 + $mnEndcap}] $oy0 [expr {$ex1 - $mnEndcap}] [expr {$baseViaBottom - $viaSpace}]]
+    set cathodeVia [list [expr {$ex0 + $mnEndcap}] [expr {$collectorViaTop + $viaSpace}] [expr {$ex1 - $mnEndcap}] $oy1]
+    if {[outer_side $device $placement anode]} {
+        set anodeVia [lreplace $anodeVia 1 1 [expr {$oy0 + $mnEndcap}]]
+    }
+    if {[outer_side $device $placement cathode]} {
+        set cathodeVia [lreplace $cathodeVia 3 3 [expr {$oy1 - $mnEndcap}]]
+    }
+    foreach {net rect} [list $anode $anodeVia $cathode $cathodeVia] {
+        if {$net ni {vdd vss}} {
+            continue
+        }
+        foreach window [windows $frame $net] {
+            set clipped [clip_y [map $placement $rect] {*}$window]
+            if {[llength $clipped]} {
+                lappend shapes [shape via2 $net $clipped]
+            }
+        }
+    }
+    return $shapes
+}
+
+# Lengthen a strap along y to the device's outline end
+proc qg::floorplan::stretch {rect end edge} {
+    lassign $rect x0 y0 x1 y1
+    if {$end eq "top"} {
+        return [list $x0 $y0 $x1 [expr {max($y1, $edge)}]]
+    }
+    return [list $x0 [expr {min($y0, $edge)}] $x1 $y1]
+}
+
+# Whether a strap side of the device has no neighbour, so its Via2 keeps Metal2's endcap
+proc qg::floorplan::outer_side {device placement side} {
+    if {[dict exists $device reverse]} {
+        set row [dict get $device reverse]
+        set last [expr {[dict get $device reverse_count] - 1}]
+        set orient [dict get $placement orient]
+        # R0 has the anode below, MX above
+        set below [expr {($side eq "anode") == ($orient eq "R0")}]
+        if {$below} {
+            return 0
+        }
+        return [expr {$row == $last}]
+    }
+    set orient [dict get $placement orient]
+    # R270 has the collector on the right, R90 on the left
+    set right [expr {($side eq "cathode") == ($orient eq "R270")}]
+    if {$right} {
+        return [dict get $device outer_right]
+    }
+    return [dict get $device outer_left]
+}
+
+proc qg::floorplan::bus_shapes {geometry plan frame} {
+    lassign [device_size $geometry] length thickness
+    lassign [dict get $geometry outline] ox0 oy0 ox1 oy1
+    lassign [dict get $geometry emitter] ex0 ey0 ex1 ey1
+    set endMargin [expr {$ex0 - $ox0}]
+    set wideSpace [qg::rule Mn_e]
+    set plateSpace [qg::rule Mn_f]
+    set columns [dict get $plan columns]
+    set halfWidth [expr {$columns * $thickness}]
+    set shapes {}
+
+    # buses between the stage blocks of a half
+    set blocks [dict get $plan blocks]
+    foreach upper $blocks {
+        foreach lower $blocks {
+            if {[dict get $upper half] ne [dict get $lower half]} {
+                continue
+            }
+            if {abs([dict get $upper bottom] - [dict get $lower top]) > 1e-6} {
+                continue
+            }
+            set shared [expr {[dict get $upper entry] eq "top" ? [dict get $upper cathode] : [dict get $upper anode]}]
+            set y [dict get $upper bottom]
+            set x [dict get $upper x]
+            lappend shapes [shape metal2 $shared [list $x [expr {$y - $endMargin + $wideSpace}] [expr {$x + $halfWidth}] [expr {$y + $endMargin - $wideSpace}]]]
+        }
+    }
+
+    # return plate under both halves, joining the left half's exit to the right half's entry
+    set leftX [dict get $plan left_x]
+    set rightX [dict get $plan right_x]
+    lassign [dict get $plan left] leftBottom leftTop
+    lassign [dict get $plan right] rightBottom rightTop
+    set turn [dict get [lindex $blocks [expr {[llength $blocks] / 2}]] anode]
+    set floor [dict get $plan margin]
+    set lowTop [expr {$rightBottom + $endMargin - $plateSpace}]
+    set highTop [expr {$leftBottom + $endMargin - $plateSpace}]
+    lappend shapes [shape metal2 $turn [list $leftX $floor [expr {$rightX + $halfWidth}] $lowTop]]
+
+    # split the part under the left half at anode boundaries, where no strap comes down, so that
+    # no piece needs the slits of metal wider than Slt_c
+    set slit [qg::rule Slt_c]
+    set edges [list $leftX]
+    set start $leftX
+    for {set boundary 2} {$boundary < $columns} {incr boundary 2} {
+        set x [expr {$leftX + $boundary * $thickness}]
+        set next [expr {$leftX + ($boundary + 2) * $thickness}]
+        if {$next - $start >= $slit || ($boundary + 2 >= $columns && $rightX - $plateSpace - $start >= $slit)} {
+            lappend edges $x
+            set start $x
+        }
+    }
+    lappend edges [expr {$rightX - $plateSpace + $plateSpace / 2.0}]
+    foreach {from} [lrange $edges 0 end-1] {to} [lrange $edges 1 end] {
+        set x0 [expr {$from == $leftX ? $leftX : $from + $plateSpace / 2.0}]
+        set x1 [expr {$to - $plateSpace / 2.0}]
+        if {$x1 - $x0 >= $slit} {
+            error "quellgen floorplan: a piece of the return plate is [round [expr {$x1 - $x0}]] um wide, not under $slit um"
+        }
+        lappend shapes [shape metal2 $turn [list $x0 $lowTop $x1 $highTop]]
+    }
+
+    # substrate ties of the two halves meet across the gap
+    lappend shapes [shape metal1 vss [list [expr {$leftX + $halfWidth}] [expr {max($leftBottom, $rightBottom)}] $rightX [expr {min($leftTop, $rightTop)}]]]
+
+    # reverse diode connectors: vdd up its left end, vss down its right end
+    set reverse [lmap device [dict get $plan devices] {expr {[dict exists $device reverse] ? $device : [continue]}}]
+    if {[llength $reverse]} {
+        set first [dict get [lindex $reverse 0] placement]
+        set last [dict get [lindex $reverse end] placement]
+        lassign [map $first [list $ox0 $oy0 $ox1 $oy1]] fx0 fy0 fx1 fy1
+        lassign [map $last [list $ox0 $oy0 $ox1 $oy1]] lx0 ly0 lx1 ly1
+        lassign [map $first [list $ex0 $ey0 $ex1 $ey1]] emitterX0 - emitterX1 -
+        set cathodes {}
+        set anodes {}
+        foreach shape [device_shapes_of $geometry $reverse $frame] {
+            lassign $shape layer net rect
+            if {$layer ne "metal2"} {
+                continue
+            }
+            if {$net eq "vdd"} {
+                lappend cathodes $rect
+            } else {
+                lappend anodes $rect
+            }
+        }
+        set vddLow [tcl::mathfunc::min {*}[lmap rect $cathodes {lindex $rect 1}]]
+        set vddHigh [tcl::mathfunc::max {*}[lmap rect $cathodes {lindex $rect 3}]]
+        set vssHigh [tcl::mathfunc::max {*}[lmap rect $anodes {lindex $rect 3}]]
+        set vddConnector [list $fx0 $vddLow [expr {$emitterX0 - $wideSpace}] $vddHigh]
+        lappend shapes [shape metal2 vdd $vddConnector]
+        lappend shapes [shape metal2 vss [list [expr {$emitterX1 + $wideSpace}] $fy0 $fx1 $vssHigh]]
+        set endcap [qg::rule Vn_c1]
+        foreach window [windows $frame vdd] {
+            set clipped [clip_y [list [expr {$fx0 + $endcap}] [expr {$vddLow + $endcap}] [expr {$emitterX0 - $wideSpace - $endcap}] [expr {$vddHigh - $endcap}]] {*}$window]
+            if {[llength $clipped]} {
+                lappend shapes [shape via2 vdd $clipped]
+            }
+        }
+    }
+
+    # ties of the substrate to vss under the last stage's cathode straps
+    lappend shapes {*}[tie_vias $geometry $plan $frame]
+    return $shapes
+}
+
+proc qg::floorplan::device_shapes_of {geometry devices frame} {
+    set shapes {}
+    foreach device $devices {
+        lappend shapes {*}[device_shapes $geometry $device $frame]
+    }
+    return $shapes
+}
+
+# Via1 columns in the gaps between the rings of neighbouring columns whose cathode strap is vss
+proc qg::floorplan::tie_vias {geometry plan frame} {
+    lassign [device_size $geometry] length thickness
+    lassign [dict get $geometry outline] ox0 oy0 ox1 oy1
+    lassign [dict get $geometry emitter] ex0 ey0 ex1 ey1
+    set endMargin [expr {$ex0 - $ox0}]
+    set cut [qg::rule V1_a]
+    set columns [dict get $plan columns]
+    set lowest [tcl::mathfunc::min {*}[lmap window [windows $frame vss] {lindex $window 0}]]
+    set shapes {}
+    foreach block [dict get $plan blocks] {
+        if {[dict get $block cathode] ne "vss"} {
+            continue
+        }
+        set y0 [expr {[dict get $block bottom] + $endMargin}]
+        set y1 [expr {min([dict get $block top] - $endMargin, $lowest - [qg::rule Vn_b] - 1.0)}]
+        if {$y1 <= $y0} {
+            continue
+        }
+        # cathode boundaries are the odd ones; the last is the half's outer edge
+        for {set boundary 1} {$boundary < $columns} {incr boundary 2} {
+            set x [expr {[dict get $block x] + $boundary * $thickness}]
+            lappend shapes [shape via1 vss [via_region [list [expr {$x - $cut / 2}] $y0 [expr {$x + $cut / 2}] $y1]]]
+        }
+    }
+    return $shapes
+}
+
+# Ring rails across the whole width, each piece labelled with its net
+proc qg::floorplan::rail_shapes {frame width} {
+    set layers {Metal3 metal3 Metal4 metal4 Metal5 metal5 TopMetal1 metal6 TopMetal2 metal7}
+    set shapes {}
+    foreach net {vdd vss iovdd iovss} {
+        dict for {layer ranges} [dict get $frame rails $net] {
+            if {![dict exists $layers $layer]} {
+                error "quellgen floorplan: rail $net is on $layer, which the generator cannot draw"
+            }
+            foreach range $ranges {
+                lassign $range y0 y1
+                lappend shapes [shape [dict get $layers $layer] $net [list 0 $y0 $width $y1] $net]
+            }
+        }
+    }
+    return $shapes
+}
