@@ -6,7 +6,7 @@ QUELLGEN := bin/quellgen
 CONFIG := signoff/quellgen.toml
 SOURCES := $(wildcard src/*.tcl) devices/npn.py
 
-.PHONY: all cell views test tests signoff clean
+.PHONY: all cell views test tests signoff review clean
 
 # build the default cell and print its sign-off verdict
 all: cell
@@ -44,3 +44,9 @@ signoff: $(foreach cell,$(CELLS),build/gds/$(cell).gds build/lef/$(cell).lef)
 
 clean:
 	rm -rf build
+
+# probe decks of the design review, run beside the kit's ngspice settings
+review:
+	mkdir -p build/review
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit tests/cases/review/*.sp tests/cases/review/*.inc build/review/
+	cd build/review && for deck in *.sp; do echo "make review: $$deck"; PDK=ihp-sg13g2 ngspice -b $$deck 2>&1 | grep -E '^(vpeak|vplateau)_v|aborted' || true; done

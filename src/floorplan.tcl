@@ -159,7 +159,7 @@ proc qg::floorplan::string_plan {geometry devices frame} {
     if {$reverseTop > $height} {
         error "quellgen floorplan: [llength $reverse] reverse diodes reach [round $reverseTop] um, above the cell's $height um"
     }
-    if {$rightBottom < $plateSpace + 1.0 || $leftBottom < 0} {
+    if {$rightBottom + $endMargin - $plateSpace <= $margin || $leftBottom < 0} {
         error "quellgen floorplan: the halves leave no room for the return plate"
     }
 
@@ -573,7 +573,7 @@ proc qg::floorplan::tie_vias {geometry plan frame} {
             continue
         }
         set y0 [expr {[dict get $block bottom] + $endMargin}]
-        set y1 [expr {min([dict get $block top] - $endMargin, $lowest - [qg::rule Vn_b] - 1.0)}]
+        set y1 [expr {min([dict get $block top] - $endMargin, $lowest - [qg::rule Vn_b])}]
         if {$y1 <= $y0} {
             continue
         }

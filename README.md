@@ -1,0 +1,74 @@
+# quellgen
+
+quellgen draws power-rail ESD clamps for the IHP SG13G2 pad ring. Each cell is a pad-ring spacer (LEF `CLASS PAD SPACER` on `sg13g2_ioSite`), 180 um tall and at most one 80 um pad pitch wide. The ring's rails cross it at the kit's heights, so you can place it between the kit's pads and fillers. The generator runs in Magic 8.3 batch mode with the kit's tech file. It reads every rule value from the kit's KLayout deck and the ring's geometry from the kit's sg13g2_io library, and instances the kit's own npn13G2 PCells.
+
+The first cell is qg_string4, a four-stage forward diode string from vdd to vss with a reverse diode for the other polarity. Its design notes and floorplan are in cells/qg_string4/README.md.
+
+| Cell | Clamps | State |
+|---|---|---|
+| qg_string4 | vdd to vss, both polarities | drawn, DRC and LVS clean; benches next |
+| qg_vsslink | vss to iovss, both ways | planned (release 0.1) |
+| qg_llcds4, qg_llcds2_4 | vdd to vss, low leakage | planned (release 0.2) |
+| qg_hbtclamp | vdd to vss, HBT triggered | planned (release 0.3) |
+
+## What you need
+
+| Tool | Version on the reference machine | Used for |
+|---|---|---|
+| `signoff` | 1.6c | the project's sign-off (DRC, LVS, extraction, LEF, specification) |
+| Magic | 8.3.629 | drawing the layout |
+| xschem | 3.4.7 | netlisting the schematics |
+| ngspice | 45 | benches and the review probes |
+| KLayout | 0.30.8 | the kit's PCells and the ring's side bands |
+| IHP SG13G2 kit | as installed under `$PDK_ROOT/ihp-sg13g2` | rules, ring, devices, models |
+| Tcl 8.6 with tcllib, GNU make | from Debian | the generator and its tests |
+
+`signoff` is a tool the project needs and does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, and is not a sign-off. Every named tool is used as installed, and none is replaced by another package.
+
+Set `PDK_ROOT` to the folder that holds `ihp-sg13g2`. No other set-up is needed. xschem wants a settings folder in your home directory, which the build makes if it is missing.
+
+## Building
+
+Two commands do all the work on a fresh machine.
+
+| Command | What it does |
+|---|---|
+| `make` | builds qg_string4 from its schematic through layout and LEF, and prints signoff's verdict on the drawn checks |
+| `make test` | runs the test suites and then the whole `signoff run signoff/quellgen.toml` |
+
+The steps behind them can also be run one at a time.
+
+| Command | Output |
+|---|---|
+| `bin/quellgen rules` | build/rules.tcl, every rule of the kit's deck with its value, unit, JSON line and the .drc line that uses it |
+| `bin/quellgen ring` | build/ring.tcl, the site, the pad pitch, every rail's heights per layer and the side bands of the kit's fillers and pads |
+| `bin/quellgen schematic qg_string4 -devices 15 -reverse 3 -nx 10 -emitter tied` | cells/qg_string4/qg_string4.sch and .sym |
+| `bin/quellgen build qg_string4` | build/schematic/qg_string4.spice, build/devices/, build/gds/qg_string4.gds |
+| `bin/quellgen views qg_string4` | build/lef/qg_string4.lef |
+| `make views` | copies the built LEF over the committed one in lef/ |
+| `make review` | runs the probe decks of the design review in build/review |
+
+The schematic is the source of truth. The layout generator reads the device count, sizes and nets from the schematic's netlist, so LVS compares two independent paths. After you change a schematic, run `make views` and commit the new LEF, because sign-off compares the committed LEF with the one just built.
+
+## Sign-off
+
+The specification is signoff/quellgen.limits.toml, a locked copy of the project's limits that you must not edit. signoff/quellgen.toml includes it and lists the cells, views and benches. Run the whole sign-off with
+
+    signoff run signoff/quellgen.toml
+
+A run takes about a minute. Its report is build/signoff/quellgen/report.json. Every item that is not met yet, and every cell, check and fault of the plan that is not built yet, has a row with its reason in signoff/pending. No release is tagged while that file holds a row.
+
+Density rules are not judged on a single cell, because the kit's own pads and fillers fail them. They are judged on the filled chip.
+
+## Layout of the repository
+
+| Path | Holds |
+|---|---|
+| bin/quellgen | the command line |
+| src/ | rule table, ring frame, schematic writer, netlist reader, floorplan, Magic drawing, views |
+| devices/ | KLayout Python that writes the kit's PCells and measures their terminals |
+| cells/CELL/ | the schematic, symbol and design notes of each cell |
+| lef/ | committed LEF views, each naming its generator in its header |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | the design review |
+| tests/ | tcltest suites, own inputs in tests/cases, planted faults in tests/faults |
