@@ -35,20 +35,25 @@ proc qg::build_cell {root cell} {
     # netlist; xschem stops without a settings folder in HOME
     file mkdir [file join $::env(HOME) .xschem]
     set netlists [file join $root build schematic]
-    file mkdir $netlists
-    file delete [file join $netlists $cell.spice]
+    set scratch [file join $netlists tmp.[pid]]
+    file mkdir $scratch
     run "xschem netlist of $cell" xschem -n -s -q -x --rcfile [file join $kit libs.tech xschem xschemrc] \
-        -o $netlists --tcl {set undo_type memory; set top_is_subckt 1} $schematic
-    set netlist [file join $netlists $cell.spice]
-    if {![file exists $netlist]} {
-        error "quellgen build: xschem wrote no $netlist"
+        -o $scratch --tcl {set undo_type memory; set top_is_subckt 1} $schematic
+    set written [file join $scratch $cell.spice]
+    if {![file exists $written]} {
+        file delete -force $scratch
+        error "quellgen build: xschem wrote no netlist of $schematic"
     }
-    set handle [open $netlist]
+    set handle [open $written]
     set text [read $handle]
     close $handle
     if {![regexp -line "^\\.subckt $cell " $text]} {
-        error "quellgen build: $netlist holds no .subckt $cell"
+        file delete -force $scratch
+        error "quellgen build: the netlist of $schematic holds no .subckt $cell"
     }
+    set netlist [file join $netlists $cell.spice]
+    file rename -force $written $netlist
+    file delete -force $scratch
 
     # devices from the kit's PCells, one per emitter count
     set sizes [lsort -unique [regexp -all -inline -nocase {Nx=\d+} $text]]
@@ -61,7 +66,7 @@ proc qg::build_cell {root cell} {
 
     # layout
     set gds [file join $root build gds $cell.gds]
-    file delete $gds
+    set before [expr {[file exists $gds] ? [file mtime $gds] : 0}]
     set ::env(QG_CELL) $cell
     set log [run "Magic layout of $cell" magic -dnull -noconsole \
         -rcfile [file join $kit libs.tech magic ihp-sg13g2.magicrc] [file join $root src build_cell.tcl]]
@@ -70,9 +75,9 @@ proc qg::build_cell {root cell} {
             puts $line
         }
     }
-    if {![file exists $gds]} {
+    if {![file exists $gds] || [file mtime $gds] < $before} {
         puts $log
-        error "quellgen build: Magic wrote no $gds"
+        error "quellgen build: Magic wrote no new $gds"
     }
 }
 

@@ -1,7 +1,4 @@
 # String floorplan
-#
-# Pure geometry: every shape the string cells need, as lists of rectangles in um, so the same
-# plan can be drawn by Magic, measured for resistance and tested in tclsh.
 namespace eval qg::floorplan {}
 namespace eval qg::device {
     variable geometry

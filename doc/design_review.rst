@@ -1,0 +1,231 @@
+Design review
+=============
+
+The design of quellgen, a Tcl generator run in Magic 8.3 that draws
+power-rail ESD cells for the pad ring of the IHP SG13G2 kit, was reviewed
+on its plan before any work was filed. Three readers took the requirements
+and the plan side by side, and each looked for one kind of failure. The A
+findings concern ordinary operation, the B findings limits, errors and mode
+changes, and the C findings the budgets. A second review added two cases,
+R2.1 and R2.2. Severity is high where the cell would be wrong or a check
+would pass falsely, medium where a check could not run or a figure would
+mislead, and low for bookkeeping. A part that is not built yet is named by
+its row in signoff's pending list, and no release is tagged while that list
+holds a row.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 32 22
+
+   * - Finding
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - A strap that climbs to vdd at the height vdd takes on Metal4 and
+       above crosses vss on Metal3, which shorts vdd to vss and to a kit
+       filler beside the cell.
+     - High
+     - The ring reader keeps the y ranges of each rail on each layer (vdd
+       lies at 160 to 178 um on Metal3 and from 140 um up on Metal4 to
+       TopMetal1), and ``qg::ring::stack_ok`` refuses a stack that crosses
+       another rail. Via2 is placed only in Metal3 windows that pass it, so
+       the vdd straps of qg_string4 stack at 160 to 178 um and its vss
+       straps at 140 to 158 um.
+     - tests/ring.test, with the rail heights of the kit's LEF and the
+       ``stack_ok`` cases, and signoff lvs of qg_string4.
+   * - B2
+     - Kit fillers tie vss and iovss to the substrate, and a ring-segment
+       check that wants four rail nets fails on each segment, while one that
+       accepts a merged ground cannot see a link whose diodes are shorted.
+     - High
+     - Not built yet. The check is to expect vdd and iovdd as separate nets
+       and vss joined to iovss through the substrate ties, with the link's
+       separation judged by signoff lvs on the cell alone (the plan's Own
+       checks section).
+     - The ring-segment check, which comes with qg_vsslink. Pending row
+       ``plan:check:ring_segment``.
+   * - B3
+     - A patch that exchanges the temperatures in a project corner table
+       reaches no spec row, which leaves the fault uncaught and puts 125 C
+       figures in a datasheet's 25 C column.
+     - High
+     - Not built yet. The corners are held only in the locked specification,
+       and the project's reading of them comes with the benches and the
+       search.
+     - A planted fault in that reading, caught by a test that compares each
+       corner's temperature with the locked specification and with
+       SIGNOFF_TEMP. Pending row ``plan:fault:corners_swapped``.
+   * - B4
+     - LLCDS leakage falls with R up to 10 GOhm, and a least-leakage picker
+       returns whichever end of the sweep was taken as the optimum.
+     - High
+     - Not built yet (release 0.2). The picker is to report a curve with no
+       inner minimum as such and name the end, and R is then set by the
+       hot-leakage row and the drawable area.
+     - Tests with curves falling each way, a minimum at either end and
+       unequal values in both orders, and the planted greatest-leakage
+       fault. Pending rows ``plan:check:optimum_r`` and
+       ``plan:fault:picker_greatest``.
+   * - B5
+     - The LLCDS emitter-base reverse voltage is largest at 25 C, and a
+       headroom row judged only at 125 C would pass a cell that breaks down
+       cold.
+     - High
+     - The locked specification's headroom rows hold at leaky_125 at both
+       25 and 125 C. The headroom bench is not built yet.
+     - A headroom case whose least margin lies at the cold end. Pending row
+       ``quellgen:spec:string4_headroom``.
+   * - C1
+     - At slow_25 a stage needs 14 or more npn13G2 of Nx = 10 to keep vpeak
+       within its row, and with one stage a column the cell is 117 um wide,
+       wider than the pad pitch.
+     - High
+     - A folded floorplan of turned devices, in which two stages run down
+       the left half from vdd and two climb the right half to vss, each a
+       block of 3 rows of 5 devices, with the 3 reverse diodes lying flat
+       above the right half. The cell is 74 um wide, as the qg_string4 cell
+       notes, Floorplan, work out.
+     - signoff spec rows ``string4_width`` and ``string4_height``, and
+       tests/layout.test, which keeps the device outlines inside the cell
+       and apart.
+   * - C2, A2
+     - signoff extracts npn13G2 cells without wire resistance, and two via
+       stacks and a long Metal2 strap could add about 3 V at the 1.33 A
+       pulse that no bench sees.
+     - High
+     - The straps are drawn wide (8.2 um for each anode strap and
+       5.54 um for each cathode strap, with Metal2 buses between stage blocks
+       and a return plate under both halves) in a floorplan that a
+       resistance calculation can read. The resistance figures and the
+       benches' series elements are not built yet.
+     - The wiring-resistance check, which compares one via stack with a
+       calculation from the kit's sheet and via resistances. Pending row
+       ``plan:check:wiring``.
+   * - C3
+     - With all emitters on one node fed through R, leakage at leaky_125
+       settles near 201 nA a device, which allows at most 7 devices a stage
+       while vpeak at slow_25 needs 8 or more.
+     - Medium
+     - Not built yet (release 0.2). A study with R open is to compare one
+       shared node, one node a stage and floating emitters before any
+       search, and pick a mapping that leaves a window between the two rows.
+     - The LLCDS study, with the rows listed as misses and their records if
+       no mapping leaves a window. Pending rows ``quellgen:spec:llcds4_*``
+       and ``quellgen:spec:llcds2_4_*``.
+   * - C4
+     - An ideal current source into a string of 16 devices a stage at
+       leaky_125 stops with 'timestep too small', and signoff voids the run
+       and fails the row for a reason that is not the cell's.
+     - Medium
+     - Not built yet. The tlp bench, which comes with the qg_string4
+       benches, drives the pulse through a 1 kOhm Norton resistance, and a
+       run that aborts is reported as aborted, not as a failed row (the
+       plan's Specification section).
+     - A convergence sweep over the search's range at all four corners and
+       in both directions. Pending rows ``quellgen:spec:string4_vpeak`` and
+       ``plan:check:convergence``.
+   * - C5
+     - The kit's IOPadVdd and Filler10000 fail the kit's global density
+       rules, and the rails that a cell must draw cover 81% of Metal3
+       against a 60% maximum.
+     - Medium
+     - signoff's drc runs density rules only on cells marked density = true,
+       which these cells are not, and its report says so. The rails are
+       drawn at full width, as on the kit's fillers.
+     - The drc report of the signoff run in make test. The ring-segment
+       check, whose report is to state that density is judged on the filled
+       chip, is pending row ``plan:check:ring_segment``.
+   * - C note
+     - Rule npn13G2.bR allows 4,000 npn13G2 emitters on a chip, and nothing
+       in a cell's views tells a user how many clamps fit within it.
+     - Low
+     - qg_string4 holds 63 npn13G2 of Nx = 10, or 630 emitters, which allows
+       at most six such cells on a chip, as its cell notes state. The
+       datasheets that are to state it come in release 0.3.
+     - signoff lvs of qg_string4 for the device count. Pending row
+       ``plan:views:datasheets`` for the datasheets.
+   * - A1
+     - signoff lvs compares a merged stage's emitter total within 1%, and a
+       change of one device from Nx 10 to 9 in a stage of 15 alters it by
+       0.7%, which passes.
+     - High
+     - Not built yet. The planted fault changes one device from Nx 10 to 2,
+       more than 1% of its merged stage, and a test computes that margin at
+       the chosen sizes.
+     - signoff lvs on the planted fault, and the margin test. Pending row
+       ``plan:fault:nx_changed``.
+   * - A3
+     - A cells-kind library takes a cell for a row cell unless told
+       otherwise, and a pad-ring spacer would then fail the routed,
+       abutment, logic, liberty and arcs checks on a fresh make test.
+     - Medium
+     - signoff's configuration sets row = false for the library, and
+       signoff reports abutment and routed as not applicable.
+     - The signoff run in make test.
+   * - A4
+     - The kit's LEF shows one blockage where a filler's layout runs Metal1
+       tap strips of iovss and vss and its NWell to its edges, and a guard
+       ring drawn beside it could merge vss with iovss in metal unseen.
+     - High
+     - The ring reader also reads the side bands of each filler and pad in
+       the kit's sg13g2_io layout, and the floorplan keeps a side margin of
+       the deepest keep-out band. For qg_string4 this is 0.66 um, a filler's
+       NWell overhang of 0.62 um plus 0.24 um for rule NW.f, less the 0.2 um
+       by which the device's substrate ring sits inside its outline.
+     - tests/ring.test for the side bands and keep-out, and
+       tests/layout.test for the margin. The extraction of qg_vsslink
+       between fillers is pending row ``plan:check:ring_segment``.
+   * - A5
+     - Each port is a supply rail and thus a pg_pin in Liberty, which has no
+       capacitance attribute, and the measured rail capacitance has no valid
+       place to go.
+     - Medium
+     - Not built yet (release 0.3). The rails stay pg_pins, as in the kit's
+       library, and each rail's capacitance goes into the datasheet and a
+       user attribute, stated as not simulated again by signoff.
+     - The views check, which compares the pin capacitance at one point with
+       a calculation. Pending row ``plan:views:liberty``.
+   * - A notes
+     - The widest PAD-class MACRO in the kit's LEF is the 180 um corner,
+       which could be taken for the pad pitch, and parallel npn13G2 lose
+       their names in the extracted netlist, which hides sub_na per device.
+     - Medium
+     - The ring reader takes the pitch from pads of class INPUT, OUTPUT,
+       INOUT and POWER (80 um) and fails on pads of unequal width. sub_na
+       from a command bench that reads the netlist is not built yet.
+     - tests/ring.test for the pitch and the unequal widths. Pending row
+       ``quellgen:spec:string4_sub`` for sub_na.
+   * - R2.1
+     - The four vdd-to-vss clamps have no path for a pulse of reversed
+       polarity.
+     - High
+     - None needed, as the plan already carries a reverse diode in each
+       vdd-to-vss clamp. qg_string4 draws three npn13G2 with base on vss and
+       collector on vdd, which signoff lvs matches.
+     - The locked vclamp and vpeak rows at dir = -1 and 1, pending rows
+       ``quellgen:spec:string4_vclamp`` and
+       ``quellgen:spec:string4_vpeak``. The probe run ``make review``
+       (hbt_typ, 25 C, ideal wires) drove vss to 402 V without the reverse
+       diode. With it, vss stood at 4.17 V when ngspice stopped at 12.4 ns
+       with "timestep too small", so the reverse-polarity bench must first
+       converge (``plan:check:convergence``).
+   * - R2.2
+     - Leakage drawn through vbias is not counted in the LLCDS leakage rows.
+     - High
+     - None needed. The cells have no bias pin, the LLCDS bias is taken from
+       vdd through R inside the cell, and leak_na sums the currents from
+       each supply that the bench drives.
+     - The dc bench of the LLCDS cells, not built yet. Pending rows
+       ``quellgen:spec:llcds4_*`` and ``quellgen:spec:llcds2_4_*``.
+
+Changes to the plan
+-------------------
+
+Each later change to the architecture is put to one design reviewer before
+it lands, and its findings are added here as rows. No change has been added
+beyond the table above.
