@@ -1,9 +1,9 @@
 Design review
 =============
 
-The design of quellgen, a Tcl generator run in Magic 8.3 that draws
-power-rail ESD cells for the pad ring of the IHP SG13G2 kit, was reviewed
-on its plan before any work was filed. Three readers took the requirements
+quellgen is a Tcl generator run in Magic 8.3 that draws
+power-rail ESD cells for the pad ring of the IHP SG13G2 kit. Its plan went
+through a design review before any work was filed. Three readers took the requirements
 and the plan side by side, and each looked for one kind of failure. The A
 findings concern ordinary operation, the B findings limits, errors and mode
 changes, and the C findings the budgets. A second review added two cases,

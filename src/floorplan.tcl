@@ -45,6 +45,11 @@ proc qg::floorplan::snap_up {value} {
     return [round [expr {ceil($value / $grid - 1e-6) * $grid}]]
 }
 
+# Length of a device's end that holds no terminal metal, where buses run
+proc qg::floorplan::end_margin {geometry} {
+    return [round [expr {[lindex [dict get $geometry emitter] 0] - [lindex [dict get $geometry outline] 0]}]]
+}
+
 proc qg::floorplan::device_size {geometry} {
     lassign [dict get $geometry outline] x0 y0 x1 y1
     return [list [round [expr {$x1 - $x0}]] [round [expr {$y1 - $y0}]]]
@@ -100,23 +105,13 @@ proc qg::floorplan::string_plan {geometry devices frame} {
         }
     }
     lassign [device_size $geometry] length thickness
-    lassign [dict get $geometry outline] ox0 oy0 ox1 oy1
-    lassign [dict get $geometry emitter] ex0 ey0 ex1 ey1
-    set endMargin [round [expr {$ex0 - $ox0}]]
+    set endMargin [end_margin $geometry]
     set height [dict get $frame site height]
     set pitch [dict get $frame pitch]
     set siteWidth [dict get $frame site width]
 
-    # rule values
-    set wideSpace [qg::rule Mn_e]
+    # halves sit a wide-metal space apart
     set plateSpace [qg::rule Mn_f]
-    set cut [qg::rule V1_a]
-    set cutSpace [qg::rule V1_b]
-    set m1Enclosure [qg::rule V1_c]
-    set m1Endcap [qg::rule V1_c1]
-    set mnEnclosure [qg::rule Vn_c]
-    set mnEndcap [qg::rule Vn_c1]
-    set contact [qg::rule Cnt_a]
 
     # side margin: the neighbour's overhang and the ring's tap spacing to a foreign well
     set margin [side_margin $frame $geometry]
@@ -445,7 +440,7 @@ proc qg::floorplan::bus_shapes {geometry plan frame} {
     lassign [device_size $geometry] length thickness
     lassign [dict get $geometry outline] ox0 oy0 ox1 oy1
     lassign [dict get $geometry emitter] ex0 ey0 ex1 ey1
-    set endMargin [expr {$ex0 - $ox0}]
+    set endMargin [end_margin $geometry]
     set wideSpace [qg::rule Mn_e]
     set plateSpace [qg::rule Mn_f]
     set columns [dict get $plan columns]
@@ -558,9 +553,7 @@ proc qg::floorplan::device_shapes_of {geometry devices frame} {
 # Via1 columns in the gaps between the rings of neighbouring columns whose cathode strap is vss
 proc qg::floorplan::tie_vias {geometry plan frame} {
     lassign [device_size $geometry] length thickness
-    lassign [dict get $geometry outline] ox0 oy0 ox1 oy1
-    lassign [dict get $geometry emitter] ex0 ey0 ex1 ey1
-    set endMargin [expr {$ex0 - $ox0}]
+    set endMargin [end_margin $geometry]
     set cut [qg::rule V1_a]
     set columns [dict get $plan columns]
     set lowest [tcl::mathfunc::min {*}[lmap window [windows $frame vss] {lindex $window 0}]]

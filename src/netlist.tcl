@@ -10,15 +10,24 @@ proc qg::netlist::read {path cell} {
     set text [::read $handle]
     close $handle
 
-    # join continuation lines
-    regsub -all {\n\+} $text " " text
-    set inside 0
-    set ports {}
-    set devices {}
+    # join continuation lines, keeping the number of the line each one starts on
+    set logical {}
     set number 0
     foreach line [split $text \n] {
         incr number
         set line [string trim $line]
+        if {[string index $line 0] eq "+" && [llength $logical]} {
+            lset logical end 1 "[lindex $logical end 1] [string range $line 1 end]"
+        } else {
+            lappend logical [list $number $line]
+        }
+    }
+
+    set inside 0
+    set ports {}
+    set devices {}
+    foreach entry $logical {
+        lassign $entry number line
         if {$line eq "" || [string index $line 0] eq "*"} {
             continue
         }

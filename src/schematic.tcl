@@ -57,6 +57,9 @@ proc qg::schematic::npn_symbol {name x y collector base emitter substrate nx} {
 
 # Write atomically so a failed run leaves the old schematic
 proc qg::schematic::write {text path} {
+    if {[file isdirectory $path]} {
+        error "quellgen: $path is a folder, not a file to write"
+    }
     set temporary $path.tmp
     set handle [open $temporary w]
     puts -nonewline $handle $text

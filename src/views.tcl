@@ -27,7 +27,7 @@ proc qg::views::lef {cell plan frame} {
     foreach net {vdd vss iovdd iovss} {
         set use [expr {$net in {vdd iovdd} ? "POWER" : "GROUND"}]
         lappend lines "  PIN $net" "    DIRECTION INOUT ;" "    USE $use ;"
-        set count 0
+        set found {}
         foreach shape [dict get $plan shapes] {
             lassign $shape layer shapeNet rect label
             if {$label ne $net} {
@@ -36,10 +36,20 @@ proc qg::views::lef {cell plan frame} {
             lassign $rect x0 y0 x1 y1
             lappend lines "    PORT" "      LAYER [lef_layer $layer] ;" \
                 "        RECT [number $x0] [number $y0] [number $x1] [number $y1] ;" "    END"
-            incr count
+            lappend found [list [lef_layer $layer] [number $y0] [number $y1]]
         }
-        if {!$count} {
+        if {![llength $found]} {
             error "quellgen views: $cell has no shape labelled $net"
+        }
+
+        # every rail range of the frame must come out as a port
+        dict for {layer ranges} [dict get $frame rails $net] {
+            foreach range $ranges {
+                lassign $range y0 y1
+                if {[list $layer [number $y0] [number $y1]] ni $found} {
+                    error "quellgen views: $cell has no labelled $net rail on $layer at $y0 to $y1 um"
+                }
+            }
         }
         lappend lines "  END $net"
     }
@@ -64,6 +74,9 @@ proc qg::views::lef {cell plan frame} {
 
 proc qg::views::write {text path} {
     file mkdir [file dirname $path]
+    if {[file isdirectory $path]} {
+        error "quellgen: $path is a folder, not a file to write"
+    }
     set temporary $path.tmp
     set handle [open $temporary w]
     puts -nonewline $handle $text

@@ -1,0 +1,698 @@
+# Layout generator tests
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+namespace eval ::layout_test {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable cases [file join $root tests cases netlist]
+    variable scratch [file join [temporaryDirectory] layout]
+}
+file delete -force $layout_test::scratch
+file mkdir $layout_test::scratch
+
+proc ::layout_test::progress {message} {
+    puts "layout: $message"
+    flush stdout
+}
+
+# A script that returns is reported without its result, which could hold the words a test looks for.
+proc ::layout_test::failure {script} {
+    if {[catch {uplevel 1 $script} message]} {
+        return $message
+    }
+    return "no error"
+}
+
+proc ::layout_test::lacks {message args} {
+    set missing {}
+    foreach word $args {
+        if {[string first $word $message] < 0} {
+            lappend missing $word
+        }
+    }
+    return $missing
+}
+
+proc ::layout_test::case {name} {
+    variable cases
+    return [file join $cases $name]
+}
+
+proc ::layout_test::quellgen {args} {
+    variable root
+    progress "running quellgen $args"
+    if {[catch {exec [info nameofexecutable] [file join $root bin quellgen] {*}$args >@ stdout 2>@ stderr} message]} {
+        error "layout: quellgen $args failed: $message"
+    }
+}
+
+# Built inputs
+namespace eval ::layout_test {
+    foreach step {rules ring} {
+        if {![file isfile [file join $root build $step.tcl]]} {
+            quellgen $step
+        }
+    }
+    if {![file isfile [file join $root build devices npn13G2_nx10.tcl]]
+            || ![file isfile [file join $root build schematic qg_string4.spice]]} {
+        progress "the npn13G2 geometry or the qg_string4 netlist is missing, building qg_string4 (a few seconds)"
+        quellgen build qg_string4
+    }
+}
+
+source [file join $layout_test::root src rules.tcl]
+source [file join $layout_test::root src ring.tcl]
+source [file join $layout_test::root src floorplan.tcl]
+source [file join $layout_test::root src netlist.tcl]
+source [file join $layout_test::root src schematic.tcl]
+source [file join $layout_test::root src views.tcl]
+
+layout_test::progress "loading the rule table, the ring frame and the npn13G2 geometry"
+qg::rules::load [file join $layout_test::root build rules.tcl]
+qg::ring::load [file join $layout_test::root build ring.tcl]
+source [file join $layout_test::root build devices npn13G2_nx10.tcl]
+
+namespace eval ::layout_test {
+    variable frame $::qg::ring::frame
+    variable geometry $::qg::device::geometry(npn13G2_nx10)
+    variable netlist [file join $root build schematic qg_string4.spice]
+    variable devices [dict get [qg::netlist::read $netlist qg_string4] devices]
+    progress "planning qg_string4"
+    variable plan [qg::floorplan::string_plan $geometry $devices $frame]
+}
+
+# Device lists
+proc ::layout_test::device {name collector base} {
+    return [dict create name $name collector $collector base $base emitter $base substrate vss \
+        model npn13G2 parameters {nx 10}]
+}
+
+# A string from vdd down to vss with one size a stage, and its reverse diodes
+proc ::layout_test::string_devices {sizes {reverse 3}} {
+    set nodes [list vdd]
+    for {set stage 1} {$stage < [llength $sizes]} {incr stage} {
+        lappend nodes n$stage
+    }
+    lappend nodes vss
+
+    set devices {}
+    set stage 0
+    foreach size $sizes {
+        for {set index 1} {$index <= $size} {incr index} {
+            lappend devices [device XQS[expr {$stage + 1}]_$index [lindex $nodes [expr {$stage + 1}]] [lindex $nodes $stage]]
+        }
+        incr stage
+    }
+    for {set index 1} {$index <= $reverse} {incr index} {
+        lappend devices [device XQR$index vdd vss]
+    }
+    return $devices
+}
+
+proc ::layout_test::plan_for {sizes {reverse 3}} {
+    variable geometry
+    variable frame
+    return [qg::floorplan::string_plan $geometry [string_devices $sizes $reverse] $frame]
+}
+
+proc ::layout_test::names {devices} {
+    return [lsort -dictionary [lmap device $devices {dict get $device name}]]
+}
+
+# Anodes and cathodes of each stage
+proc ::layout_test::chain {stages} {
+    lmap stage $stages {
+        list [lsort -unique [lmap device $stage {dict get $device base}]] \
+            [lsort -unique [lmap device $stage {dict get $device collector}]]
+    }
+}
+
+# Plan geometry
+proc ::layout_test::shapes {plan layer} {
+    lmap shape [dict get $plan shapes] {
+        expr {[lindex $shape 0] eq $layer ? $shape : [continue]}
+    }
+}
+
+proc ::layout_test::outlines {plan geometry} {
+    set result {}
+    foreach device [dict get $plan devices] {
+        lappend result [dict get $device name] [qg::floorplan::map [dict get $device placement] [dict get $geometry outline]]
+    }
+    return $result
+}
+
+proc ::layout_test::outside {plan geometry} {
+    set width [dict get $plan cell_width]
+    set height [dict get $plan cell_height]
+    set result {}
+    foreach {name rect} [outlines $plan $geometry] {
+        lassign $rect x0 y0 x1 y1
+        if {$x0 < 0 || $y0 < 0 || $x1 > $width || $y1 > $height} {
+            lappend result $name
+        }
+    }
+    return $result
+}
+
+proc ::layout_test::overlap {first second} {
+    lassign $first ax0 ay0 ax1 ay1
+    lassign $second bx0 by0 bx1 by1
+    return [expr {min($ax1, $bx1) - max($ax0, $bx0) > 1e-6 && min($ay1, $by1) - max($ay0, $by0) > 1e-6}]
+}
+
+# Separation is corner to corner where the rectangles are diagonal, and zero where they touch.
+proc ::layout_test::separation {first second} {
+    lassign $first ax0 ay0 ax1 ay1
+    lassign $second bx0 by0 bx1 by1
+    set dx [expr {max(0.0, $bx0 - $ax1, $ax0 - $bx1)}]
+    set dy [expr {max(0.0, $by0 - $ay1, $ay0 - $by1)}]
+    return [expr {hypot($dx, $dy)}]
+}
+
+# Keep-out depth
+# The PCell's nearest NWell and Activ are its ring's, which sits inside the outline.
+proc ::layout_test::deepest {frame geometry} {
+    lassign [dict get $geometry outline] ox0 oy0
+    lassign [dict get $geometry ring] rx0 ry0
+    set inset [expr {min($rx0 - $ox0, $ry0 - $oy0)}]
+    set deepest 0.0
+    foreach {layer rule} {Metal1 M1_b Metal2 Mn_f NWell NW_f Activ Act_b pSD pSD_b} {
+        foreach band [qg::ring::keepout $frame $layer [qg::rule $rule]] {
+            set depth [lindex $band 2]
+            if {$layer in {NWell Activ}} {
+                set depth [expr {$depth - $inset}]
+            }
+            set deepest [expr {max($deepest, $depth)}]
+        }
+    }
+    return $deepest
+}
+
+proc ::layout_test::deepen {frame layer by} {
+    set overhangs [lmap band [dict get $frame sides $layer overhangs] {
+        lassign $band y0 y1 depth
+        list $y0 $y1 [expr {$depth + $by}]
+    }]
+    dict set frame sides $layer overhangs $overhangs
+    return $frame
+}
+
+# Schematic text
+proc ::layout_test::symbol_pins {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set, the schematic tests read the kit's npn13G2 symbol"
+    }
+    set path [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech xschem sg13g2_pr npn13G2.sym]
+    set channel [open $path]
+    set symbol [read $channel]
+    close $channel
+    set pins {}
+    foreach {-> x0 y0 x1 y1 name} [regexp -all -line -inline {^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\w+)} $symbol] {
+        dict set pins $name [list [expr {round(($x0 + $x1) / 2.0)}] [expr {round(($y0 + $y1) / 2.0)}]]
+    }
+    return $pins
+}
+
+# Every npn13G2 with the nets labelled on its C, B, E and S pins, by position
+proc ::layout_test::instances {schematic} {
+    set pins [symbol_pins]
+    set labels {}
+    set symbols {}
+    foreach line [split $schematic \n] {
+        if {[regexp {^C \{lab_pin\.sym\} (\S+) (\S+) .*lab=([^ \}]+)\}$} $line -> x y net]} {
+            dict lappend labels [list $x $y] $net
+        } elseif {[regexp {^C \{sg13g2_pr/npn13G2\.sym\} (\S+) (\S+) .*name=(\S+)} $line -> x y name]} {
+            lappend symbols $name $x $y
+        }
+    }
+    set result {}
+    foreach {name x y} $symbols {
+        set instance [list $name]
+        foreach pin {C B E S} {
+            lassign [dict get $pins $pin] dx dy
+            set key [list [expr {$x + $dx}] [expr {$y + $dy}]]
+            lappend instance [expr {[dict exists $labels $key] ? [join [dict get $labels $key] +] : "none"}]
+        }
+        lappend result $instance
+    }
+    return [lsort -dictionary -index 0 $result]
+}
+
+# LEF text
+proc ::layout_test::lef_pins {lef} {
+    set pins {}
+    set net ""
+    foreach line [split $lef \n] {
+        set words [regexp -all -inline {[^\s;]+} $line]
+        switch -- [lindex $words 0] {
+            PIN {
+                set net [lindex $words 1]
+                set ports {}
+            }
+            LAYER {
+                set layer [lindex $words 1]
+            }
+            RECT {
+                if {$net ne ""} {
+                    lappend ports [list $layer {*}[lrange $words 1 4]]
+                }
+            }
+            END {
+                if {$net ne "" && [lindex $words 1] eq $net} {
+                    lappend pins $net $ports
+                    set net ""
+                }
+            }
+        }
+    }
+    return $pins
+}
+
+proc ::layout_test::lef_obstructions {lef} {
+    set result {}
+    set inside 0
+    foreach line [split $lef \n] {
+        set words [regexp -all -inline {[^\s;]+} $line]
+        if {$words eq "OBS"} {
+            set inside 1
+        } elseif {$inside && $words eq "END"} {
+            set inside 0
+        } elseif {$inside && [lindex $words 0] eq "LAYER"} {
+            set layer [lindex $words 1]
+        } elseif {$inside && [lindex $words 0] eq "RECT"} {
+            dict lappend result $layer [lrange $words 1 4]
+        }
+    }
+    return $result
+}
+
+proc ::layout_test::difference {first second} {
+    set firstLines [split $first \n]
+    set secondLines [split $second \n]
+    set count [expr {max([llength $firstLines], [llength $secondLines])}]
+    for {set index 0} {$index < $count} {incr index} {
+        if {[lindex $firstLines $index] ne [lindex $secondLines $index]} {
+            return "line [expr {$index + 1}]: '[lindex $firstLines $index]' against '[lindex $secondLines $index]'"
+        }
+    }
+    return ""
+}
+
+# Netlist reader
+
+layout_test::progress "netlist reader"
+
+test layout-1.1 {the built netlist holds 63 devices and the ring's four ports} {
+    set netlist [qg::netlist::read $layout_test::netlist qg_string4]
+    list [dict get $netlist ports] [llength [dict get $netlist devices]]
+} {{vdd vss iovdd iovss} 63}
+
+test layout-1.2 {a device reads with its pins, model and Nx} {
+    lindex $layout_test::devices 0
+} {name XQS1_1 collector n1 base vdd emitter vdd substrate vss model npn13G2 parameters {nx 10}}
+
+test layout-1.3 {Nx without its equals sign fails with its file and line} {
+    set file [layout_test::case parameter_garbled.spice]
+    layout_test::lacks [layout_test::failure {qg::netlist::read $file qg_string4}] $file "line 5" Nx10
+} {}
+
+test layout-1.4 {a garbled line below continued lines fails with its own line} {
+    set file [layout_test::case parameter_garbled_after_continuation.spice]
+    layout_test::lacks [layout_test::failure {qg::netlist::read $file qg_string4}] $file "line 6" Nx10
+} {}
+
+test layout-1.5 {a MOSFET in the string fails with its file, line and model} {
+    set file [layout_test::case model_unknown.spice]
+    layout_test::lacks [layout_test::failure {qg::netlist::read $file qg_string4}] $file "line 5" XM1 sg13_lv_nmos
+} {}
+
+test layout-1.6 {a missing netlist fails, naming it} {
+    set file [file join $layout_test::scratch absent.spice]
+    layout_test::lacks [layout_test::failure {qg::netlist::read $file qg_string4}] $file missing
+} {}
+
+test layout-1.7 {a netlist without the cell's subcircuit fails, naming file and cell} {
+    set file [layout_test::case subckt_missing.spice]
+    layout_test::lacks [layout_test::failure {qg::netlist::read $file qg_string4}] $file ".subckt qg_string4"
+} {}
+
+# Stages of a string
+
+layout_test::progress "stages"
+
+test layout-2.1 {the built string runs vdd, n1, n2, n3, vss in 4 stages of 15, with 3 reverse diodes} {
+    lassign [qg::floorplan::stages $layout_test::devices] stages reverse
+    list [lmap stage $stages {llength $stage}] [layout_test::chain $stages] \
+        [llength $reverse] [lsort -unique [lmap device $reverse {dict get $device base}]] \
+        [lsort -unique [lmap device $reverse {dict get $device collector}]]
+} {{15 15 15 15} {{vdd n1} {n1 n2} {n2 n3} {n3 vss}} 3 vss vdd}
+
+test layout-2.2 {a stage whose cathode feeds no stage breaks the chain, naming that node} {
+    set devices [lmap device [layout_test::string_devices {2 2 2 2}] {
+        expr {[dict get $device collector] eq "n2" ? [dict replace $device collector n7] : $device}
+    }]
+    layout_test::lacks [layout_test::failure {qg::floorplan::stages $devices}] "node n7"
+} {}
+
+test layout-2.3 {a stage with two cathode nets fails, naming its node and both nets} {
+    set devices [lmap device [layout_test::string_devices {2 2 2 2}] {
+        expr {[dict get $device name] eq "XQS2_2" ? [dict replace $device collector n2b] : $device}
+    }]
+    layout_test::lacks [layout_test::failure {qg::floorplan::stages $devices}] "node n1" n2 n2b
+} {}
+
+test layout-2.4 {devices in a shuffled order give the same stages} {
+    set shuffled [lmap pair [lsort -index 0 [lmap device $layout_test::devices {
+        list [string reverse [dict get $device name]] $device
+    }]] {lindex $pair 1}]
+    lassign [qg::floorplan::stages $layout_test::devices] stages reverse
+    lassign [qg::floorplan::stages $shuffled] shuffledStages shuffledReverse
+    list [expr {$shuffled ne $layout_test::devices}] \
+        [expr {[lmap stage $shuffledStages {layout_test::names $stage}] eq [lmap stage $stages {layout_test::names $stage}]}] \
+        [expr {[layout_test::names $shuffledReverse] eq [layout_test::names $reverse]}]
+} {1 1 1}
+
+# Orientation and placement
+
+layout_test::progress "orientation and placement"
+
+test layout-3.1 {each orientation maps (1,0) and (0,1) as its rotation or mirror} {
+    lmap orient {R0 MX R90 R270} {
+        list $orient [qg::floorplan::turn $orient 1 0] [qg::floorplan::turn $orient 0 1]
+    }
+} {{R0 {1 0} {0 1}} {MX {1 0} {0 -1}} {R90 {0 1} {-1 0}} {R270 {0 -1} {1 0}}}
+
+test layout-3.2 {the rotations keep handedness, the mirror flips it, and lengths stay} {
+    lmap orient {R0 MX R90 R270} {
+        lassign [qg::floorplan::turn $orient 1 0] ax ay
+        lassign [qg::floorplan::turn $orient 0 1] bx by
+        lassign [qg::floorplan::turn $orient 3.0 4.0] px py
+        list [expr {$ax * $by - $ay * $bx}] [expr {hypot($px, $py)}]
+    }
+} {{1 5.0} {-1 5.0} {1 5.0} {1 5.0}}
+
+test layout-3.3 {an unknown orientation fails, naming it} {
+    layout_test::lacks [layout_test::failure {qg::floorplan::turn R45 1 0}] R45
+} {}
+
+test layout-3.4 {place puts the turned outline's lower left corner on the point in every orientation} {
+    set outline [dict get $layout_test::geometry outline]
+    lmap orient {R0 MX R90 R270} {
+        lmap point {{12.345 67.89} {0.0 0.0}} {
+            lrange [qg::floorplan::map [qg::floorplan::place $layout_test::geometry $orient {*}$point] $outline] 0 1
+        }
+    }
+} [lrepeat 4 {{12.345 67.89} {0.0 0.0}}]
+
+test layout-3.5 {a placed outline keeps its size, turned on its end by R90 and R270} {
+    set outline [dict get $layout_test::geometry outline]
+    lmap orient {R0 MX R90 R270} {
+        lassign [qg::floorplan::map [qg::floorplan::place $layout_test::geometry $orient 12.345 67.89] $outline] x0 y0 x1 y1
+        list [qg::floorplan::round [expr {$x1 - $x0}]] [qg::floorplan::round [expr {$y1 - $y0}]]
+    }
+} {{23.35 7.11} {23.35 7.11} {7.11 23.35} {7.11 23.35}}
+
+# Floorplan of qg_string4
+
+layout_test::progress "floorplan of qg_string4"
+
+test layout-4.1 {qg_string4 is 74 x 180 um, whole 1 um sites, within the 80 um pitch} {
+    set width [dict get $layout_test::plan cell_width]
+    set site [dict get $layout_test::frame site width]
+    list $width [dict get $layout_test::plan cell_height] \
+        [expr {abs($width / $site - round($width / $site)) < 1e-9}] \
+        [expr {$width <= [dict get $layout_test::frame pitch]}]
+} {74.0 180.0 1 1}
+
+test layout-4.2 {every device's outline lies inside the cell} {
+    list [expr {[llength [layout_test::outlines $layout_test::plan $layout_test::geometry]] / 2}] \
+        [layout_test::outside $layout_test::plan $layout_test::geometry]
+} {63 {}}
+
+test layout-4.3 {no two device outlines overlap} {
+    set outlines [layout_test::outlines $layout_test::plan $layout_test::geometry]
+    set pairs 0
+    set overlapping {}
+    foreach {name rect} $outlines {
+        foreach {other otherRect} $outlines {
+            if {[string compare $name $other] >= 0} {
+                continue
+            }
+            incr pairs
+            if {[layout_test::overlap $rect $otherRect]} {
+                lappend overlapping [list $name $other]
+            }
+        }
+    }
+    list $pairs $overlapping
+} {1953 {}}
+
+test layout-4.4 {the left half tops out at vdd's Metal3 rail, the right half at vss's} {
+    set tops {}
+    foreach {half net} {left vdd right vss} {
+        lappend tops [list [lindex [dict get $layout_test::plan $half] 1] \
+            [tcl::mathfunc::max {*}[lmap range [dict get $layout_test::frame rails $net Metal3] {lindex $range 1}]]]
+    }
+    set tops
+} {{178.0 178.0} {158.0 158.0}}
+
+test layout-4.5 {every Via2 lies in a Metal3 rail of its own net and its stack touches no other} {
+    set frame $layout_test::frame
+    set vias [layout_test::shapes $layout_test::plan via2]
+    set stray {}
+    foreach via $vias {
+        lassign $via layer net rect
+        lassign $rect x0 y0 x1 y1
+        set inside 0
+        if {[dict exists $frame rails $net Metal3]} {
+            foreach range [dict get $frame rails $net Metal3] {
+                lassign $range bottom top
+                if {$y0 >= $bottom && $y1 <= $top} {
+                    set inside 1
+                }
+            }
+        }
+        if {!$inside || ![qg::ring::stack_ok $frame $net $y0 $y1 Metal2 Metal3]} {
+            lappend stray $via
+        }
+    }
+    list [expr {[llength $vias] > 0}] $stray
+} {1 {}}
+
+test layout-4.6 {Metal2 of different nets keeps Mn_b apart} {
+    set metal2 [layout_test::shapes $layout_test::plan metal2]
+    set space [qg::rule Mn_b]
+    set pairs 0
+    set crowded {}
+    for {set first 0} {$first < [llength $metal2]} {incr first} {
+        lassign [lindex $metal2 $first] - net rect
+        for {set second [expr {$first + 1}]} {$second < [llength $metal2]} {incr second} {
+            lassign [lindex $metal2 $second] - otherNet otherRect
+            if {$net eq $otherNet} {
+                continue
+            }
+            incr pairs
+            if {[layout_test::separation $rect $otherRect] < $space - 1e-6} {
+                lappend crowded [list $net $rect $otherNet $otherRect]
+            }
+        }
+    }
+    list [expr {$pairs > 0}] $crowded
+} {1 {}}
+
+test layout-4.7 {every Metal2 piece is narrower than Slt_c one way} {
+    set slit [qg::rule Slt_c]
+    lmap shape [layout_test::shapes $layout_test::plan metal2] {
+        lassign [lindex $shape 2] x0 y0 x1 y1
+        expr {min($x1 - $x0, $y1 - $y0) < $slit ? [continue] : $shape}
+    }
+} {}
+
+# Floorplan limits
+
+layout_test::progress "limits"
+
+test layout-5.1 {six stages a half of 15 devices do not fit} {
+    layout_test::lacks [layout_test::failure {layout_test::plan_for [lrepeat 12 15]}] "um wide" "pad pitch 80.0 um"
+} {}
+
+test layout-5.2 {four stages of 22 devices do not fit} {
+    layout_test::lacks [layout_test::failure {layout_test::plan_for [lrepeat 4 22]}] "um wide" "pad pitch 80.0 um"
+} {}
+
+test layout-5.3 {four stages of 16, one past the 15 that fit, do not fit} {
+    layout_test::lacks [layout_test::failure {layout_test::plan_for [lrepeat 4 16]}] "um wide" "pad pitch 80.0 um"
+} {}
+
+test layout-5.4 {eight stages a half of one device do not fit in 180 um} {
+    layout_test::lacks [layout_test::failure {layout_test::plan_for [lrepeat 16 1]}] "no column count fits" "180.0 um"
+} {}
+
+test layout-5.5 {four reverse diodes, one past the 3 that fit, reach above the cell} {
+    layout_test::lacks [layout_test::failure {layout_test::plan_for [lrepeat 4 15] 4}] "4 reverse diodes" "180.0 um"
+} {}
+
+test layout-5.6 {an odd number of stages fails} {
+    layout_test::lacks [layout_test::failure {layout_test::plan_for [lrepeat 3 15]}] "even number of stages" "not 3"
+} {}
+
+test layout-5.7 {stages of unequal size fail, the larger first or the smaller} {
+    list [layout_test::lacks [layout_test::failure {layout_test::plan_for {15 14 15 15}}] unequal 14 15] \
+        [layout_test::lacks [layout_test::failure {layout_test::plan_for {14 15 14 14}}] unequal 14 15]
+} {{} {}}
+
+# Side margin
+
+layout_test::progress "side margin"
+
+test layout-6.1 {the margin is the deepest keep-out band, snapped up to the grid} {
+    set margin [qg::floorplan::side_margin $layout_test::frame $layout_test::geometry]
+    set deepest [layout_test::deepest $layout_test::frame $layout_test::geometry]
+    list [expr {$margin >= $deepest - 1e-9 && $margin - $deepest < [qg::rule grid]}] \
+        [expr {$margin == [dict get $layout_test::plan margin]}]
+} {1 1}
+
+test layout-6.2 {an NWell overhang 1 um deeper widens the margin by 1 um and the cell by 2 um} {
+    set frame [layout_test::deepen $layout_test::frame NWell 1.0]
+    set plan [qg::floorplan::string_plan $layout_test::geometry $layout_test::devices $frame]
+    list [format %.3f [expr {[dict get $plan margin] - [dict get $layout_test::plan margin]}]] \
+        [expr {[dict get $plan cell_width] - [dict get $layout_test::plan cell_width]}] \
+        [dict get $plan columns] [layout_test::outside $plan $layout_test::geometry]
+} {1.000 2.0 5 {}}
+
+test layout-6.3 {an NWell overhang 3.49 um deeper fills the 80 um pitch, 3.5 um deeper does not fit} {
+    set fits [qg::floorplan::string_plan $layout_test::geometry $layout_test::devices \
+        [layout_test::deepen $layout_test::frame NWell 3.49]]
+    set frame [layout_test::deepen $layout_test::frame NWell 3.5]
+    list [dict get $fits cell_width] [layout_test::outside $fits $layout_test::geometry] \
+        [layout_test::lacks [layout_test::failure {
+            qg::floorplan::string_plan $layout_test::geometry $layout_test::devices $frame
+        }] "81.0 um wide" "pad pitch 80.0 um"]
+} {80.0 {} {}}
+
+test layout-6.4 {a pSD overhang made deeper than NWell's sets the margin instead} {
+    set frame [layout_test::deepen $layout_test::frame pSD 1.0]
+    set margin [qg::floorplan::side_margin $frame $layout_test::geometry]
+    set deepestPsd [tcl::mathfunc::max {*}[lmap band [qg::ring::keepout $frame pSD [qg::rule pSD_b]] {lindex $band 2}]]
+    list [expr {$margin > [dict get $layout_test::plan margin]}] \
+        [expr {$margin >= $deepestPsd - 1e-9 && $margin - $deepestPsd < [qg::rule grid]}]
+} {1 1}
+
+# Schematic writer
+
+layout_test::progress "schematic"
+
+test layout-7.1 {4 stages of 2 and a reverse diode: each pin of each npn13G2 labelled with its net} {
+    layout_test::instances [qg::schematic::string_sch qg_test 4 2 10 1 tied]
+} {{QR1 vdd vss vss vss} {QS1_1 n1 vdd vdd vss} {QS1_2 n1 vdd vdd vss} {QS2_1 n2 n1 n1 vss} {QS2_2 n2 n1 n1 vss} {QS3_1 n3 n2 n2 vss} {QS3_2 n3 n2 n2 vss} {QS4_1 vss n3 n3 vss} {QS4_2 vss n3 n3 vss}}
+
+test layout-7.2 {the same schematic has 9 npn13G2 of Nx = 10 and four labels each} {
+    set schematic [qg::schematic::string_sch qg_test 4 2 10 1 tied]
+    list [regexp -all -line {^C \{sg13g2_pr/npn13G2\.sym\} .* Nx=10\}$} $schematic] \
+        [regexp -all -line {^C \{lab_pin\.sym\}} $schematic]
+} {9 36}
+
+test layout-7.3 {a floating emitter gives each device an emitter net of its own} {
+    set instances [layout_test::instances [qg::schematic::string_sch qg_test 4 2 10 1 floating]]
+    set emitters [lmap instance $instances {lindex $instance 3}]
+    set others [concat {*}[lmap instance $instances {list {*}[lrange $instance 1 2] [lindex $instance 4]}]]
+    list [llength [lsort -unique $emitters]] [lmap emitter $emitters {expr {$emitter in $others ? $emitter : [continue]}}]
+} {9 {}}
+
+test layout-7.4 {an unknown emitter connection fails, naming it} {
+    layout_test::lacks [layout_test::failure {qg::schematic::string_sch qg_test 4 2 10 1 shorted}] shorted
+} {}
+
+test layout-7.5 {a written schematic replaces the old one and leaves no temporary file} {
+    set path [file join $layout_test::scratch qg_test.sch]
+    qg::schematic::write "old\n" $path
+    qg::schematic::write [qg::schematic::string_sch qg_test 2 1 10 1 tied] $path
+    set channel [open $path]
+    set written [read $channel]
+    close $channel
+    list [expr {$written eq [qg::schematic::string_sch qg_test 2 1 10 1 tied]}] \
+        [glob -nocomplain -directory $layout_test::scratch *.tmp]
+} {1 {}}
+
+test layout-7.6 {writing into a missing folder fails and leaves no temporary file} {
+    set folder [file join $layout_test::scratch absent]
+    set path [file join $folder qg_test.sch]
+    list [layout_test::lacks [layout_test::failure {qg::schematic::write "v {}\n" $path}] $path] \
+        [file exists $folder] [glob -nocomplain -directory $layout_test::scratch *.tmp]
+} {{} 0 {}}
+
+test layout-7.7 {writing over a folder fails and leaves no temporary file} {
+    set path [file join $layout_test::scratch folder.sch]
+    file mkdir $path
+    list [catch {qg::schematic::write "v {}\n" $path}] [glob -nocomplain -tails -directory $path *] \
+        [glob -nocomplain -directory $layout_test::scratch *.tmp]
+} {1 {} {}}
+
+# LEF view
+
+layout_test::progress "LEF of qg_string4"
+set layout_test::lef [qg::views::lef qg_string4 $layout_test::plan $layout_test::frame]
+
+test layout-8.1 {the LEF is a 74 x 180 um pad spacer on the I/O site} {
+    set lines [lmap line [split $layout_test::lef \n] {string trim $line}]
+    lmap statement {{CLASS PAD SPACER ;} {SITE sg13g2_ioSite ;} {SIZE 74.000 BY 180.000 ;}} {
+        llength [lsearch -all -exact $lines $statement]
+    }
+} {1 1 1}
+
+test layout-8.2 {one PIN each for vdd, vss, iovdd and iovss} {
+    dict keys [layout_test::lef_pins $layout_test::lef]
+} {vdd vss iovdd iovss}
+
+test layout-8.3 {each pin has a PORT for every rail range of the frame, on its layer, across the cell} {
+    set width [format %.3f [dict get $layout_test::plan cell_width]]
+    set differ {}
+    foreach {net ports} [layout_test::lef_pins $layout_test::lef] {
+        set expected {}
+        dict for {layer ranges} [dict get $layout_test::frame rails $net] {
+            foreach range $ranges {
+                lassign $range y0 y1
+                lappend expected [list $layer 0.000 [format %.3f $y0] $width [format %.3f $y1]]
+            }
+        }
+        if {[lsort $ports] ne [lsort $expected]} {
+            lappend differ $net
+        }
+    }
+    set differ
+} {}
+
+test layout-8.4 {Metal1 and Metal2 are obstructed over the whole cell} {
+    set obstructions [layout_test::lef_obstructions $layout_test::lef]
+    lmap layer {Metal1 Metal2} {
+        expr {[dict exists $obstructions $layer] ? [dict get $obstructions $layer] : "none"}
+    }
+} {{{0.000 0.000 74.000 180.000}} {{0.000 0.000 74.000 180.000}}}
+
+test layout-8.5 {a rail shape without its label fails, naming the net} {
+    set shapes [lmap shape [dict get $layout_test::plan shapes] {
+        expr {[lindex $shape 0] eq "metal3" && [lindex $shape 2 1] == 126.0 ? [lreplace $shape 3 3 ""] : $shape}
+    }]
+    set plan [dict replace $layout_test::plan shapes $shapes]
+    layout_test::lacks [layout_test::failure {qg::views::lef qg_string4 $plan $layout_test::frame}] iovss
+} {}
+
+test layout-8.6 {a net with none of its rail shapes labelled fails, naming it} {
+    set shapes [lmap shape [dict get $layout_test::plan shapes] {
+        expr {[lindex $shape 3] eq "iovdd" ? [lreplace $shape 3 3 ""] : $shape}
+    }]
+    set plan [dict replace $layout_test::plan shapes $shapes]
+    layout_test::lacks [layout_test::failure {qg::views::lef qg_string4 $plan $layout_test::frame}] iovdd
+} {}
+
+test layout-8.7 {the LEF is the committed lef/qg_string4.lef} {
+    set channel [open [file join $layout_test::root lef qg_string4.lef]]
+    set committed [read $channel]
+    close $channel
+    layout_test::difference $layout_test::lef $committed
+} {}
+
+file delete -force $layout_test::scratch
+cleanupTests
