@@ -55,8 +55,8 @@ proc qg::schematic::npn_symbol {name x y collector base emitter substrate nx} {
     return $lines
 }
 
-# Write atomically so a failed run leaves the old schematic
-proc qg::schematic::write {text path} {
+# Write through a temporary file so that a failed run leaves the old file in place
+proc qg::write_file {text path} {
     if {[file isdirectory $path]} {
         error "quellgen: $path is a folder, not a file to write"
     }
@@ -66,6 +66,8 @@ proc qg::schematic::write {text path} {
     close $handle
     file rename -force $temporary $path
 }
+
+interp alias {} qg::schematic::write {} qg::write_file
 
 # Symbol with the ring's four rails, vdd and iovdd on top, the grounds below
 proc qg::schematic::symbol {cell} {

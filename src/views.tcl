@@ -1,4 +1,5 @@
 # Abstract views from a floorplan
+source [file join [file dirname [file normalize [info script]]] schematic.tcl]
 namespace eval qg::views {}
 
 proc qg::views::lef_layer {layer} {
@@ -74,12 +75,5 @@ proc qg::views::lef {cell plan frame} {
 
 proc qg::views::write {text path} {
     file mkdir [file dirname $path]
-    if {[file isdirectory $path]} {
-        error "quellgen: $path is a folder, not a file to write"
-    }
-    set temporary $path.tmp
-    set handle [open $temporary w]
-    puts -nonewline $handle $text
-    close $handle
-    file rename -force $temporary $path
+    qg::write_file $text $path
 }
