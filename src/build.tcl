@@ -37,23 +37,23 @@ proc qg::build_cell {root cell} {
     set netlists [file join $root build schematic]
     set scratch [file join $netlists tmp.[pid]]
     file mkdir $scratch
-    run "xschem netlist of $cell" xschem -n -s -q -x --rcfile [file join $kit libs.tech xschem xschemrc] \
-        -o $scratch --tcl {set undo_type memory; set top_is_subckt 1} $schematic
-    set written [file join $scratch $cell.spice]
-    if {![file exists $written]} {
+    try {
+        run "xschem netlist of $cell" xschem -n -s -q -x --rcfile [file join $kit libs.tech xschem xschemrc] \
+            -o $scratch --tcl {set undo_type memory; set top_is_subckt 1} $schematic
+        set written [file join $scratch $cell.spice]
+        if {![file exists $written]} {
+            error "quellgen build: xschem wrote no netlist of $schematic"
+        }
+        set handle [open $written]
+        set text [read $handle]
+        close $handle
+        if {![regexp -line "^\\.subckt $cell " $text]} {
+            error "quellgen build: the netlist of $schematic holds no .subckt $cell"
+        }
+        file rename -force $written [file join $netlists $cell.spice]
+    } finally {
         file delete -force $scratch
-        error "quellgen build: xschem wrote no netlist of $schematic"
     }
-    set handle [open $written]
-    set text [read $handle]
-    close $handle
-    if {![regexp -line "^\\.subckt $cell " $text]} {
-        file delete -force $scratch
-        error "quellgen build: the netlist of $schematic holds no .subckt $cell"
-    }
-    set netlist [file join $netlists $cell.spice]
-    file rename -force $written $netlist
-    file delete -force $scratch
 
     # devices from the kit's PCells, one per emitter count
     set sizes [lsort -unique [regexp -all -inline -nocase {Nx=\d+} $text]]
@@ -66,7 +66,7 @@ proc qg::build_cell {root cell} {
 
     # layout
     set gds [file join $root build gds $cell.gds]
-    set before [expr {[file exists $gds] ? [file mtime $gds] : 0}]
+    set started [clock seconds]
     set ::env(QG_CELL) $cell
     set log [run "Magic layout of $cell" magic -dnull -noconsole \
         -rcfile [file join $kit libs.tech magic ihp-sg13g2.magicrc] [file join $root src build_cell.tcl]]
@@ -75,7 +75,7 @@ proc qg::build_cell {root cell} {
             puts $line
         }
     }
-    if {![file exists $gds] || [file mtime $gds] < $before} {
+    if {![file exists $gds] || [file mtime $gds] < $started} {
         puts $log
         error "quellgen build: Magic wrote no new $gds"
     }

@@ -1,6 +1,6 @@
 # Magic entry for one cell
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach file {rules ring floorplan netlist draw} {
+foreach file {files rules ring floorplan netlist draw} {
     source [file join $root src $file.tcl]
 }
 
@@ -36,10 +36,8 @@ proc qg::build {root cell} {
     qg::draw::write_gds $cell [file join $root build gds $cell.gds]
 
     # keep the plan for the views and the resistance figures
-    set handle [open [file join $root build gds $cell.plan.tcl] w]
-    puts $handle "# $cell floorplan, written by src/build_cell.tcl, do not edit"
-    puts $handle [list set ::qg::plan($cell) $plan]
-    close $handle
+    qg::write_file "# $cell floorplan, written by src/build_cell.tcl, do not edit\n[list set ::qg::plan($cell) $plan]\n" \
+        [file join $root build gds $cell.plan.tcl]
 }
 
 if {[catch {qg::build $root $::env(QG_CELL)} message]} {

@@ -1,4 +1,5 @@
 # xschem schematic writer
+source [file join [file dirname [file normalize [info script]]] files.tcl]
 namespace eval qg::schematic {}
 
 # Lay the string out as one column of symbols per stage, each pin tied to a net by a lab_pin
@@ -53,18 +54,6 @@ proc qg::schematic::npn_symbol {name x y collector base emitter substrate nx} {
         lappend lines "C {lab_pin.sym} [expr {$x + $dx}] [expr {$y + $dy}] 0 $flip {name=l_${name}_$dx$dy lab=$net}"
     }
     return $lines
-}
-
-# Write through a temporary file so that a failed run leaves the old file in place
-proc qg::write_file {text path} {
-    if {[file isdirectory $path]} {
-        error "quellgen: $path is a folder, not a file to write"
-    }
-    set temporary $path.tmp
-    set handle [open $temporary w]
-    puts -nonewline $handle $text
-    close $handle
-    file rename -force $temporary $path
 }
 
 interp alias {} qg::schematic::write {} qg::write_file

@@ -1,5 +1,5 @@
 # Abstract views from a floorplan
-source [file join [file dirname [file normalize [info script]]] schematic.tcl]
+source [file join [file dirname [file normalize [info script]]] files.tcl]
 namespace eval qg::views {}
 
 proc qg::views::lef_layer {layer} {

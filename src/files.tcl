@@ -1,0 +1,14 @@
+# File writing
+namespace eval qg {}
+
+# Write through a temporary file so that a failed run leaves the old file in place
+proc qg::write_file {text path} {
+    if {[file isdirectory $path]} {
+        error "quellgen: $path is a folder, not a file to write"
+    }
+    set temporary $path.tmp
+    set handle [open $temporary w]
+    puts -nonewline $handle $text
+    close $handle
+    file rename -force $temporary $path
+}
