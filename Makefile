@@ -36,7 +36,7 @@ views: $(foreach cell,$(CELLS),build/lef/$(cell).lef)
 # tests first, then the whole sign-off
 test: tests signoff
 
-tests: build/rules.tcl build/ring.tcl
+tests: build/rules.tcl build/ring.tcl $(foreach cell,$(CELLS),build/gds/$(cell).gds)
 	tclsh tests/all.tcl
 
 signoff: $(foreach cell,$(CELLS),build/gds/$(cell).gds build/lef/$(cell).lef)

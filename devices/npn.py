@@ -88,6 +88,7 @@ def main():
         "base_cuts": [rect(box) for box in base_cuts],
         "emitter_vias": rect(db.DBox(min(b.left for b in vias), min(b.bottom for b in vias),
                                      max(b.right for b in vias), max(b.top for b in vias))),
+        "emitter_cuts": len(vias),
     }
 
     # write GDS and geometry, each through a temporary name

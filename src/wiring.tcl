@@ -1,0 +1,370 @@
+# Wiring resistance
+namespace eval qg::wiring {
+    # signoff's res corners and the variants of the kit's Magic extraction rules that hold them
+    variable variants {typ () wcs (hrhc) bcs (lrhc)}
+    variable layers {metal1 metal2 via1 via2}
+}
+
+# Sheet (ohm/sq) and cut (ohm) resistances of each res corner, with file and line
+proc qg::wiring::read_kit {path} {
+    variable variants
+    variable layers
+    if {![file readable $path]} {
+        error "quellgen wiring: the kit's extraction rules $path are missing"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+
+    set values {}
+    set current {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set words [regexp -all -inline {\S+} [lindex [split $line #] 0]]
+        switch -- [lindex $words 0] {
+            variants {
+                set current {}
+                foreach variant [split [join [lrange $words 1 end] ""] ,] {
+                    dict for {corner name} $variants {
+                        if {$variant eq $name} {
+                            lappend current $corner
+                        }
+                    }
+                }
+                continue
+            }
+            resist {
+                set layer [lindex [split [lindex $words 1] /] end]
+            }
+            contact {
+                set layer [lindex $words 1]
+            }
+            default {
+                continue
+            }
+        }
+        if {$layer ni $layers || ![llength $current]} {
+            continue
+        }
+        set milliohm [lindex $words 2]
+        if {[llength $words] < 3 || ![string is double -strict $milliohm] || $milliohm <= 0} {
+            error "quellgen wiring: $path line $number: cannot read the resistance of $layer in '[string trim $line]'"
+        }
+        foreach corner $current {
+            dict set values $corner $layer [dict create value [expr {$milliohm / 1000.0}] file $path line $number]
+        }
+    }
+    dict for {corner name} $variants {
+        foreach layer $layers {
+            if {![dict exists $values $corner $layer]} {
+                error "quellgen wiring: $path gives no $layer resistance for the $name variant ($corner corner)"
+            }
+        }
+    }
+    return $values
+}
+
+# Cuts that Magic squares into a via region: the cut area grown by its border on every side
+proc qg::wiring::cut_count {rect size space wideSpace border} {
+    lassign $rect x0 y0 x1 y1
+    set width [expr {$x1 - $x0}]
+    set height [expr {$y1 - $y0}]
+
+    # arrays of four cuts or more each way take the wider spacing (V1.b1, Vn.b1)
+    set large [expr {2 * $border + 4 * $size + 3 * $space}]
+    if {$width >= $large - 1e-6 && $height >= $large - 1e-6} {
+        set space $wideSpace
+    }
+    set count 1
+    foreach extent [list $width $height] {
+        set along [expr {int(floor(($extent - 2 * $border + $space) / ($size + $space) + 1e-6))}]
+        set count [expr {$count * max($along, 0)}]
+    }
+    return $count
+}
+
+proc qg::wiring::via_cuts {layer rect} {
+    if {$layer eq "via1"} {
+        return [cut_count $rect [qg::rule V1_a] [qg::rule V1_b] [qg::rule V1_b1] [qg::rule Vn_c]]
+    }
+    return [cut_count $rect [qg::rule Vn_a] [qg::rule Vn_b] [qg::rule Vn_b1] [qg::rule Vn_c]]
+}
+
+proc qg::wiring::strap {name path layer length width share note} {
+    if {$length <= 0 || $width <= 0} {
+        error "quellgen wiring: strap '$name' is $length by $width um"
+    }
+    return [dict create name $name path $path kind strap layer $layer length $length width $width \
+        squares [expr {double($length) / $width}] share $share note $note]
+}
+
+proc qg::wiring::stack {name path layer cuts share note} {
+    if {$cuts < 1} {
+        error "quellgen wiring: via stack '$name' has no cuts"
+    }
+    return [dict create name $name path $path kind stack layer $layer cuts $cuts share $share note $note]
+}
+
+# Resistance of one element at one corner
+proc qg::wiring::resistance {element kit corner} {
+    set layer [dict get $element layer]
+    if {![dict exists $kit $corner $layer]} {
+        error "quellgen wiring: no $layer resistance at the $corner corner"
+    }
+    set unit [dict get $kit $corner $layer value]
+    if {[dict get $element kind] eq "strap"} {
+        set value [expr {$unit * [dict get $element squares]}]
+    } else {
+        set cuts [dict get $element cuts]
+        if {$cuts < 1} {
+            error "quellgen wiring: via stack '[dict get $element name]' has no cuts"
+        }
+        set value [expr {$unit / $cuts}]
+    }
+    return [expr {$value * [dict get $element share]}]
+}
+
+# Series resistance of each path at one corner
+proc qg::wiring::totals {elements kit corner} {
+    set totals [dict create forward 0.0 reverse 0.0]
+    foreach element $elements {
+        dict set totals [dict get $element path] [expr {[dict get $totals [dict get $element path]] + [resistance $element $kit $corner]}]
+    }
+    return $totals
+}
+
+# Shapes of one net and layer among a device's own
+proc qg::wiring::device_rects {geometry device frame layer net} {
+    set result {}
+    foreach shape [qg::floorplan::device_shapes $geometry $device $frame] {
+        lassign $shape shapeLayer shapeNet rect
+        if {$shapeLayer eq $layer && $shapeNet eq $net} {
+            lappend result $rect
+        }
+    }
+    return $result
+}
+
+proc qg::wiring::rect_width {rect} {
+    lassign $rect x0 y0 x1 y1
+    return [expr {min($x1 - $x0, $y1 - $y0)}]
+}
+
+# Elements of the folded string, from vdd through every stage to vss and back through the reverse diodes.
+# A strap that spreads its current evenly along its length counts half its end-to-end resistance.
+proc qg::wiring::string_elements {plan geometry frame} {
+    set elements {}
+    set emitterCuts [dict get $geometry emitter_cuts]
+    set blocks [dict get $plan blocks]
+    set placed [dict get $plan devices]
+
+    foreach block $blocks {
+        set stage [dict get $block stage]
+        set anode [dict get $block anode]
+        set cathode [dict get $block cathode]
+        set members [lmap device $placed {
+            expr {[dict exists $device block] && [dict get $device block stage] == $stage ? $device : [continue]}
+        }]
+        set length [expr {[dict get $block top] - [dict get $block bottom]}]
+
+        # straps: one a column, the full height of the block
+        foreach {side net} [list anode $anode cathode $cathode] {
+            set width 0.0
+            foreach device $members {
+                if {[dict get $device top_end] eq "block"} {
+                    set rects [device_rects $geometry $device $frame metal2 $net]
+                    set width [expr {$width + [rect_width [lindex $rects 0]]}]
+                }
+            }
+            lappend elements [strap "stage $stage $side straps" forward metal2 $length $width 0.5 \
+                "[llength $members] devices, current spread along the straps"]
+        }
+
+        # Via1 into every device: the emitter carries the anode current when tied to the base
+        set anodeCuts 0
+        set cathodeCuts 0
+        foreach device $members {
+            set tied 0
+            foreach member [dict get $block devices] {
+                if {[dict get $member name] eq [dict get $device name]} {
+                    set tied [expr {[dict get $member emitter] eq [dict get $member base]}]
+                }
+            }
+            if {$tied} {
+                incr anodeCuts $emitterCuts
+            } else {
+                foreach rect [device_rects $geometry $device $frame via1 $anode] {
+                    incr anodeCuts [via_cuts via1 $rect]
+                }
+            }
+            foreach rect [device_rects $geometry $device $frame via1 $cathode] {
+                incr cathodeCuts [via_cuts via1 $rect]
+            }
+        }
+        lappend elements [stack "stage $stage anode Via1" forward via1 $anodeCuts 1.0 "emitter or base cuts of [llength $members] devices"]
+        lappend elements [stack "stage $stage cathode Via1" forward via1 $cathodeCuts 1.0 "collector cuts of [llength $members] devices"]
+
+        # Via2 onto the rail where the stage ends on vdd or vss
+        foreach net [list $anode $cathode] {
+            if {$net ni {vdd vss}} {
+                continue
+            }
+            set cuts 0
+            foreach device $members {
+                foreach rect [device_rects $geometry $device $frame via2 $net] {
+                    incr cuts [via_cuts via2 $rect]
+                }
+            }
+            lappend elements [stack "stage $stage Via2 to $net" forward via2 $cuts 1.0 "Metal3 window of $net"]
+        }
+    }
+
+    # buses between the blocks of a half carry the stage current sideways by one column at most
+    lassign [qg::floorplan::device_size $geometry] deviceLength thickness
+    set columns [dict get $plan columns]
+    set endMargin [qg::floorplan::end_margin $geometry]
+    set busHeight [expr {2 * ($endMargin - [qg::rule Mn_e])}]
+    foreach upper $blocks {
+        foreach lower $blocks {
+            if {[dict get $upper half] eq [dict get $lower half] && abs([dict get $upper bottom] - [dict get $lower top]) < 1e-6} {
+                set node [expr {[dict get $upper entry] eq "top" ? [dict get $upper cathode] : [dict get $upper anode]}]
+                lappend elements [strap "bus $node" forward metal2 $thickness [expr {$busHeight * $columns}] 1.0 \
+                    "one column sideways, over $columns columns"]
+            }
+        }
+    }
+
+    # return plate: down under the left half, then across to the right half
+    lassign [dict get $plan left] leftBottom leftTop
+    lassign [dict get $plan right] rightBottom rightTop
+    set plateSpace [qg::rule Mn_f]
+    set floor [dict get $plan margin]
+    set lowTop [expr {$rightBottom + $endMargin - $plateSpace}]
+    set highTop [expr {$leftBottom + $endMargin - $plateSpace}]
+    set halfWidth [expr {$columns * $thickness}]
+    set turn [dict get [lindex $blocks [expr {[llength $blocks] / 2}]] anode]
+    if {$highTop > $lowTop} {
+        lappend elements [strap "plate $turn, under the left half" forward metal2 [expr {$highTop - $lowTop}] $halfWidth 1.0 \
+            "down from the left half to the full-width piece"]
+    }
+    lappend elements [strap "plate $turn, across" forward metal2 [expr {[dict get $plan right_x] - [dict get $plan left_x]}] \
+        [expr {$lowTop - $floor}] 1.0 "centre of the left half to centre of the right half"]
+
+    # reverse diodes: vss up the connector from the last stage's outer cathode strap, then along each device
+    set reverse [lmap device $placed {expr {[dict exists $device reverse] ? $device : [continue]}}]
+    if {[llength $reverse]} {
+        set anodeWidth 0.0
+        set anodeCuts 0
+        set cathodeCuts 0
+        set railCuts 0
+        foreach device $reverse {
+            set anodeWidth [expr {$anodeWidth + [rect_width [lindex [device_rects $geometry $device $frame metal2 vss] 0]]}]
+            incr anodeCuts $emitterCuts
+            foreach rect [device_rects $geometry $device $frame via1 vdd] {
+                incr cathodeCuts [via_cuts via1 $rect]
+            }
+            foreach rect [device_rects $geometry $device $frame via2 vdd] {
+                incr railCuts [via_cuts via2 $rect]
+            }
+        }
+        lassign [dict get $geometry outline] ox0 oy0 ox1 oy1
+        lappend elements [strap "reverse anode straps" reverse metal2 [expr {$ox1 - $ox0}] $anodeWidth 0.5 \
+            "[llength $reverse] devices, current spread along the straps"]
+        lappend elements [stack "reverse anode Via1" reverse via1 $anodeCuts 1.0 "emitter cuts of [llength $reverse] devices"]
+        lappend elements [stack "reverse cathode Via1" reverse via1 $cathodeCuts 1.0 "collector cuts of [llength $reverse] devices"]
+
+        # connector on vss, and Via2 to vdd over the cathode straps and the vdd connector
+        foreach shape [qg::floorplan::bus_shapes $geometry $plan $frame] {
+            lassign $shape layer net rect
+            lassign $rect x0 y0 x1 y1
+            if {$y0 < $rightTop - 1e-6} {
+                continue
+            }
+            if {$layer eq "metal2" && $net eq "vss"} {
+                lappend elements [strap "reverse vss connector" reverse metal2 [expr {$y1 - $y0}] [expr {$x1 - $x0}] 0.5 \
+                    "two thirds of the current run most of its length"]
+            }
+            if {$layer eq "via2" && $net eq "vdd"} {
+                incr railCuts [via_cuts via2 $rect]
+            }
+        }
+        lappend elements [stack "reverse Via2 to vdd" reverse via2 $railCuts 1.0 "Metal3 window of vdd over the reverse diodes"]
+
+        # the connector lands on the top device of the last stage's outer column, whose Via2 reaches vss
+        set last [lindex $blocks end]
+        set cuts 0
+        foreach device $placed {
+            if {[dict exists $device block] && [dict get $device block stage] == [dict get $last stage]
+                    && [dict get $device outer_right] && [dict get $device top_end] eq "block"} {
+                foreach rect [device_rects $geometry $device $frame via2 vss] {
+                    incr cuts [via_cuts via2 $rect]
+                }
+            }
+        }
+        lappend elements [stack "reverse Via2 to vss" reverse via2 $cuts 1.0 "Metal3 window of vss on the outer cathode strap"]
+    }
+    return $elements
+}
+
+# ngspice library of the series resistances, one section a res corner, with every element listed
+proc qg::wiring::write {cell elements kit path} {
+    variable variants
+    set lines [list "* $cell wiring resistance: generated by `quellgen build $cell` (src/wiring.tcl) from the drawn geometry, do not edit"]
+    lappend lines "* sheet and cut resistances from the kit's Magic extraction rules"
+    dict for {corner name} $variants {
+        foreach layer {metal1 metal2 via1 via2} {
+            set entry [dict get $kit $corner $layer]
+            set unit [expr {[string match via* $layer] ? "ohm a cut" : "ohm/sq"}]
+            lappend lines "*   $corner $layer [dict get $entry value] $unit, [kit_path [dict get $entry file]] line [dict get $entry line]"
+        }
+    }
+    lappend lines "* elements: path, geometry and resistance (ohm) at typ, wcs and bcs"
+    foreach element $elements {
+        if {[dict get $element kind] eq "strap"} {
+            set shape [format "%s %.2f x %.2f um, %.3f sq" [dict get $element layer] [dict get $element length] \
+                [dict get $element width] [dict get $element squares]]
+        } else {
+            set shape "[dict get $element layer] [dict get $element cuts] cuts"
+        }
+        set values [lmap corner [dict keys $variants] {format %.4f [resistance $element $kit $corner]}]
+        set share [expr {[dict get $element share] < 1 ? ", half counted" : ""}]
+        lappend lines "*   [dict get $element path]: [dict get $element name]: $shape$share ([dict get $element note]): [join $values {, }]"
+    }
+    foreach corner [dict keys $variants] {
+        set totals [totals $elements $kit $corner]
+        lappend lines "" ".lib $corner"
+        lappend lines [format ".param wire_forward = %.4f" [dict get $totals forward]]
+        lappend lines [format ".param wire_reverse = %.4f" [dict get $totals reverse]]
+        lappend lines ".endl $corner"
+    }
+    file mkdir [file dirname $path]
+    qg::write_file "[join $lines \n]\n" $path
+    return [totals $elements $kit typ]
+}
+
+# A kit file's path from the kit's own folder
+proc qg::wiring::kit_path {path} {
+    if {[info exists ::env(PDK_ROOT)] && [string first $::env(PDK_ROOT)/ $path] == 0} {
+        return [string range $path [string length $::env(PDK_ROOT)/] end]
+    }
+    return $path
+}
+
+# The .lib line of one res corner, after checking that the library holds it
+proc qg::wiring::section {path corner} {
+    variable variants
+    if {![dict exists $variants $corner]} {
+        error "quellgen wiring: no wiring section for the res corner '$corner'"
+    }
+    if {![file readable $path]} {
+        error "quellgen wiring: $path is missing, run `quellgen build` first"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line "^\\.lib $corner\$" $text]} {
+        error "quellgen wiring: $path has no section $corner"
+    }
+    return ".lib $path $corner"
+}

@@ -1,0 +1,156 @@
+# Bench runner tests
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+namespace eval ::bench_test {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable cases [file join $root tests cases spice]
+    variable scratch [file join [temporaryDirectory] bench]
+}
+file delete -force $bench_test::scratch
+file mkdir $bench_test::scratch
+foreach bench_file {files spice} {
+    source [file join $bench_test::root src $bench_file.tcl]
+}
+
+proc ::bench_test::progress {message} {
+    puts "bench: $message"
+    flush stdout
+}
+
+proc ::bench_test::failure {script} {
+    if {[catch {uplevel 1 $script} message]} {
+        return $message
+    }
+    return "no error"
+}
+
+proc ::bench_test::case {name} {
+    variable cases
+    return [file join $cases $name]
+}
+
+# deck assembly
+test bench-1.1 {lines go in before .end, after the deck's own defaults} -body {
+    bench_test::progress "deck assembly"
+    set text [qg::spice::compose [bench_test::case divider.sp] {{.param dir=-1} {.include header.spice}}]
+    set lines [split [string trimright $text] \n]
+    list [lindex $lines 0] [lrange $lines end-2 end]
+} -result {{divider test deck} {{.param dir=-1} {.include header.spice} .end}}
+
+test bench-1.2 {a deck without a title line fails} -body {
+    bench_test::failure {qg::spice::compose [bench_test::case untitled.sp] {}}
+} -match glob -result {*untitled.sp has no title line*}
+
+test bench-1.3 {a deck that does not close with .end fails} -body {
+    bench_test::failure {qg::spice::compose [bench_test::case unended.sp] {}}
+} -match glob -result {*unended.sp does not close with .end*}
+
+test bench-1.4 {a missing deck fails} -body {
+    bench_test::failure {qg::spice::compose [bench_test::case absent.sp] {}}
+} -match glob -result {*the deck *absent.sp is missing*}
+
+# printed figures
+test bench-2.1 {figures are read by name} -body {
+    bench_test::progress "printed figures"
+    qg::spice::figures "leak_na = 0.438\nother = 3\nvclamp_v = 3.7263\n" {leak_na vclamp_v} here
+} -result {leak_na 0.438 vclamp_v 3.7263}
+
+test bench-2.2 {a figure that is not printed fails} -body {
+    bench_test::failure {qg::spice::figures "leak_na = 0.438\n" {leak_na vclamp_v} here}
+} -match glob -result {*here printed no vclamp_v*}
+
+test bench-2.3 {a figure printed twice fails} -body {
+    bench_test::failure {qg::spice::figures "vpeak_v = 8.2\nvpeak_v = 8.3\n" {vpeak_v} here}
+} -match glob -result {*vpeak_v is printed twice*}
+
+test bench-2.4 {an empty, garbled or nan figure fails} -body {
+    list [bench_test::failure {qg::spice::figures "vpeak_v = \n" {vpeak_v} here}] \
+        [bench_test::failure {qg::spice::figures "vpeak_v = 8.2V\n" {vpeak_v} here}] \
+        [bench_test::failure {qg::spice::figures "vpeak_v = nan\n" {vpeak_v} here}]
+} -match glob -result {{*printed no vpeak_v*} {*vpeak_v = 8.2V in here is not a number*} {*vpeak_v = nan in here is not a number*}}
+
+# failed simulations in a log
+test bench-3.1 {an aborted transient is found} -body {
+    bench_test::progress "failed simulations"
+    qg::spice::failure "Doing analysis\ndoAnalyses: TRAN:  Timestep too small; time = 3.3e-09\ntran simulation(s) aborted\nvpeak_v = 6.2\n"
+} -result {doAnalyses: TRAN:  Timestep too small; time = 3.3e-09 | tran simulation(s) aborted}
+
+test bench-3.2 {a failed measure and a missing subcircuit are found} -body {
+    list [qg::spice::failure " meas tran peak max across failed!\n"] [qg::spice::failure "Error: unknown subckt: xdut vdd 0 nokit\n"]
+} -result {{meas tran peak max across failed!} {Error: unknown subckt: xdut vdd 0 nokit}}
+
+test bench-3.3 {a singular matrix is a failure only where gmin stepping fails} -body {
+    list [qg::spice::failure "Warning: singular matrix:  check nodes a and b\nNote: Dynamic gmin stepping completed\n"] \
+        [qg::spice::failure "Warning: singular matrix:  check nodes a and b\nWarning: Dynamic gmin stepping failed\n"]
+} -result {{} {Warning: Dynamic gmin stepping failed}}
+
+test bench-3.4 {a clean log has no failure} -body {
+    qg::spice::failure "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nleak_na = 0.43\n"
+} -result {}
+
+# substrate tap
+test bench-4.1 {every npn13G2 substrate pin meets vss through one ammeter} -body {
+    bench_test::progress "substrate tap"
+    set output [file join $bench_test::scratch tapped.spice]
+    set count [qg::spice::tap_substrate [bench_test::case two_stage.spice] two_stage $output]
+    set handle [open $output]
+    set text [read $handle]
+    close $handle
+    list $count [regexp -all -line {^X\S+ \S+ \S+ \S+ qg_substrate npn13g2} $text] \
+        [regexp -line {^vqg_substrate qg_substrate vss 0$} $text] [regexp -line {^R1 n1 vss 1k$} $text]
+} -result {3 3 1 1}
+
+test bench-4.2 {devices on two substrate nets fail} -body {
+    bench_test::failure {qg::spice::tap_substrate [bench_test::case two_grounds.spice] two_grounds \
+        [file join $bench_test::scratch grounds.spice]}
+} -match glob -result {*tap the substrate on more than one net (vss iovss)*}
+
+test bench-4.3 {a cell with no npn13G2 fails} -body {
+    bench_test::failure {qg::spice::tap_substrate [bench_test::case two_stage.spice] resistor_only \
+        [file join $bench_test::scratch none.spice]}
+} -match glob -result {*resistor_only in *two_stage.spice holds no npn13G2*}
+
+test bench-4.4 {a missing netlist fails} -body {
+    bench_test::failure {qg::spice::tap_substrate [bench_test::case absent.spice] two_stage \
+        [file join $bench_test::scratch absent.spice]}
+} -match glob -result {*the netlist *absent.spice is missing*}
+
+# ngspice runs
+test bench-5.1 {a deck that runs gives its figure} -body {
+    bench_test::progress "ngspice runs"
+    set text [qg::spice::compose [bench_test::case divider.sp] {}]
+    qg::spice::run [file join $bench_test::scratch divider] $text {half_v}
+} -result {half_v 0.6}
+
+test bench-5.2 {a deck that names an unknown subcircuit fails} -body {
+    set text [qg::spice::compose [bench_test::case unknown_cell.sp] {}]
+    bench_test::failure {qg::spice::run [file join $bench_test::scratch unknown] $text {half_v}}
+} -match glob -result {*quellgen spice: ngspice*}
+
+test bench-5.3 {the command bench outside a signoff run fails} -body {
+    set saved [array get ::env SIGNOFF_*]
+    foreach name [array names ::env SIGNOFF_*] {
+        unset ::env($name)
+    }
+    set status [catch {exec tclsh [file join $bench_test::root benches bench.tcl] dc qg_string4} message]
+    array set ::env $saved
+    list $status [string match {*SIGNOFF_DIR is not set*} $message]
+} -result {1 1}
+
+test bench-5.4 {an unknown bench kind fails} -body {
+    set saved [array get ::env SIGNOFF_*]
+    set ::env(SIGNOFF_DIR) $bench_test::scratch
+    set ::env(SIGNOFF_HEADER) [bench_test::case divider.sp]
+    set ::env(SIGNOFF_NETLIST) [bench_test::case two_stage.spice]
+    set ::env(SIGNOFF_RES) typ
+    set status [catch {exec tclsh [file join $bench_test::root benches bench.tcl] ac qg_string4} message]
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_RES} {
+        unset ::env($name)
+    }
+    array set ::env $saved
+    list $status [string match {*no bench kind ac*} $message]
+} -result {1 1}
+
+cleanupTests

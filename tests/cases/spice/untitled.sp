@@ -1,0 +1,3 @@
+.param x=1
+v1 a 0 1
+.end

@@ -1,0 +1,172 @@
+# Wiring resistance tests
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+namespace eval ::wiring_test {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable cases [file join $root tests cases wiring]
+    variable kitFile [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2-extract.tech]
+}
+foreach wiring_file {files rules ring floorplan wiring} {
+    source [file join $wiring_test::root src $wiring_file.tcl]
+}
+qg::rules::load [file join $wiring_test::root build rules.tcl]
+
+proc ::wiring_test::progress {message} {
+    puts "wiring: $message"
+    flush stdout
+}
+
+proc ::wiring_test::failure {script} {
+    if {[catch {uplevel 1 $script} message]} {
+        return $message
+    }
+    return "no error"
+}
+
+# the built cell's plan, geometry and elements
+proc ::wiring_test::elements {} {
+    variable root
+    foreach needed {build/ring.tcl build/devices/npn13G2_nx10.tcl build/gds/qg_string4.plan.tcl} {
+        if {![file readable [file join $root $needed]]} {
+            error "wiring test: $needed is missing, run `make cell` first"
+        }
+    }
+    qg::ring::load [file join $root build ring.tcl]
+    source [file join $root build devices npn13G2_nx10.tcl]
+    source [file join $root build gds qg_string4.plan.tcl]
+    return [qg::wiring::string_elements $::qg::plan(qg_string4) $::qg::device::geometry(npn13G2_nx10) $::qg::ring::frame]
+}
+
+proc ::wiring_test::element {elements name} {
+    foreach element $elements {
+        if {[dict get $element name] eq $name} {
+            return $element
+        }
+    }
+    error "wiring test: no element '$name'"
+}
+
+# kit values
+test wiring-1.1 {the kit's three variants give metal2 and via1 with file and line} -body {
+    wiring_test::progress "kit sheet and cut resistances"
+    set kit [qg::wiring::read_kit $wiring_test::kitFile]
+    list [dict get $kit typ metal2 value] [dict get $kit wcs metal2 value] [dict get $kit bcs metal2 value] \
+        [dict get $kit typ via1 value] [dict get $kit wcs via1 value] [dict get $kit bcs via1 value] \
+        [expr {[dict get $kit typ metal2 line] > 0}] [file tail [dict get $kit typ metal2 file]]
+} -result {0.088 0.103 0.073 9.0 20.0 5.0 1 ihp-sg13g2-extract.tech}
+
+test wiring-1.2 {a garbled sheet value fails with its line} -body {
+    wiring_test::failure {qg::wiring::read_kit [file join $wiring_test::cases garbled.tech]}
+} -match glob -result {*garbled.tech line 3: cannot read the resistance of metal2*}
+
+test wiring-1.3 {a variant without via2 fails} -body {
+    wiring_test::failure {qg::wiring::read_kit [file join $wiring_test::cases no_via2.tech]}
+} -match glob -result {*gives no via2 resistance for the (lrhc) variant (bcs corner)*}
+
+test wiring-1.4 {a missing kit file fails} -body {
+    wiring_test::failure {qg::wiring::read_kit [file join $wiring_test::cases absent.tech]}
+} -match glob -result {*extraction rules*absent.tech are missing*}
+
+test wiring-1.5 {the good copy reads back} -body {
+    dict get [qg::wiring::read_kit [file join $wiring_test::cases good.tech]] typ metal2 value
+} -result 0.088
+
+# cut counts
+# A collector via row of XQS1_1 is 18.41 x 0.2 um as a Magic region (the cut row grown by 5 nm).
+# Along: (18.41 - 2*0.005 + 0.22) / (0.19 + 0.22) = 45.4, so 45 cuts; across: one row.
+test wiring-2.1 {a collector via row against the hand count} -body {
+    wiring_test::progress "cut counts"
+    qg::wiring::via_cuts via1 {5.735 157.12 5.935 175.53}
+} -result 45
+
+# A 2 x 2 um Via2 region is large, so the 0.29 um spacing holds: (2 - 0.01 + 0.29) / 0.48 = 4.75, 4 x 4.
+test wiring-2.2 {a large region takes the wider spacing} -body {
+    list [qg::wiring::via_cuts via2 {0 0 2 2}] [qg::wiring::via_cuts via2 {0 0 1.42 1.42}]
+} -result {16 9}
+
+test wiring-2.3 {a region narrower than one cut has none} -body {
+    qg::wiring::via_cuts via1 {0 0 0.15 5}
+} -result 0
+
+test wiring-2.4 {the drawn GDS holds the counted cuts of one row} -body {
+    set gds [file join $wiring_test::root build gds qg_string4.gds]
+    if {![file readable $gds]} {
+        error "wiring test: $gds is missing, run `make cell` first"
+    }
+    set output [exec klayout -zz -r [file join $wiring_test::cases count_cuts.py] -rd gds=$gds -rd layer=19 \
+        -rd window=5.735,157.12,5.935,175.53 2>@1]
+    regexp {cuts = (\d+)} $output -> drawn
+    set drawn
+} -result 45
+
+# elements and their resistance
+# Stage 1's cathode straps: five columns of 2.77 um, 70.05 um long, so 70.05 / 13.85 = 5.058 squares.
+# At 0.088 ohm/sq that is 0.445 ohm end to end, and half of it, 0.2225 ohm, is counted because the
+# current leaves evenly along the straps. Its collector vias: 15 devices of 45 cuts, 9 ohm / 675 = 0.01333 ohm.
+test wiring-3.1 {one strap against the hand calculation} -body {
+    wiring_test::progress "strap and stack of stage 1"
+    set kit [qg::wiring::read_kit $wiring_test::kitFile]
+    set strap [wiring_test::element [wiring_test::elements] "stage 1 cathode straps"]
+    format %.4f [qg::wiring::resistance $strap $kit typ]
+} -result 0.2225
+
+test wiring-3.2 {one via stack against the hand calculation} -body {
+    set kit [qg::wiring::read_kit $wiring_test::kitFile]
+    set stack [wiring_test::element [wiring_test::elements] "stage 1 cathode Via1"]
+    list [dict get $stack cuts] [format %.5f [qg::wiring::resistance $stack $kit typ]]
+} -result {675 0.01333}
+
+test wiring-3.3 {a stack of zero cuts fails} -body {
+    wiring_test::failure {qg::wiring::stack "empty" forward via1 0 1.0 "none"}
+} -match glob -result {*via stack 'empty' has no cuts*}
+
+test wiring-3.4 {a stack whose cuts were lost fails when it is priced} -body {
+    set kit [qg::wiring::read_kit $wiring_test::kitFile]
+    wiring_test::failure {qg::wiring::resistance {name lost kind stack layer via1 cuts 0 share 1.0} $kit typ}
+} -match glob -result {*via stack 'lost' has no cuts*}
+
+test wiring-3.5 {a strap of no width fails} -body {
+    wiring_test::failure {qg::wiring::strap "thin" forward metal2 10 0 1.0 "none"}
+} -match glob -result {*strap 'thin' is 10 by 0 um*}
+
+test wiring-3.6 {paths add up apart} -body {
+    set kit [dict create typ [dict create metal2 {value 0.1} via1 {value 10.0}]]
+    set elements [list [qg::wiring::strap a forward metal2 10 1 1.0 x] [qg::wiring::stack b reverse via1 4 1.0 x] \
+        [qg::wiring::strap c forward metal2 5 1 0.5 x]]
+    dict map {path value} [qg::wiring::totals $elements $kit typ] {format %.3f $value}
+} -result {forward 1.250 reverse 2.500}
+
+test wiring-3.7 {the worst corner is the high-resistance one on both paths} -body {
+    set kit [qg::wiring::read_kit $wiring_test::kitFile]
+    set elements [wiring_test::elements]
+    set forward [lmap corner {bcs typ wcs} {dict get [qg::wiring::totals $elements $kit $corner] forward}]
+    set reverse [lmap corner {bcs typ wcs} {dict get [qg::wiring::totals $elements $kit $corner] reverse}]
+    list [expr {[lindex $forward 0] < [lindex $forward 1] && [lindex $forward 1] < [lindex $forward 2]}] \
+        [expr {[lindex $reverse 0] < [lindex $reverse 1] && [lindex $reverse 1] < [lindex $reverse 2]}]
+} -result {1 1}
+
+# the library the benches read
+test wiring-4.1 {an unknown res corner fails} -body {
+    wiring_test::failure {qg::wiring::section [file join $wiring_test::root build wiring qg_string4.lib] nokit}
+} -match glob -result {*no wiring section for the res corner 'nokit'*}
+
+test wiring-4.2 {a missing library fails} -body {
+    wiring_test::failure {qg::wiring::section [file join $wiring_test::cases absent.lib] typ}
+} -match glob -result {*absent.lib is missing*}
+
+test wiring-4.3 {a library without the corner's section fails} -body {
+    set path [file join [temporaryDirectory] partial.lib]
+    qg::write_file ".lib typ\n.param wire_forward = 1\n.endl typ\n" $path
+    set message [wiring_test::failure {qg::wiring::section $path wcs}]
+    file delete $path
+    set message
+} -match glob -result {*partial.lib has no section wcs*}
+
+test wiring-4.4 {the built library holds every corner} -body {
+    set path [file join $wiring_test::root build wiring qg_string4.lib]
+    lmap corner {typ wcs bcs} {lindex [qg::wiring::section $path $corner] end}
+} -result {typ wcs bcs}
+
+cleanupTests
