@@ -45,6 +45,11 @@ proc qg::floorplan::snap_up {value} {
     return [round [expr {ceil($value / $grid - 1e-6) * $grid}]]
 }
 
+proc qg::floorplan::snap_down {value} {
+    set grid [qg::rule grid]
+    return [round [expr {floor($value / $grid + 1e-6) * $grid}]]
+}
+
 # Length of a device's end that holds no terminal metal, where buses run
 proc qg::floorplan::end_margin {geometry} {
     return [round [expr {[lindex [dict get $geometry emitter] 0] - [lindex [dict get $geometry outline] 0]}]]
@@ -91,7 +96,7 @@ proc qg::floorplan::stages {devices} {
 }
 
 # Plan a folded string: the first half of the stages runs down the left half from vdd, the second
-# half climbs the right half to vss, and the reverse diodes sit above the right half
+# half climbs the right half to vss, and a row of reverse diodes tops each half
 proc qg::floorplan::string_plan {geometry devices frame} {
     lassign [stages $devices] stages reverse
     set count [llength $stages]
@@ -140,17 +145,25 @@ proc qg::floorplan::string_plan {geometry devices frame} {
     set leftX [round [expr {$margin + $spare}]]
     set rightX [round [expr {$leftX + $columns * $thickness + $plateSpace}]]
 
-    # heights: the left half ends under vdd's Metal3, the right half under vss's Metal3
-    set vddTop [lindex [dict get $frame rails vdd Metal3] end end]
+    # heights: a row of reverse diodes tops each half, and stage 1 takes vdd through the left row's
+    # cathode straps, so the left row must be full
+    set reverseCount [llength $reverse]
+    if {$reverseCount < $columns || $reverseCount > 2 * $columns} {
+        error "quellgen floorplan: $reverseCount reverse diodes, but the rows above the halves take $columns to [expr {2 * $columns}]"
+    }
+
+    # the halves end low enough that the left row's vss straps reach vss's Metal3 with four rows of Via2
     set vssTop [lindex [dict get $frame rails vss Metal3] end end]
-    set leftTop $vddTop
-    set rightTop $vssTop
+    set viaBand [expr {2 * [qg::rule Vn_c] + 4 * [qg::rule Vn_a] + 3 * [qg::rule Vn_b1]}]
+    set halfTop [snap_down [expr {$vssTop - 2 * [qg::rule Vn_c1] - $viaBand - $endMargin}]]
+    set rowTop [expr {$halfTop + $length}]
+    if {$rowTop > $height} {
+        error "quellgen floorplan: the reverse diodes reach [round $rowTop] um, above the cell's $height um"
+    }
+    set leftTop $halfTop
+    set rightTop $halfTop
     set leftBottom [round [expr {$leftTop - $halfHeight}]]
     set rightBottom [round [expr {$rightTop - $halfHeight}]]
-    set reverseTop [expr {$rightTop + [llength $reverse] * $thickness}]
-    if {$reverseTop > $height} {
-        error "quellgen floorplan: [llength $reverse] reverse diodes reach [round $reverseTop] um, above the cell's $height um"
-    }
     if {$rightBottom + $endMargin - $plateSpace <= $margin || $leftBottom < 0} {
         error "quellgen floorplan: the halves leave no room for the return plate"
     }
@@ -208,15 +221,22 @@ proc qg::floorplan::string_plan {geometry devices frame} {
         }
     }
 
-    # reverse diodes above the right half, alternately flipped so that neighbours share straps
-    set reverseX [expr {$rightX + $columns * $thickness - $length}]
-    set row 0
+    # reverse diodes turned the other way from the stage rows below, so that their vdd straps stand on
+    # stage 1's and their vss straps on stage 4's; the left row fills first
+    set slot 0
     foreach device $reverse {
-        set orient [expr {$row % 2 ? "MX" : "R0"}]
-        set placement [place $geometry $orient $reverseX [expr {$rightTop + $row * $thickness}]]
+        set half [expr {$slot < $columns ? "left" : "right"}]
+        set column [expr {$slot % $columns}]
+        set x [expr {[dict get $plan ${half}_x] + $column * $thickness}]
+        set orient [expr {$column % 2 ? "R270" : "R90"}]
+        set placement [place $geometry $orient $x $halfTop]
+        set count [expr {$half eq "left" ? min($reverseCount, $columns) : $reverseCount - $columns}]
+        set row [dict create stage R half $half x [dict get $plan ${half}_x] bottom $halfTop top [round $rowTop] \
+            entry [expr {$half eq "left" ? "top" : "bottom"}] anode vss cathode vdd devices [list $device]]
         lappend placed [dict create name [dict get $device name] placement $placement anode vss cathode vdd \
-            reverse $row reverse_count [llength $reverse]]
-        incr row
+            outer_left [expr {$column == 0}] outer_right [expr {$column == $count - 1}] \
+            top_end block bottom_end block block $row reverse $slot]
+        incr slot
     }
     dict set plan devices $placed
 
@@ -306,32 +326,22 @@ proc qg::floorplan::device_shapes {geometry device frame} {
     set border [qg::rule Vn_c]
     set contact [qg::rule Cnt_a]
     set shapes {}
-    set reverse [dict exists $device reverse]
 
-    # straps: anode below the emitter's top edge, cathode above it
-    set anodeRect [list $ex0 $oy0 $ex1 $ey1]
-    set cathodeRect [list $ex0 [expr {$ey1 + $wideSpace}] $ex1 $oy1]
-    if {$reverse} {
-        set anodeRect [list $ex0 $oy0 $ox1 $ey1]
-        set cathodeRect [list $ox0 [expr {$ey1 + $wideSpace}] $ex1 $oy1]
-    }
-    set anodeCell [map $placement $anodeRect]
-    set cathodeCell [map $placement $cathodeRect]
-    if {!$reverse} {
-        lassign [map $placement [list $ox0 $oy0 $ox1 $oy1]] dx0 dy0 dx1 dy1
-        set block [dict get $device block]
-        set entry [dict get $block entry]
-        foreach end {top bottom} {
-            set kind [dict get $device ${end}_end]
-            set edge [expr {$end eq "top" ? $dy1 : $dy0}]
-            set joinAnode [expr {$kind eq "inner" || ($end eq $entry && $anode ne "vdd")}]
-            set joinCathode [expr {$kind eq "inner" || $end ne $entry}]
-            if {$joinAnode} {
-                set anodeCell [stretch $anodeCell $end $edge]
-            }
-            if {$joinCathode} {
-                set cathodeCell [stretch $cathodeCell $end $edge]
-            }
+    # straps: anode below the emitter's top edge, cathode above it, lengthened where they join
+    set anodeCell [map $placement [list $ex0 $oy0 $ex1 $ey1]]
+    set cathodeCell [map $placement [list $ex0 [expr {$ey1 + $wideSpace}] $ex1 $oy1]]
+    lassign [map $placement [list $ox0 $oy0 $ox1 $oy1]] dx0 dy0 dx1 dy1
+    set entry [dict get $device block entry]
+    foreach end {top bottom} {
+        set kind [dict get $device ${end}_end]
+        set edge [expr {$end eq "top" ? $dy1 : $dy0}]
+        set joinAnode [expr {$kind eq "inner" || $end eq $entry}]
+        set joinCathode [expr {$kind eq "inner" || $end ne $entry}]
+        if {$joinAnode} {
+            set anodeCell [stretch $anodeCell $end $edge]
+        }
+        if {$joinCathode} {
+            set cathodeCell [stretch $cathodeCell $end $edge]
         }
     }
     lappend shapes [shape metal2 $anode $anodeCell] [shape metal2 $cathode $cathodeCell]
@@ -416,17 +426,6 @@ proc qg::floorplan::stretch {rect end edge} {
 
 # Whether a strap side of the device has no neighbour, so its Via2 keeps Metal2's endcap
 proc qg::floorplan::outer_side {device placement side} {
-    if {[dict exists $device reverse]} {
-        set row [dict get $device reverse]
-        set last [expr {[dict get $device reverse_count] - 1}]
-        set orient [dict get $placement orient]
-        # R0 has the anode below, MX above
-        set below [expr {($side eq "anode") == ($orient eq "R0")}]
-        if {$below} {
-            return 0
-        }
-        return [expr {$row == $last}]
-    }
     set orient [dict get $placement orient]
     # R270 has the collector on the right, R90 on the left
     set right [expr {($side eq "cathode") == ($orient eq "R270")}]
@@ -477,65 +476,31 @@ proc qg::floorplan::bus_shapes {geometry plan frame} {
 
     # split the part under the left half at anode boundaries, where no strap comes down, so that
     # no piece needs the slits of metal wider than Slt_c
-    set slit [qg::rule Slt_c]
-    set edges [list $leftX]
-    set start $leftX
-    for {set boundary 2} {$boundary < $columns} {incr boundary 2} {
-        set x [expr {$leftX + $boundary * $thickness}]
-        set next [expr {$leftX + ($boundary + 2) * $thickness}]
-        if {$next - $start >= $slit || ($boundary + 2 >= $columns && $rightX - $plateSpace - $start >= $slit)} {
-            lappend edges $x
-            set start $x
+    if {$highTop > $lowTop} {
+        set slit [qg::rule Slt_c]
+        set edges [list $leftX]
+        set start $leftX
+        for {set boundary 2} {$boundary < $columns} {incr boundary 2} {
+            set x [expr {$leftX + $boundary * $thickness}]
+            set next [expr {$leftX + ($boundary + 2) * $thickness}]
+            if {$next - $start >= $slit || ($boundary + 2 >= $columns && $rightX - $plateSpace - $start >= $slit)} {
+                lappend edges $x
+                set start $x
+            }
         }
-    }
-    lappend edges [expr {$rightX - $plateSpace + $plateSpace / 2.0}]
-    foreach {from} [lrange $edges 0 end-1] {to} [lrange $edges 1 end] {
-        set x0 [expr {$from == $leftX ? $leftX : $from + $plateSpace / 2.0}]
-        set x1 [expr {$to - $plateSpace / 2.0}]
-        if {$x1 - $x0 >= $slit} {
-            error "quellgen floorplan: a piece of the return plate is [round [expr {$x1 - $x0}]] um wide, not under $slit um"
+        lappend edges [expr {$rightX - $plateSpace + $plateSpace / 2.0}]
+        foreach {from} [lrange $edges 0 end-1] {to} [lrange $edges 1 end] {
+            set x0 [expr {$from == $leftX ? $leftX : $from + $plateSpace / 2.0}]
+            set x1 [expr {$to - $plateSpace / 2.0}]
+            if {$x1 - $x0 >= $slit} {
+                error "quellgen floorplan: a piece of the return plate is [round [expr {$x1 - $x0}]] um wide, not under $slit um"
+            }
+            lappend shapes [shape metal2 $turn [list $x0 $lowTop $x1 $highTop]]
         }
-        lappend shapes [shape metal2 $turn [list $x0 $lowTop $x1 $highTop]]
     }
 
     # substrate ties of the two halves meet across the gap
     lappend shapes [shape metal1 vss [list [expr {$leftX + $halfWidth}] [expr {max($leftBottom, $rightBottom)}] $rightX [expr {min($leftTop, $rightTop)}]]]
-
-    # reverse diode connectors: vdd up its left end, vss down its right end
-    set reverse [lmap device [dict get $plan devices] {expr {[dict exists $device reverse] ? $device : [continue]}}]
-    if {[llength $reverse]} {
-        set first [dict get [lindex $reverse 0] placement]
-        set last [dict get [lindex $reverse end] placement]
-        lassign [map $first [list $ox0 $oy0 $ox1 $oy1]] fx0 fy0 fx1 fy1
-        lassign [map $last [list $ox0 $oy0 $ox1 $oy1]] lx0 ly0 lx1 ly1
-        lassign [map $first [list $ex0 $ey0 $ex1 $ey1]] emitterX0 - emitterX1 -
-        set cathodes {}
-        set anodes {}
-        foreach shape [device_shapes_of $geometry $reverse $frame] {
-            lassign $shape layer net rect
-            if {$layer ne "metal2"} {
-                continue
-            }
-            if {$net eq "vdd"} {
-                lappend cathodes $rect
-            } else {
-                lappend anodes $rect
-            }
-        }
-        set vddLow [tcl::mathfunc::min {*}[lmap rect $cathodes {lindex $rect 1}]]
-        set vddHigh [tcl::mathfunc::max {*}[lmap rect $cathodes {lindex $rect 3}]]
-        set vssHigh [tcl::mathfunc::max {*}[lmap rect $anodes {lindex $rect 3}]]
-        set vddConnector [list $fx0 $vddLow [expr {$emitterX0 - $wideSpace}] $vddHigh]
-        lappend shapes [shape metal2 vdd $vddConnector]
-        lappend shapes [shape metal2 vss [list [expr {$emitterX1 + $wideSpace}] $fy0 $fx1 $vssHigh]]
-        set endcap [qg::rule Vn_c1]
-        foreach window [windows $frame vdd] {
-            set clipped [clip_y [list [expr {$fx0 + $endcap}] [expr {$vddLow + $endcap}] [expr {$emitterX0 - $wideSpace - $endcap}] [expr {$vddHigh - $endcap}]] {*}$window]
-            if {[llength $clipped]} {
-                lappend shapes [shape via2 vdd $clipped]
-            }
-        }
-    }
 
     # ties of the substrate to vss under the last stage's cathode straps
     lappend shapes {*}[tie_vias $geometry $plan $frame]

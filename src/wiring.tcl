@@ -151,77 +151,111 @@ proc qg::wiring::rect_width {rect} {
     return [expr {min($x1 - $x0, $y1 - $y0)}]
 }
 
+# Via1 cuts into the anode and the cathode of a set of devices. The emitter carries the anode current
+# when it is tied to the base, so its own cuts count then, and the base cuts otherwise.
+proc qg::wiring::device_cuts {geometry frame members} {
+    set anodeCuts 0
+    set cathodeCuts 0
+    foreach device $members {
+        set tied 0
+        foreach member [dict get $device block devices] {
+            if {[dict get $member name] eq [dict get $device name]} {
+                set tied [expr {[dict get $member emitter] eq [dict get $member base]}]
+            }
+        }
+        if {$tied} {
+            incr anodeCuts [dict get $geometry emitter_cuts]
+        } else {
+            foreach rect [device_rects $geometry $device $frame via1 [dict get $device anode]] {
+                incr anodeCuts [via_cuts via1 $rect]
+            }
+        }
+        foreach rect [device_rects $geometry $device $frame via1 [dict get $device cathode]] {
+            incr cathodeCuts [via_cuts via1 $rect]
+        }
+    }
+    return [list $anodeCuts $cathodeCuts]
+}
+
+# Via2 cuts of one net over a set of devices
+proc qg::wiring::rail_cuts {geometry frame members net} {
+    set cuts 0
+    foreach device $members {
+        foreach rect [device_rects $geometry $device $frame via2 $net] {
+            incr cuts [via_cuts via2 $rect]
+        }
+    }
+    return $cuts
+}
+
+# Total width of one strap a device
+proc qg::wiring::strap_width {geometry frame members net} {
+    set width 0.0
+    foreach device $members {
+        set width [expr {$width + [rect_width [lindex [device_rects $geometry $device $frame metal2 $net] 0]]}]
+    }
+    return $width
+}
+
 # Elements of the folded string, from vdd through every stage to vss and back through the reverse diodes.
 # A strap that spreads its current evenly along its length counts half its end-to-end resistance.
 proc qg::wiring::string_elements {plan geometry frame} {
     set elements {}
-    set emitterCuts [dict get $geometry emitter_cuts]
     set blocks [dict get $plan blocks]
     set placed [dict get $plan devices]
+    set reverse [lmap device $placed {expr {[dict exists $device reverse] ? $device : [continue]}}]
+    set leftRow [lmap device $reverse {expr {[dict get $device block half] eq "left" ? $device : [continue]}}]
+    lassign [qg::floorplan::device_size $geometry] deviceLength thickness
 
     foreach block $blocks {
         set stage [dict get $block stage]
         set anode [dict get $block anode]
         set cathode [dict get $block cathode]
         set members [lmap device $placed {
-            expr {[dict exists $device block] && [dict get $device block stage] == $stage ? $device : [continue]}
+            expr {![dict exists $device reverse] && [dict get $device block stage] == $stage ? $device : [continue]}
         }]
+        set first [lmap device $members {expr {[dict get $device top_end] eq "block" ? $device : [continue]}}]
         set length [expr {[dict get $block top] - [dict get $block bottom]}]
 
         # straps: one a column, the full height of the block
         foreach {side net} [list anode $anode cathode $cathode] {
-            set width 0.0
-            foreach device $members {
-                if {[dict get $device top_end] eq "block"} {
-                    set rects [device_rects $geometry $device $frame metal2 $net]
-                    set width [expr {$width + [rect_width [lindex $rects 0]]}]
-                }
-            }
-            lappend elements [strap "stage $stage $side straps" forward metal2 $length $width 0.5 \
-                "[llength $members] devices, current spread along the straps"]
+            lappend elements [strap "stage $stage $side straps" forward metal2 $length \
+                [strap_width $geometry $frame $first $net] 0.5 "[llength $members] devices, current spread along the straps"]
         }
-
-        # Via1 into every device: the emitter carries the anode current when tied to the base
-        set anodeCuts 0
-        set cathodeCuts 0
-        foreach device $members {
-            set tied 0
-            foreach member [dict get $block devices] {
-                if {[dict get $member name] eq [dict get $device name]} {
-                    set tied [expr {[dict get $member emitter] eq [dict get $member base]}]
-                }
-            }
-            if {$tied} {
-                incr anodeCuts $emitterCuts
-            } else {
-                foreach rect [device_rects $geometry $device $frame via1 $anode] {
-                    incr anodeCuts [via_cuts via1 $rect]
-                }
-            }
-            foreach rect [device_rects $geometry $device $frame via1 $cathode] {
-                incr cathodeCuts [via_cuts via1 $rect]
-            }
-        }
+        lassign [device_cuts $geometry $frame $members] anodeCuts cathodeCuts
         lappend elements [stack "stage $stage anode Via1" forward via1 $anodeCuts 1.0 "emitter or base cuts of [llength $members] devices"]
         lappend elements [stack "stage $stage cathode Via1" forward via1 $cathodeCuts 1.0 "collector cuts of [llength $members] devices"]
 
-        # Via2 onto the rail where the stage ends on vdd or vss
-        foreach net [list $anode $cathode] {
-            if {$net ni {vdd vss}} {
-                continue
-            }
-            set cuts 0
-            foreach device $members {
-                foreach rect [device_rects $geometry $device $frame via2 $net] {
-                    incr cuts [via_cuts via2 $rect]
-                }
-            }
-            lappend elements [stack "stage $stage Via2 to $net" forward via2 $cuts 1.0 "Metal3 window of $net"]
+        # the last stage reaches vss's Metal3 over its own top row
+        if {$cathode eq "vss"} {
+            lappend elements [stack "stage $stage Via2 to vss" forward via2 [rail_cuts $geometry $frame $members vss] 1.0 \
+                "Metal3 window of vss"]
         }
     }
 
+    # stage 1 takes vdd down the left row's cathode straps from the middle of their Via2
+    if {![llength $leftRow]} {
+        error "quellgen wiring: no reverse diodes above the left half, so stage 1 has no way to vdd"
+    }
+    set low {}
+    set high {}
+    foreach device $leftRow {
+        foreach rect [device_rects $geometry $device $frame via2 vdd] {
+            lappend low [lindex $rect 1]
+            lappend high [lindex $rect 3]
+        }
+    }
+    if {![llength $low]} {
+        error "quellgen wiring: the left row of reverse diodes has no Via2 to vdd"
+    }
+    set middle [expr {([tcl::mathfunc::min {*}$low] + [tcl::mathfunc::max {*}$high]) / 2.0}]
+    set rowBottom [dict get [lindex $leftRow 0] block bottom]
+    lappend elements [strap "stage 1 feed, left row cathode straps" forward metal2 [expr {$middle - $rowBottom}] \
+        [strap_width $geometry $frame $leftRow vdd] 1.0 "from the middle of the Via2 down to stage 1"]
+    lappend elements [stack "stage 1 Via2 to vdd" forward via2 [rail_cuts $geometry $frame $leftRow vdd] 1.0 \
+        "Metal3 window of vdd over the left row"]
+
     # buses between the blocks of a half carry the stage current sideways by one column at most
-    lassign [qg::floorplan::device_size $geometry] deviceLength thickness
     set columns [dict get $plan columns]
     set endMargin [qg::floorplan::end_margin $geometry]
     set busHeight [expr {2 * ($endMargin - [qg::rule Mn_e])}]
@@ -235,7 +269,7 @@ proc qg::wiring::string_elements {plan geometry frame} {
         }
     }
 
-    # return plate: down under the left half, then across to the right half
+    # return plate: down under the left half where it starts higher, then across to the right half
     lassign [dict get $plan left] leftBottom leftTop
     lassign [dict get $plan right] rightBottom rightTop
     set plateSpace [qg::rule Mn_f]
@@ -244,66 +278,30 @@ proc qg::wiring::string_elements {plan geometry frame} {
     set highTop [expr {$leftBottom + $endMargin - $plateSpace}]
     set halfWidth [expr {$columns * $thickness}]
     set turn [dict get [lindex $blocks [expr {[llength $blocks] / 2}]] anode]
-    if {$highTop > $lowTop} {
+    if {$highTop > $lowTop + 1e-6} {
         lappend elements [strap "plate $turn, under the left half" forward metal2 [expr {$highTop - $lowTop}] $halfWidth 1.0 \
             "down from the left half to the full-width piece"]
     }
     lappend elements [strap "plate $turn, across" forward metal2 [expr {[dict get $plan right_x] - [dict get $plan left_x]}] \
         [expr {$lowTop - $floor}] 1.0 "centre of the left half to centre of the right half"]
 
-    # reverse diodes: vss up the connector from the last stage's outer cathode strap, then along each device
-    set reverse [lmap device $placed {expr {[dict exists $device reverse] ? $device : [continue]}}]
-    if {[llength $reverse]} {
-        set anodeWidth 0.0
-        set anodeCuts 0
-        set cathodeCuts 0
-        set railCuts 0
-        foreach device $reverse {
-            set anodeWidth [expr {$anodeWidth + [rect_width [lindex [device_rects $geometry $device $frame metal2 vss] 0]]}]
-            incr anodeCuts $emitterCuts
-            foreach rect [device_rects $geometry $device $frame via1 vdd] {
-                incr cathodeCuts [via_cuts via1 $rect]
-            }
-            foreach rect [device_rects $geometry $device $frame via2 vdd] {
-                incr railCuts [via_cuts via2 $rect]
-            }
-        }
-        lassign [dict get $geometry outline] ox0 oy0 ox1 oy1
-        lappend elements [strap "reverse anode straps" reverse metal2 [expr {$ox1 - $ox0}] $anodeWidth 0.5 \
-            "[llength $reverse] devices, current spread along the straps"]
-        lappend elements [stack "reverse anode Via1" reverse via1 $anodeCuts 1.0 "emitter cuts of [llength $reverse] devices"]
-        lappend elements [stack "reverse cathode Via1" reverse via1 $cathodeCuts 1.0 "collector cuts of [llength $reverse] devices"]
-
-        # connector on vss, and Via2 to vdd over the cathode straps and the vdd connector
-        foreach shape [qg::floorplan::bus_shapes $geometry $plan $frame] {
-            lassign $shape layer net rect
-            lassign $rect x0 y0 x1 y1
-            if {$y0 < $rightTop - 1e-6} {
-                continue
-            }
-            if {$layer eq "metal2" && $net eq "vss"} {
-                lappend elements [strap "reverse vss connector" reverse metal2 [expr {$y1 - $y0}] [expr {$x1 - $x0}] 0.5 \
-                    "two thirds of the current run most of its length"]
-            }
-            if {$layer eq "via2" && $net eq "vdd"} {
-                incr railCuts [via_cuts via2 $rect]
-            }
-        }
-        lappend elements [stack "reverse Via2 to vdd" reverse via2 $railCuts 1.0 "Metal3 window of vdd over the reverse diodes"]
-
-        # the connector lands on the top device of the last stage's outer column, whose Via2 reaches vss
-        set last [lindex $blocks end]
-        set cuts 0
-        foreach device $placed {
-            if {[dict exists $device block] && [dict get $device block stage] == [dict get $last stage]
-                    && [dict get $device outer_right] && [dict get $device top_end] eq "block"} {
-                foreach rect [device_rects $geometry $device $frame via2 vss] {
-                    incr cuts [via_cuts via2 $rect]
-                }
-            }
-        }
-        lappend elements [stack "reverse Via2 to vss" reverse via2 $cuts 1.0 "Metal3 window of vss on the outer cathode strap"]
+    # reverse diodes: straps along each device, vdd through Via2 above them, vss through their own Via2
+    # and through the last stage's, whose cathode straps the right row stands on
+    set lastStage [dict get [lindex $blocks end] stage]
+    set lastMembers [lmap device $placed {
+        expr {![dict exists $device reverse] && [dict get $device block stage] == $lastStage ? $device : [continue]}
+    }]
+    foreach {side net} {anode vss cathode vdd} {
+        lappend elements [strap "reverse $side straps" reverse metal2 $deviceLength \
+            [strap_width $geometry $frame $reverse $net] 0.5 "[llength $reverse] devices, current spread along the straps"]
     }
+    lassign [device_cuts $geometry $frame $reverse] anodeCuts cathodeCuts
+    lappend elements [stack "reverse anode Via1" reverse via1 $anodeCuts 1.0 "emitter or base cuts of [llength $reverse] devices"]
+    lappend elements [stack "reverse cathode Via1" reverse via1 $cathodeCuts 1.0 "collector cuts of [llength $reverse] devices"]
+    lappend elements [stack "reverse Via2 to vdd" reverse via2 [rail_cuts $geometry $frame $reverse vdd] 1.0 \
+        "Metal3 window of vdd over both rows"]
+    set vssCuts [expr {[rail_cuts $geometry $frame $reverse vss] + [rail_cuts $geometry $frame $lastMembers vss]}]
+    lappend elements [stack "reverse Via2 to vss" reverse via2 $vssCuts 1.0 "Metal3 window of vss, both rows and stage $lastStage"]
     return $elements
 }
 

@@ -89,7 +89,7 @@ proc ::layout_test::device {name collector base} {
 }
 
 # A string from vdd down to vss with one size a stage, and its reverse diodes
-proc ::layout_test::string_devices {sizes {reverse 3}} {
+proc ::layout_test::string_devices {sizes {reverse 10}} {
     set nodes [list vdd]
     for {set stage 1} {$stage < [llength $sizes]} {incr stage} {
         lappend nodes n$stage
@@ -110,7 +110,7 @@ proc ::layout_test::string_devices {sizes {reverse 3}} {
     return $devices
 }
 
-proc ::layout_test::plan_for {sizes {reverse 3}} {
+proc ::layout_test::plan_for {sizes {reverse 10}} {
     variable geometry
     variable frame
     return [qg::floorplan::string_plan $geometry [string_devices $sizes $reverse] $frame]
@@ -304,10 +304,10 @@ proc ::layout_test::difference {first second} {
 
 layout_test::progress "netlist reader"
 
-test layout-1.1 {the built netlist holds 63 devices and the ring's four ports} {
+test layout-1.1 {the built netlist holds 70 devices and the ring's four ports} {
     set netlist [qg::netlist::read $layout_test::netlist qg_string4]
     list [dict get $netlist ports] [llength [dict get $netlist devices]]
-} {{vdd vss iovdd iovss} 63}
+} {{vdd vss iovdd iovss} 70}
 
 test layout-1.2 {a device reads with its pins, model and Nx} {
     lindex $layout_test::devices 0
@@ -342,12 +342,12 @@ test layout-1.7 {a netlist without the cell's subcircuit fails, naming file and 
 
 layout_test::progress "stages"
 
-test layout-2.1 {the built string runs vdd, n1, n2, n3, vss in 4 stages of 15, with 3 reverse diodes} {
+test layout-2.1 {the built string runs vdd, n1, n2, n3, vss in 4 stages of 15, with 10 reverse diodes} {
     lassign [qg::floorplan::stages $layout_test::devices] stages reverse
     list [lmap stage $stages {llength $stage}] [layout_test::chain $stages] \
         [llength $reverse] [lsort -unique [lmap device $reverse {dict get $device base}]] \
         [lsort -unique [lmap device $reverse {dict get $device collector}]]
-} {{15 15 15 15} {{vdd n1} {n1 n2} {n2 n3} {n3 vss}} 3 vss vdd}
+} {{15 15 15 15} {{vdd n1} {n1 n2} {n2 n3} {n3 vss}} 10 vss vdd}
 
 test layout-2.2 {a stage whose cathode feeds no stage breaks the chain, naming that node} {
     set devices [lmap device [layout_test::string_devices {2 2 2 2}] {
@@ -429,7 +429,7 @@ test layout-4.1 {qg_string4 is 74 x 180 um, whole 1 um sites, within the 80 um p
 test layout-4.2 {every device's outline lies inside the cell} {
     list [expr {[llength [layout_test::outlines $layout_test::plan $layout_test::geometry]] / 2}] \
         [layout_test::outside $layout_test::plan $layout_test::geometry]
-} {63 {}}
+} {70 {}}
 
 test layout-4.3 {no two device outlines overlap} {
     set outlines [layout_test::outlines $layout_test::plan $layout_test::geometry]
@@ -447,16 +447,18 @@ test layout-4.3 {no two device outlines overlap} {
         }
     }
     list $pairs $overlapping
-} {1953 {}}
+} {2415 {}}
 
-test layout-4.4 {the left half tops out at vdd's Metal3 rail, the right half at vss's} {
-    set tops {}
-    foreach {half net} {left vdd right vss} {
-        lappend tops [list [lindex [dict get $layout_test::plan $half] 1] \
-            [tcl::mathfunc::max {*}[lmap range [dict get $layout_test::frame rails $net Metal3] {lindex $range 1}]]]
-    }
-    set tops
-} {{178.0 178.0} {158.0 158.0}}
+# The halves stop where the left row's vss straps keep four rows of Via2 under vss's Metal3 top:
+# 158 - 2 x 0.05 endcap - (2 x 0.005 + 4 x 0.19 + 3 x 0.29) - 2.425 end margin = 153.835 um.
+test layout-4.4 {both halves top out under the reverse rows, which end under vdd's Metal3 top} {
+    set tops [list [lindex [dict get $layout_test::plan left] 1] [lindex [dict get $layout_test::plan right] 1]]
+    set rows [lsort -unique [lmap device [dict get $layout_test::plan devices] {
+        expr {[dict exists $device reverse] ? [dict get $device block top] : [continue]}
+    }]]
+    set vddTop [tcl::mathfunc::max {*}[lmap range [dict get $layout_test::frame rails vdd Metal3] {lindex $range 1}]]
+    list $tops $rows [expr {[lindex $rows 0] <= $vddTop}]
+} {{153.835 153.835} 177.185 1}
 
 test layout-4.5 {every Via2 lies in a Metal3 rail of its own net and its stack touches no other} {
     set frame $layout_test::frame
@@ -530,9 +532,10 @@ test layout-5.4 {eight stages a half of one device do not fit in 180 um} {
     layout_test::lacks [layout_test::failure {layout_test::plan_for [lrepeat 16 1]}] "no column count fits" "180.0 um"
 } {}
 
-test layout-5.5 {four reverse diodes, one past the 3 that fit, reach above the cell} {
-    layout_test::lacks [layout_test::failure {layout_test::plan_for [lrepeat 4 15] 4}] "4 reverse diodes" "180.0 um"
-} {}
+test layout-5.5 {eleven reverse diodes, one past the 10 that fit, and four, one short of a full left row, fail} {
+    list [layout_test::lacks [layout_test::failure {layout_test::plan_for [lrepeat 4 15] 11}] "11 reverse diodes" "take 5 to 10"] \
+        [layout_test::lacks [layout_test::failure {layout_test::plan_for [lrepeat 4 15] 4}] "4 reverse diodes" "take 5 to 10"]
+} {{} {}}
 
 test layout-5.6 {an odd number of stages fails} {
     layout_test::lacks [layout_test::failure {layout_test::plan_for [lrepeat 3 15]}] "even number of stages" "not 3"

@@ -90,16 +90,19 @@ test wiring-2.3 {a region narrower than one cut has none} -body {
     qg::wiring::via_cuts via1 {0 0 0.15 5}
 } -result 0
 
-test wiring-2.4 {the drawn GDS holds the counted cuts of one row} -body {
+test wiring-2.4 {the drawn GDS holds the counted cuts of XQS1_1's collector row} -body {
     set gds [file join $wiring_test::root build gds qg_string4.gds]
     if {![file readable $gds]} {
         error "wiring test: $gds is missing, run `make cell` first"
     }
+    wiring_test::elements
+    set device [lindex [dict get $::qg::plan(qg_string4) devices] 0]
+    set row [lindex [qg::wiring::device_rects $::qg::device::geometry(npn13G2_nx10) $device $::qg::ring::frame via1 n1] 0]
     set output [exec klayout -zz -r [file join $wiring_test::cases count_cuts.py] -rd gds=$gds -rd layer=19 \
-        -rd window=5.735,157.12,5.935,175.53 2>@1]
+        -rd window=[join $row ,] 2>@1]
     regexp {cuts = (\d+)} $output -> drawn
-    set drawn
-} -result 45
+    list [dict get $device name] [qg::wiring::via_cuts via1 $row] $drawn
+} -result {XQS1_1 45 45}
 
 # elements and their resistance
 # Stage 1's cathode straps: five columns of 2.77 um, 70.05 um long, so 70.05 / 13.85 = 5.058 squares.
