@@ -24,8 +24,8 @@ try {
     set stem [regsub {^qg_} $cell {}]
     set deck [file join $root benches ${stem}_$kind.sp]
     set folder [environment SIGNOFF_DIR]
-    set header [environment SIGNOFF_HEADER]
-    set netlist [environment SIGNOFF_NETLIST]
+    set header [file normalize [environment SIGNOFF_HEADER]]
+    set netlist [file normalize [environment SIGNOFF_NETLIST]]
     set corner [environment SIGNOFF_RES]
     set wiring [qg::wiring::section [file join $root build wiring $cell.lib] $corner]
 

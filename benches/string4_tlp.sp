@@ -6,6 +6,10 @@ qg_string4 tlp bench
 
 .param dir=1
 .param ipulse=1.33
+
+* Gear integration, because trapezoidal steps stop with 'timestep too small' on the pulse's first
+* edge at 125 C for some sizes (tests/convergence.test); both give the same peak within 0.01%.
+.option method=gear
 .param wire={dir > 0 ? wire_forward : wire_reverse}
 
 * pulse source and its Norton resistance

@@ -32,8 +32,9 @@ proc qg::build_cell {root cell} {
         }
     }
 
-    # netlist; xschem stops without a settings folder in HOME
+    # netlist; xschem stops without a settings folder in HOME, and the kit's xschemrc reads PDK
     file mkdir [file join $::env(HOME) .xschem]
+    set ::env(PDK) ihp-sg13g2
     set netlists [file join $root build schematic]
     set scratch [file join $netlists tmp.[pid]]
     file mkdir $scratch

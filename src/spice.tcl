@@ -55,13 +55,14 @@ proc qg::spice::run {folder text figures} {
 }
 
 # Lines of a log that tell of a failed or aborted simulation, the first three, or nothing. A singular
-# matrix warning alone is not one, because gmin stepping recovers from it or reports its own failure.
+# matrix or a failed stepping method is not one by itself, because ngspice goes on to the next method
+# and reports the analysis as aborted when every method fails.
 proc qg::spice::failure {output} {
     set found {}
     foreach line [split $output \n] {
         set lower [string tolower $line]
-        foreach pattern {*error* {*timestep too small*} *aborted* {*gmin stepping failed*}
-            {*source stepping failed*} {*no convergence*} {*meas*failed*} {*could not find*} {*unknown subckt*}} {
+        foreach pattern {*error* {*timestep too small*} *aborted* {*no convergence*} {*meas*failed*}
+            {*could not find*} {*unknown subckt*}} {
             if {[string match $pattern $lower] && [llength $found] < 3} {
                 lappend found [string trim $line]
                 break

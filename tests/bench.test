@@ -81,10 +81,11 @@ test bench-3.2 {a failed measure and a missing subcircuit are found} -body {
     list [qg::spice::failure " meas tran peak max across failed!\n"] [qg::spice::failure "Error: unknown subckt: xdut vdd 0 nokit\n"]
 } -result {{meas tran peak max across failed!} {Error: unknown subckt: xdut vdd 0 nokit}}
 
-test bench-3.3 {a singular matrix is a failure only where gmin stepping fails} -body {
+test bench-3.3 {a singular matrix or a failed stepping method is a failure only where the analysis aborts} -body {
     list [qg::spice::failure "Warning: singular matrix:  check nodes a and b\nNote: Dynamic gmin stepping completed\n"] \
-        [qg::spice::failure "Warning: singular matrix:  check nodes a and b\nWarning: Dynamic gmin stepping failed\n"]
-} -result {{} {Warning: Dynamic gmin stepping failed}}
+        [qg::spice::failure "Warning: Dynamic gmin stepping failed\nNote: True gmin stepping completed\nleak_na = 1\n"] \
+        [qg::spice::failure "Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\nop simulation(s) aborted\n"]
+} -result {{} {} {op simulation(s) aborted}}
 
 test bench-3.4 {a clean log has no failure} -body {
     qg::spice::failure "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nleak_na = 0.43\n"

@@ -1,0 +1,7 @@
+* sweep case: the second stage has one device fewer than the first
+.subckt qg_string4 vdd vss iovdd iovss
+XQS1_1 n1 vdd vdd vss npn13G2 Nx=10
+XQS1_2 n1 vdd vdd vss npn13G2 Nx=10
+XQS2_1 vss n1 n1 vss npn13G2 Nx=10
+XQR1 vdd vss vss vss npn13G2 Nx=10
+.ends

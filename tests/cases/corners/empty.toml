@@ -1,0 +1,6 @@
+# corner reader case: no corner tables
+kind = "cells"
+
+[[spec]]
+name = "only"
+max = 2
