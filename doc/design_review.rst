@@ -77,9 +77,13 @@ Findings
        cold.
      - High
      - The locked specification's headroom rows hold at leaky_125 at both
-       25 and 125 C. The headroom bench is not built yet.
-     - A headroom case whose least margin lies at the cold end. Pending row
-       ``quellgen:spec:string4_headroom``.
+       25 and 125 C. The headroom bench judges every junction of every
+       npn13G2 from one operating point at each temperature, against the
+       one breakdown table in src/headroom.tcl.
+     - tests/headroom.test, whose case in tests/cases/headroom reverse-biases
+       an emitter-base junction more at 25 C than at 125 C and finds the
+       least margin cold, with the temperatures given in both orders. The
+       signoff spec row ``string4_headroom`` (2.48 V at both temperatures).
    * - C1
      - At slow_25 a stage needs 14 or more npn13G2 of Nx = 10 to keep vpeak
        within its row, and with one stage a column the cell is 117 um wide,
@@ -87,9 +91,10 @@ Findings
      - High
      - A folded floorplan of turned devices, in which two stages run down
        the left half from vdd and two climb the right half to vss, each a
-       block of 3 rows of 5 devices, with the 3 reverse diodes lying flat
-       above the right half. The cell is 74 um wide, as the qg_string4 cell
-       notes, Floorplan, work out.
+       block of 3 rows of 5 devices, with a row of 5 reverse diodes over
+       each half (the plan's three were too few, see Changes to the plan).
+       The cell is 74 um wide, as the qg_string4 cell notes, Floorplan, work
+       out.
      - signoff spec rows ``string4_width`` and ``string4_height``, and
        tests/layout.test, which keeps the device outlines inside the cell
        and apart.
@@ -98,14 +103,18 @@ Findings
        stacks and a long Metal2 strap could add about 3 V at the 1.33 A
        pulse that no bench sees.
      - High
-     - The straps are drawn wide (8.2 um for each anode strap and
-       5.54 um for each cathode strap, with Metal2 buses between stage blocks
-       and a return plate under both halves) in a floorplan that a
-       resistance calculation can read. The resistance figures and the
-       benches' series elements are not built yet.
-     - The wiring-resistance check, which compares one via stack with a
-       calculation from the kit's sheet and via resistances. Pending row
-       ``plan:check:wiring``.
+     - ``quellgen build`` computes every strap's and via stack's resistance
+       from the drawn floorplan and the sheet and cut resistances of the
+       kit's Magic extraction rules at each res corner, and writes them to
+       build/wiring/CELL.lib, which the dc and tlp benches put in series
+       with vdd. For qg_string4 the forward path is 1.60 to 2.42 ohm, which
+       adds 2.1 to 3.2 V to the pulse peak and is why the vpeak row with vdd
+       positive is missed.
+     - tests/wiring.test, which compares one strap and one via stack with a
+       hand calculation in its comments, one collector row's cut count with
+       the drawn GDS, and fails on a stack of no cuts and a garbled sheet
+       value. Pending row ``quellgen:spec:string4_vpeak`` for the missed
+       row.
    * - C3
      - With all emitters on one node fed through R, leakage at leaky_125
        settles near 201 nA a device, which allows at most 7 devices a stage
@@ -122,13 +131,15 @@ Findings
        leaky_125 stops with 'timestep too small', and signoff voids the run
        and fails the row for a reason that is not the cell's.
      - Medium
-     - Not built yet. The tlp bench, which comes with the qg_string4
-       benches, drives the pulse through a 1 kOhm Norton resistance, and a
-       run that aborts is reported as aborted, not as a failed row (the
-       plan's Specification section).
-     - A convergence sweep over the search's range at all four corners and
-       in both directions. Pending rows ``quellgen:spec:string4_vpeak`` and
-       ``plan:check:convergence``.
+     - The tlp bench drives the pulse through a 1 kOhm Norton resistance and
+       integrates with Gear's method, because trapezoidal steps still
+       stopped on the pulse's first edge at the 125 C corners for 23 of the
+       208 runs of the sweep. The bench exits with the log's failure lines
+       when a run aborts, so signoff reports the run as giving no value.
+     - tests/convergence.test, which runs the dc and tlp benches at M = 12
+       to 24 at all four corners and in both directions (208 runs, about
+       3 minutes on 2 cores) and names the corner, size, direction and deck
+       of any run that ends in an ngspice error.
    * - C5
      - The kit's IOPadVdd and Filler10000 fail the kit's global density
        rules, and the rails that a cell must draw cover 81% of Metal3
@@ -144,8 +155,8 @@ Findings
      - Rule npn13G2.bR allows 4,000 npn13G2 emitters on a chip, and nothing
        in a cell's views tells a user how many clamps fit within it.
      - Low
-     - qg_string4 holds 63 npn13G2 of Nx = 10, or 630 emitters, which allows
-       at most six such cells on a chip, as its cell notes state. The
+     - qg_string4 holds 70 npn13G2 of Nx = 10, or 700 emitters, which allows
+       at most five such cells on a chip, as its cell notes state. The
        datasheets that are to state it come in release 0.3.
      - signoff lvs of qg_string4 for the device count. Pending row
        ``plan:views:datasheets`` for the datasheets.
@@ -196,24 +207,25 @@ Findings
        their names in the extracted netlist, which hides sub_na per device.
      - Medium
      - The ring reader takes the pitch from pads of class INPUT, OUTPUT,
-       INOUT and POWER (80 um) and fails on pads of unequal width. sub_na
-       from a command bench that reads the netlist is not built yet.
-     - tests/ring.test for the pitch and the unequal widths. Pending row
-       ``quellgen:spec:string4_sub`` for sub_na.
+       INOUT and POWER (80 um) and fails on pads of unequal width. The dc
+       bench breaks every npn13G2 substrate terminal of the extracted
+       netlist out through one ammeter, so sub_na sums them whatever their
+       names.
+     - tests/ring.test for the pitch and the unequal widths. tests/bench.test
+       for the substrate tap, and tests/figures.test, which compares sub_na
+       at typ_125 with single devices within 1%.
    * - R2.1
      - The four vdd-to-vss clamps have no path for a pulse of reversed
        polarity.
      - High
      - None needed, as the plan already carries a reverse diode in each
-       vdd-to-vss clamp. qg_string4 draws three npn13G2 with base on vss and
+       vdd-to-vss clamp. qg_string4 draws ten npn13G2 with base on vss and
        collector on vdd, which signoff lvs matches.
-     - The locked vclamp and vpeak rows at dir = -1 and 1, pending rows
-       ``quellgen:spec:string4_vclamp`` and
-       ``quellgen:spec:string4_vpeak``. The probe run ``make review``
+     - The locked vclamp and vpeak rows at dir = -1, met at every corner
+       (0.83 to 0.95 V and 1.67 to 2.17 V). The probe run ``make review``
        (hbt_typ, 25 C, ideal wires) drove vss to 402 V without the reverse
-       diode. With it, vss stood at 4.17 V when ngspice stopped at 12.4 ns
-       with "timestep too small", so the reverse-polarity bench must first
-       converge (``plan:check:convergence``).
+       diode, and stopped with 'timestep too small' with three of them,
+       which is why the cell now has ten.
    * - R2.2
      - Leakage drawn through vbias is not counted in the LLCDS leakage rows.
      - High

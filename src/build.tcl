@@ -1,5 +1,5 @@
 # Build steps run from bin/quellgen
-foreach file {rules ring views} {
+foreach file {rules ring schematic views} {
     source [file join [file dirname [file normalize [info script]]] $file.tcl]
 }
 namespace eval qg {}
@@ -32,25 +32,16 @@ proc qg::build_cell {root cell} {
         }
     }
 
-    # netlist; xschem stops without a settings folder in HOME, and the kit's xschemrc reads PDK
-    file mkdir [file join $::env(HOME) .xschem]
-    set ::env(PDK) ihp-sg13g2
+    # netlist into a scratch folder, so that a failed run leaves the old netlist in place
     set netlists [file join $root build schematic]
     set scratch [file join $netlists tmp.[pid]]
     file mkdir $scratch
     try {
-        run "xschem netlist of $cell" xschem -n -s -q -x --rcfile [file join $kit libs.tech xschem xschemrc] \
-            -o $scratch --tcl {set undo_type memory; set top_is_subckt 1} $schematic
-        set written [file join $scratch $cell.spice]
-        if {![file exists $written]} {
-            error "quellgen build: xschem wrote no netlist of $schematic"
-        }
+        puts "quellgen: xschem netlist of $cell"
+        set written [qg::schematic::netlist $schematic $scratch $cell]
         set handle [open $written]
         set text [read $handle]
         close $handle
-        if {![regexp -line "^\\.subckt $cell " $text]} {
-            error "quellgen build: the netlist of $schematic holds no .subckt $cell"
-        }
         file rename -force $written [file join $netlists $cell.spice]
     } finally {
         file delete -force $scratch

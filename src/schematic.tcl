@@ -73,3 +73,28 @@ proc qg::schematic::symbol {cell} {
     lappend lines "T {@symname} -60 -10 0 0 0.3 0.3 {}" "T {@name} -60 -40 0 0 0.2 0.2 {}"
     return "[join $lines \n]\n"
 }
+
+# Netlist a schematic into a folder with the kit's xschemrc, and check that it holds its cell
+proc qg::schematic::netlist {schematic folder cell} {
+    set written [file join $folder $cell.spice]
+    file delete $written
+
+    # Set PDK, because the kit's xschemrc sources files of the kit it names and the caller's may name another.
+    set ::env(PDK) ihp-sg13g2
+    file mkdir [file join $::env(HOME) .xschem]
+    set rcfile [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech xschem xschemrc]
+    if {[catch {exec xschem -n -s -q -x --rcfile $rcfile -o $folder \
+            --tcl {set undo_type memory; set top_is_subckt 1} $schematic 2>@1} message]} {
+        error "quellgen schematic: xschem failed on $schematic: $message"
+    }
+    if {![file exists $written]} {
+        error "quellgen schematic: xschem wrote no netlist of $schematic"
+    }
+    set handle [open $written]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line "^\\.subckt $cell " $text]} {
+        error "quellgen schematic: the netlist of $schematic holds no .subckt $cell"
+    }
+    return $written
+}

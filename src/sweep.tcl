@@ -21,31 +21,7 @@ proc qg::sweep::netlist {folder cell shape devices} {
     set schematic [file join $folder $cell.sch]
     qg::write_file [qg::schematic::string_sch $cell [dict get $shape stages] $devices [dict get $shape nx] \
         [dict get $shape reverse] [dict get $shape emitter]] $schematic
-    return [xschem_netlist $schematic $folder $cell]
-}
-
-proc qg::sweep::xschem_netlist {schematic folder cell} {
-    set written [file join $folder $cell.spice]
-    file delete $written
-
-    # Set PDK, because the kit's xschemrc sources files of the kit it names and the caller's may name another.
-    set ::env(PDK) ihp-sg13g2
-    file mkdir [file join $::env(HOME) .xschem]
-    set rcfile [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech xschem xschemrc]
-    if {[catch {exec xschem -n -s -q -x --rcfile $rcfile -o $folder \
-            --tcl {set undo_type memory; set top_is_subckt 1} $schematic 2>@1} message]} {
-        error "quellgen sweep: xschem failed on $schematic: $message"
-    }
-    if {![file exists $written]} {
-        error "quellgen sweep: xschem wrote no netlist of $schematic"
-    }
-    set handle [open $written]
-    set text [read $handle]
-    close $handle
-    if {![regexp -line "^\\.subckt $cell " $text]} {
-        error "quellgen sweep: the netlist of $schematic holds no .subckt $cell"
-    }
-    return $written
+    return [qg::schematic::netlist $schematic $folder $cell]
 }
 
 # Read a string's stages, devices a stage, Nx, reverse diodes and emitters from its netlist

@@ -76,7 +76,7 @@ namespace eval ::convergence_test {
     variable corners [qg::corners::read [file join $root signoff quellgen.limits.toml]]
 
     # take stages, Nx, reverse diodes and emitters from the committed schematic, so the sweep follows its sizing
-    variable committed [qg::sweep::xschem_netlist [file join $root cells qg_string4 qg_string4.sch] \
+    variable committed [qg::schematic::netlist [file join $root cells qg_string4 qg_string4.sch] \
         [file join $scratch committed] qg_string4]
     variable cellShape [qg::sweep::shape $committed qg_string4]
     variable shape [dict remove $cellShape devices]

@@ -6,7 +6,7 @@ The first cell is qg_string4, a four-stage forward diode string from vdd to vss 
 
 | Cell | Clamps | State |
 |---|---|---|
-| qg_string4 | vdd to vss, both polarities | drawn, DRC and LVS clean; benches next |
+| qg_string4 | vdd to vss, both polarities | drawn, DRC and LVS clean; every row met but the pulse peak with vdd positive (9.34 V at slow_25 against 6.5 V) |
 | qg_vsslink | vss to iovss, both ways | planned (release 0.1) |
 | qg_llcds4, qg_llcds2_4 | vdd to vss, low leakage | planned (release 0.2) |
 | qg_hbtclamp | vdd to vss, HBT triggered | planned (release 0.3) |
@@ -42,8 +42,8 @@ The steps behind them can also be run one at a time.
 |---|---|
 | `bin/quellgen rules` | build/rules.tcl, every rule of the kit's deck with its value, unit, JSON line and the .drc line that uses it |
 | `bin/quellgen ring` | build/ring.tcl, the site, the pad pitch, every rail's heights per layer and the side bands of the kit's fillers and pads |
-| `bin/quellgen schematic qg_string4 -devices 15 -reverse 3 -nx 10 -emitter tied` | cells/qg_string4/qg_string4.sch and .sym |
-| `bin/quellgen build qg_string4` | build/schematic/qg_string4.spice, build/devices/, build/gds/qg_string4.gds |
+| `bin/quellgen schematic qg_string4 -stages 4 -devices 15 -reverse 10 -nx 10 -emitter tied` | cells/qg_string4/qg_string4.sch and .sym |
+| `bin/quellgen build qg_string4` | build/schematic/qg_string4.spice, build/devices/, build/gds/qg_string4.gds, build/wiring/qg_string4.lib (the wiring's resistance) |
 | `bin/quellgen views qg_string4` | build/lef/qg_string4.lef |
 | `make views` | copies the built LEF over the committed one in lef/ |
 | `make review` | runs the probe decks of the design review in build/review |
@@ -65,10 +65,11 @@ Density rules are not judged on a single cell, because the kit's own pads and fi
 | Path | Holds |
 |---|---|
 | bin/quellgen | the command line |
-| src/ | rule table, ring frame, schematic writer, netlist reader, floorplan, Magic drawing, views |
+| src/ | rule table, ring frame, schematic writer, netlist reader, floorplan, Magic drawing, wiring resistance, views, the benches' ngspice runner, headroom, locked corners, convergence sweep |
+| benches/ | the ngspice decks of each cell and the command bench that signoff runs |
 | devices/ | KLayout Python that writes the kit's PCells and measures their terminals |
 | cells/CELL/ | the schematic, symbol and design notes of each cell |
 | lef/ | committed LEF views, each naming its generator in its header |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review |
+| doc/ | the design review and the comparison with the kit's clamp pad |
 | tests/ | tcltest suites, own inputs in tests/cases, planted faults in tests/faults |

@@ -1,19 +1,19 @@
 # qg_string4
 
-qg_string4 is the conventional forward diode string of the thesis *ESD protection circuit design for SiGe processes*, section 4.1 (Fig. 4.2), mapped onto SG13G2. Each diode is the base-collector junction of an npn13G2 with its emitter tied to its base, anode on the base and cathode on the collector. Four stages in series clamp vdd to vss. Three more npn13G2, with base on vss and collector on vdd, carry a pulse of the other polarity, because with vss positive every string diode is reverse-biased.
+qg_string4 is the conventional forward diode string of the thesis *ESD protection circuit design for SiGe processes*, section 4.1 (Fig. 4.2), mapped onto SG13G2. Each diode is the base-collector junction of an npn13G2 with its emitter tied to its base, anode on the base and cathode on the collector. Four stages in series clamp vdd to vss. Ten more npn13G2, with base and emitter on vss and collector on vdd, carry a pulse of the other polarity, because with vss positive every string diode is reverse-biased.
 
 | Parameter | Value | Where it is set |
 |---|---|---|
 | stages | 4 | cells/qg_string4/qg_string4.sch |
 | devices a stage | 15 npn13G2, Nx = 10 | cells/qg_string4/qg_string4.sch |
 | emitter connection | tied to the base | cells/qg_string4/qg_string4.sch |
-| reverse diodes | 3 npn13G2, Nx = 10 | cells/qg_string4/qg_string4.sch |
+| reverse diodes | 10 npn13G2, Nx = 10, emitter tied to the base | cells/qg_string4/qg_string4.sch |
 | size | 74 x 180 um, 13,320 um2 | floorplan, from the schematic |
-| npn13G2 emitters | 630 | 63 devices of 10 emitters |
+| npn13G2 emitters | 700 | 70 devices of 10 emitters |
 
-The schematic is written by `bin/quellgen schematic qg_string4` with the values above and is the source of truth for the layout, which reads device counts, sizes and nets from its netlist. The sizes are a first choice from the plan's figures (14 devices a stage keep the ideal-wire pulse peak at 6.33 V at slow_25). The benches and the search that set them from the specification come next, so the electrical rows are still open in signoff/pending.
+The schematic is written by `bin/quellgen schematic qg_string4 -stages 4 -devices 15 -reverse 10 -nx 10 -emitter tied` and is the source of truth for the layout, which reads device counts, sizes and nets from its netlist. The sizes come from the study under Sizing. Every row of the specification holds at every corner except the pulse peak with vdd positive, which the wiring's resistance puts 0.8 to 2.8 V over its limit. That row is listed in signoff/pending.
 
-The deck caps npn13G2 at 4,000 emitters a chip (rule npn13G2.bR), so a chip holds at most six qg_string4.
+The deck caps npn13G2 at 4,000 emitters a chip (rule npn13G2.bR), so a chip holds at most five qg_string4.
 
 ## Ports
 
@@ -24,7 +24,7 @@ The deck caps npn13G2 at 4,000 emitters a chip (rule npn13G2.bR), so a chip hold
 | iovdd | I/O supply, passes through | the kit's iovdd rail heights on Metal3 to TopMetal2 |
 | iovss | I/O ground, passes through | the kit's iovss rail heights on Metal3 to TopMetal2 |
 
-Every rail crosses the full width at the heights of the kit's sg13g2_Filler200, so the cell abuts the kit's pads and fillers. The pieces of one rail on different layers are not joined inside the cell, as in the kit's fillers. The power pads of the ring join them. The string reaches the ring through Via2 onto Metal3 only, where Metal3 carries the strap's own net: vdd at 160 to 178 um and vss at 140 to 158 um.
+Every rail crosses the full width at the heights of the kit's sg13g2_Filler200, so the cell abuts the kit's pads and fillers. The pieces of one rail on different layers are not joined inside the cell, as in the kit's fillers. The power pads of the ring join them. The string reaches the ring through Via2 onto Metal3 only, where Metal3 carries the strap's own net: vdd at 160 to 178 um over both rows of reverse diodes, and vss at 140 to 158 um over stage 4 and the reverse diodes' vss straps.
 
 ## Floorplan
 
@@ -34,7 +34,7 @@ The kit's PCell draws an npn13G2 of Nx = 10 in an outline of 23.35 x 7.11 um (16
 |---|---|---|---|
 | one column a stage and one for the reverse diode, devices flat | 5 x 23.35 = 116.75 um | 15 x 7.11 = 106.7 um | too wide (design review C1) |
 | full-width rows of three flat devices, stages stacked from vdd down | 3 x 23.35 = 70.05 um plus straps | 21 x 7.11 = 149.3 um | fits, but the vss end lies about 110 um below the vss rail |
-| folded, devices turned upright, two stages down the left half and two up the right half | 74 um | 140.1 um a half, 21.3 um of reverse diodes | drawn |
+| folded, devices turned upright, two stages down the left half and two up the right half | 74 um | 140.1 um a half, with a row of 5 reverse diodes over each half | drawn |
 
 The straight stack fits, but it cannot be wired. Metal3 and every layer above it carry rails over almost the whole height, so the return from the stack's far end to the rail must run on Metal1 and Metal2 in the 9 um left beside the devices. At 0.103 ohm a square, 110 um of Metal2 4.5 um wide is 2.5 ohm, or 3.4 V at 1.33 A, which is half of the 6.5 V pulse budget.
 
@@ -48,9 +48,8 @@ The folded plan brings both ends of the string to the top of the cell, where the
 | side margin | filler NWell overhang 0.62 + NW.f 0.24 - ring inset 0.2 | 0.66 um |
 | gap between halves | Mn.f, for Metal2 wider than 10 um | 0.6 um |
 | width | 2 x 0.66 + 2 x 35.55 + 0.6 = 73.02, up to whole sites | 74 um |
-| left half | top at vdd's Metal3 top | 37.9 to 178 um |
-| right half | top at vss's Metal3 top | 17.9 to 158 um |
-| reverse diodes | 3 flat rows of 7.11 um above the right half | 158 to 179.33 um |
+| halves | top where the left row keeps 4 rows of Via2 under vss's Metal3 | 13.735 to 153.835 um |
+| reverse diodes | one row of 5 turned devices over each half | 153.835 to 177.185 um |
 
 Four columns would need 4 rows a stage, 186.8 um a half, and six columns 88 um of width, so 5 columns is the narrowest plan. It holds 14 or 15 devices a stage. Sixteen devices a stage fit in neither shape of this plan, so a size of 16 or more needs another floorplan, for example devices of smaller Nx.
 
@@ -61,21 +60,81 @@ The turned devices alternate between R270 and R90, so neighbours face each other
 | anode, between two columns | 8.2 um, over both emitters and the base vias | the stage's anode |
 | cathode, between two columns | 5.54 um, over the collector vias | the stage's cathode |
 | bus between stage blocks | 4.37 um, inside the devices' ends | the node between the stages |
-| return plate under both halves | 19 um across the full width, 20 um more under the left half | n2 |
+| return plate under both halves | 14.9 um across the full width | n2 |
 
-The return plate under the left half is split along an anode boundary so that no Metal2 piece is wider than 30 um (rule Slt.c). Via1 never sits on a contact of the PCell, because Magic keeps one contact type a plane and the later one would replace the earlier one. The base vias therefore sit in the gaps between the base contacts, and the collector vias in a row above the collector contacts.
+The return plate is one piece 14.9 um tall, narrower than the 30 um at which Metal2 needs slits (rule Slt.c). Via1 never sits on a contact of the PCell, because Magic keeps one contact type a plane and the later one would replace the earlier one. The base vias therefore sit in the gaps between the base contacts, and the collector vias in a row above the collector contacts.
+
+The reverse diodes are turned the other way from the stage row beneath them (R90 where that row has R270). The left row's vdd straps therefore stand on stage 1's anode straps and continue them, and stage 1 takes vdd through the left row's Via2. The right row's vss straps stand on stage 4's cathode straps. Straps of different nets never meet across a row boundary, because a strap that does not join stops at the end of the emitter, 2.4 um inside the device. Both halves end at 153.835 um, so that the left row's vss straps keep four rows of Via2 at the wide spacing of large arrays under the top of vss's Metal3: 158 - 2 x 0.05 (Metal2 endcap, Vn.c1) - (2 x 0.005 + 4 x 0.19 + 3 x 0.29) - 2.425 (the device's end margin) = 153.835 um. The floorplan needs a full left row, and refuses fewer than 5 or more than 10 reverse diodes.
 
 Each PCell's substrate ring is an Activ ring in pSD with no contacts. The generator puts contacts along every side of every ring and a Metal1 frame over it. The frames of neighbours meet, so all the rings form one mesh, which is tied to vss through Via1 under the last stage's cathode straps, below the Via2 window. vss is the only net that taps the substrate.
 
+## Wiring resistance
+
+signoff extracts the npn13G2 cells with no wire resistance, so `quellgen build qg_string4` computes the resistance of every strap and via stack from the drawn floorplan and writes it to build/wiring/qg_string4.lib. The file lists each element with its geometry and resistance, and gives two series resistances in one section for each res corner: wire_forward for the path from vdd through the four stages to vss, and wire_reverse for the path through the reverse diodes. The benches put the one for their direction in series with vdd.
+
+The sheet and cut resistances come from the kit's Magic extraction rules (ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech), whose three variants are the typical, high and low resistance corners. The tech LEF gives the high values.
+
+| res corner | Metal2 | Via1, Via2 | wire_forward | wire_reverse |
+|---|---|---|---|---|
+| typ (typ_25, typ_125) | 0.088 ohm/sq | 9 ohm a cut | 1.965 ohm | 0.115 ohm |
+| wcs (slow_25) | 0.103 ohm/sq | 20 ohm a cut | 2.423 ohm | 0.190 ohm |
+| bcs (leaky_125) | 0.073 ohm/sq | 5 ohm a cut | 1.598 ohm | 0.081 ohm |
+
+A strap that feeds or collects its devices evenly along its length counts half of its end-to-end resistance, which is the drop at its far end. A via stack counts its cuts as Magic squares them into each via region, with the wider 0.29 um spacing where an array is four cuts or more each way (rules V1.b1 and Vn.b1). With the emitter tied to the base, the inverse transistor carries nearly all of the anode current through the emitter, so the anode stack is the PCell's 80 emitter cuts a device and the base cuts are left out.
+
+At typ the forward path is 0.37 ohm of straps a stage (0.15 ohm of anode straps and 0.22 ohm of cathode straps, each 70 um long), 0.21 ohm of return plate, 0.06 ohm of buses, 0.09 ohm for stage 1's feed through the left row, and 0.12 ohm of cuts. tests/wiring.test compares one strap and one via stack with a hand calculation, and one collector row's 45 cuts with the drawn GDS.
+
+## Figures
+
+The figures below come from `signoff run signoff/quellgen.toml` on this layout (build/signoff/quellgen/spec/values.csv), with the wiring above in series.
+
+| Figure | typ_25 | typ_125 | slow_25 | leaky_125 | Limit |
+|---|---|---|---|---|---|
+| leak_na, nA | 0.464 | 377 | | 1050 | 2 cold, 1500 hot |
+| sub_na, nA | 0.040 | 25.6 | 0.036 | 27.5 | 1500 |
+| vclamp_v at 100 mA, dir 1, V | 3.735 | 3.407 | 3.835 | 3.312 | 4.0 |
+| vclamp_v at 100 mA, dir -1, V | 0.928 | 0.852 | 0.953 | 0.830 | 4.0 |
+| vpeak_v at 1.33 A, dir 1, V | 8.341 | 8.252 | 9.337 | 7.345 | 6.5, missed |
+| vpeak_v at 1.33 A, dir -1, V | 1.877 | 1.881 | 2.166 | 1.667 | 6.5 |
+| margin_v at 1.32 V, 25 and 125 C, V | | | | 2.48 | at least 0.2 |
+
+The headroom is set by the reverse diodes' base-collector junctions, which stand at 1.32 V against BVCBO 3.8 V. Their collectors also sit 1.32 V above their emitters, which BVCEO (1.4 V) would leave only 0.08 V. BVCEO is an open-base rating, and a device whose base is tied to its emitter is judged on its base-collector junction, because the SG13G2 process specification, section 3.1, gives no BVCES. The string's own junctions are all forward-biased at the rail.
+
+At 25 C the substrate current is mostly ngspice's GMIN (1e-12 S across each junction), and about 5% of the leakage is too. Both read high.
+
+The tlp bench is only a simulation and claims no robustness. During the 100 ns plateau the string's devices heat by about 180 K, to a junction temperature near 207 C at the 25 C corners, which is beyond the model's stated range of -40 to 125 C. The peak itself comes at the end of the rising edge, before they heat.
+
+## Sizing
+
+The sizes were chosen with the convergence sweep, `tclsh tests/all.tcl convergence.test`, which runs the dc and tlp benches on the schematic's netlist at M = 12 to 24 devices a stage, at every corner and in both directions, with the drawn cell's wiring (build/tests/convergence.txt).
+
+| M | vpeak dir 1, slow_25 | vpeak dir 1, leaky_125 | leak_na, leaky_125 |
+|---|---|---|---|
+| 12 | 9.94 V | 7.79 V | 841 nA |
+| 14 | 9.51 V | 7.47 V | 980 nA |
+| 15 | 9.34 V | 7.35 V | 1050 nA |
+| 16 | 9.19 V | 7.23 V | 1120 nA |
+| 20 | 8.73 V | 6.88 V | 1398 nA |
+| 21 | 8.64 V | 6.82 V | 1468 nA |
+| 22 | 8.56 V | 6.75 V | 1538 nA |
+| 24 | 8.42 V | 6.65 V | 1677 nA |
+
+No size meets the pulse peak with vdd positive. With ideal wires (the tlp deck with wire_forward at 1 mOhm on the extracted cell) 15 devices a stage give 6.15 V at slow_25, which leaves 0.35 V, or 0.26 ohm at 1.33 A, for the whole path. One stage's straps alone are 0.43 ohm at the high resistance corner, because Metal3 and every layer above it carry the ring's rails over almost the whole height and the straps must run on Metal2 for 70 um a stage. More devices a stage lower the peak by about 0.15 V a device, but the floorplan holds at most 15, and 22 or more exceed the hot leakage limit. The layout is therefore kept at 15 devices a stage, the largest that fits, and the row is listed in signoff/pending with its figures. The leakage and substrate rows hold at every size up to 21.
+
+The emitter is tied to the base. The plan's probes give 7.3 V against 5.6 V at 1.33 A for a floating emitter at M = 16, because the inverse transistor carries the current that a bare base-collector junction cannot.
+
+The reverse diode is sized by its self-heating, not by its clamp voltage. The kit's model gives each device a thermal resistance of 1430 K/W at Nx = 10, and with 3 reverse diodes (0.44 A each) the tlp bench stopped with 'timestep too small' at about 3.4 ns at every corner, as the devices heated by hundreds of kelvin. A probe of n devices with 0.3 ohm in series at slow_25 stopped for n = 3 to 8 and converged for 9 (2.46 V) and 10 (2.31 V). The floorplan was changed to hold 10, one row of 5 over each half, which keeps the cell at 74 x 180 um.
+
 ## Checks
 
-`make` builds the cell and prints signoff's verdict on its drawn checks. `make test` runs the whole sign-off. The figures below come from `signoff run signoff/quellgen.toml` on this layout.
+`make` builds the cell and prints signoff's verdict on its drawn checks. `make test` runs the tests and the whole sign-off.
 
 | Check | Result |
 |---|---|
 | drc (the kit's KLayout deck, density not judged on a cell) | no violation |
-| lvs | 63 devices and 4 ports match |
+| lvs | 70 devices and 4 ports match |
 | lef | size, site, pins and cover |
 | original | differs from all 168 kit cells |
 | spec width and height | 74 um, 180 um |
-| dc, tlp and headroom rows | open until the benches are written |
+| spec leakage, substrate, vclamp and headroom rows | met at every corner |
+| spec vpeak row | met with vss positive, missed with vdd positive (listed in signoff/pending) |
