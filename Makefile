@@ -50,3 +50,4 @@ review:
 	mkdir -p build/review
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit tests/cases/review/*.sp tests/cases/review/*.inc build/review/
 	cd build/review && for deck in *.sp; do echo "make review: $$deck"; PDK=ihp-sg13g2 ngspice -b $$deck 2>&1 | grep -E '^(vpeak|vplateau)_v|aborted' || true; done
+	tclsh tests/cases/review/reverse_count.tcl

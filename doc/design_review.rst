@@ -239,5 +239,94 @@ Changes to the plan
 -------------------
 
 Each later change to the architecture is put to one design reviewer before
-it lands, and its findings are added here as rows. No change has been added
-beyond the table above.
+it lands, and its findings are added here as rows.
+
+The first change concerns qg_string4's reverse diode. The plan sized it by
+its own dir = -1 rows and expected far fewer devices than a stage, and drew
+three. With the kit's VBIC model (self-heating on, 1430 K/W a device at
+Nx = 10) the tlp bench with three stopped with 'timestep too small' at about
+3.4 ns at every corner, because each device heated by hundreds of kelvin. A
+probe at slow_25 stopped for 3 to 8 devices and converged for 9 and 10. The
+floorplan now tops each half with a row of 5 turned reverse diodes, 10 in
+all, whose vdd straps continue stage 1's anode straps and whose vss straps
+stand on stage 4's cathode straps. Both halves end at 153.835 um. One
+reviewer, given the requirements and the plan, judged the change before it
+landed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 32 22
+
+   * - Finding
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1.1
+     - The reverse diodes' base-collector junctions stand at the clamp
+       voltage with vdd positive: 3.84 V at 100 mA at slow_25 against a
+       BVCBO of 3.8 V, and 7.3 to 9.3 V under the pulse against the model's
+       vbc_max of 5.1 V, where VBIC models weak avalanche only.
+     - High
+     - Not fixed in this change. The cell notes state it, and an npn13G2V
+       reverse diode (BVCBO 7.0 V) is the candidate, which needs another
+       floorplan.
+     - Pending row ``review:string4:reverse_breakdown``.
+   * - X1.2
+     - The margin of 10 reverse diodes against the self-heating abort was
+       known only at slow_25, and 10 is the most the floorplan holds.
+     - Medium
+     - The convergence sweep runs the tlp bench at every corner in both
+       directions with the 10 reverse diodes, and all runs converge with
+       Gear integration. A probe of 8, 9 and 10 devices at every corner
+       finds 8 aborting at slow_25 only, and 10 devices heating by 288 to
+       363 K. The search that is to choose the size must treat an abort
+       from self-heating as a rejection of the size.
+     - tests/convergence.test, and the probe
+       tests/cases/review/reverse_count.tcl in ``make review``. The search,
+       pending row ``plan:search``.
+   * - X1.3
+     - The pulse peak with vdd positive misses its row at every corner,
+       now by 0.09 to 0.14 V more than before the change.
+     - Medium
+     - Listed in signoff/pending with its figures and reason, and stated in
+       the cell notes, Sizing, with the command that made the figures. A
+       Metal1 plate under the return plate would take about 0.1 V off, far
+       less than the miss.
+     - Pending row ``quellgen:spec:string4_vpeak``.
+   * - X1.4
+     - The headroom bench judges a device whose base and emitter are one net
+       on its base-collector junction, not on BVCEO, which turns a 0.08 V
+       fail of the reverse diodes into a 2.48 V pass.
+     - Medium
+     - BVCEO is an open-base rating and section 3.1 of the process
+       specification gives no BVCES. The rule applies only where base and
+       emitter are one net, and a base fed through a resistor is still
+       judged against BVCEO.
+     - tests/headroom.test, which judges an open-base and a
+       resistor-biased device against BVCEO and a tied one against BVCBO.
+   * - X1.5
+     - The wiring at 125 C uses the room-temperature sheet resistances of
+       the kit's Magic rules, which carry no temperature coefficient.
+     - Low
+     - Stated in the cell notes. The kit gives no coefficient, so none is
+       applied.
+     - The cell notes, Wiring resistance.
+   * - X1.6
+     - The cell joins vdd and vss on Metal3 only, and the Metal3 rail adds
+       resistance between the cell and the pad that joins the upper
+       metals.
+     - Low
+     - Stated in the cell notes, Ports: place the clamp beside a kit pad.
+     - The cell notes.
+   * - X1.7
+     - The change moves devices near both side edges, where the kit's pads
+       carry Metal2 0.21 um from their right edge.
+     - Low
+     - The side margin of 0.66 um exceeds the 0.45 um that Mn.e asks for
+       there. The ring-segment check is to confirm it in every flip.
+     - Pending row ``plan:check:ring_segment``.
+
+The plan's own text still describes the three reverse diodes and the tech
+LEF's sheet values. Where it and this document differ, the cell notes and
+this document describe what is built.

@@ -24,7 +24,7 @@ The deck caps npn13G2 at 4,000 emitters a chip (rule npn13G2.bR), so a chip hold
 | iovdd | I/O supply, passes through | the kit's iovdd rail heights on Metal3 to TopMetal2 |
 | iovss | I/O ground, passes through | the kit's iovss rail heights on Metal3 to TopMetal2 |
 
-Every rail crosses the full width at the heights of the kit's sg13g2_Filler200, so the cell abuts the kit's pads and fillers. The pieces of one rail on different layers are not joined inside the cell, as in the kit's fillers. The power pads of the ring join them. The string reaches the ring through Via2 onto Metal3 only, where Metal3 carries the strap's own net: vdd at 160 to 178 um over both rows of reverse diodes, and vss at 140 to 158 um over stage 4 and the reverse diodes' vss straps.
+Every rail crosses the full width at the heights of the kit's sg13g2_Filler200, so the cell abuts the kit's pads and fillers. The pieces of one rail on different layers are not joined inside the cell, as in the kit's fillers. The power pads of the ring join them, so place the clamp beside a kit pad: the figures below do not include the Metal3 rail between the cell and the pad that joins the upper metals. The string reaches the ring through Via2 onto Metal3 only, where Metal3 carries the strap's own net: vdd at 160 to 178 um over both rows of reverse diodes, and vss at 140 to 158 um over stage 4 and the reverse diodes' vss straps.
 
 ## Floorplan
 
@@ -72,7 +72,7 @@ Each PCell's substrate ring is an Activ ring in pSD with no contacts. The genera
 
 signoff extracts the npn13G2 cells with no wire resistance, so `quellgen build qg_string4` computes the resistance of every strap and via stack from the drawn floorplan and writes it to build/wiring/qg_string4.lib. The file lists each element with its geometry and resistance, and gives two series resistances in one section for each res corner: wire_forward for the path from vdd through the four stages to vss, and wire_reverse for the path through the reverse diodes. The benches put the one for their direction in series with vdd.
 
-The sheet and cut resistances come from the kit's Magic extraction rules (ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech), whose three variants are the typical, high and low resistance corners. The tech LEF gives the high values.
+The sheet and cut resistances come from the kit's Magic extraction rules (ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech), whose three variants are the typical, high and low resistance corners. The tech LEF gives the high values. They are room-temperature values, and the kit gives no temperature coefficient, so the wiring at the 125 C corners is not raised.
 
 | res corner | Metal2 | Via1, Via2 | wire_forward | wire_reverse |
 |---|---|---|---|---|
@@ -98,7 +98,9 @@ The figures below come from `signoff run signoff/quellgen.toml` on this layout (
 | vpeak_v at 1.33 A, dir -1, V | 1.877 | 1.881 | 2.166 | 1.667 | 6.5 |
 | margin_v at 1.32 V, 25 and 125 C, V | | | | 2.48 | at least 0.2 |
 
-The headroom is set by the reverse diodes' base-collector junctions, which stand at 1.32 V against BVCBO 3.8 V. Their collectors also sit 1.32 V above their emitters, which BVCEO (1.4 V) would leave only 0.08 V. BVCEO is an open-base rating, and a device whose base is tied to its emitter is judged on its base-collector junction, because the SG13G2 process specification, section 3.1, gives no BVCES. The string's own junctions are all forward-biased at the rail.
+With vdd positive, the reverse diodes' base-collector junctions stand at the clamp voltage: 3.84 V at 100 mA at slow_25, against a BVCBO of 3.8 V, and up to 9.3 V under the pulse, beyond the model's vbc_max of 5.1 V. The VBIC model has weak avalanche only, so the benches do not show these junctions breaking down or sharing the pulse. A reverse diode of npn13G2V (BVCBO 7.0 V) would avoid it and needs another floorplan. This is listed in signoff/pending.
+
+At the rail the headroom is set by the reverse diodes' base-collector junctions, which stand at 1.32 V against BVCBO 3.8 V. Their collectors also sit 1.32 V above their emitters, which BVCEO (1.4 V) would leave only 0.08 V. BVCEO is an open-base rating, and a device whose base is tied to its emitter is judged on its base-collector junction, because the SG13G2 process specification, section 3.1, gives no BVCES. The string's own junctions are all forward-biased at the rail.
 
 At 25 C the substrate current is mostly ngspice's GMIN (1e-12 S across each junction), and about 5% of the leakage is too. Both read high.
 
@@ -123,7 +125,16 @@ No size meets the pulse peak with vdd positive. With ideal wires (the tlp deck w
 
 The emitter is tied to the base. The plan's probes give 7.3 V against 5.6 V at 1.33 A for a floating emitter at M = 16, because the inverse transistor carries the current that a bare base-collector junction cannot.
 
-The reverse diode is sized by its self-heating, not by its clamp voltage. The kit's model gives each device a thermal resistance of 1430 K/W at Nx = 10, and with 3 reverse diodes (0.44 A each) the tlp bench stopped with 'timestep too small' at about 3.4 ns at every corner, as the devices heated by hundreds of kelvin. A probe of n devices with 0.3 ohm in series at slow_25 stopped for n = 3 to 8 and converged for 9 (2.46 V) and 10 (2.31 V). The floorplan was changed to hold 10, one row of 5 over each half, which keeps the cell at 74 x 180 um.
+The reverse diode is sized by its self-heating, not by its clamp voltage. The kit's model gives each device a thermal resistance of 1430 K/W at Nx = 10, and with 3 reverse diodes (0.44 A each) the tlp bench stopped with 'timestep too small' at about 3.4 ns at every corner, as the devices heated by hundreds of kelvin. The floorplan was changed to hold 10, one row of 5 over each half, which keeps the cell at 74 x 180 um. The probe tests/cases/review/reverse_count.tcl (run by `make review`) drives the pulse into n devices with 0.3 ohm in series at every corner.
+
+| Corner | 8 devices | 9 devices | 10 devices |
+|---|---|---|---|
+| typ_25 | 2.37 V, 466 K | 2.23 V, 384 K | 2.12 V, 325 K |
+| typ_125 | 2.41 V, 477 K | 2.24 V, 388 K | 2.13 V, 326 K |
+| slow_25 | aborted at 33 ns | 2.46 V, 433 K | 2.31 V, 363 K |
+| leaky_125 | 2.14 V, 410 K | 2.04 V, 339 K | 1.96 V, 288 K |
+
+Each entry is the peak voltage and the largest rise of a device's temperature above the corner's. Ten devices is the most the floorplan holds, one more than the fewest that converge at every corner. Even so the devices heat by about 300 K, far beyond the model's range of -40 to 125 C, so the figure says only that the simulation converges.
 
 ## Checks
 
