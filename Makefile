@@ -6,7 +6,7 @@ QUELLGEN := bin/quellgen
 CONFIG := signoff/quellgen.toml
 SOURCES := $(wildcard src/*.tcl) devices/npn.py
 
-.PHONY: all cell views test tests signoff review clean
+.PHONY: all cell views test tests signoff review compare clean
 
 # build the default cell and print its sign-off verdict
 all: cell
@@ -51,3 +51,11 @@ review:
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit tests/cases/review/*.sp tests/cases/review/*.inc build/review/
 	cd build/review && for deck in *.sp; do echo "make review: $$deck"; PDK=ihp-sg13g2 ngspice -b $$deck 2>&1 | grep -E '^(vpeak|vplateau)_v|aborted' || true; done
 	tclsh tests/cases/review/reverse_count.tcl
+
+# the dc and tlp benches on qg_string4 and on the kit's sg13g2_IOPadVdd (doc/comparison.rst)
+compare: build/gds/qg_string4.gds
+	tclsh benches/kit_netlist.tcl
+	for corner in typ_25 leaky_125; do \
+		for bench in string4_dc string4_tlp; do signoff sim $(CONFIG) $$bench --corner $$corner; done; \
+		for bench in iopadvdd_dc iopadvdd_tlp; do signoff sim signoff/kit.toml $$bench --corner $$corner --at dir=-1,1; done; \
+	done

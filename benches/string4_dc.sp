@@ -2,6 +2,7 @@ qg_string4 dc bench
 * The leakage instance sits at the corner's rails. The clamp instance takes 100 mA forced across
 * vdd and vss in direction dir (1: into vdd, -1: into vss). benches/bench.tcl adds the corner, the
 * extracted cell and the wiring's series resistance (wire_forward, wire_reverse) before .end.
+* benches/compare.tcl also runs this deck on the kit's sg13g2_IOPadVdd, with iovss held at vss.
 
 .param dir=1
 .param iforce=0.1

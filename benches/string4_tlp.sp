@@ -3,6 +3,7 @@ qg_string4 tlp bench
 * current source with a 1 kOhm Norton resistance (2 kV HBM through 1.5 kOhm). This is only a
 * simulation of the pulse and claims no robustness. benches/bench.tcl adds the corner, the
 * extracted cell and the wiring's series resistance before .end.
+* benches/compare.tcl also runs this deck on the kit's sg13g2_IOPadVdd, with iovss held at vss.
 
 .param dir=1
 .param ipulse=1.33

@@ -1,12 +1,13 @@
 # File writing
 namespace eval qg {}
 
-# Write through a temporary file so that a failed run leaves the old file in place
+# Write through a temporary file so that a failed run leaves the old file in place; the process id
+# keeps two writers of one path apart
 proc qg::write_file {text path} {
     if {[file isdirectory $path]} {
         error "quellgen: $path is a folder, not a file to write"
     }
-    set temporary $path.tmp
+    set temporary $path.[pid].tmp
     set handle [open $temporary w]
     puts -nonewline $handle $text
     close $handle

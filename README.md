@@ -47,6 +47,7 @@ The steps behind them can also be run one at a time.
 | `bin/quellgen views qg_string4` | build/lef/qg_string4.lef |
 | `make views` | copies the built LEF over the committed one in lef/ |
 | `make review` | runs the probe decks of the design review in build/review |
+| `make compare` | runs the dc and tlp benches on qg_string4 and on the kit's sg13g2_IOPadVdd, for doc/comparison.rst |
 
 The schematic is the source of truth. The layout generator reads the device count, sizes and nets from the schematic's netlist, so LVS compares two independent paths. After you change a schematic, run `make views` and commit the new LEF, because sign-off compares the committed LEF with the one just built.
 
