@@ -16,9 +16,7 @@ proc qg::compare::ports {path name} {
     if {![file readable $path]} {
         error "quellgen compare: the netlist $path is missing"
     }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [qg::read_file $path]
     set found {}
     foreach line [split [regsub -all {\n\s*\+} $text " "] \n] {
         set words [regexp -all -inline {\S+} $line]

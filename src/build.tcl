@@ -39,9 +39,7 @@ proc qg::build_cell {root cell} {
     try {
         puts "quellgen: xschem netlist of $cell"
         set written [qg::schematic::netlist $schematic $scratch $cell]
-        set handle [open $written]
-        set text [read $handle]
-        close $handle
+        set text [qg::read_file $written]
         file rename -force $written [file join $netlists $cell.spice]
     } finally {
         file delete -force $scratch

@@ -1,4 +1,5 @@
 # Corners of the locked specification
+source [file join [file dirname [file normalize [info script]]] files.tcl]
 namespace eval qg::corners {
     variable keys {name process vdd temp res cap hbt params}
     variable required {name process vdd temp params}
@@ -12,9 +13,7 @@ proc qg::corners::read {path} {
     if {![file readable $path]} {
         error "quellgen corners: $path is missing"
     }
-    set handle [open $path]
-    set text [::read $handle]
-    close $handle
+    set text [qg::read_file $path]
 
     set corners {}
     set corner {}
@@ -171,9 +170,7 @@ proc qg::corners::sections {path} {
         if {![file readable $path]} {
             error "quellgen corners: the kit's $path is missing"
         }
-        set handle [open $path]
-        set text [::read $handle]
-        close $handle
+        set text [qg::read_file $path]
         set cache($path) [lmap {-> name} [regexp -all -inline -line -nocase {^\s*\.lib\s+(\S+)\s*$} $text] {string tolower $name}]
     }
     return $cache($path)

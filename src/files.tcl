@@ -13,3 +13,10 @@ proc qg::write_file {text path} {
     close $handle
     file rename -force $temporary $path
 }
+
+proc qg::read_file {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}

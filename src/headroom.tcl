@@ -1,4 +1,5 @@
 # Junction headroom
+source [file join [file dirname [file normalize [info script]]] files.tcl]
 namespace eval qg::headroom {
     # The project's one breakdown table: minimum breakdown voltages in V, each with its source.
     # Keys are model names in lower case, as ngspice and the extracted netlist spell them.
@@ -160,9 +161,7 @@ proc qg::headroom::least_over_temperature {margins} {
 # hold; every other line is kept. X lines of a table model must have four pins.
 proc qg::headroom::device_copy {path cell copy} {
     variable breakdown
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [qg::read_file $path]
 
     set result {}
     set inside 0
@@ -224,9 +223,7 @@ proc qg::headroom::device_copy {path cell copy} {
 
 # The deck's instance of the cell: {name NAME nodes {NODE ...}}, exactly one line
 proc qg::headroom::instance {deck cell} {
-    set handle [open $deck]
-    set text [read $handle]
-    close $handle
+    set text [qg::read_file $deck]
     set found {}
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
@@ -301,9 +298,7 @@ proc qg::headroom::table {cell temp sources voltages nodes records least} {
 
 # Temperature of the analysis from an ngspice log; every analysis must run at temp
 proc qg::headroom::analysis_temperature {log temp} {
-    set handle [open $log]
-    set text [read $handle]
-    close $handle
+    set text [qg::read_file $log]
     set found [regexp -all -inline {Doing analysis at TEMP = ([-+0-9.eE]+)} $text]
     if {![llength $found]} {
         error "quellgen headroom: $log tells no analysis temperature"

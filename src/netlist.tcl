@@ -1,4 +1,5 @@
 # Schematic netlist reader
+source [file join [file dirname [file normalize [info script]]] files.tcl]
 namespace eval qg::netlist {}
 
 # Devices of one subcircuit of an xschem netlist, each with its pins by name
@@ -6,9 +7,7 @@ proc qg::netlist::read {path cell} {
     if {![file readable $path]} {
         error "quellgen netlist: $path is missing, run the schematic step first"
     }
-    set handle [open $path]
-    set text [::read $handle]
-    close $handle
+    set text [qg::read_file $path]
 
     # join continuation lines, keeping the number of the line each one starts on
     set logical {}

@@ -90,9 +90,7 @@ proc qg::schematic::netlist {schematic folder cell} {
     if {![file exists $written]} {
         error "quellgen schematic: xschem wrote no netlist of $schematic"
     }
-    set handle [open $written]
-    set text [read $handle]
-    close $handle
+    set text [qg::read_file $written]
     if {![regexp -line "^\\.subckt $cell " $text]} {
         error "quellgen schematic: the netlist of $schematic holds no .subckt $cell"
     }

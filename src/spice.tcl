@@ -1,4 +1,5 @@
 # ngspice runs
+source [file join [file dirname [file normalize [info script]]] files.tcl]
 namespace eval qg::spice {}
 
 # Deck text with lines put in before its .end, where later .param lines override the deck's own
@@ -6,9 +7,7 @@ proc qg::spice::compose {deck lines} {
     if {![file readable $deck]} {
         error "quellgen spice: the deck $deck is missing"
     }
-    set handle [open $deck]
-    set text [read $handle]
-    close $handle
+    set text [qg::read_file $deck]
     set body [split [string trimright $text] \n]
     if {[string trim [lindex $body 0]] eq "" || [string index [string trim [lindex $body 0]] 0] eq "."} {
         error "quellgen spice: $deck has no title line"
@@ -28,9 +27,7 @@ proc qg::spice::run {folder text figures} {
     if {![file readable $init]} {
         error "quellgen spice: the kit's $init is missing"
     }
-    set handle [open $init]
-    set settings [read $handle]
-    close $handle
+    set settings [qg::read_file $init]
     qg::write_file "$settings\nset num_threads=1\n" [file join $folder .spiceinit]
     set deck [file join $folder run.sp]
     qg::write_file $text $deck
@@ -41,9 +38,7 @@ proc qg::spice::run {folder text figures} {
     if {![file readable $log]} {
         error "quellgen spice: ngspice left no log in $folder ($message)"
     }
-    set handle [open $log]
-    set output [read $handle]
-    close $handle
+    set output [qg::read_file $log]
     set failure [failure $output]
     if {$failure ne ""} {
         error "quellgen spice: ngspice in $folder: $failure"
@@ -107,9 +102,7 @@ proc qg::spice::tap_substrate {path cell output} {
     if {![file readable $path]} {
         error "quellgen spice: the netlist $path is missing"
     }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [qg::read_file $path]
 
     # join continuation lines first
     set lines {}

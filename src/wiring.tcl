@@ -1,4 +1,5 @@
 # Wiring resistance
+source [file join [file dirname [file normalize [info script]]] files.tcl]
 namespace eval qg::wiring {
     # signoff's res corners and the variants of the kit's Magic extraction rules that hold them
     variable variants {typ () wcs (hrhc) bcs (lrhc)}
@@ -12,9 +13,7 @@ proc qg::wiring::read_kit {path} {
     if {![file readable $path]} {
         error "quellgen wiring: the kit's extraction rules $path are missing"
     }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [qg::read_file $path]
 
     set values {}
     set current {}
@@ -358,9 +357,7 @@ proc qg::wiring::section {path corner} {
     if {![file readable $path]} {
         error "quellgen wiring: $path is missing, run `quellgen build` first"
     }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [qg::read_file $path]
     if {![regexp -line "^\\.lib $corner\$" $text]} {
         error "quellgen wiring: $path has no section $corner"
     }
