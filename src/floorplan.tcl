@@ -160,17 +160,14 @@ proc qg::floorplan::string_plan {geometry devices frame} {
     if {$rowTop > $height} {
         error "quellgen floorplan: the reverse diodes reach [round $rowTop] um, above the cell's $height um"
     }
-    set leftTop $halfTop
-    set rightTop $halfTop
-    set leftBottom [round [expr {$leftTop - $halfHeight}]]
-    set rightBottom [round [expr {$rightTop - $halfHeight}]]
-    if {$rightBottom + $endMargin - $plateSpace <= $margin || $leftBottom < 0} {
+    set halfBottom [round [expr {$halfTop - $halfHeight}]]
+    if {$halfBottom + $endMargin - $plateSpace <= $margin} {
         error "quellgen floorplan: the halves leave no room for the return plate"
     }
 
     set plan [dict create cell_width $width cell_height $height columns $columns rows $rows \
-        margin $margin left_x $leftX right_x $rightX left [list $leftBottom $leftTop] \
-        right [list $rightBottom $rightTop] devices {} shapes {} notes {}]
+        margin $margin left_x $leftX right_x $rightX left [list $halfBottom $halfTop] \
+        right [list $halfBottom $halfTop] devices {} shapes {} notes {}]
 
     # devices of each half, rows counted from where the current enters
     set nodes [list vdd]
@@ -182,14 +179,14 @@ proc qg::floorplan::string_plan {geometry devices frame} {
         if {$index < $halfStages} {
             set half left
             set x $leftX
-            set blockTop [expr {$leftTop - $index * $rows * $length}]
+            set blockTop [expr {$halfTop - $index * $rows * $length}]
             set blockBottom [expr {$blockTop - $rows * $length}]
             set entry top
         } else {
             set half right
             set x $rightX
             set position [expr {$index - $halfStages}]
-            set blockBottom [expr {$rightBottom + $position * $rows * $length}]
+            set blockBottom [expr {$halfBottom + $position * $rows * $length}]
             set blockTop [expr {$blockBottom + $rows * $length}]
             set entry bottom
         }
@@ -466,41 +463,14 @@ proc qg::floorplan::bus_shapes {geometry plan frame} {
     # return plate under both halves, joining the left half's exit to the right half's entry
     set leftX [dict get $plan left_x]
     set rightX [dict get $plan right_x]
-    lassign [dict get $plan left] leftBottom leftTop
-    lassign [dict get $plan right] rightBottom rightTop
+    lassign [dict get $plan left] halfBottom halfTop
     set turn [dict get [lindex $blocks [expr {[llength $blocks] / 2}]] anode]
     set floor [dict get $plan margin]
-    set lowTop [expr {$rightBottom + $endMargin - $plateSpace}]
-    set highTop [expr {$leftBottom + $endMargin - $plateSpace}]
-    lappend shapes [shape metal2 $turn [list $leftX $floor [expr {$rightX + $halfWidth}] $lowTop]]
-
-    # split the part under the left half at anode boundaries, where no strap comes down, so that
-    # no piece needs the slits of metal wider than Slt_c
-    if {$highTop > $lowTop} {
-        set slit [qg::rule Slt_c]
-        set edges [list $leftX]
-        set start $leftX
-        for {set boundary 2} {$boundary < $columns} {incr boundary 2} {
-            set x [expr {$leftX + $boundary * $thickness}]
-            set next [expr {$leftX + ($boundary + 2) * $thickness}]
-            if {$next - $start >= $slit || ($boundary + 2 >= $columns && $rightX - $plateSpace - $start >= $slit)} {
-                lappend edges $x
-                set start $x
-            }
-        }
-        lappend edges [expr {$rightX - $plateSpace + $plateSpace / 2.0}]
-        foreach {from} [lrange $edges 0 end-1] {to} [lrange $edges 1 end] {
-            set x0 [expr {$from == $leftX ? $leftX : $from + $plateSpace / 2.0}]
-            set x1 [expr {$to - $plateSpace / 2.0}]
-            if {$x1 - $x0 >= $slit} {
-                error "quellgen floorplan: a piece of the return plate is [round [expr {$x1 - $x0}]] um wide, not under $slit um"
-            }
-            lappend shapes [shape metal2 $turn [list $x0 $lowTop $x1 $highTop]]
-        }
-    }
+    set plateTop [expr {$halfBottom + $endMargin - $plateSpace}]
+    lappend shapes [shape metal2 $turn [list $leftX $floor [expr {$rightX + $halfWidth}] $plateTop]]
 
     # substrate ties of the two halves meet across the gap
-    lappend shapes [shape metal1 vss [list [expr {$leftX + $halfWidth}] [expr {max($leftBottom, $rightBottom)}] $rightX [expr {min($leftTop, $rightTop)}]]]
+    lappend shapes [shape metal1 vss [list [expr {$leftX + $halfWidth}] $halfBottom $rightX $halfTop]]
 
     # ties of the substrate to vss under the last stage's cathode straps
     lappend shapes {*}[tie_vias $geometry $plan $frame]

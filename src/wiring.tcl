@@ -268,21 +268,12 @@ proc qg::wiring::string_elements {plan geometry frame} {
         }
     }
 
-    # return plate: down under the left half where it starts higher, then across to the right half
-    lassign [dict get $plan left] leftBottom leftTop
-    lassign [dict get $plan right] rightBottom rightTop
-    set plateSpace [qg::rule Mn_f]
-    set floor [dict get $plan margin]
-    set lowTop [expr {$rightBottom + $endMargin - $plateSpace}]
-    set highTop [expr {$leftBottom + $endMargin - $plateSpace}]
-    set halfWidth [expr {$columns * $thickness}]
+    # return plate: from the centre of the left half across to the centre of the right half
+    lassign [dict get $plan left] halfBottom halfTop
+    set plateTop [expr {$halfBottom + $endMargin - [qg::rule Mn_f]}]
     set turn [dict get [lindex $blocks [expr {[llength $blocks] / 2}]] anode]
-    if {$highTop > $lowTop + 1e-6} {
-        lappend elements [strap "plate $turn, under the left half" forward metal2 [expr {$highTop - $lowTop}] $halfWidth 1.0 \
-            "down from the left half to the full-width piece"]
-    }
     lappend elements [strap "plate $turn, across" forward metal2 [expr {[dict get $plan right_x] - [dict get $plan left_x]}] \
-        [expr {$lowTop - $floor}] 1.0 "centre of the left half to centre of the right half"]
+        [expr {$plateTop - [dict get $plan margin]}] 1.0 "centre of the left half to centre of the right half"]
 
     # reverse diodes: straps along each device, vdd through Via2 above them, vss through their own Via2
     # and through the last stage's, whose cathode straps the right row stands on
