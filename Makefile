@@ -1,7 +1,7 @@
 # quellgen
 
 CELL ?= qg_string4
-CELLS := qg_string4
+CELLS := qg_string4 qg_vsslink
 QUELLGEN := bin/quellgen
 CONFIG := signoff/quellgen.toml
 SOURCES := $(wildcard src/*.tcl) devices/npn.py

@@ -20,14 +20,14 @@ proc qg::build {root cell} {
     source [file join $root build devices $deviceCell.tcl]
     set geometry $::qg::device::geometry($deviceCell)
 
-    set plan [qg::floorplan::string_plan $geometry $devices $frame]
+    set plan [qg::floorplan::plan $geometry $devices $frame]
     dict set plan cell $cell
     puts "quellgen build: $cell [dict get $plan cell_width] x [dict get $plan cell_height] um,\
-        [dict get $plan columns] columns, [dict get $plan rows] rows a stage, [llength [dict get $plan shapes]] shapes"
+        [dict get $plan columns] columns, [dict get $plan rows] rows a block, [llength [dict get $plan shapes]] shapes"
 
     # series resistance of the straps and via stacks
     set kit [qg::wiring::read_kit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2-extract.tech]]
-    set elements [qg::wiring::string_elements $plan $geometry $frame]
+    set elements [qg::wiring::elements $plan $geometry $frame]
     set typical [qg::wiring::write $cell $elements $kit [file join $root build wiring $cell.lib]]
     puts "quellgen build: $cell wiring at typ [format %.3f [dict get $typical forward]] ohm forward,\
         [format %.3f [dict get $typical reverse]] ohm reverse"

@@ -1,4 +1,4 @@
-# String floorplan
+# Floorplans of the strings and the link
 namespace eval qg::floorplan {}
 namespace eval qg::device {
     variable geometry
@@ -112,14 +112,7 @@ proc qg::floorplan::string_plan {geometry devices frame} {
     lassign [device_size $geometry] length thickness
     set endMargin [end_margin $geometry]
     set height [dict get $frame site height]
-    set pitch [dict get $frame pitch]
-    set siteWidth [dict get $frame site width]
-
-    # halves sit a wide-metal space apart
     set plateSpace [qg::rule Mn_f]
-
-    # side margin: the neighbour's overhang and the ring's tap spacing to a foreign well
-    set margin [side_margin $frame $geometry]
 
     # columns a half and rows a stage, turned devices standing on their ends
     set halfStages [expr {$count / 2}]
@@ -127,23 +120,16 @@ proc qg::floorplan::string_plan {geometry devices frame} {
     for {set columns 1} {$columns <= 20} {incr columns} {
         set rows [expr {int(ceil(double($perStage) / $columns))}]
         set halfHeight [expr {$halfStages * $rows * $length}]
-        set width [expr {2 * $margin + 2 * $columns * $thickness + $plateSpace}]
         if {$halfHeight <= $height} {
-            set best [list $columns $rows $halfHeight $width]
+            set best [list $columns $rows $halfHeight]
             break
         }
     }
     if {![llength $best]} {
         error "quellgen floorplan: no column count fits $halfStages stages of $perStage devices in $height um"
     }
-    lassign $best columns rows halfHeight rawWidth
-    set width [expr {ceil($rawWidth / $siteWidth - 1e-6) * $siteWidth}]
-    if {$width > $pitch} {
-        error "quellgen floorplan: the plan is $width um wide, more than the pad pitch $pitch um"
-    }
-    set spare [expr {($width - $rawWidth) / 2.0}]
-    set leftX [round [expr {$margin + $spare}]]
-    set rightX [round [expr {$leftX + $columns * $thickness + $plateSpace}]]
+    lassign $best columns rows halfHeight
+    lassign [halves $geometry $frame $columns] width margin leftX rightX
 
     # heights: a row of reverse diodes tops each half, and stage 1 takes vdd through the left row's
     # cathode straps, so the left row must be full
@@ -165,7 +151,7 @@ proc qg::floorplan::string_plan {geometry devices frame} {
         error "quellgen floorplan: the halves leave no room for the return plate"
     }
 
-    set plan [dict create cell_width $width cell_height $height columns $columns rows $rows \
+    set plan [dict create kind string cell_width $width cell_height $height columns $columns rows $rows \
         margin $margin left_x $leftX right_x $rightX left [list $halfBottom $halfTop] \
         right [list $halfBottom $halfTop] devices {} shapes {} notes {}]
 
@@ -199,23 +185,7 @@ proc qg::floorplan::string_plan {geometry devices frame} {
     set shapes {}
     set placed {}
     foreach block $blocks {
-        set slot 0
-        foreach device [dict get $block devices] {
-            set column [expr {$slot % $columns}]
-            set row [expr {$slot / $columns}]
-            set orient [expr {$column % 2 ? "R90" : "R270"}]
-            set x [expr {[dict get $block x] + $column * $thickness}]
-            set y [expr {[dict get $block top] - ($row + 1) * $length}]
-            set placement [place $geometry $orient $x $y]
-            set first [expr {$row == 0}]
-            set last [expr {$row == ($rows - 1) || $slot + $columns >= [llength [dict get $block devices]]}]
-            lappend placed [dict create name [dict get $device name] placement $placement \
-                anode [dict get $block anode] cathode [dict get $block cathode] \
-                outer_left [expr {$column == 0}] outer_right [expr {$column == $columns - 1}] \
-                top_end [expr {$first ? "block" : "inner"}] bottom_end [expr {$last ? "block" : "inner"}] \
-                block $block]
-            incr slot
-        }
+        lappend placed {*}[place_block $geometry $block $columns $rows]
     }
 
     # reverse diodes turned the other way from the stage rows below, so that their vdd straps stand on
@@ -245,6 +215,147 @@ proc qg::floorplan::string_plan {geometry devices frame} {
     lappend shapes {*}[rail_shapes $frame $width]
     dict set plan shapes $shapes
     return $plan
+}
+
+# Width and left edges of two halves of columns a wide-metal space apart, centred in whole sites
+proc qg::floorplan::halves {geometry frame columns} {
+    lassign [device_size $geometry] length thickness
+    set pitch [dict get $frame pitch]
+    set siteWidth [dict get $frame site width]
+    set plateSpace [qg::rule Mn_f]
+
+    # side margin: the neighbour's overhang and the ring's tap spacing to a foreign well
+    set margin [side_margin $frame $geometry]
+    set rawWidth [expr {2 * $margin + 2 * $columns * $thickness + $plateSpace}]
+    set width [expr {ceil($rawWidth / $siteWidth - 1e-6) * $siteWidth}]
+    if {$width > $pitch} {
+        error "quellgen floorplan: the plan is $width um wide, more than the pad pitch $pitch um"
+    }
+    set spare [expr {($width - $rawWidth) / 2.0}]
+    set leftX [round [expr {$margin + $spare}]]
+    set rightX [round [expr {$leftX + $columns * $thickness + $plateSpace}]]
+    return [list $width $margin $leftX $rightX]
+}
+
+# Devices of one block in rows from its top, neighbouring columns mirrored so that they share a strap
+proc qg::floorplan::place_block {geometry block columns rows} {
+    lassign [device_size $geometry] length thickness
+    set placed {}
+    set slot 0
+    foreach device [dict get $block devices] {
+        set column [expr {$slot % $columns}]
+        set row [expr {$slot / $columns}]
+        set orient [expr {$column % 2 ? "R90" : "R270"}]
+        set x [expr {[dict get $block x] + $column * $thickness}]
+        set y [expr {[dict get $block top] - ($row + 1) * $length}]
+        set placement [place $geometry $orient $x $y]
+        set first [expr {$row == 0}]
+        set last [expr {$row == ($rows - 1) || $slot + $columns >= [llength [dict get $block devices]]}]
+        lappend placed [dict create name [dict get $device name] placement $placement \
+            anode [dict get $block anode] cathode [dict get $block cathode] \
+            outer_left [expr {$column == 0}] outer_right [expr {$column == $columns - 1}] \
+            top_end [expr {$first ? "block" : "inner"}] bottom_end [expr {$last ? "block" : "inner"}] \
+            block $block]
+        incr slot
+    }
+    return $placed
+}
+
+# Plan a link between the grounds: the diodes from vss into iovss fill the left half and those from
+# iovss into vss the right half, both straddling the gap between the two rails' Metal3 windows
+proc qg::floorplan::link_plan {geometry devices frame} {
+    set forward {}
+    set backward {}
+    foreach device $devices {
+        set nets [list [dict get $device base] [dict get $device collector]]
+        switch -- $nets {
+            {vss iovss} { lappend forward $device }
+            {iovss vss} { lappend backward $device }
+            default {
+                error "quellgen floorplan: device [dict get $device name] joins $nets, not vss and iovss"
+            }
+        }
+    }
+    if {![llength $forward] || ![llength $backward]} {
+        error "quellgen floorplan: the link needs diodes in both directions ([llength $forward] from vss, [llength $backward] from iovss)"
+    }
+    lassign [device_size $geometry] length thickness
+    set height [dict get $frame site height]
+    set plateSpace [qg::rule Mn_f]
+
+    # as many columns as the pad pitch takes, so that the rows stay near the rails
+    set count [expr {max([llength $forward], [llength $backward])}]
+    set columns 1
+    while {$columns < $count && ![catch {halves $geometry $frame [expr {$columns + 1}]}]} {
+        incr columns
+    }
+    lassign [halves $geometry $frame $columns] width margin leftX rightX
+    set rows [expr {int(ceil(double($count) / $columns))}]
+    set blockHeight [expr {$rows * $length}]
+
+    # centre the rows on the gap between the nearest Metal3 windows of the two grounds
+    set best {}
+    foreach low [windows $frame vss] {
+        foreach high [windows $frame iovss] {
+            foreach {below above} [list $low $high $high $low] {
+                set gap [expr {[lindex $above 0] - [lindex $below 1]}]
+                if {$gap >= 0 && (![llength $best] || $gap < [lindex $best 0])} {
+                    set best [list $gap [expr {([lindex $above 0] + [lindex $below 1]) / 2.0}]]
+                }
+            }
+        }
+    }
+    if {![llength $best]} {
+        error "quellgen floorplan: vss and iovss have no Metal3 windows that a via stack can reach"
+    }
+    set centre [lindex $best 1]
+    set top [snap_down [expr {min($centre + $blockHeight / 2.0, $height)}]]
+    set bottom [round [expr {$top - $blockHeight}]]
+    if {$bottom < 0} {
+        error "quellgen floorplan: $rows rows of the link do not fit in $height um"
+    }
+
+    set plan [dict create kind link cell_width $width cell_height $height columns $columns rows $rows \
+        margin $margin left_x $leftX right_x $rightX left [list $bottom $top] right [list $bottom $top] \
+        devices {} shapes {} notes {}]
+    set blocks [list \
+        [dict create stage F half left x $leftX bottom $bottom top $top entry top anode vss cathode iovss devices $forward] \
+        [dict create stage R half right x $rightX bottom $bottom top $top entry top anode iovss cathode vss devices $backward]]
+    dict set plan blocks $blocks
+
+    set placed {}
+    foreach block $blocks {
+        lappend placed {*}[place_block $geometry $block $columns $rows]
+    }
+    dict set plan devices $placed
+
+    set shapes {}
+    foreach device $placed {
+        lappend shapes {*}[device_shapes $geometry $device $frame]
+    }
+    lappend shapes {*}[join_halves $geometry $plan]
+    lappend shapes {*}[tie_vias $geometry $plan $frame]
+    lappend shapes {*}[rail_shapes $frame $width]
+    dict set plan shapes $shapes
+    return $plan
+}
+
+# The plan that the netlist's devices call for: a link when they join the two grounds
+proc qg::floorplan::plan {geometry devices frame} {
+    foreach device $devices {
+        if {"iovss" in [list [dict get $device base] [dict get $device collector]]} {
+            return [link_plan $geometry $devices $frame]
+        }
+    }
+    return [string_plan $geometry $devices $frame]
+}
+
+# Substrate ties of the two halves meet across the gap
+proc qg::floorplan::join_halves {geometry plan} {
+    lassign [device_size $geometry] length thickness
+    set halfWidth [expr {[dict get $plan columns] * $thickness}]
+    lassign [dict get $plan left] bottom top
+    return [list [shape metal1 vss [list [expr {[dict get $plan left_x] + $halfWidth}] $bottom [dict get $plan right_x] $top]]]
 }
 
 # Margin from a side edge: the neighbour's deepest overhang or strip band plus the spacing it needs
@@ -399,7 +510,7 @@ proc qg::floorplan::device_shapes {geometry device frame} {
         set cathodeVia [lreplace $cathodeVia 3 3 [expr {$oy1 - $mnEndcap}]]
     }
     foreach {net rect} [list $anode $anodeVia $cathode $cathodeVia] {
-        if {$net ni {vdd vss}} {
+        if {![dict exists $frame rails $net]} {
             continue
         }
         foreach window [windows $frame $net] {
@@ -469,8 +580,7 @@ proc qg::floorplan::bus_shapes {geometry plan frame} {
     set plateTop [expr {$halfBottom + $endMargin - $plateSpace}]
     lappend shapes [shape metal2 $turn [list $leftX $floor [expr {$rightX + $halfWidth}] $plateTop]]
 
-    # substrate ties of the two halves meet across the gap
-    lappend shapes [shape metal1 vss [list [expr {$leftX + $halfWidth}] $halfBottom $rightX $halfTop]]
+    lappend shapes {*}[join_halves $geometry $plan]
 
     # ties of the substrate to vss under the last stage's cathode straps
     lappend shapes {*}[tie_vias $geometry $plan $frame]

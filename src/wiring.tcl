@@ -295,6 +295,64 @@ proc qg::wiring::string_elements {plan geometry frame} {
     return $elements
 }
 
+# Elements of the plan's kind of cell
+proc qg::wiring::elements {plan geometry frame} {
+    switch -- [dict get $plan kind] {
+        string { return [string_elements $plan $geometry $frame] }
+        link { return [link_elements $plan $geometry $frame] }
+        default { error "quellgen wiring: no wiring model for a plan of kind [dict get $plan kind]" }
+    }
+}
+
+# Elements of the link: each half's straps, Via1 and Via2 to both grounds. The diodes from vss make the
+# forward path. A strap carries the half's whole current along the longest stretch of the block
+# outside its net's Metal3 windows, spread evenly, so it counts half that stretch's resistance.
+proc qg::wiring::link_elements {plan geometry frame} {
+    set elements {}
+    set placed [dict get $plan devices]
+    foreach block [dict get $plan blocks] {
+        set stage [dict get $block stage]
+        set path [expr {[dict get $block anode] eq "vss" ? "forward" : "reverse"}]
+        set members [lmap device $placed {expr {[dict get $device block stage] eq $stage ? $device : [continue]}}]
+        set first [lmap device $members {expr {[dict get $device top_end] eq "block" ? $device : [continue]}}]
+        set bottom [dict get $block bottom]
+        set top [dict get $block top]
+
+        foreach {side net} [list anode [dict get $block anode] cathode [dict get $block cathode]] {
+            set stretch [outside_windows $bottom $top [qg::floorplan::windows $frame $net]]
+            if {$stretch > 0} {
+                lappend elements [strap "$stage $side straps to $net" $path metal2 $stretch \
+                    [strap_width $geometry $frame $first $net] 0.5 "[llength $members] devices, longest stretch outside the $net windows"]
+            }
+            lappend elements [stack "$stage Via2 to $net" $path via2 [rail_cuts $geometry $frame $members $net] 1.0 \
+                "Metal3 windows of $net"]
+        }
+        lassign [device_cuts $geometry $frame $members] anodeCuts cathodeCuts
+        lappend elements [stack "$stage anode Via1" $path via1 $anodeCuts 1.0 "emitter or base cuts of [llength $members] devices"]
+        lappend elements [stack "$stage cathode Via1" $path via1 $cathodeCuts 1.0 "collector cuts of [llength $members] devices"]
+    }
+    return $elements
+}
+
+# Longest piece of the span from bottom to top that no window covers
+proc qg::wiring::outside_windows {bottom top windows} {
+    set longest 0.0
+    set edge $bottom
+    foreach window [lsort -real -index 0 $windows] {
+        lassign $window low high
+        if {$high <= $edge || $low >= $top} {
+            continue
+        }
+        set longest [expr {max($longest, $low - $edge)}]
+        set edge [expr {max($edge, $high)}]
+    }
+    set longest [expr {max($longest, $top - $edge)}]
+    if {$edge <= $bottom && $longest >= $top - $bottom} {
+        error "quellgen wiring: no Metal3 window reaches the span from $bottom to $top um"
+    }
+    return $longest
+}
+
 # ngspice library of the series resistances, one section a res corner, with every element listed
 proc qg::wiring::write {cell elements kit path} {
     variable variants
