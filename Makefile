@@ -51,6 +51,7 @@ review:
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit tests/cases/review/*.sp tests/cases/review/*.inc build/review/
 	cd build/review && for deck in *.sp; do echo "make review: $$deck"; PDK=ihp-sg13g2 ngspice -b $$deck 2>&1 | grep -E '^(vpeak|vplateau)_v|aborted' || true; done
 	tclsh tests/cases/review/reverse_count.tcl
+	tclsh tests/cases/review/link_substrate.tcl
 
 # the dc and tlp benches on qg_string4 and on the kit's sg13g2_IOPadVdd (doc/comparison.rst)
 compare: build/gds/qg_string4.gds
