@@ -1,0 +1,87 @@
+# qg_vsslink
+
+qg_vsslink links the core ground vss to the I/O ground iovss with back-to-back diodes, after the thesis *ESD protection circuit design for SiGe processes*, section 3.1 (Fig. 3.1). The grounds stay apart in normal operation, and a pulse between them is carried in either direction. Each diode is the base-collector junction of an npn13G2 with its emitter tied to its base.
+
+| Parameter | Value | Where it is set |
+|---|---|---|
+| diodes from vss into iovss (QF) | 10 npn13G2, Nx = 10, base and emitter on vss, collector on iovss | cells/qg_vsslink/qg_vsslink.sch |
+| diodes from iovss into vss (QR) | 10 npn13G2, Nx = 10, base and emitter on iovss, collector on vss | cells/qg_vsslink/qg_vsslink.sch |
+| substrate | vss | every substrate pin and tap |
+| size | 74 x 180 um, 13,320 um2 | floorplan, from the schematic |
+| npn13G2 emitters | 200 | 20 devices of 10 emitters |
+
+The schematic is written by `bin/quellgen schematic qg_vsslink -stages 0 -devices 10 -nx 10 -emitter tied`, and the layout is drawn by the same generator as qg_string4 from its netlist. The clamp, pulse and headroom rows hold at every corner. The leakage rows miss with iovss below vss, as explained under Substrate, and are listed in signoff/pending.
+
+## Ports
+
+| Port | Use | Layers in the cell |
+|---|---|---|
+| vss | core ground, anode of QF, cathode of QR, substrate | Metal3 at 140 to 158 um, Metal4 at 162.2 to 178 um, Metal5 and TopMetal1 at 160 to 178 um |
+| iovss | I/O ground, cathode of QF, anode of QR | Metal3 to TopMetal1 at 7 to 32.5, 34.5 to 60 and 126 to 134 um, TopMetal2 inside them |
+| vdd | core supply, passes through | the kit's vdd rail heights on Metal3 to TopMetal1 |
+| iovdd | I/O supply, passes through | the kit's iovdd rail heights on Metal3 to TopMetal2 |
+
+The rails cross the full width at the heights of the kit's sg13g2_Filler200, so the cell abuts the kit's pads and fillers. The diodes reach the rails through Via2 onto Metal3 only: vss at 140 to 158 um and iovss at 126 to 134 um.
+
+## Substrate
+
+Only vss taps the substrate in the cell. Every device's substrate ring carries contacts and a Metal1 frame, the frames of all 20 devices meet, and the mesh is tied to vss through Via1 under QR's vss straps. vss is chosen because qg_string4 and the core's standard cells tie the substrate to vss too.
+
+Note that in a ring of the kit's cells both grounds are also joined through the substrate, because the kit's fillers and pads tap it on vss and on iovss. The link's own separation of the grounds is judged on the cell alone by signoff lvs, and the ring-segment check expects vss and iovss as one net in a segment of kit cells.
+
+With vss on the substrate, each QF collector on iovss forms a collector-substrate junction from vss to iovss, in parallel with QF. With iovss 0.3 V below vss that junction is forward-biased, and it carries far more current than the diodes themselves. The probe tests/cases/review/link_substrate.tcl (run by `make review`) gives the leakage of ten diodes each way with ideal wires.
+
+| Variant | typ_25, -0.3 V | typ_25, +0.3 V | typ_125, -0.3 V | leaky_125, -0.3 V | leaky_125, +0.3 V |
+|---|---|---|---|---|---|
+| as drawn, substrate on vss | 3.80 nA | 0.284 nA | 23,900 nA | 23,900 nA | 304 nA |
+| substrate on iovss | 0.284 nA | 3.80 nA | 246 nA | 717 nA | 23,900 nA |
+| QF as base-emitter diodes, collector on vss | 0.098 nA | 0.280 nA | 199 nA | 246 nA | 299 nA |
+
+Tapping iovss instead only moves the miss to the other offset. The third variant keeps every collector on vss, so no collector-substrate junction is ever forward-biased, and it meets both leakage rows. Its base-emitter junctions, however, are reverse-biased by QR's clamp voltage whenever iovss is driven positive, which is 0.84 to 0.97 V at 100 mA against a BVEBO of 1.0 V, and 1.76 to 2.34 V under the pulse. Reverse emitter-base stress raises an HBT's base current, so each such event would raise the leakage. The cell keeps the base-collector diodes of the thesis, and the choice is left open in signoff/pending.
+
+## Floorplan
+
+QF fills the left half and QR the right half, each in 5 columns of turned devices and 2 rows, so both halves run from 113.65 to 160.35 um. That span is centred on the 6 um gap between iovss's Metal3 at 126 to 134 um and vss's Metal3 at 140 to 158 um, so that every strap reaches both grounds' windows within one row. Neighbouring columns are mirrored and share a strap, as in qg_string4, and the two halves meet on iovss straps across the 0.6 um gap. The width is the same as qg_string4's: 2 x 0.66 um of side margin, 2 x 35.55 um of devices and the gap, 73.02 um up to 74 whole sites. Fewer columns would narrow the cell but move the rows away from the two windows.
+
+## Wiring resistance
+
+`quellgen build qg_vsslink` writes the resistance of the straps and via stacks to build/wiring/qg_vsslink.lib, in the form described for qg_string4. wire_forward is the path through QF (vss into iovss) and wire_reverse the path through QR. A strap carries its half's whole current along the longest stretch of the block that its net's Metal3 windows do not cover (26.4 um for both nets), and counts half of that stretch's resistance.
+
+| res corner | wire_forward | wire_reverse |
+|---|---|---|
+| typ | 0.210 ohm | 0.210 ohm |
+| wcs | 0.320 ohm | 0.320 ohm |
+| bcs | 0.155 ohm | 0.155 ohm |
+
+Magic squares two abutting via regions as one array, which can hold a column of cuts more than the two counted apart, so the Via2 stacks are counted on the safe side (340 cuts to iovss in the left half against 374 drawn). tests/link.test compares the left half's vss straps with a hand calculation and the outer column's 68 Via2 cuts with the drawn GDS.
+
+## Figures
+
+The figures below come from `signoff run signoff/quellgen.toml` on this layout (build/signoff/quellgen/spec/values.csv), with the wiring above in series. voff is v(iovss) - v(vss). dir 1 forces current from vss into iovss.
+
+| Figure | typ_25 | typ_125 | slow_25 | leaky_125 | Limit |
+|---|---|---|---|---|---|
+| leak_na at voff = -0.3 V, nA | 3.80 | 23,854 | | 23,915 | 2 cold, 1500 hot, missed |
+| leak_na at voff = +0.3 V, nA | 0.284 | 246 | | 304 | 2 cold, 1500 hot |
+| vclamp_v at 100 mA, dir 1, V | 0.938 | 0.861 | 0.966 | 0.837 | 1.5 |
+| vclamp_v at 100 mA, dir -1, V | 0.939 | 0.862 | 0.967 | 0.839 | 1.5 |
+| vpeak_v at 1.33 A, dir 1, V | 2.004 | 2.008 | 2.339 | 1.766 | 2.5 |
+| vpeak_v at 1.33 A, dir -1, V | 2.000 | 2.004 | 2.335 | 1.763 | 2.5 |
+| margin_v at 0.3 V offset, 25 and 125 C, V | | | | 3.50 | at least 0.2 |
+
+The headroom is set by the base-collector junctions of the diodes that are off, which stand at 0.3 V against BVCBO 3.8 V (SG13G2 process specification, section 3.1). The ground offsets are the locked leakage rows' voff values. The collector-substrate junctions have no rating in that section and are not judged.
+
+The tlp bench is only a simulation and claims no robustness. Ten devices each way is the fewest that the self-heating probe of qg_string4's reverse diodes (the same device and pulse, qg_string4 cell notes, Sizing) finds converging at every corner with one to spare, and it leaves 0.16 V of the pulse budget at slow_25.
+
+## Checks
+
+| Check | Result |
+|---|---|
+| drc (the kit's KLayout deck, density not judged on a cell) | no violation |
+| lvs | 20 devices and 4 ports match, vss and iovss apart |
+| lef | size, site, pins and cover |
+| original | differs from every kit cell |
+| spec width and height | 74 um, 180 um |
+| spec vclamp, vpeak and headroom rows | met at every corner |
+| spec leakage rows | met at voff = +0.3 V, missed at -0.3 V (listed in signoff/pending) |
+| ring segment | between kit pads and fillers in both flips (tests/segment.test) |
