@@ -71,7 +71,7 @@ The figures below come from `signoff run signoff/quellgen.toml` on this layout (
 
 The headroom is set by the base-collector junctions of the diodes that are off, which stand at 0.3 V against BVCBO 3.8 V (SG13G2 process specification, section 3.1). The ground offsets are the locked leakage rows' voff values. The collector-substrate junctions have no rating in that section and are not judged.
 
-The tlp bench is only a simulation and claims no robustness. Ten devices each way is the fewest that the self-heating probe of qg_string4's reverse diodes (the same device and pulse, qg_string4 cell notes, Sizing) finds converging at every corner with one to spare, and it leaves 0.16 V of the pulse budget at slow_25.
+The tlp bench is only a simulation and claims no robustness. Ten devices each way is one more than the nine that the self-heating probe of qg_string4's reverse diodes (the same device and pulse, qg_string4 cell notes, Sizing) needs to converge at every corner, and it leaves 0.16 V of the pulse budget at slow_25.
 
 ## Checks
 
