@@ -2,7 +2,7 @@
 #   tclsh benches/bench.tcl KIND CELL    (KIND: dc, tlp or headroom)
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach file {files netlist spice wiring} {
+foreach file {files netlist spice wiring corners} {
     source [file join $root src $file.tcl]
 }
 
@@ -29,15 +29,29 @@ try {
     set corner [environment SIGNOFF_RES]
     set wiring [qg::wiring::section [file join $root build wiring $cell.lib] $corner]
 
+    # The ground link has no substrate row. Its headroom is judged at both ends of the ground offset,
+    # the voff of its leakage rows, which signoff passes only to the dc bench.
+    set link [expr {$cell eq "qg_vsslink"}]
+    set offsets {}
+    if {$link} {
+        set offsets [qg::corners::offsets [file join $root signoff quellgen.limits.toml] ${stem}_dc.leak_na]
+    }
+
     switch -- $kind {
         dc {
-            # break the substrate terminals out through one ammeter
-            set tapped [file join $folder cells.substrate.spice]
-            qg::spice::tap_substrate $netlist $cell $tapped
-            set lines [list $wiring ".include $header" ".include $tapped" \
-                ".control" "let substrate = i(v.xleak.vqg_substrate) * 1e9" \
-                {echo "sub_na = $&substrate"} ".endc"]
-            set result [qg::spice::run [file join $folder dc] [qg::spice::compose $deck $lines] {leak_na vclamp_v sub_na}]
+            if {$link} {
+                set lines [list $wiring ".include $header" ".include $netlist"]
+                set figures {leak_na vclamp_v}
+            } else {
+                # break the substrate terminals out through one ammeter
+                set tapped [file join $folder cells.substrate.spice]
+                qg::spice::tap_substrate $netlist $cell $tapped
+                set lines [list $wiring ".include $header" ".include $tapped" \
+                    ".control" "let substrate = i(v.xleak.vqg_substrate) * 1e9" \
+                    {echo "sub_na = $&substrate"} ".endc"]
+                set figures {leak_na vclamp_v sub_na}
+            }
+            set result [qg::spice::run [file join $folder dc] [qg::spice::compose $deck $lines] $figures]
         }
         tlp {
             set lines [list $wiring ".include $header" ".include $netlist"]
@@ -45,7 +59,8 @@ try {
         }
         headroom {
             source [file join $root src headroom.tcl]
-            set result [qg::headroom::bench $deck $header $netlist $cell [file join $folder headroom] [environment SIGNOFF_TEMP]]
+            set result [qg::headroom::bench $deck $header $netlist $cell [file join $folder headroom] \
+                [environment SIGNOFF_TEMP] $offsets]
         }
     }
     dict for {name value} $result {

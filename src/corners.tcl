@@ -154,6 +154,52 @@ proc qg::corners::finish {path corner} {
     return $corner
 }
 
+# Ground offsets of the rows that read a figure, as their at = {voff = [...]} gives them
+proc qg::corners::offsets {path figure} {
+    if {![file readable $path]} {
+        error "quellgen corners: $path is missing"
+    }
+    set text [qg::read_file $path]
+
+    # split the file into its tables
+    set tables {}
+    foreach line [split $text \n] {
+        set line [string trim [strip_comment $line]]
+        if {[string index $line 0] eq "\["} {
+            lappend tables ""
+        }
+        if {[llength $tables]} {
+            lset tables end "[lindex $tables end]$line\n"
+        }
+    }
+
+    set found {}
+    foreach table $tables {
+        if {![regexp -line "^figure\\s*=\\s*\"[string map {. \\.} $figure]\"\$" $table]} {
+            continue
+        }
+        if {![regexp -line {^at\s*=\s*\{\s*voff\s*=\s*\[([^]]*)\]\s*\}$} $table -> inner]} {
+            error "quellgen corners: a row of $path that reads $figure gives no at = {voff = \[...\]}"
+        }
+        set offsets {}
+        foreach item [split $inner ,] {
+            set item [string trim $item]
+            if {![number $item]} {
+                error "quellgen corners: the ground offset '$item' in $path is not a number"
+            }
+            lappend offsets $item
+        }
+        lappend found $offsets
+    }
+    if {![llength $found]} {
+        error "quellgen corners: no row of $path reads $figure"
+    }
+    if {[llength [lsort -unique $found]] > 1} {
+        error "quellgen corners: the rows of $path that read $figure give different offsets ([join $found { and }])"
+    }
+    return [lindex $found 0]
+}
+
 proc qg::corners::find {corners name} {
     foreach corner $corners {
         if {[dict get $corner name] eq $name} {

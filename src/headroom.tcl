@@ -127,33 +127,38 @@ proc qg::headroom::least {records} {
         reverse_v [dict get $best reverse_v] breakdown_v [dict get $best breakdown_v]]
 }
 
-# Least of margins taken at several temperatures: margins is a list of temperature and margin pairs,
-# the result {temp T margin_v M}. On equal margins the lower temperature holds.
-proc qg::headroom::least_over_temperature {margins} {
+# Least of margins taken at several values of one quantity (key temp, quantity temperature): margins
+# is a list of value and margin pairs, the result {KEY VALUE margin_v M}. On equal margins the lower
+# value holds.
+proc qg::headroom::least_over {key quantity margins} {
     if {![llength $margins] || [llength $margins] % 2} {
-        error "quellgen headroom: margins must be temperature and margin pairs, not '$margins'"
+        error "quellgen headroom: margins must be $quantity and margin pairs, not '$margins'"
     }
     set seen {}
     set best {}
-    foreach {temp margin} $margins {
-        foreach {what value} [list temperature $temp margin $margin] {
-            if {![string is double -strict $value] || [string match -nocase *nan* $value]
-                    || [string match -nocase *inf* $value]} {
-                error "quellgen headroom: the $what '$value' is not a number"
+    foreach {value margin} $margins {
+        foreach {what number} [list $quantity $value margin $margin] {
+            if {![string is double -strict $number] || [string match -nocase *nan* $number]
+                    || [string match -nocase *inf* $number]} {
+                error "quellgen headroom: the $what '$number' is not a number"
             }
         }
         foreach other $seen {
-            if {$other == $temp} {
-                error "quellgen headroom: the temperature $temp is given twice"
+            if {$other == $value} {
+                error "quellgen headroom: the $quantity $value is given twice"
             }
         }
-        lappend seen $temp
+        lappend seen $value
         if {![llength $best] || $margin < [dict get $best margin_v]
-                || ($margin == [dict get $best margin_v] && $temp < [dict get $best temp])} {
-            set best [dict create temp $temp margin_v $margin]
+                || ($margin == [dict get $best margin_v] && $value < [dict get $best $key])} {
+            set best [dict create $key $value margin_v $margin]
         }
     }
     return $best
+}
+
+proc qg::headroom::least_over_temperature {margins} {
+    return [qg::headroom::least_over temp temperature $margins]
 }
 
 # Copy of a netlist for the device list: inside the cell, the ideal capacitors and resistors that
@@ -290,9 +295,7 @@ proc qg::headroom::table {cell temp sources voltages nodes records least} {
             lappend lines [format "  %-10s %10.6f V" [dict get $record device] [dict get $record reverse_v]]
         }
     }
-    lappend lines "" [format "least margin: %.6f V, %s %s against %s (%.6f V reverse, %.3f V breakdown)" \
-        [dict get $least margin_v] [dict get $least device] [dict get $least pair] [dict get $least rating] \
-        [dict get $least reverse_v] [dict get $least breakdown_v]]
+    lappend lines "" "least margin: [qg::headroom::least_line $least]"
     return [join $lines \n]\n
 }
 
@@ -312,7 +315,9 @@ proc qg::headroom::analysis_temperature {log temp} {
 
 # One headroom run: operating point of the deck with the header and netlist, judged against the table.
 # Writes run.sp, run.log, devices.spice and headroom.txt in folder; returns {margin_v VALUE}.
-proc qg::headroom::bench {deck header netlist cell folder temp} {
+# With offsets, a list of ground offsets voff, the deck runs once at each in its own folder
+# (voff_VALUE), and headroom.txt in folder gives each run's least margin and the least of them.
+proc qg::headroom::bench {deck header netlist cell folder temp {offsets {}}} {
     foreach {what path} [list deck $deck header $header netlist $netlist] {
         if {![file isfile $path] || ![file readable $path]} {
             error "quellgen headroom: the $what $path is missing"
@@ -321,6 +326,45 @@ proc qg::headroom::bench {deck header netlist cell folder temp} {
     if {![string is double -strict $temp]} {
         error "quellgen headroom: the temperature '$temp' is not a number"
     }
+    if {![llength $offsets]} {
+        set least [qg::headroom::point $deck $header $netlist $cell $folder $temp {}]
+        return [dict create margin_v [format %.6g [dict get $least margin_v]]]
+    }
+
+    # check every offset before the first run
+    qg::headroom::least_over voff "ground offset" [concat {*}[lmap offset $offsets {list $offset 0}]]
+    file mkdir $folder
+
+    set margins {}
+    set found {}
+    foreach offset $offsets {
+        set run [file join $folder voff_$offset]
+        set least [qg::headroom::point $deck $header $netlist $cell $run $temp [list ".param voff=$offset"]]
+        lappend margins $offset [dict get $least margin_v]
+        dict set found $offset [dict merge $least [dict create folder $run]]
+    }
+
+    # one line a run, then the least of them
+    set worst [qg::headroom::least_over voff "ground offset" $margins]
+    set lines [list "$cell headroom at $temp C over the ground offsets voff = [join $offsets {, }] V" ""]
+    foreach offset $offsets {
+        lappend lines "voff = $offset V: [qg::headroom::least_line [dict get $found $offset]] ([dict get $found $offset folder])"
+    }
+    lappend lines "" "least margin: [qg::headroom::least_line [dict get $found [dict get $worst voff]]], at voff = [dict get $worst voff] V"
+    qg::write_file [join $lines \n]\n [file join $folder headroom.txt]
+    return [dict create margin_v [format %.6g [dict get $worst margin_v]]]
+}
+
+# Least margin in words: MARGIN V, DEVICE PAIR against RATING (REVERSE V reverse, BREAKDOWN V breakdown)
+proc qg::headroom::least_line {least} {
+    return [format "%.6f V, %s %s against %s (%.6f V reverse, %.3f V breakdown)" \
+        [dict get $least margin_v] [dict get $least device] [dict get $least pair] [dict get $least rating] \
+        [dict get $least reverse_v] [dict get $least breakdown_v]]
+}
+
+# One operating point with extra lines after the netlist; writes its files and table in folder and
+# returns the least record, as qg::headroom::least gives it
+proc qg::headroom::point {deck header netlist cell folder temp extra} {
     file mkdir $folder
 
     # the device list, read from a copy without the extracted capacitors
@@ -344,7 +388,7 @@ proc qg::headroom::bench {deck header netlist cell folder temp} {
     }
     set nodes [qg::headroom::nodes [dict get $cellnet ports] [qg::headroom::instance $deck $cell] $nets]
     # ngspice runs in the folder, so the includes take whole paths
-    set lines [list ".include [file normalize $header]" ".include [file normalize $netlist]" ".control"]
+    set lines [concat [list ".include [file normalize $header]" ".include [file normalize $netlist]"] $extra [list ".control"]]
     set figures {}
     set figure_net {}
     foreach net $nets {
@@ -372,7 +416,10 @@ proc qg::headroom::bench {deck header netlist cell folder temp} {
     }
     set records [qg::headroom::judge $devices $voltages]
     set least [qg::headroom::least $records]
-    qg::write_file [qg::headroom::table $cell $temp \
-        [dict create deck $deck header $header netlist $netlist] $voltages $nodes $records $least] [file join $folder headroom.txt]
-    return [dict create margin_v [format %.6g [dict get $least margin_v]]]
+    set sources [dict create deck $deck header $header netlist $netlist]
+    if {[llength $extra]} {
+        dict set sources "added lines" [join $extra "; "]
+    }
+    qg::write_file [qg::headroom::table $cell $temp $sources $voltages $nodes $records $least] [file join $folder headroom.txt]
+    return $least
 }

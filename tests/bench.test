@@ -154,4 +154,23 @@ test bench-5.4 {an unknown bench kind fails} -body {
     list $status [string match {*no bench kind ac*} $message]
 } -result {1 1}
 
+# qg_vsslink decks
+test bench-6.1 {the link's decks have title lines and close with .end} -body {
+    bench_test::progress "qg_vsslink decks"
+    lmap kind {dc tlp headroom} {
+        set text [qg::spice::compose [file join $bench_test::root benches vsslink_$kind.sp] {{.param voff=0.3}}]
+        lindex [split $text \n] 0
+    }
+} -result {{qg_vsslink dc bench} {qg_vsslink tlp bench} {qg_vsslink headroom bench}}
+
+test bench-6.2 {the link's command bench outside a signoff run fails} -body {
+    set saved [array get ::env SIGNOFF_*]
+    foreach name [array names ::env SIGNOFF_*] {
+        unset ::env($name)
+    }
+    set status [catch {exec tclsh [file join $bench_test::root benches bench.tcl] headroom qg_vsslink} message]
+    array set ::env $saved
+    list $status [string match {*SIGNOFF_DIR is not set*} $message]
+} -result {1 1}
+
 cleanupTests

@@ -13,6 +13,9 @@ namespace eval ::figures_test {
     variable wiring [file join $root build wiring qg_string4.lib]
     variable layout [file join $root build gds qg_string4.gds]
     variable limits [file join $root signoff quellgen.limits.toml]
+    variable link_extracted [file join $root build extracted qg_vsslink.spice]
+    variable link_wiring [file join $root build wiring qg_vsslink.lib]
+    variable link_layout [file join $root build gds qg_vsslink.gds]
 }
 file delete -force $figures_test::scratch
 file mkdir $figures_test::scratch
@@ -79,13 +82,13 @@ proc ::figures_test::between {value low high} {
     return [expr {$value >= $low && $value <= $high}]
 }
 
-# Header of a locked corner in signoff's form, with the bench's direction
-proc ::figures_test::header {folder name dir} {
+# Header of a locked corner in signoff's form, with the bench's direction and any more .param lines
+proc ::figures_test::header {folder name dir {extra {}}} {
     variable limits
     set corner [qg::corners::find [qg::corners::read $limits] $name]
     set path [file join $folder header.spice]
     file mkdir $folder
-    qg::write_file "[qg::corners::header $corner].param dir=$dir\n" $path
+    qg::write_file "[qg::corners::header $corner].param dir=$dir\n[join [lmap line $extra {string cat $line \n}] {}]" $path
     return $path
 }
 
@@ -94,8 +97,8 @@ proc ::figures_test::res_corner {name} {
     return [dict get [qg::corners::find [qg::corners::read $limits] $name] res]
 }
 
-# wire_forward of one section of a wiring library
-proc ::figures_test::wire_forward {path section} {
+# One resistance of one section of a wiring library
+proc ::figures_test::wire {path section name} {
     if {![file readable $path]} {
         error "figures: the wiring library $path is missing"
     }
@@ -105,26 +108,33 @@ proc ::figures_test::wire_forward {path section} {
     if {![regexp -line "^\\.lib $section\$\\n((?:.*\\n)*?)^\\.endl $section\$" $text -> body]} {
         error "figures: $path has no section $section"
     }
-    if {![regexp -line {^\.param wire_forward = (\S+)$} $body -> value]} {
-        error "figures: the $section section of $path gives no wire_forward"
+    if {![regexp -line "^\\.param $name = (\\S+)\$" $body -> value]} {
+        error "figures: the $section section of $path gives no $name"
     }
     return [number $value]
 }
 
-# One bench run the way signoff makes it, in its own folder
-proc ::figures_test::bench {name kind corner dir netlist names} {
+proc ::figures_test::wire_forward {path section} {
+    return [wire $path $section wire_forward]
+}
+
+# One bench run the way signoff makes it, in its own folder; extra holds the .param lines of an at
+# value. The printed lines are kept in outputs.
+proc ::figures_test::bench {name kind corner dir netlist names {cell qg_string4} {extra {}}} {
     variable root
     variable scratch
+    variable outputs
     set folder [file join $scratch $name]
-    set header [header $folder $corner $dir]
+    set header [header $folder $corner $dir $extra]
     set status [catch {
         exec sh -c {cd "$1" && shift && exec "$@"} sh $root env SIGNOFF_DIR=$folder SIGNOFF_HEADER=$header \
             SIGNOFF_NETLIST=$netlist SIGNOFF_RES=[res_corner $corner] \
-            [info nameofexecutable] [file join $root benches bench.tcl] $kind qg_string4 2>@1
+            [info nameofexecutable] [file join $root benches bench.tcl] $kind $cell 2>@1
     } output]
     if {$status} {
         error "figures: the $kind bench at $corner dir=$dir failed: $output"
     }
+    set outputs($name) $output
     return [qg::spice::figures $output $names $folder]
 }
 
@@ -140,7 +150,7 @@ proc ::figures_test::devices {name corner} {
 }
 
 # Copy of the extracted cell, renamed, with the self-heating of every npn13G2 turned off
-proc ::figures_test::cold_copy {netlist output} {
+proc ::figures_test::cold_copy {netlist output {cell qg_string4}} {
     if {![file readable $netlist]} {
         error "figures: the netlist $netlist is missing"
     }
@@ -152,8 +162,8 @@ proc ::figures_test::cold_copy {netlist output} {
     set renamed 0
     foreach line [split [string trimright $text] \n] {
         set words [regexp -all -inline {\S+} $line]
-        if {[string tolower [lindex $words 0]] eq ".subckt" && [lindex $words 1] eq "qg_string4"} {
-            set line [join [lreplace $words 1 1 qg_string4_cold] " "]
+        if {[string tolower [lindex $words 0]] eq ".subckt" && [lindex $words 1] eq $cell} {
+            set line [join [lreplace $words 1 1 ${cell}_cold] " "]
             incr renamed
         } elseif {[string match -nocase x* [lindex $words 0]] && [string tolower [lindex $words 5]] eq "npn13g2"} {
             append line " selft=0"
@@ -164,34 +174,40 @@ proc ::figures_test::cold_copy {netlist output} {
         lappend lines $line
     }
     if {$renamed != 1 || $devices == 0} {
-        error "figures: $netlist holds no .subckt qg_string4 with npn13G2 devices"
+        error "figures: $netlist holds no .subckt $cell with npn13G2 devices"
     }
     qg::write_file [join $lines \n]\n $output
     return $devices
 }
 
 # The tlp bench's circuit in dc at the plateau, hot and cold
-proc ::figures_test::plateau {name corner netlist library} {
+proc ::figures_test::plateau {name corner netlist library {cell qg_string4} {deck tlp_plateau.sp}} {
     variable scratch
     set folder [file join $scratch $name]
     set header [header $folder $corner 1]
     set section [qg::wiring::section $library [res_corner $corner]]
     set cold [file join $folder cold.spice]
-    cold_copy $netlist $cold
-    set text [qg::spice::compose [case tlp_plateau.sp] [list $section ".include $header" ".include $netlist" ".include $cold"]]
+    cold_copy $netlist $cold $cell
+    set text [qg::spice::compose [case $deck] [list $section ".include $header" ".include $netlist" ".include $cold"]]
     return [qg::spice::run $folder $text {hot_v cold_v}]
 }
 
-# Extracted cell, at most as old as its layout
-namespace eval ::figures_test {
+# Extracted cells, at most as old as their layouts
+proc ::figures_test::extract {cell layout extracted} {
+    variable root
     if {![file isfile $layout]} {
-        progress "$layout is missing (make cell builds it), so every comparison below fails"
+        progress "$layout is missing (make cell builds it), so every comparison of $cell below fails"
     } elseif {![file isfile $extracted] || [file mtime $extracted] < [file mtime $layout]} {
-        progress "the extracted qg_string4 is missing or older than its layout, extracting (a few seconds)"
-        if {[catch {exec sh -c {cd "$1" && signoff extract signoff/quellgen.toml qg_string4} sh $root} message]} {
+        progress "the extracted $cell is missing or older than its layout, extracting (a few seconds)"
+        if {[catch {exec sh -c {cd "$1" && signoff extract signoff/quellgen.toml $2} sh $root $cell} message]} {
             progress "signoff extract failed: $message"
         }
     }
+}
+
+namespace eval ::figures_test {
+    extract qg_string4 $layout $extracted
+    extract qg_vsslink $link_layout $link_extracted
 }
 
 # Simulations, each in its own folder
@@ -548,6 +564,232 @@ test figures-5.3 {the comparison refuses the settled plateau, a negated, doubled
         figures_test::between $value $lower $upper
     }
 } {0 0 0 0 0 0}
+
+# qg_vsslink, the link between vss and iovss
+# The dc runs take the ends of the ground offset voff = v(iovss) - v(vss) in the vsslink_leak rows.
+# dir 1 drives current into vss through QF (collector on iovss, base, emitter and substrate on vss),
+# dir -1 into iovss through QR (collector on vss, base and emitter on iovss).
+
+figures_test::progress "qg_vsslink"
+
+namespace eval ::figures_test {
+    variable link_offsets {-0.3 0.3}
+}
+
+# Devices of the extracted link each way, {forward N reverse N}; every npn13G2 must be one of the
+# two, at the device deck's nx=10
+proc ::figures_test::link_counts {path} {
+    if {![file readable $path]} {
+        error "figures: the netlist $path is missing"
+    }
+    set text [qg::read_file $path]
+    set forward [regexp -all -line -nocase {^x\S+ iovss vss vss vss npn13g2 nx=10$} $text]
+    set reverse [regexp -all -line -nocase {^x\S+ vss iovss iovss vss npn13g2 nx=10$} $text]
+    set all [regexp -all -line -nocase {^x\S+ .*npn13g2} $text]
+    if {!$forward || !$reverse || $forward + $reverse != $all} {
+        error "figures: $path holds $forward forward and $reverse reverse nx=10 diodes among $all npn13G2"
+    }
+    return [dict create forward $forward reverse $reverse]
+}
+
+# Single devices of each way at both offsets, and at their share of 100 mA
+proc ::figures_test::link_devices {name corner} {
+    variable scratch
+    variable link_offsets
+    variable link_extracted
+    set folder [file join $scratch $name]
+    set header [header $folder $corner 1]
+    set counts [link_counts $link_extracted]
+    lassign $link_offsets low high
+    set names {}
+    foreach side {low high} {
+        foreach pin {qf_c qf_b qf_s qr_c qr_b qr_s} {
+            lappend names ${pin}_${side}_na
+        }
+    }
+    lappend names forward_v reverse_v
+    set text [qg::spice::compose [case vsslink_devices_dc.sp] [list ".include $header" ".param low=$low high=$high" \
+        ".param forward=[dict get $counts forward] reverse=[dict get $counts reverse]"]]
+    return [qg::spice::run $folder $text $names]
+}
+
+namespace eval ::figures_test {
+    lassign $link_offsets link_low link_high
+    foreach {name script} {
+        link_dc_typ_25_low {bench link_dc_typ_25_low dc typ_25 -1 $link_extracted {leak_na vclamp_v} qg_vsslink \
+            [list ".param voff=$link_low"]}
+        link_dc_typ_25_high {bench link_dc_typ_25_high dc typ_25 1 $link_extracted {leak_na vclamp_v} qg_vsslink \
+            [list ".param voff=$link_high"]}
+        link_dc_typ_125_low {bench link_dc_typ_125_low dc typ_125 -1 $link_extracted {leak_na vclamp_v} qg_vsslink \
+            [list ".param voff=$link_low"]}
+        link_dc_typ_125_high {bench link_dc_typ_125_high dc typ_125 1 $link_extracted {leak_na vclamp_v} qg_vsslink \
+            [list ".param voff=$link_high"]}
+        link_tlp_typ_25_dir_1 {bench link_tlp_typ_25_dir_1 tlp typ_25 1 $link_extracted {vpeak_v} qg_vsslink}
+        link_devices_typ_25 {link_devices link_devices_typ_25 typ_25}
+        link_devices_typ_125 {link_devices link_devices_typ_125 typ_125}
+        link_plateau_typ_25 {plateau link_plateau_typ_25 typ_25 $link_extracted $link_wiring qg_vsslink vsslink_tlp_plateau.sp}
+    } {
+        progress "running $name"
+        dict set runs $name [outcome $script]
+    }
+}
+
+test figures-6.1 {the extracted link holds diodes each way, and a missing or mixed netlist fails} {
+    set counts [figures_test::link_counts $figures_test::link_extracted]
+    figures_test::progress "extracted qg_vsslink: [dict get $counts forward] QF and [dict get $counts reverse] QR"
+    list [expr {[dict get $counts forward] > 0 && [dict get $counts reverse] > 0}] \
+        [figures_test::lacks [figures_test::failure {figures_test::link_counts [file join $figures_test::scratch none.spice]}] \
+            none.spice missing] \
+        [figures_test::lacks [figures_test::failure {figures_test::link_counts $figures_test::extracted}] \
+            "0 forward" "among"]
+} {1 {} {}}
+
+test figures-6.2 {the link's dc bench prints leak_na and vclamp_v and no other figure} {
+    lsort [lmap {- name} [regexp -all -inline -line {^\s*([A-Za-z_]\w*)\s*=} $figures_test::outputs(link_dc_typ_25_low)] {set name}]
+} {leak_na vclamp_v}
+
+# leak_na against single devices (tests/cases/figures/vsslink_devices_dc.sp)
+# leak_na sums the magnitudes of the currents of the bench's sources. vdd and iovdd meet nothing but
+# extracted capacitors, so it is the current of the iovss source: forward times the QF collector
+# current plus reverse times the QR base and emitter current, each single device at the same offset.
+# The bench's wiring carries at most 24 uA through 0.21 Ohm, 5 uV, so the two agree far inside the
+# 1% tolerance. That tolerance catches a factor of 2, a negated figure and the two offsets swapped
+# (13 times apart at 25 C, 97 times at 125 C).
+#   voff = -0.3 V: iovss below vss forward biases the QF collector-substrate junctions, which carry
+#   93% of the QF current at 25 C and 99% at 125 C (3.8 nA and 24 uA for ten devices).
+#   voff = +0.3 V: the QR base-collector junctions are forward biased by 0.3 V and carry 97% at 25 C
+#   and 98% at 125 C (0.28 nA and 246 nA); the reverse-biased QF junctions carry the rest.
+
+figures_test::progress "leak_na of the link against single devices"
+
+# Leakage of the link at one offset (low or high) from the single devices times the counts, in nA
+proc ::figures_test::link_leak_expected {run side} {
+    variable link_extracted
+    set devices [run $run]
+    set counts [link_counts $link_extracted]
+    set current [expr {[dict get $counts forward] * [dict get $devices qf_c_${side}_na] \
+        + [dict get $counts reverse] * [dict get $devices qr_b_${side}_na]}]
+    return [expr {abs($current)}]
+}
+
+test figures-6.3 {leak_na at both offsets, 25 and 125 C, lies within 1% of the single devices times the counts} {
+    lmap {run side temp} {low low 25 high high 25 low low 125 high high 125} {
+        set figure [figures_test::figure link_dc_typ_${temp}_$run leak_na]
+        set expected [figures_test::link_leak_expected link_devices_typ_$temp $side]
+        figures_test::progress [format "leak_na typ_%s %s offset: %s nA, single devices %.5g nA" $temp $side $figure $expected]
+        figures_test::near $figure $expected 0.01
+    }
+} {1 1 1 1}
+
+test figures-6.4 {the comparison refuses a doubled, halved, negated, swapped or just-outside leak_na} {
+    set low [figures_test::figure link_dc_typ_25_low leak_na]
+    set high [figures_test::figure link_dc_typ_25_high leak_na]
+    set expected [figures_test::link_leak_expected link_devices_typ_25 low]
+    set hot [figures_test::link_leak_expected link_devices_typ_125 high]
+    list [lmap value [list [expr {2 * $low}] [expr {$low / 2}] [expr {-$low}] $high \
+            [expr {1.011 * $expected}] [expr {0.989 * $expected}] [expr {1.009 * $expected}]] {
+            figures_test::near $value $expected 0.01
+        }] \
+        [figures_test::near [figures_test::figure link_dc_typ_125_low leak_na] $hot 0.01]
+} {{0 0 0 0 0 0 1} 0}
+
+test figures-6.5 {the QF collector-substrate junction leads below vss, the QR base-collector junction above} {
+    lmap temp {25 125} {
+        set devices [figures_test::run link_devices_typ_$temp]
+        set substrate [expr {[dict get $devices qf_s_low_na] / -[dict get $devices qf_c_low_na]}]
+        set base [expr {[dict get $devices qr_b_high_na] / ([dict get $devices qf_c_high_na] + [dict get $devices qr_b_high_na])}]
+        figures_test::progress [format "%s C: collector-substrate %.1f%% of QF at the low offset, QR base-collector %.1f%% at the high" \
+            $temp [expr {100 * $substrate}] [expr {100 * $base}]]
+        list [expr {$substrate > 0.9}] [expr {$base > 0.9}]
+    }
+} {{1 1} {1 1}}
+
+# vclamp_v against single devices at 100 mA / N plus the wiring
+# Each way's N devices share the 100 mA, so the link's voltage is one device's at 100 mA / N plus
+# the wiring's drop (wire_forward or wire_reverse times 100 mA, 21 mV at typ). The other way's
+# devices are reverse biased by 0.9 V and draw picoamperes. In direction 1 the QF
+# collector-substrate junction conducts beside the base-collector junction, because the substrate is
+# on vss, which makes dir 1 lower than dir -1 by 0.8 mV (0.08%); the single devices reproduce both
+# within 0.001%. A 0.02% tolerance therefore catches the two directions swapped, the wiring left
+# out (2.2%), a factor of 2 and a negated figure.
+
+figures_test::progress "vclamp_v of the link against single devices and the wiring"
+
+proc ::figures_test::link_vclamp_expected {dir} {
+    variable link_wiring
+    set devices [run link_devices_typ_25]
+    set section [res_corner typ_25]
+    if {$dir > 0} {
+        return [expr {[dict get $devices forward_v] + 0.1 * [wire $link_wiring $section wire_forward]}]
+    }
+    return [expr {[dict get $devices reverse_v] + 0.1 * [wire $link_wiring $section wire_reverse]}]
+}
+
+test figures-7.1 {vclamp_v in both directions lies within 0.02% of one device at 100 mA / N plus the wiring} {
+    lmap dir {1 -1} run {link_dc_typ_25_high link_dc_typ_25_low} {
+        set figure [figures_test::figure $run vclamp_v]
+        set expected [figures_test::link_vclamp_expected $dir]
+        figures_test::progress [format "vclamp_v dir %s: %s V, single device and wiring %.6f V" $dir $figure $expected]
+        figures_test::near $figure $expected 0.0002
+    }
+} {1 1}
+
+test figures-7.2 {the comparison refuses a doubled, halved, negated, other-direction, wireless or just-outside vclamp_v} {
+    set figure [figures_test::figure link_dc_typ_25_high vclamp_v]
+    set other [figures_test::figure link_dc_typ_25_low vclamp_v]
+    set expected [figures_test::link_vclamp_expected 1]
+    set wire [expr {0.1 * [figures_test::wire $figures_test::link_wiring [figures_test::res_corner typ_25] wire_forward]}]
+    list [lmap value [list [expr {2 * $figure}] [expr {$figure / 2}] [expr {-$figure}] $other [expr {$figure - $wire}] \
+            [expr {1.0003 * $expected}] [expr {0.9997 * $expected}] [expr {1.0001 * $expected}]] {
+            figures_test::near $value $expected 0.0002
+        }] \
+        [figures_test::near $figure [figures_test::link_vclamp_expected -1] 0.0002]
+} {{0 0 0 0 0 0 0 1} 0}
+
+# vpeak_v, typ_25, dir 1, against the tlp bench's circuit in dc (tests/cases/figures/vsslink_tlp_plateau.sp)
+# Each QF takes 133 mA at the plateau and heats by some 320 K by the pulse's end. At typ_25 the
+# voltage falls as the devices heat: a probe of the bench's transient put 2.004 V at 3 to 5 ns,
+# just after the rising edge, and 1.994 V from 20 ns to the falling edge. The dc points at 1.33 A
+# are 1.994 V with the heating settled and 2.007 V without it, so the peak lies between them and
+# near the cold end. As for qg_string4, the band is the upper half up to the cold point plus 0.2%.
+# The settled plateau, a negated, doubled or halved pulse, 5% either way and the peak without the
+# wiring's 0.28 V all fall outside it.
+
+figures_test::progress "vpeak_v of the link against the plateau in dc"
+
+proc ::figures_test::link_vpeak_band {} {
+    set plateau [run link_plateau_typ_25]
+    set hot [dict get $plateau hot_v]
+    set cold [dict get $plateau cold_v]
+    if {$cold <= $hot} {
+        error "figures: the link's cold plateau ($cold V) is not above the hot one ($hot V), so the band does not hold"
+    }
+    progress "link plateau at 1.33 A: $hot V hot, $cold V cold"
+    return [list [expr {$hot + 0.5 * ($cold - $hot)}] [expr {1.002 * $cold}]]
+}
+
+test figures-8.1 {the link's hot plateau lies below the cold one by 5 to 30 mV} {
+    set plateau [figures_test::run link_plateau_typ_25]
+    set drop [expr {[dict get $plateau cold_v] - [dict get $plateau hot_v]}]
+    expr {$drop > 0.005 && $drop < 0.03}
+} 1
+
+test figures-8.2 {vpeak_v of the link lies in the upper half between the hot and cold plateaus} {
+    set figure [figures_test::figure link_tlp_typ_25_dir_1 vpeak_v]
+    figures_test::progress "vpeak_v typ_25 dir 1: $figure V"
+    figures_test::between $figure {*}[figures_test::link_vpeak_band]
+} 1
+
+test figures-8.3 {the comparison refuses the settled plateau, a negated, doubled, halved, 5% or wireless vpeak_v} {
+    lassign [figures_test::link_vpeak_band] lower upper
+    set figure [figures_test::figure link_tlp_typ_25_dir_1 vpeak_v]
+    set hot [dict get [figures_test::run link_plateau_typ_25] hot_v]
+    set wire [expr {1.33 * [figures_test::wire $figures_test::link_wiring [figures_test::res_corner typ_25] wire_forward]}]
+    lmap value [list $hot [expr {-$figure}] [expr {2 * $figure}] [expr {$figure / 2}] \
+        [expr {1.05 * $figure}] [expr {0.95 * $figure}] [expr {$figure - $wire}]] {
+        figures_test::between $value $lower $upper
+    }
+} {0 0 0 0 0 0 0}
 
 if {[llength $figures_test::pdk]} {
     set ::env(PDK) [lindex $figures_test::pdk 0]

@@ -13,7 +13,7 @@ namespace eval ::headroom_test {
 file delete -force $headroom_test::scratch
 file mkdir $headroom_test::scratch
 
-foreach headroom_file {files netlist spice headroom} {
+foreach headroom_file {files netlist spice corners headroom} {
     source [file join $headroom_test::root src $headroom_file.tcl]
 }
 
@@ -227,6 +227,20 @@ test headroom-3.2 {a garbled margin, a repeated temperature or no margin fails} 
         [headroom_test::lacks [headroom_test::failure {qg::headroom::least_over_temperature {}}] "pairs"]
 } {{} {} {}}
 
+# 3.5 V and 3.4 V margins at the two ends of a ground offset
+test headroom-3.4 {unequal margins at two ground offsets in both orders pick the same least, equal ones the lower offset} {
+    list [qg::headroom::least_over voff "ground offset" {-0.3 3.5 0.3 3.4}] \
+        [qg::headroom::least_over voff "ground offset" {0.3 3.4 -0.3 3.5}] \
+        [qg::headroom::least_over voff "ground offset" {-0.3 3.4 0.3 3.5}] \
+        [qg::headroom::least_over voff "ground offset" {0.3 3.5 -0.3 3.4}] \
+        [qg::headroom::least_over voff "ground offset" {0.3 3.5 -0.3 3.5}]
+} {{voff 0.3 margin_v 3.4} {voff 0.3 margin_v 3.4} {voff -0.3 margin_v 3.4} {voff -0.3 margin_v 3.4} {voff -0.3 margin_v 3.5}}
+
+test headroom-3.5 {a garbled or repeated ground offset fails, naming it} {
+    list [headroom_test::lacks [headroom_test::failure {qg::headroom::least_over voff "ground offset" {0.3V 3.5}}] "ground offset '0.3V'"] \
+        [headroom_test::lacks [headroom_test::failure {qg::headroom::least_over voff "ground offset" {0.3 3.5 0.30 3.4}}] "ground offset 0.30 is given twice"]
+} {{} {}}
+
 test headroom-3.3 {the analysis temperature of a log must be the run's} {
     set log [file join $headroom_test::scratch analysis.log]
     qg::write_file "Doing analysis at TEMP = 125.000000 and TNOM = 27.000000\n" $log
@@ -367,6 +381,148 @@ test headroom-6.2 {the string divides the rail in four, 0.99, 0.66 and 0.33 V wi
         expr {abs([headroom_test::net_voltage $headroom_test::real_folder $net] - $expected) < 0.03}
     }
 } {1 1 1}
+
+# qg_vsslink at its ground offsets
+# Hand calculation: at voff = +0.3 V the QF base-collector junctions (collector on iovss, base and
+# emitter on vss) are reverse biased by 0.3 V, and at voff = -0.3 V those of QR (collector on vss,
+# base and emitter on iovss). Base and emitter are one net, so E-B sees 0 V and C-E is not judged
+# on BVCEO. The margin is BVCBO - 0.3 V = 3.8 - 0.3 = 3.5 V at both ends. The deck drives iovss
+# straight from its source, so the leakage drops nothing: 3.5 V within 1 mV. The comparison catches
+# a doubled, halved or negated margin, a doubled offset (3.2 V), the reverse voltage added rather
+# than taken off (4.1 V), and a tied base judged on BVCEO (1.1 V) or E-B on BVEBO (0.7 V).
+
+headroom_test::progress "qg_vsslink at its ground offsets"
+
+namespace eval ::headroom_test {
+    variable limits [file join $root signoff quellgen.limits.toml]
+    variable link_deck [file join $root benches vsslink_headroom.sp]
+    variable link_extracted [file join $root build extracted qg_vsslink.spice]
+}
+
+# Ground offsets of the rows of a limits file that read figure, from their at = {voff = [...]};
+# every such row must give the same offsets
+proc ::headroom_test::locked_offsets {path figure} {
+    return [qg::corners::offsets $path $figure]
+}
+
+# The command bench's headroom run of a cell, as signoff makes it; returns {status output}
+proc ::headroom_test::command_bench {name cell header netlist temp} {
+    variable root
+    variable scratch
+    set folder [file join $scratch $name]
+    file mkdir $folder
+    set status [catch {
+        exec sh -c {cd "$1" && shift && exec "$@"} sh $root env SIGNOFF_DIR=$folder SIGNOFF_HEADER=$header \
+            SIGNOFF_NETLIST=$netlist SIGNOFF_RES=bcs SIGNOFF_TEMP=$temp \
+            [info nameofexecutable] [file join $root benches bench.tcl] headroom $cell 2>@1
+    } output]
+    return [list $status $output [file join $folder headroom]]
+}
+
+test headroom-7.1 {the ground offsets of the vsslink_leak rows read from the locked file, and bad rows fail} {
+    list [headroom_test::locked_offsets $headroom_test::limits vsslink_dc.leak_na] \
+        [headroom_test::lacks [headroom_test::failure {headroom_test::locked_offsets [headroom_test::case limits_no_voff.toml] vsslink_dc.leak_na}] \
+            "gives no at"] \
+        [headroom_test::lacks [headroom_test::failure {headroom_test::locked_offsets [headroom_test::case limits_voff_garbled.toml] vsslink_dc.leak_na}] \
+            "'0.3V'"] \
+        [headroom_test::lacks [headroom_test::failure {headroom_test::locked_offsets [headroom_test::case limits_voff_differ.toml] vsslink_dc.leak_na}] \
+            "different offsets" "-0.5 0.5"] \
+        [headroom_test::lacks [headroom_test::failure {headroom_test::locked_offsets $headroom_test::limits nokit_dc.leak_na}] \
+            "no row" nokit_dc.leak_na] \
+        [headroom_test::lacks [headroom_test::failure {headroom_test::locked_offsets [headroom_test::case absent.toml] vsslink_dc.leak_na}] \
+            absent.toml missing]
+} {{-0.3 0.3} {} {} {} {} {}}
+
+test headroom-7.2 {a garbled or repeated offset fails before any run} {
+    set netlist [headroom_test::case cold_end.spice]
+    set garbled [file join $headroom_test::scratch offset_garbled]
+    set repeated [file join $headroom_test::scratch offset_repeated]
+    list [headroom_test::lacks [headroom_test::failure {qg::headroom::bench $headroom_test::deck $headroom_test::header_typ_25 \
+            $netlist cold_end $garbled 25 {-0.3 high}}] "ground offset 'high'"] \
+        [headroom_test::lacks [headroom_test::failure {qg::headroom::bench $headroom_test::deck $headroom_test::header_typ_25 \
+            $netlist cold_end $repeated 25 {0.3 0.30}}] "given twice"] \
+        [file exists $garbled] [file exists $repeated]
+} {{} {} 0 0}
+
+namespace eval ::headroom_test {
+    if {![file isfile $link_extracted] || [file mtime $link_extracted] < [file mtime [file join $root build gds qg_vsslink.gds]]} {
+        progress "the extracted qg_vsslink is missing or older than its layout, extracting (a few seconds)"
+        if {[catch {exec sh -c {cd "$1" && signoff extract signoff/quellgen.toml qg_vsslink} sh $root} message]} {
+            progress "signoff extract failed: $message"
+        }
+    }
+    progress "running the link's deck without an offset"
+    variable link_plain [outcome {
+        qg::headroom::bench $link_deck [header link_plain 25 leaky] $link_extracted qg_vsslink \
+            [file join $scratch link_plain] 25
+    }]
+    variable link_runs {}
+    foreach temp {25 125} {
+        progress "running the extracted qg_vsslink's headroom bench at 1.32 V and $temp C"
+        dict set link_runs $temp [command_bench link_$temp qg_vsslink [header link_$temp $temp leaky] $link_extracted $temp]
+    }
+}
+
+# QF or QR, from the collector of a device of the extracted link
+proc ::headroom_test::link_way {device} {
+    variable link_extracted
+    set handle [open $link_extracted]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line "^$device (\\S+) \\S+ \\S+ vss npn13g2" $text -> collector]} {
+        error "headroom: $link_extracted has no device $device"
+    }
+    return [dict get {iovss QF vss QR} $collector]
+}
+
+proc ::headroom_test::link_margin {temp} {
+    variable link_runs
+    lassign [dict get $link_runs $temp] status output
+    if {$status} {
+        error "headroom: the link's headroom bench at $temp C failed: $output"
+    }
+    if {![regexp -line {^margin_v = (\S+)$} $output -> margin]} {
+        error "headroom: the link's headroom bench at $temp C printed no margin_v: $output"
+    }
+    return $margin
+}
+
+test headroom-7.3 {the link's deck without an offset has no reverse-biased junction, so no margin} {
+    lassign $headroom_test::link_plain status result
+    list $status [headroom_test::lacks $result "no junction is reverse biased"]
+} {error {}}
+
+test headroom-7.4 {the link's margin is 3.8 - 0.3 = 3.5 V within 1 mV at 25 and 125 C, a B-C junction against BVCBO} {
+    lmap temp {25 125} {
+        set margin [headroom_test::link_margin $temp]
+        headroom_test::progress "qg_vsslink at $temp C: margin_v = $margin V"
+        list [expr {abs($margin - 3.5) < 0.001}] \
+            [regexp {, X\d+ B-C against BVCBO \(0\.3} [headroom_test::least_line [lindex [dict get $headroom_test::link_runs $temp] 2]]]
+    }
+} {{1 1} {1 1}}
+
+test headroom-7.5 {the link's bench runs at the locked offsets, and each end's least is the other way's B-C} {
+    set folder [lindex [dict get $headroom_test::link_runs 25] 2]
+    set handle [open [file join $folder headroom.txt]]
+    set text [read $handle]
+    close $handle
+    regexp -line {over the ground offsets voff = (.*) V$} $text -> offsets
+    set offsets [lmap offset [split $offsets ,] {string trim $offset}]
+    set locked [headroom_test::locked_offsets $headroom_test::limits vsslink_dc.leak_na]
+    list [expr {[llength $offsets] == [llength $locked]
+            && [llength [lmap offset $offsets other $locked {expr {$offset == $other ? 1 : [continue]}}]] == [llength $locked]}] \
+        [lmap offset $locked {
+            regexp -line "^voff = [string map {. \\.} $offset] V: \\S+ V, (X\\d+) B-C" $text -> device
+            headroom_test::link_way $device
+        }]
+} {1 {QR QF}}
+
+test headroom-7.6 {the comparison refuses a doubled, halved, negated, doubled-offset, added, BVCEO or BVEBO margin} {
+    set margin [headroom_test::link_margin 25]
+    lmap value [list [expr {2 * $margin}] [expr {$margin / 2}] [expr {-$margin}] 3.2 4.1 1.1 0.7 3.5015 3.5005] {
+        expr {abs($value - 3.5) < 0.001}
+    }
+} {0 0 0 0 0 0 0 0 1}
 
 if {[llength $headroom_test::pdk]} {
     set ::env(PDK) [lindex $headroom_test::pdk 0]

@@ -2,15 +2,18 @@
 
 Each cell has three ngspice decks here, each with a title line: CELL_dc.sp, CELL_tlp.sp and CELL_headroom.sp. `signoff run` simulates them on the netlist that `signoff extract` writes, at every corner of the locked specification, and judges the figures they print as `name = number`.
 
-signoff runs each deck through benches/bench.tcl, its command bench. The command puts the corner's header, the extracted cell and the cell's wiring resistance (build/wiring/CELL.lib, in the section of the corner's res) in before the deck's `.end`, runs ngspice on one thread in the run's own folder, and exits non-zero on any ngspice error, aborted analysis, failed measure or missing figure. The dc bench also breaks every npn13G2 substrate terminal out through one ammeter, because the extracted netlist ties them to vss and parallel devices lose their names.
+signoff runs each deck through benches/bench.tcl, its command bench. The command puts the corner's header, the extracted cell and the cell's wiring resistance (build/wiring/CELL.lib, in the section of the corner's res) in before the deck's `.end`, runs ngspice on one thread in the run's own folder, and exits non-zero on any ngspice error, aborted analysis, failed measure or missing figure. The dc bench of a string also breaks every npn13G2 substrate terminal out through one ammeter, because the extracted netlist ties them to vss and parallel devices lose their names.
 
 | Bench | Prints | Stimulus |
 |---|---|---|
 | CELL_dc | leak_na, sub_na, vclamp_v | rails at the corner's vdd and vddio, and a second instance with 100 mA forced in direction dir through the wiring |
 | CELL_tlp | vpeak_v | a 1.33 A pulse, 100 ns at half height with 2 ns edges, in direction dir, from a current source with a 1 kOhm Norton resistance, into the unpowered cell through its wiring |
 | CELL_headroom | margin_v | rails at the corner's vdd and vddio; every junction's reverse voltage against the breakdown table in src/headroom.tcl |
+| vsslink_dc | leak_na, vclamp_v | vss at 0 V and iovss at the ground offset voff through the wiring, vdd and iovdd at the corner's rails, and a second instance with 100 mA forced across vss and iovss in direction dir through the wiring |
+| vsslink_tlp | vpeak_v | the pulse of CELL_tlp across vss and iovss, in direction dir, into the unpowered link through its wiring |
+| vsslink_headroom | margin_v | the rails, vss at 0 V and iovss at voff = -0.3 V and then +0.3 V; the least margin of the two runs |
 
-leak_na is the current delivered by every supply that the bench drives, so no pin can hide leakage. vclamp_v and vpeak_v are magnitudes in the direction of the forced current, so one limit serves both directions. dir = 1 drives current into vdd and dir = -1 into vss.
+leak_na is the current delivered by every supply that the bench drives, so no pin can hide leakage. vclamp_v and vpeak_v are magnitudes in the direction of the forced current, so one limit serves both directions. For a string, dir = 1 drives current into vdd and dir = -1 into vss.
 
 To run one bench while you work, use
 
@@ -18,4 +21,16 @@ To run one bench while you work, use
 
 which leaves each run's deck and log under build/signoff/.
 
-The tlp deck integrates with Gear's method. With the trapezoidal default, some sizes stop with 'timestep too small' on the pulse's first edge at the 125 C corners, and the two methods agree on the peak within 0.01%. tests/convergence.test runs the dc and tlp decks over M = 12 to 24 devices a stage at every corner in both directions, and fails on any run that ends in an ngspice error.
+The tlp decks integrate with Gear's method. With the trapezoidal default, some sizes stop with 'timestep too small' on the pulse's first edge at the 125 C corners, and the two methods agree on the peak within 0.01%. The link's tlp deck also sets reltol to 1e-4, because M = 11 at typ_125 stopped in the same way with the default, and the peaks agree within 0.03%. tests/convergence.test runs the dc and tlp decks of qg_string4 over M = 12 to 24 devices a stage, and those of qg_vsslink over 8 to 16 devices each way with the dc deck at both ends of the ground offset. Each runs at every corner in both directions, and the test fails on any run that ends in an ngspice error, unless signoff/pending lists that size and corner as a miss, in which case the test checks that it still fails.
+
+## The ground link
+
+qg_vsslink joins the core ground vss and the I/O ground iovss with two sets of npn13G2 base-collector diodes: QF conducts from vss into iovss and QR from iovss into vss. The ground offset voff is v(iovss) - v(vss). dir = 1 drives current into vss and out of iovss, through QF and wire_forward, and dir = -1 into iovss, through QR and wire_reverse.
+
+The leakage of the link is the sum of the magnitudes of the currents that the vdd, iovdd and iovss sources deliver, so a negative current cannot pass as a small one. The leakage path takes wire_forward when voff is negative and wire_reverse otherwise, after the set of diodes that conducts. There is no sub_na figure, because no row of the limits reads one.
+
+Every substrate pin of the link is on vss. When iovss lies below vss, the collector-substrate junctions of QF are forward biased, so the leakage at voff = -0.3 V is more than ten times that at +0.3 V (3.8 nA against 0.28 nA at typ_25 and 24 uA against 0.25 uA at typ_125). The dc deck defaults to the negative offset, so a run without its voff reads the larger leakage.
+
+signoff passes voff only to the dc bench, whose leakage rows name it. The headroom bench therefore reads the two offsets from those rows in the locked limits (`qg::corners::offsets`) and runs the deck once at each, in the folders voff_-0.3 and voff_0.3 beside a summary headroom.txt. At either end one set of diodes sees 0.3 V in reverse, which leaves 3.5 V below BVCBO.
+
+The link's tlp deck heats each QF by some 320 K at M = 10, because every device carries 133 mA at about 1.7 V. At M = 8 and slow_25 the heating passes 500 K and the transient stops with 'timestep too small' at about 33 ns in both directions, with the peak already near 2.7 V.
