@@ -4,9 +4,9 @@ CELL ?= qg_string4
 CELLS := qg_string4 qg_vsslink
 QUELLGEN := bin/quellgen
 CONFIG := signoff/quellgen.toml
-SOURCES := $(wildcard src/*.tcl) devices/npn.py
+SOURCES := $(filter-out src/segment.tcl,$(wildcard src/*.tcl)) devices/npn.py
 
-.PHONY: all cell views test tests signoff review compare clean
+.PHONY: all cell views test tests signoff segment review compare clean
 
 # build the default cell and print its sign-off verdict
 all: cell
@@ -36,11 +36,15 @@ views: $(foreach cell,$(CELLS),build/lef/$(cell).lef)
 # tests first, then the whole sign-off
 test: tests signoff
 
-tests: build/rules.tcl build/ring.tcl $(foreach cell,$(CELLS),build/gds/$(cell).gds)
+tests: build/rules.tcl build/ring.tcl $(foreach cell,$(CELLS),build/gds/$(cell).gds build/lef/$(cell).lef)
 	tclsh tests/all.tcl
 
 signoff: $(foreach cell,$(CELLS),build/gds/$(cell).gds build/lef/$(cell).lef)
 	tclsh tests/signoff.tcl $(CONFIG)
+
+# every cell between the kit's pads and fillers, in both flips (report in build/segment/CELL.FLIP)
+segment: $(foreach cell,$(CELLS),build/gds/$(cell).gds build/lef/$(cell).lef)
+	tclsh src/segment.tcl $(CELLS)
 
 clean:
 	rm -rf build

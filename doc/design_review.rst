@@ -35,20 +35,31 @@ Findings
        TopMetal1), and ``qg::ring::stack_ok`` refuses a stack that crosses
        another rail. Via2 is placed only in Metal3 windows that pass it, so
        the vdd straps of qg_string4 stack at 160 to 178 um and its vss
-       straps at 140 to 158 um.
+       straps at 140 to 158 um. qg_vsslink stacks its vss straps at 140
+       to 158 um and its iovss straps at 126 to 134 um, the only Metal3
+       windows of each ground that its rows reach.
      - tests/ring.test, with the rail heights of the kit's LEF and the
-       ``stack_ok`` cases, and signoff lvs of qg_string4.
+       ``stack_ok`` cases, signoff lvs of both cells, tests/link.test
+       (link-2.3: every Via2 of qg_vsslink lies in a Metal3 window of its
+       own net), and tests/segment.test (segment-5.6 and 5.7: a Metal3
+       rail moved 0.5 um off the kit's height fails the edge check in both
+       flips).
    * - B2
      - Kit fillers tie vss and iovss to the substrate, and a ring-segment
        check that wants four rail nets fails on each segment, while one that
        accepts a merged ground cannot see a link whose diodes are shorted.
      - High
-     - Not built yet. The check is to expect vdd and iovdd as separate nets
-       and vss joined to iovss through the substrate ties, with the link's
-       separation judged by signoff lvs on the cell alone (the plan's Own
-       checks section).
-     - The ring-segment check, which comes with qg_vsslink. Pending row
-       ``plan:check:ring_segment``.
+     - The ring-segment check (src/segment.tcl, ``make segment``) places
+       each cell between a kit pad and sg13g2_Filler200 on either side, in
+       both flips, and reads Magic's extraction of the segment. It expects
+       vdd and iovdd as one net each and vss joined to iovss through the
+       substrate ties, three nets in all. The link's own separation of the
+       grounds is judged by signoff lvs on the cell alone, where vss alone
+       taps the substrate. The datasheet stub of qg_vsslink states that the
+       kit's cells join both grounds through the substrate.
+     - tests/segment.test: segment-2.1 to 2.5 and 2.7 for the judgement of
+       the nets, segment-5.1 to 5.4 for both cells in both flips, and
+       signoff lvs of qg_vsslink (20 devices, vss and iovss apart).
    * - B3
      - A patch that exchanges the temperatures in a project corner table
        reaches no spec row, which leaves the fault uncaught and puts 125 C
@@ -148,17 +159,19 @@ Findings
      - signoff's drc runs density rules only on cells marked density = true,
        which these cells are not, and its report says so. The rails are
        drawn at full width, as on the kit's fillers.
-     - The drc report of the signoff run in make test. The ring-segment
-       check, whose report is to state that density is judged on the filled
-       chip, is pending row ``plan:check:ring_segment``.
+     - The drc report of the signoff run in make test, and the ring-segment
+       check, which runs the kit's run_drc.py with --no_density on every
+       segment and whose report states that density is judged on the filled
+       chip (tests/segment.test, segment-5.5).
    * - C note
      - Rule npn13G2.bR allows 4,000 npn13G2 emitters on a chip, and nothing
        in a cell's views tells a user how many clamps fit within it.
      - Low
      - qg_string4 holds 70 npn13G2 of Nx = 10, or 700 emitters, which allows
-       at most five such cells on a chip, as its cell notes state. The
+       at most five such cells on a chip, as its cell notes state.
+       qg_vsslink holds 20, or 200 emitters. The
        datasheets that are to state it come in release 0.3.
-     - signoff lvs of qg_string4 for the device count. Pending row
+     - signoff lvs of both cells for the device count. Pending row
        ``plan:views:datasheets`` for the datasheets.
    * - A1
      - signoff lvs compares a merged stage's emitter total within 1%, and a
@@ -189,8 +202,13 @@ Findings
        NWell overhang of 0.62 um plus 0.24 um for rule NW.f, less the 0.2 um
        by which the device's substrate ring sits inside its outline.
      - tests/ring.test for the side bands and keep-out, and
-       tests/layout.test for the margin. The extraction of qg_vsslink
-       between fillers is pending row ``plan:check:ring_segment``.
+       tests/layout.test for the margin. The ring-segment check extracts
+       every segment a second time with the contacts of every substrate tap
+       removed and fails when vss and iovss still meet. qg_vsslink and
+       qg_string4 pass it in both flips (segment-5.1 to 5.4), and a copy of
+       qg_vsslink with a Metal1 vss strip run out to the filler's iovss
+       strip fails it, naming the place, in both flips (segment-5.8 and
+       5.9).
    * - A5
      - Each port is a supply rail and thus a pg_pin in Liberty, which has no
        capacitance attribute, and the measured rail capacitance has no valid
@@ -324,8 +342,10 @@ landed.
        carry Metal2 0.21 um from their right edge.
      - Low
      - The side margin of 0.66 um exceeds the 0.45 um that Mn.e asks for
-       there. The ring-segment check is to confirm it in every flip.
-     - Pending row ``plan:check:ring_segment``.
+       there.
+     - The ring-segment check runs the kit's DRC deck on qg_string4
+       between sg13g2_IOPadVdd and sg13g2_IOPadVss in both flips with no
+       violation (tests/segment.test, segment-5.1 and 5.2).
 
 The plan's own text still describes the three reverse diodes and the tech
 LEF's sheet values. Where it and this document differ, the cell notes and

@@ -2,12 +2,12 @@
 
 quellgen draws power-rail ESD clamps for the IHP SG13G2 pad ring. Each cell is a pad-ring spacer (LEF `CLASS PAD SPACER` on `sg13g2_ioSite`), 180 um tall and at most one 80 um pad pitch wide. The ring's rails cross it at the kit's heights, so you can place it between the kit's pads and fillers. The generator runs in Magic 8.3 batch mode with the kit's tech file. It reads every rule value from the kit's KLayout deck and the ring's geometry from the kit's sg13g2_io library, and instances the kit's own npn13G2 PCells.
 
-The first cell is qg_string4, a four-stage forward diode string from vdd to vss with a reverse diode for the other polarity. Its design notes and floorplan are in cells/qg_string4/README.md.
+The first cells are qg_string4, a four-stage forward diode string from vdd to vss with a reverse diode for the other polarity, and qg_vsslink, back-to-back diodes between the core ground vss and the I/O ground iovss. Their design notes and floorplans are in cells/CELL/README.md.
 
 | Cell | Clamps | State |
 |---|---|---|
 | qg_string4 | vdd to vss, both polarities | drawn, DRC and LVS clean; every row met but the pulse peak with vdd positive (9.34 V at slow_25 against 6.5 V) |
-| qg_vsslink | vss to iovss, both ways | planned (release 0.1) |
+| qg_vsslink | vss to iovss, both ways | drawn, DRC and LVS clean; every row met but leakage with iovss 0.3 V below vss (3.8 nA at typ_25 against 2 nA, 23.9 uA at 125 C against 1.5 uA) |
 | qg_llcds4, qg_llcds2_4 | vdd to vss, low leakage | planned (release 0.2) |
 | qg_hbtclamp | vdd to vss, HBT triggered | planned (release 0.3) |
 
@@ -43,9 +43,11 @@ The steps behind them can also be run one at a time.
 | `bin/quellgen rules` | build/rules.tcl, every rule of the kit's deck with its value, unit, JSON line and the .drc line that uses it |
 | `bin/quellgen ring` | build/ring.tcl, the site, the pad pitch, every rail's heights per layer and the side bands of the kit's fillers and pads |
 | `bin/quellgen schematic qg_string4 -stages 4 -devices 15 -reverse 10 -nx 10 -emitter tied` | cells/qg_string4/qg_string4.sch and .sym |
+| `bin/quellgen schematic qg_vsslink -stages 0 -devices 10 -nx 10 -emitter tied` | cells/qg_vsslink/qg_vsslink.sch and .sym, ten diodes each way |
 | `bin/quellgen build qg_string4` | build/schematic/qg_string4.spice, build/devices/, build/gds/qg_string4.gds, build/wiring/qg_string4.lib (the wiring's resistance) |
 | `bin/quellgen views qg_string4` | build/lef/qg_string4.lef |
-| `make views` | copies the built LEF over the committed one in lef/ |
+| `make views` | copies the built LEFs over the committed ones in lef/ |
+| `make segment` | the ring-segment check of every cell in both flips, between the kit's pads and fillers |
 | `make review` | runs the probe decks of the design review in build/review |
 | `make compare` | runs the dc and tlp benches on qg_string4 and on the kit's sg13g2_IOPadVdd, for doc/comparison.rst |
 
@@ -61,6 +63,24 @@ A run takes about a minute. Its report is build/signoff/quellgen/report.json. Ev
 
 Density rules are not judged on a single cell, because the kit's own pads and fillers fail them. They are judged on the filled chip.
 
+## Ring segment
+
+signoff judges each cell alone, so the project's own ring-segment check places every cell in a segment of the kit's cells: sg13g2_IOPadVdd, sg13g2_Filler200, the cell, sg13g2_Filler200 and sg13g2_IOPadVss, abutted by their LEF widths. It runs for every cell as drawn and mirrored, which are the two placements a ring gives a cell with its rails at the kit's heights. Run it with
+
+    make segment
+
+Each segment must pass five steps, and its report is build/segment/CELL.FLIP/report.txt.
+
+| Step | Passes when |
+|---|---|
+| assemble | every kit cell exists in the kit's GDS, and the cell's GDS fits its LEF width |
+| edges | at every abutment, the rails on Metal3 to TopMetal2 meet at the same heights from both sides |
+| drc | the kit's run_drc.py, without its density rules, finds no violation |
+| tied | Magic's extraction gives vdd and iovdd one net each, and vss joined to iovss through the kit's substrate ties |
+| untied | with the contacts of every substrate tap removed, vss and iovss are two nets, so they meet nowhere in metal |
+
+In a ring of the kit's cells both grounds are joined through the substrate. The separation of vss and iovss inside qg_vsslink is therefore judged on the cell alone, by signoff lvs.
+
 ## Layout of the repository
 
 | Path | Holds |
@@ -72,5 +92,5 @@ Density rules are not judged on a single cell, because the kit's own pads and fi
 | cells/CELL/ | the schematic, symbol and design notes of each cell |
 | lef/ | committed LEF views, each naming its generator in its header |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review and the comparison with the kit's clamp pad |
+| doc/ | the design review, the comparison with the kit's clamp pad and the datasheets |
 | tests/ | tcltest suites, own inputs in tests/cases, planted faults in tests/faults |

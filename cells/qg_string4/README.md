@@ -149,3 +149,4 @@ Each entry is the peak voltage and the largest rise of a device's temperature ab
 | spec width and height | 74 um, 180 um |
 | spec leakage, substrate, vclamp and headroom rows | met at every corner |
 | spec vpeak row | met with vss positive, missed with vdd positive (listed in signoff/pending) |
+| ring segment | between kit pads and fillers in both flips (tests/segment.test) |
