@@ -253,7 +253,8 @@ proc qg::floorplan::place_block {geometry block columns rows} {
         set last [expr {$row == ($rows - 1) || $slot + $columns >= [llength [dict get $block devices]]}]
         lappend placed [dict create name [dict get $device name] placement $placement \
             anode [dict get $block anode] cathode [dict get $block cathode] \
-            outer_left [expr {$column == 0}] outer_right [expr {$column == $columns - 1}] \
+            outer_left [expr {$column == 0}] \
+            outer_right [expr {$column == $columns - 1 || $slot == [llength [dict get $block devices]] - 1}] \
             top_end [expr {$first ? "block" : "inner"}] bottom_end [expr {$last ? "block" : "inner"}] \
             block $block]
         incr slot
@@ -281,7 +282,6 @@ proc qg::floorplan::link_plan {geometry devices frame} {
     }
     lassign [device_size $geometry] length thickness
     set height [dict get $frame site height]
-    set plateSpace [qg::rule Mn_f]
 
     # as many columns as the pad pitch takes, so that the rows stay near the rails
     set count [expr {max([llength $forward], [llength $backward])}]
@@ -315,17 +315,27 @@ proc qg::floorplan::link_plan {geometry devices frame} {
         error "quellgen floorplan: $rows rows of the link do not fit in $height um"
     }
 
+    # a smaller half ends higher, on its own last row
+    set spans {}
+    foreach members [list $forward $backward] {
+        set own [expr {int(ceil(double([llength $members]) / $columns))}]
+        lappend spans [list [round [expr {$top - $own * $length}]] $top] $own
+    }
+    lassign $spans leftSpan leftRows rightSpan rightRows
+
     set plan [dict create kind link cell_width $width cell_height $height columns $columns rows $rows \
-        margin $margin left_x $leftX right_x $rightX left [list $bottom $top] right [list $bottom $top] \
+        margin $margin left_x $leftX right_x $rightX left $leftSpan right $rightSpan \
         devices {} shapes {} notes {}]
     set blocks [list \
-        [dict create stage F half left x $leftX bottom $bottom top $top entry top anode vss cathode iovss devices $forward] \
-        [dict create stage R half right x $rightX bottom $bottom top $top entry top anode iovss cathode vss devices $backward]]
+        [dict create stage F half left x $leftX bottom [lindex $leftSpan 0] top $top entry top anode vss cathode iovss \
+            devices $forward] \
+        [dict create stage R half right x $rightX bottom [lindex $rightSpan 0] top $top entry top anode iovss cathode vss \
+            devices $backward]]
     dict set plan blocks $blocks
 
     set placed {}
-    foreach block $blocks {
-        lappend placed {*}[place_block $geometry $block $columns $rows]
+    foreach block $blocks own [list $leftRows $rightRows] {
+        lappend placed {*}[place_block $geometry $block $columns $own]
     }
     dict set plan devices $placed
 
@@ -350,11 +360,14 @@ proc qg::floorplan::plan {geometry devices frame} {
     return [string_plan $geometry $devices $frame]
 }
 
-# Substrate ties of the two halves meet across the gap
+# Substrate ties of the two halves meet across the gap, where both halves hold devices
 proc qg::floorplan::join_halves {geometry plan} {
     lassign [device_size $geometry] length thickness
     set halfWidth [expr {[dict get $plan columns] * $thickness}]
-    lassign [dict get $plan left] bottom top
+    lassign [dict get $plan left] leftBottom leftTop
+    lassign [dict get $plan right] rightBottom rightTop
+    set bottom [expr {max($leftBottom, $rightBottom)}]
+    set top [expr {min($leftTop, $rightTop)}]
     return [list [shape metal1 vss [list [expr {[dict get $plan left_x] + $halfWidth}] $bottom [dict get $plan right_x] $top]]]
 }
 
@@ -607,13 +620,21 @@ proc qg::floorplan::tie_vias {geometry plan frame} {
         if {[dict get $block cathode] ne "vss"} {
             continue
         }
-        set y0 [expr {[dict get $block bottom] + $endMargin}]
         set y1 [expr {min([dict get $block top] - $endMargin, $lowest - [qg::rule Vn_b])}]
-        if {$y1 <= $y0} {
-            continue
-        }
+
+        # a part-filled last row, the lowest, has no neighbour to the right of its last device
+        set partial [expr {[llength [dict get $block devices]] % $columns}]
+
         # cathode boundaries are the odd ones; the last is the half's outer edge
         for {set boundary 1} {$boundary < $columns} {incr boundary 2} {
+            set bottom [dict get $block bottom]
+            if {$partial && $boundary >= $partial} {
+                set bottom [expr {$bottom + $length}]
+            }
+            set y0 [expr {$bottom + $endMargin}]
+            if {$y1 <= $y0} {
+                continue
+            }
             set x [expr {[dict get $block x] + $boundary * $thickness}]
             lappend shapes [shape via1 vss [via_region [list [expr {$x - $cut / 2}] $y0 [expr {$x + $cut / 2}] $y1]]]
         }

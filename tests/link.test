@@ -184,6 +184,23 @@ test link-2.9 {35 diodes a direction fit in seven rows and 36 do not} -body {
     list [dict get $fits rows] [link_test::failure {link_test::plan_for 36 36}]
 } -match glob -result {7 {*8 rows of the link do not fit in 180.0 um*}}
 
+# Three diodes from iovss fill one row of the right half, which ends a row higher than the left.
+test link-2.10 {a half-filled row keeps its ties, joins and outer strap within its own devices} {
+    set plan [link_test::plan_for 10 3]
+    lassign [dict get $plan left] leftBottom top
+    lassign [dict get $plan right] rightBottom
+    set outside {}
+    foreach shape [dict get $plan shapes] {
+        lassign $shape layer net rect
+        if {$layer in {via1 metal1} && [lindex $rect 0] >= [dict get $plan right_x] - 1.0
+                && [lindex $rect 1] < $rightBottom - 1e-6} {
+            lappend outside $shape
+        }
+    }
+    set last [lindex [dict get $plan devices] end]
+    list [format %.2f [expr {$rightBottom - $leftBottom}]] $outside [dict get $last name] [dict get $last outer_right]
+} {23.35 {} XQR3 1}
+
 # wiring
 test link-3.1 {the longest uncovered stretch, with windows in either order} -body {
     link_test::progress "wiring"
