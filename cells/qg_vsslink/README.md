@@ -65,7 +65,7 @@ The figures below come from `signoff run signoff/quellgen.toml` on this layout (
 | leak_na at voff = +0.3 V, nA | 0.284 | 246 | | 304 | 2 cold, 1500 hot |
 | vclamp_v at 100 mA, dir 1, V | 0.938 | 0.861 | 0.966 | 0.837 | 1.5 |
 | vclamp_v at 100 mA, dir -1, V | 0.939 | 0.862 | 0.967 | 0.839 | 1.5 |
-| vpeak_v at 1.33 A, dir 1, V | 2.004 | 2.008 | 2.339 | 1.766 | 2.5 |
+| vpeak_v at 1.33 A, dir 1, V | 2.004 | 2.007 | 2.339 | 1.766 | 2.5 |
 | vpeak_v at 1.33 A, dir -1, V | 2.000 | 2.004 | 2.335 | 1.763 | 2.5 |
 | margin_v at 0.3 V offset, 25 and 125 C, V | | | | 3.50 | at least 0.2 |
 
