@@ -24,6 +24,17 @@ try {
     set stem [regsub {^qg_} $cell {}]
     set deck [file join $root benches ${stem}_$kind.sp]
     set folder [environment SIGNOFF_DIR]
+
+    # record the corner as signoff passed it, for tests/corners.test
+    set record [list "# corner settings of this run, written by benches/bench.tcl"]
+    foreach name {SIGNOFF_CORNER SIGNOFF_TEMP SIGNOFF_VDD SIGNOFF_PROCESS SIGNOFF_RES} {
+        if {[info exists ::env($name)]} {
+            lappend record "$name=$::env($name)"
+        }
+    }
+    file mkdir $folder
+    qg::write_file [join $record \n]\n [file join $folder env.txt]
+
     set header [file normalize [environment SIGNOFF_HEADER]]
     set netlist [file normalize [environment SIGNOFF_NETLIST]]
     set corner [environment SIGNOFF_RES]

@@ -1,0 +1,3 @@
+* room
+.temp 25
+.param vdd=1.2

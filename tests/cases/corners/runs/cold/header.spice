@@ -1,0 +1,3 @@
+* cold
+.temp -40
+.param vdd=1.2

@@ -1,0 +1,3 @@
+* hot
+.temp 125
+.param vdd=1.2

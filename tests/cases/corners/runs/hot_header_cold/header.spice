@@ -1,0 +1,3 @@
+* hot
+.temp 25
+.param vdd=1.2

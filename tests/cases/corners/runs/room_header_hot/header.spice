@@ -1,0 +1,3 @@
+* room
+.temp 125
+.param vdd=1.2
