@@ -6,7 +6,7 @@ QUELLGEN := bin/quellgen
 CONFIG := signoff/quellgen.toml
 SOURCES := $(filter-out src/segment.tcl,$(wildcard src/*.tcl)) devices/npn.py
 
-.PHONY: all cell views test tests signoff segment review compare clean
+.PHONY: all cell views test tests signoff segment search review compare clean
 
 # build the default cell and print its sign-off verdict
 all: cell
@@ -45,6 +45,10 @@ signoff: $(foreach cell,$(CELLS),build/gds/$(cell).gds build/lef/$(cell).lef)
 # every cell between the kit's pads and fillers, in both flips (report in build/segment/CELL.FLIP)
 segment: $(foreach cell,$(CELLS),build/gds/$(cell).gds build/lef/$(cell).lef)
 	tclsh src/segment.tcl $(CELLS)
+
+# the area search of every cell, with its candidate count and wall time (build/search/CELL.csv)
+search: build/rules.tcl build/ring.tcl
+	for cell in $(CELLS); do $(QUELLGEN) search $$cell || exit 1; done
 
 clean:
 	rm -rf build

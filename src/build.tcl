@@ -46,12 +46,20 @@ proc qg::build_cell {root cell} {
     }
 
     # devices from the kit's PCells, one per emitter count
+    # The kit's PCell library writes its modules to fixed names in TMPDIR and deletes them, so
+    # parallel builds each take a folder of their own.
     set sizes [lsort -unique [regexp -all -inline -nocase {Nx=\d+} $text]]
-    foreach size $sizes {
-        set nx [lindex [split $size =] 1]
-        set ::env(KLAYOUT_PATH) [file join $kit libs.tech klayout]
-        run "npn13G2 Nx=$nx from SG13_dev" klayout -zz -r [file join $root devices npn.py] \
-            -rd MODEL=npn13G2 -rd NX=$nx -rd OUTDIR=[file join $root build devices]
+    set temporary [file join $root build tmp klayout.[pid]]
+    file mkdir $temporary
+    try {
+        foreach size $sizes {
+            set nx [lindex [split $size =] 1]
+            set ::env(KLAYOUT_PATH) [file join $kit libs.tech klayout]
+            run "npn13G2 Nx=$nx from SG13_dev" env TMPDIR=$temporary klayout -zz -r [file join $root devices npn.py] \
+                -rd MODEL=npn13G2 -rd NX=$nx -rd OUTDIR=[file join $root build devices]
+        }
+    } finally {
+        file delete -force $temporary
     }
 
     # layout

@@ -114,19 +114,25 @@ proc qg::floorplan::string_plan {geometry devices frame} {
     set height [dict get $frame site height]
     set plateSpace [qg::rule Mn_f]
 
-    # columns a half and rows a stage, turned devices standing on their ends
+    # the halves end low enough that the left row's vss straps reach vss's Metal3 with four rows of Via2
+    set vssTop [lindex [dict get $frame rails vss Metal3] end end]
+    set viaBand [expr {2 * [qg::rule Vn_c] + 4 * [qg::rule Vn_a] + 3 * [qg::rule Vn_b1]}]
+    set halfTop [snap_down [expr {$vssTop - 2 * [qg::rule Vn_c1] - $viaBand - $endMargin}]]
+
+    # fewest columns a half whose rows leave the return plate its room below the halves
     set halfStages [expr {$count / 2}]
+    set floor [side_margin $frame $geometry]
     set best {}
     for {set columns 1} {$columns <= 20} {incr columns} {
         set rows [expr {int(ceil(double($perStage) / $columns))}]
         set halfHeight [expr {$halfStages * $rows * $length}]
-        if {$halfHeight <= $height} {
+        if {$halfTop - $halfHeight + $endMargin - $plateSpace > $floor} {
             set best [list $columns $rows $halfHeight]
             break
         }
     }
     if {![llength $best]} {
-        error "quellgen floorplan: no column count fits $halfStages stages of $perStage devices in $height um"
+        error "quellgen floorplan: no column count fits $halfStages stages of $perStage devices under [round $halfTop] um"
     }
     lassign $best columns rows halfHeight
     lassign [halves $geometry $frame $columns] width margin leftX rightX
@@ -137,11 +143,6 @@ proc qg::floorplan::string_plan {geometry devices frame} {
     if {$reverseCount < $columns || $reverseCount > 2 * $columns} {
         error "quellgen floorplan: $reverseCount reverse diodes, but the rows above the halves take $columns to [expr {2 * $columns}]"
     }
-
-    # the halves end low enough that the left row's vss straps reach vss's Metal3 with four rows of Via2
-    set vssTop [lindex [dict get $frame rails vss Metal3] end end]
-    set viaBand [expr {2 * [qg::rule Vn_c] + 4 * [qg::rule Vn_a] + 3 * [qg::rule Vn_b1]}]
-    set halfTop [snap_down [expr {$vssTop - 2 * [qg::rule Vn_c1] - $viaBand - $endMargin}]]
     set rowTop [expr {$halfTop + $length}]
     if {$rowTop > $height} {
         error "quellgen floorplan: the reverse diodes reach [round $rowTop] um, above the cell's $height um"

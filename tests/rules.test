@@ -385,10 +385,10 @@ test rules-6.3 {a run on a garbled deck fails and leaves the good table in place
         [expr {[list [slurp $output] [file mtime $output]] eq $before}]
 } -result {1 1 1}
 
-test rules-6.4 {a command not built yet exits with status 2} -body {
-    lassign [run_quellgen {} search qg_string4] code text
+test rules-6.4 {search without a cell fails, asking for one} -body {
+    lassign [run_quellgen {} search] code text
     list $code $text
-} -result {2 {quellgen: search is not built yet}}
+} -result {1 {quellgen search: give a CELL}}
 
 test rules-6.5 {an unknown command fails with the usage} -body {
     lassign [run_quellgen {} frobnicate] code text
