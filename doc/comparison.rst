@@ -55,11 +55,11 @@ supplies give at the corner's rails.
      - 14,400
    * - Leakage (nA)
      - typ_25
-     - 0.464
+     - 0.460
      - 0.0153
    * - Leakage (nA)
      - leaky_125
-     - 1,050
+     - 1,049
      - 34.9
    * - vclamp, forward (V)
      - typ_25
@@ -71,11 +71,11 @@ supplies give at the corner's rails.
      - 27.3
    * - vclamp, reverse (V)
      - typ_25
-     - 0.93
+     - 0.94
      - 1.53
    * - vclamp, reverse (V)
      - leaky_125
-     - 0.83
+     - 0.84
      - 1.39
    * - vpeak, forward (V)
      - typ_25
@@ -87,15 +87,18 @@ supplies give at the corner's rails.
      - not finished
    * - vpeak, reverse (V)
      - typ_25
-     - 1.88
+     - 1.99
      - 6.82
    * - vpeak, reverse (V)
      - leaky_125
-     - 1.67
+     - 1.76
      - 7.01
 
-The sizes come from each cell's LEF. All other figures were made by
-``make compare``, which the last section describes.
+The sizes come from each cell's LEF. The sg13g2_IOPadVdd figures were made
+by ``make compare``, which the last section describes. The qg_string4
+figures come from the sign-off run in ``make test`` after the search chose 9
+reverse diodes (build/signoff/quellgen/spec/values.csv), which runs the same
+benches on the same extracted cell.
 
 Reading the figures
 -------------------
@@ -105,7 +108,7 @@ that either cell survives an ESD event, because the models describe neither
 snapback nor failure current.
 
 The qg_string4 figures include the series resistance of its drawn straps
-(1.97 ohm forward and 0.11 ohm reverse at typ_25, 1.60 and 0.08 ohm at
+(1.97 ohm forward and 0.13 ohm reverse at typ_25, 1.60 and 0.09 ohm at
 leaky_125), which accounts for about 2.6 V of its forward vpeak at typ_25.
 The sg13g2_IOPadVdd figures include none of that cell's wiring, because
 signoff's extraction gives no wire resistance. Its decks take 0.1 ohm (dc)

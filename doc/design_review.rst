@@ -65,12 +65,18 @@ Findings
        reaches no spec row, which leaves the fault uncaught and puts 125 C
        figures in a datasheet's 25 C column.
      - High
-     - Not built yet. The corners are held only in the locked specification,
-       and the project's reading of them comes with the benches and the
-       search.
-     - A planted fault in that reading, caught by a test that compares each
-       corner's temperature with the locked specification and with
-       SIGNOFF_TEMP. Pending row ``plan:fault:corners_swapped``.
+     - The corners are held only in the locked specification. The search,
+       the convergence sweep and the review probes read them with
+       ``qg::corners::read`` and write each run's header with
+       ``qg::corners::header``. The planted fault corners_swapped exchanges
+       the temperatures of typ_25 and typ_125 in that reading.
+     - tests/corners.test: corners-5.1 compares each header's .temp with the
+       locked file read apart from the reader, and corners-5.2 to 5.4 run
+       ``signoff sim`` of string4_dc at every corner and of string4_headroom
+       at 25 and 125 C, and compare the project's temperature with signoff's
+       header and with SIGNOFF_TEMP as benches/bench.tcl recorded it. The
+       fault's [[fault]] entry runs that suite, which prints
+       'temperature mismatch at typ_25'.
    * - B4
      - LLCDS leakage falls with R up to 10 GOhm, and a least-leakage picker
        returns whichever end of the sweep was taken as the optimum.
@@ -150,7 +156,10 @@ Findings
      - tests/convergence.test, which runs the dc and tlp benches at M = 12
        to 24 at all four corners and in both directions (208 runs, about
        3 minutes on 2 cores) and names the corner, size, direction and deck
-       of any run that ends in an ngspice error.
+       of any run that ends in an ngspice error. The search reports a
+       candidate whose run ngspice abandons as aborted and never chooses it
+       (tests/search.test, search-4.1 and 7.2, where 8 diodes of qg_vsslink
+       each way abort at slow_25 and 10 are chosen).
    * - C5
      - The kit's IOPadVdd and Filler10000 fail the kit's global density
        rules, and the rails that a cell must draw cover 81% of Metal3
@@ -167,7 +176,7 @@ Findings
      - Rule npn13G2.bR allows 4,000 npn13G2 emitters on a chip, and nothing
        in a cell's views tells a user how many clamps fit within it.
      - Low
-     - qg_string4 holds 70 npn13G2 of Nx = 10, or 700 emitters, which allows
+     - qg_string4 holds 69 npn13G2 of Nx = 10, or 690 emitters, which allows
        at most five such cells on a chip, as its cell notes state.
        qg_vsslink holds 20, or 200 emitters. The
        datasheets that are to state it come in release 0.3.
@@ -178,11 +187,15 @@ Findings
        change of one device from Nx 10 to 9 in a stage of 15 alters it by
        0.7%, which passes.
      - High
-     - Not built yet. The planted fault changes one device from Nx 10 to 2,
-       more than 1% of its merged stage, and a test computes that margin at
-       the chosen sizes.
-     - signoff lvs on the planted fault, and the margin test. Pending row
-       ``plan:fault:nx_changed``.
+     - The planted fault nx_changed draws XQS2_8 as the PCell with Nx = 2,
+       so stage 2 of qg_string4 has 142 emitters in the layout against 150,
+       5.3% short.
+     - signoff lvs on the planted fault ("XQS2_1 is npn13g2 emitters=150 in
+       the schematic and emitters=142 in the layout"), and tests/faults.test,
+       which reads the planted Nx from the patch and checks that the change
+       exceeds 1% in every merged group of both committed schematics
+       (5.3% at the least in qg_string4, 8.0% in qg_vsslink), and that Nx 10
+       to 9 in the largest group stays under it (0.67%).
    * - A3
      - A cells-kind library takes a cell for a row cell unless told
        otherwise, and a pad-ring spacer would then fail the routed,
@@ -298,11 +311,11 @@ landed.
        directions with the 10 reverse diodes, and all runs converge with
        Gear integration. A probe of 8, 9 and 10 devices at every corner
        finds 8 aborting at slow_25 only, and 10 devices heating by 288 to
-       363 K. The search that is to choose the size must treat an abort
-       from self-heating as a rejection of the size.
-     - tests/convergence.test, and the probe
-       tests/cases/review/reverse_count.tcl in ``make review``. The search,
-       pending row ``plan:search``.
+       363 K. The search treats an abort from self-heating as a rejection
+       of the size, and it now chooses 9 reverse diodes (8 abort at slow_25).
+     - tests/convergence.test, the probe
+       tests/cases/review/reverse_count.tcl in ``make review``, and
+       tests/search.test (search-8.1, the search rerun on qg_string4).
    * - X1.3
      - The pulse peak with vdd positive misses its row at every corner,
        now by 0.09 to 0.14 V more than before the change.
@@ -346,6 +359,106 @@ landed.
      - The ring-segment check runs the kit's DRC deck on qg_string4
        between sg13g2_IOPadVdd and sg13g2_IOPadVss in both flips with no
        violation (tests/segment.test, segment-5.1 and 5.2).
+
+The second change is the area search. The plan lists floorplan, strap
+widths and via counts among the search's parameters. In the search as built
+they follow from each candidate's netlist by the generator's own rules and
+are columns of the candidate table, because the layout reads only the
+schematic's netlist. A simulated figure must clear its limit by 2% of the
+limit, and a drawn width or height must meet it exactly. When no candidate
+passes every row, the search chooses the nearest instead of none, and both
+cells are in that case today. With it the string floorplan takes the fewest
+columns whose rows leave the return plate its room under the top of the
+halves, and qg_string4 changes from 10 to 9 reverse diodes. One reviewer,
+given the requirements and the plan, judged the change before it landed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 32 22
+
+   * - Finding
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - X2.1
+     - The kit's DRC deck passes Metal2 straps 0.22 um apart, where M2.e
+       asks 0.24 um. With Mn_e written as 0.22 um, the 44 strap gaps of
+       qg_string4 passed signoff drc and the deck run by hand, because the
+       deck measures M2.e and M2.f with KLayout's default shielding.
+     - Medium
+     - Not fixed. The planted fault spacing_cut cuts Mn_e to 0.20 um, under
+       M2.b, which the deck does catch. A generator error between 0.21 and
+       0.24 um would go unseen.
+     - Pending row ``review:kit_deck:metal2_space``.
+   * - X2.2
+     - The floorplan is not a free parameter, though the wiring makes the
+       vpeak miss of qg_string4.
+     - High
+     - Within the 80 um pitch no other floorplan exists for 13 to 15
+       devices a stage of Nx = 10. Four columns need four rows a stage
+       (186.8 um a half) and six columns make the plan 88 um wide. The
+       straps fill the gaps between the columns, so their width is set by
+       the device pitch. The space now runs to 16 devices a stage, which the
+       floorplan refuses for its width.
+     - tests/search.test, search-6.1 (16 devices a stage refused as wider
+       than the pad pitch) and 6.3 (six columns exceed the pitch).
+   * - X2.3
+     - The nearest-candidate rule counted missed rows, so a candidate that
+       also missed the reverse pulse peak would tie with one that did not.
+     - High
+     - The rule counts missed points (a row at one corner and setting)
+       before the worst shortfall. 9 and 10 reverse diodes both miss the
+       four dir = 1 points of string4_vpeak and nothing else.
+     - tests/search.test, search-3.7 and 5.12.
+   * - X2.4
+     - Many candidates abort from self-heating in the reverse pulse: every
+       qg_string4 candidate with Nx = 8, a floating emitter or 8 reverse
+       diodes, and several qg_vsslink candidates. The plan asks every bench
+       to converge over the search's range, and 9 reverse diodes lie one
+       step from the abort.
+     - High
+     - The search reports each as aborted with its log line and never
+       chooses it. The sign-off run of the 9 reverse diodes on the
+       extracted cell converges at every corner. The convergence sweep
+       covers the committed Nx, emitter and reverse diodes only, which is
+       listed.
+     - Pending rows ``convergence:search_space`` and
+       ``convergence:qg_string4:M23_leaky_125``, the signoff spec rows of
+       qg_string4.
+   * - X2.5
+     - The search takes longer than its budget of 5 minutes on 8 cores, and
+       with nothing passing it never stops early.
+     - Medium
+     - A candidate's queued runs are dropped once one of them aborts. The
+       time of each search is measured by ``make search`` and given in the
+       project README with the run that made it.
+     - ``make search``, and the CI run on 2 cores.
+   * - X2.6
+     - The 2% margin is stated, not measured.
+     - Medium
+     - The search and signoff run the same decks with the same wiring on
+       the same devices, from the schematic and from the extraction. At two
+       points they agree to 0.01%: the peak of qg_string4 at slow_25 in
+       direction 1 (9.338 V in the search, 9.3375 V in signoff) and the
+       leakage of qg_vsslink at leaky_125 and voff = -0.3 V (23,914.9 nA in
+       both).
+     - The sign-off run in make test and tests/search.test, search-8.1
+       and 8.2.
+   * - X2.7
+     - A run that hangs is not bounded, and an abort worded unlike the
+       known messages would stop the search.
+     - Medium
+     - Not bounded. ngspice's own step control ends every run met so far.
+       An abort is read from the same log lines that the benches use
+       (qg::spice::failure), and any other failure stops the search with
+       its message, so it is never taken as a result.
+     - tests/search.test, search-4.1 to 4.3.
+   * - X2.8
+     - With every candidate refused or aborted there is no nearest.
+     - Medium
+     - The search fails with 'no candidate ran to the end'.
+     - tests/search.test, search-5.8.
 
 The plan's own text still describes the three reverse diodes and the tech
 LEF's sheet values. Where it and this document differ, the cell notes and

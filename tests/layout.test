@@ -304,10 +304,10 @@ proc ::layout_test::difference {first second} {
 
 layout_test::progress "netlist reader"
 
-test layout-1.1 {the built netlist holds 70 devices and the ring's four ports} {
+test layout-1.1 {the built netlist holds 69 devices and the ring's four ports} {
     set netlist [qg::netlist::read $layout_test::netlist qg_string4]
     list [dict get $netlist ports] [llength [dict get $netlist devices]]
-} {{vdd vss iovdd iovss} 70}
+} {{vdd vss iovdd iovss} 69}
 
 test layout-1.2 {a device reads with its pins, model and Nx} {
     lindex $layout_test::devices 0
@@ -342,12 +342,12 @@ test layout-1.7 {a netlist without the cell's subcircuit fails, naming file and 
 
 layout_test::progress "stages"
 
-test layout-2.1 {the built string runs vdd, n1, n2, n3, vss in 4 stages of 15, with 10 reverse diodes} {
+test layout-2.1 {the built string runs vdd, n1, n2, n3, vss in 4 stages of 15, with 9 reverse diodes} {
     lassign [qg::floorplan::stages $layout_test::devices] stages reverse
     list [lmap stage $stages {llength $stage}] [layout_test::chain $stages] \
         [llength $reverse] [lsort -unique [lmap device $reverse {dict get $device base}]] \
         [lsort -unique [lmap device $reverse {dict get $device collector}]]
-} {{15 15 15 15} {{vdd n1} {n1 n2} {n2 n3} {n3 vss}} 10 vss vdd}
+} {{15 15 15 15} {{vdd n1} {n1 n2} {n2 n3} {n3 vss}} 9 vss vdd}
 
 test layout-2.2 {a stage whose cathode feeds no stage breaks the chain, naming that node} {
     set devices [lmap device [layout_test::string_devices {2 2 2 2}] {
@@ -429,7 +429,7 @@ test layout-4.1 {qg_string4 is 74 x 180 um, whole 1 um sites, within the 80 um p
 test layout-4.2 {every device's outline lies inside the cell} {
     list [expr {[llength [layout_test::outlines $layout_test::plan $layout_test::geometry]] / 2}] \
         [layout_test::outside $layout_test::plan $layout_test::geometry]
-} {70 {}}
+} {69 {}}
 
 test layout-4.3 {no two device outlines overlap} {
     set outlines [layout_test::outlines $layout_test::plan $layout_test::geometry]
@@ -447,7 +447,7 @@ test layout-4.3 {no two device outlines overlap} {
         }
     }
     list $pairs $overlapping
-} {2415 {}}
+} {2346 {}}
 
 # The halves stop where the left row's vss straps keep four rows of Via2 under vss's Metal3 top:
 # 158 - 2 x 0.05 endcap - (2 x 0.005 + 4 x 0.19 + 3 x 0.29) - 2.425 end margin = 153.835 um.
@@ -529,7 +529,7 @@ test layout-5.3 {four stages of 16, one past the 15 that fit, do not fit} {
 } {}
 
 test layout-5.4 {eight stages a half of one device do not fit in 180 um} {
-    layout_test::lacks [layout_test::failure {layout_test::plan_for [lrepeat 16 1]}] "no column count fits" "180.0 um"
+    layout_test::lacks [layout_test::failure {layout_test::plan_for [lrepeat 16 1]}] "no column count fits" "8 stages" under
 } {}
 
 test layout-5.5 {eleven reverse diodes, one past the 10 that fit, and four, one short of a full left row, fail} {

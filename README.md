@@ -42,16 +42,50 @@ The steps behind them can also be run one at a time.
 |---|---|
 | `bin/quellgen rules` | build/rules.tcl, every rule of the kit's deck with its value, unit, JSON line and the .drc line that uses it |
 | `bin/quellgen ring` | build/ring.tcl, the site, the pad pitch, every rail's heights per layer and the side bands of the kit's fillers and pads |
-| `bin/quellgen schematic qg_string4 -stages 4 -devices 15 -reverse 10 -nx 10 -emitter tied` | cells/qg_string4/qg_string4.sch and .sym |
+| `bin/quellgen search qg_string4` | build/search/qg_string4.csv, every candidate with its floorplan, wiring and verdict, and the chosen parameters as a `quellgen schematic` command |
+| `bin/quellgen schematic qg_string4 -stages 4 -devices 15 -reverse 9 -nx 10 -emitter tied` | cells/qg_string4/qg_string4.sch and .sym |
 | `bin/quellgen schematic qg_vsslink -stages 0 -devices 10 -nx 10 -emitter tied` | cells/qg_vsslink/qg_vsslink.sch and .sym, ten diodes each way |
 | `bin/quellgen build qg_string4` | build/schematic/qg_string4.spice, build/devices/, build/gds/qg_string4.gds, build/wiring/qg_string4.lib (the wiring's resistance) |
 | `bin/quellgen views qg_string4` | build/lef/qg_string4.lef |
 | `make views` | copies the built LEFs over the committed ones in lef/ |
+| `make search` | the search of every cell, each with its candidate count and wall time |
 | `make segment` | the ring-segment check of every cell in both flips, between the kit's pads and fillers |
 | `make review` | runs the probe decks of the design review in build/review |
 | `make compare` | runs the dc and tlp benches on qg_string4 and on the kit's sg13g2_IOPadVdd, for doc/comparison.rst |
 
 The schematic is the source of truth. The layout generator reads the device count, sizes and nets from the schematic's netlist, so LVS compares two independent paths. After you change a schematic, run `make views` and commit the new LEF, because sign-off compares the committed LEF with the one just built.
+
+## Search
+
+`bin/quellgen search CELL` finds the smallest layout of a cell that meets the locked specification. The candidates are every combination of the parameters in cells/CELL/CELL.space.
+
+| Parameter | qg_string4 | qg_vsslink |
+|---|---|---|
+| stages | 4 | 0 (a link) |
+| devices a stage, or each way | 10 to 16 | 8 to 12 |
+| Nx of each npn13G2 | 8, 10 | 8, 10 |
+| emitter | tied to the base, floating | tied to the base, floating |
+| reverse diodes | 8, 9, 10 | none |
+
+For each candidate the search writes the schematic, netlists it with xschem and computes the floorplan and wiring resistance exactly as `quellgen build` would. The floorplan, strap widths and via counts follow from the netlist by the generator's rules, so they are columns of the candidate table and not parameters of their own. A candidate whose floorplan the generator refuses, for example one wider than the 80 um pad pitch, is reported as refused and never simulated. Within the pitch a string of 13 to 15 devices a stage has only one floorplan, because six columns of Nx = 10 make the plan 88 um wide, and 16 devices a stage are refused for that reason.
+
+The others are simulated in order of area, then of npn13G2 emitters (the kit allows 4,000 a chip), then of the space file. Each runs the dc, tlp and headroom benches on its schematic netlist with its wiring, at every corner and setting that a binding row of the locked file names. The corners are read from the locked file alone. A simulated figure must meet its limit with a margin of 2% of the limit, while a drawn width or height must meet it exactly. A candidate whose run ngspice abandons (timestep too small) is reported as aborted and never chosen, and its remaining runs are dropped. The runs share the cores, one ngspice thread each, and candidates are judged strictly in order, so the choice does not depend on the core count. The search stops at the first candidate that passes every row.
+
+When no candidate passes, the search names the rows that none meets and chooses the nearest candidate: the fewest points missed (a row at one corner and setting), then the least shortfall of its worst row in whole percent of the limit, then area and emitters. This is the case for both cells today (see signoff/pending), and the committed schematics hold that choice.
+
+| Cell | Choice | Rows no candidate meets |
+|---|---|---|
+| qg_string4 | 15 devices a stage, Nx = 10, emitter tied, 9 reverse diodes | string4_vpeak |
+| qg_vsslink | 10 devices each way, Nx = 10, emitter tied | vsslink_leak_cold, vsslink_leak_hot |
+
+`make search` on this release, on 8 cores, took the times below. The search of qg_string4 waits about 200 s for one dc run (15 devices a stage of Nx = 8 with 10 reverse diodes, at leaky_125) that ends by aborting.
+
+| Cell | Candidates | Refused | Aborted | Ran to the end | Wall time |
+|---|---|---|---|---|---|
+| qg_string4 | 84 | 36 | 41 | 7 | 270 s |
+| qg_vsslink | 20 | 0 | 11 | 9 | 24 s |
+
+`bin/quellgen search CELL -write` writes the choice into the schematic, and `-check` fails, naming each parameter, when the committed schematic does not hold it. tests/search.test reruns the search on both cells in `make test`.
 
 ## Sign-off
 
@@ -86,10 +120,10 @@ In a ring of the kit's cells both grounds are joined through the substrate. The 
 | Path | Holds |
 |---|---|
 | bin/quellgen | the command line |
-| src/ | rule table, ring frame, schematic writer, netlist reader, floorplan, Magic drawing, wiring resistance, views, the benches' ngspice runner, headroom, locked corners, convergence sweep |
+| src/ | rule table, ring frame, schematic writer, netlist reader, floorplan, Magic drawing, wiring resistance, views, the benches' ngspice runner, headroom, locked corners and rows, convergence sweep, area search |
 | benches/ | the ngspice decks of each cell and the command bench that signoff runs |
 | devices/ | KLayout Python that writes the kit's PCells and measures their terminals |
-| cells/CELL/ | the schematic, symbol and design notes of each cell |
+| cells/CELL/ | the schematic, symbol, search space and design notes of each cell |
 | lef/ | committed LEF views, each naming its generator in its header |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the design review, the comparison with the kit's clamp pad and the datasheets |

@@ -1,17 +1,17 @@
 # qg_string4
 
-qg_string4 is the conventional forward diode string of the thesis *ESD protection circuit design for SiGe processes*, section 4.1 (Fig. 4.2), mapped onto SG13G2. Each diode is the base-collector junction of an npn13G2 with its emitter tied to its base, anode on the base and cathode on the collector. Four stages in series clamp vdd to vss. Ten more npn13G2, with base and emitter on vss and collector on vdd, carry a pulse of the other polarity, because with vss positive every string diode is reverse-biased.
+qg_string4 is the conventional forward diode string of the thesis *ESD protection circuit design for SiGe processes*, section 4.1 (Fig. 4.2), mapped onto SG13G2. Each diode is the base-collector junction of an npn13G2 with its emitter tied to its base, anode on the base and cathode on the collector. Four stages in series clamp vdd to vss. Nine more npn13G2, with base and emitter on vss and collector on vdd, carry a pulse of the other polarity, because with vss positive every string diode is reverse-biased.
 
 | Parameter | Value | Where it is set |
 |---|---|---|
 | stages | 4 | cells/qg_string4/qg_string4.sch |
 | devices a stage | 15 npn13G2, Nx = 10 | cells/qg_string4/qg_string4.sch |
 | emitter connection | tied to the base | cells/qg_string4/qg_string4.sch |
-| reverse diodes | 10 npn13G2, Nx = 10, emitter tied to the base | cells/qg_string4/qg_string4.sch |
+| reverse diodes | 9 npn13G2, Nx = 10, emitter tied to the base | cells/qg_string4/qg_string4.sch |
 | size | 74 x 180 um, 13,320 um2 | floorplan, from the schematic |
-| npn13G2 emitters | 700 | 70 devices of 10 emitters |
+| npn13G2 emitters | 690 | 69 devices of 10 emitters |
 
-The schematic is written by `bin/quellgen schematic qg_string4 -stages 4 -devices 15 -reverse 10 -nx 10 -emitter tied` and is the source of truth for the layout, which reads device counts, sizes and nets from its netlist. The sizes come from the study under Sizing. Every row of the specification holds at every corner except the pulse peak with vdd positive, which the wiring's resistance puts 0.8 to 2.8 V over its limit. That row is listed in signoff/pending.
+The schematic is written by `bin/quellgen schematic qg_string4 -stages 4 -devices 15 -reverse 9 -nx 10 -emitter tied` and is the source of truth for the layout, which reads device counts, sizes and nets from its netlist. The sizes are the choice of `bin/quellgen search qg_string4`, described under Sizing. Every row of the specification holds at every corner except the pulse peak with vdd positive, which the wiring's resistance puts 0.8 to 2.8 V over its limit. That row is listed in signoff/pending.
 
 The deck caps npn13G2 at 4,000 emitters a chip (rule npn13G2.bR), so a chip holds at most five qg_string4.
 
@@ -28,13 +28,13 @@ Every rail crosses the full width at the heights of the kit's sg13g2_Filler200, 
 
 ## Floorplan
 
-The kit's PCell draws an npn13G2 of Nx = 10 in an outline of 23.35 x 7.11 um (166 um2), with its terminals as three strips along its length. The string has 63 such devices, 10,460 um2 of outlines in a frame of at most 80 x 180 um (14,400 um2). Three floorplans were worked through.
+The kit's PCell draws an npn13G2 of Nx = 10 in an outline of 23.35 x 7.11 um (166 um2), with its terminals as three strips along its length. The cell has 69 such devices, 11,455 um2 of outlines in a frame of at most 80 x 180 um (14,400 um2). Three floorplans were worked through.
 
 | Floorplan | Width | Height | Result |
 |---|---|---|---|
 | one column a stage and one for the reverse diode, devices flat | 5 x 23.35 = 116.75 um | 15 x 7.11 = 106.7 um | too wide (design review C1) |
 | full-width rows of three flat devices, stages stacked from vdd down | 3 x 23.35 = 70.05 um plus straps | 21 x 7.11 = 149.3 um | fits, but the vss end lies about 110 um below the vss rail |
-| folded, devices turned upright, two stages down the left half and two up the right half | 74 um | 140.1 um a half, with a row of 5 reverse diodes over each half | drawn |
+| folded, devices turned upright, two stages down the left half and two up the right half | 74 um | 140.1 um a half, with a row of reverse diodes over each half | drawn |
 
 The straight stack fits, but it cannot be wired. Metal3 and every layer above it carry rails over almost the whole height, so the return from the stack's far end to the rail must run on Metal1 and Metal2 in the 9 um left beside the devices. At 0.103 ohm a square, 110 um of Metal2 4.5 um wide is 2.5 ohm, or 3.4 V at 1.33 A, which is half of the 6.5 V pulse budget.
 
@@ -49,7 +49,7 @@ The folded plan brings both ends of the string to the top of the cell, where the
 | gap between halves | Mn.f, for Metal2 wider than 10 um | 0.6 um |
 | width | 2 x 0.66 + 2 x 35.55 + 0.6 = 73.02, up to whole sites | 74 um |
 | halves | top where the left row keeps 4 rows of Via2 under vss's Metal3 | 13.735 to 153.835 um |
-| reverse diodes | one row of 5 turned devices over each half | 153.835 to 177.185 um |
+| reverse diodes | a row of 5 turned devices over the left half and 4 over the right | 153.835 to 177.185 um |
 
 Four columns would need 4 rows a stage, 186.8 um a half, and six columns 88 um of width, so 5 columns is the narrowest plan. It holds 14 or 15 devices a stage. Sixteen devices a stage fit in neither shape of this plan, so a size of 16 or more needs another floorplan, for example devices of smaller Nx.
 
@@ -76,9 +76,9 @@ The sheet and cut resistances come from the kit's Magic extraction rules (ihp-sg
 
 | res corner | Metal2 | Via1, Via2 | wire_forward | wire_reverse |
 |---|---|---|---|---|
-| typ (typ_25, typ_125) | 0.088 ohm/sq | 9 ohm a cut | 1.965 ohm | 0.115 ohm |
-| wcs (slow_25) | 0.103 ohm/sq | 20 ohm a cut | 2.423 ohm | 0.190 ohm |
-| bcs (leaky_125) | 0.073 ohm/sq | 5 ohm a cut | 1.598 ohm | 0.081 ohm |
+| typ (typ_25, typ_125) | 0.088 ohm/sq | 9 ohm a cut | 1.965 ohm | 0.126 ohm |
+| wcs (slow_25) | 0.103 ohm/sq | 20 ohm a cut | 2.423 ohm | 0.208 ohm |
+| bcs (leaky_125) | 0.073 ohm/sq | 5 ohm a cut | 1.598 ohm | 0.089 ohm |
 
 A strap that feeds or collects its devices evenly along its length counts half of its end-to-end resistance, which is the drop at its far end. A via stack counts its cuts as Magic squares them into each via region, with the wider 0.29 um spacing where an array is four cuts or more each way (rules V1.b1 and Vn.b1). With the emitter tied to the base, the inverse transistor carries nearly all of the anode current through the emitter, so the anode stack is the PCell's 80 emitter cuts a device and the base cuts are left out.
 
@@ -90,12 +90,12 @@ The figures below come from `signoff run signoff/quellgen.toml` on this layout (
 
 | Figure | typ_25 | typ_125 | slow_25 | leaky_125 | Limit |
 |---|---|---|---|---|---|
-| leak_na, nA | 0.464 | 377 | | 1050 | 2 cold, 1500 hot |
-| sub_na, nA | 0.040 | 25.6 | 0.036 | 27.5 | 1500 |
+| leak_na, nA | 0.460 | 377 | | 1049 | 2 cold, 1500 hot |
+| sub_na, nA | 0.039 | 25.2 | 0.035 | 27.0 | 1500 |
 | vclamp_v at 100 mA, dir 1, V | 3.735 | 3.407 | 3.835 | 3.312 | 4.0 |
-| vclamp_v at 100 mA, dir -1, V | 0.928 | 0.852 | 0.953 | 0.830 | 4.0 |
-| vpeak_v at 1.33 A, dir 1, V | 8.341 | 8.252 | 9.337 | 7.345 | 6.5, missed |
-| vpeak_v at 1.33 A, dir -1, V | 1.877 | 1.881 | 2.166 | 1.667 | 6.5 |
+| vclamp_v at 100 mA, dir -1, V | 0.939 | 0.864 | 0.966 | 0.841 | 4.0 |
+| vpeak_v at 1.33 A, dir 1, V | 8.341 | 8.252 | 9.338 | 7.346 | 6.5, missed |
+| vpeak_v at 1.33 A, dir -1, V | 1.995 | 2.011 | 2.334 | 1.757 | 6.5 |
 | margin_v at 1.32 V, 25 and 125 C, V | | | | 2.48 | at least 0.2 |
 
 With vdd positive, the reverse diodes' base-collector junctions stand at the clamp voltage: 3.84 V at 100 mA at slow_25, against a BVCBO of 3.8 V, and up to 9.3 V under the pulse, beyond the model's vbc_max of 5.1 V. The VBIC model has weak avalanche only, so the benches do not show these junctions breaking down or sharing the pulse. A reverse diode of npn13G2V (BVCBO 7.0 V) would avoid it and needs another floorplan. This is listed in signoff/pending.
@@ -108,7 +108,23 @@ The tlp bench is only a simulation and claims no robustness. During the 100 ns p
 
 ## Sizing
 
-The sizes were chosen with the convergence sweep, `tclsh tests/all.tcl convergence.test`, which runs the dc and tlp benches on the schematic's netlist at M = 12 to 24 devices a stage, at every corner and in both directions, with the drawn cell's wiring (build/tests/convergence.txt).
+The sizes are the choice of the search, `bin/quellgen search qg_string4` (the project README, Search), over the space in cells/qg_string4/qg_string4.space. No candidate meets the pulse peak with vdd positive, so the search chooses the nearest: 15 devices a stage of Nx = 10 with the emitter tied, which misses that row at its four dir 1 points and no other, and 9 reverse diodes, because 9 and 10 miss the same points by the same whole percent and 9 need fewer emitters.
+
+Of the 84 candidates, 36 are refused by the floorplan (16 devices a stage are 88 um wide, and 10 to 12 devices a stage take 4 columns, whose rows above the halves hold at most 8 reverse diodes), and 41 abort with 'timestep too small'. Of these, 39 stop in the tlp bench (38 of them with vss positive, as the reverse diodes heat), among them every candidate with a floating emitter or 8 reverse diodes, and 2 stop in the dc bench's operating point at leaky_125 (13 devices a stage of Nx = 10 with 9 reverse diodes, and 15 of Nx = 8 with 10). The 7 that ran to the end all miss the pulse peak with vdd positive at slow_25.
+
+| Devices a stage | Nx | Reverse diodes | Emitters | vpeak dir 1 at slow_25 | Points missed |
+|---|---|---|---|---|---|
+| 13 | 8 | 10 | 496 | 9.97 V | 5 (vclamp too) |
+| 14 | 8 | 10 | 528 | 9.68 V | 4 |
+| 13 | 10 | 10 | 620 | 9.75 V | 4 |
+| 14 | 10 | 9 | 650 | 9.53 V | 4 |
+| 14 | 10 | 10 | 660 | 9.53 V | 4 |
+| 15 | 10 | 9 | 690 | 9.34 V | 4, chosen |
+| 15 | 10 | 10 | 700 | 9.34 V | 4 |
+
+The figures come from `make search` on this release (build/search/qg_string4.csv), on the schematic's netlist with each candidate's own wiring.
+
+The convergence sweep, `tclsh tests/all.tcl convergence.test`, runs the dc and tlp benches on the schematic's netlist over a wider range, M = 12 to 24 devices a stage, at every corner and in both directions, with the drawn cell's wiring (build/tests/convergence.txt). It shows how far the peak is from the limit at any size.
 
 | M | vpeak dir 1, slow_25 | vpeak dir 1, leaky_125 | leak_na, leaky_125 |
 |---|---|---|---|
@@ -125,7 +141,7 @@ No size meets the pulse peak with vdd positive. With ideal wires (the tlp deck w
 
 The emitter is tied to the base. The plan's probes give 7.3 V against 5.6 V at 1.33 A for a floating emitter at M = 16, because the inverse transistor carries the current that a bare base-collector junction cannot.
 
-The reverse diode is sized by its self-heating, not by its clamp voltage. The kit's model gives each device a thermal resistance of 1430 K/W at Nx = 10, and with 3 reverse diodes (0.44 A each) the tlp bench stopped with 'timestep too small' at about 3.4 ns at every corner, as the devices heated by hundreds of kelvin. The floorplan was changed to hold 10, one row of 5 over each half, which keeps the cell at 74 x 180 um. The probe tests/cases/review/reverse_count.tcl (run by `make review`) drives the pulse into n devices with 0.3 ohm in series at every corner.
+The reverse diode is sized by its self-heating, not by its clamp voltage. The kit's model gives each device a thermal resistance of 1430 K/W at Nx = 10, and with 3 reverse diodes (0.44 A each) the tlp bench stopped with 'timestep too small' at about 3.4 ns at every corner, as the devices heated by hundreds of kelvin. The floorplan therefore tops each half with a row of up to 5, which keeps the cell at 74 x 180 um. The probe tests/cases/review/reverse_count.tcl (run by `make review`) drives the pulse into n devices with 0.3 ohm in series at every corner.
 
 | Corner | 8 devices | 9 devices | 10 devices |
 |---|---|---|---|
@@ -134,7 +150,7 @@ The reverse diode is sized by its self-heating, not by its clamp voltage. The ki
 | slow_25 | aborted at 33 ns | 2.46 V, 433 K | 2.31 V, 363 K |
 | leaky_125 | 2.14 V, 410 K | 2.04 V, 339 K | 1.96 V, 288 K |
 
-Each entry is the peak voltage and the largest rise of a device's temperature above the corner's. Ten devices is the most the floorplan holds, one more than the fewest that converge at every corner. Even so the devices heat by about 300 K, far beyond the model's range of -40 to 125 C, so the figure says only that the simulation converges.
+Each entry is the peak voltage and the largest rise of a device's temperature above the corner's. Nine devices are the fewest that converge at every corner, and the search finds the same with the cell's own wiring: every candidate with 8 reverse diodes aborts. The 9 devices heat by up to about 430 K, far beyond the model's range of -40 to 125 C, so the figure says only that the simulation converges.
 
 ## Checks
 
@@ -143,7 +159,7 @@ Each entry is the peak voltage and the largest rise of a device's temperature ab
 | Check | Result |
 |---|---|
 | drc (the kit's KLayout deck, density not judged on a cell) | no violation |
-| lvs | 70 devices and 4 ports match |
+| lvs | 69 devices and 4 ports match |
 | lef | size, site, pins and cover |
 | original | differs from all 168 kit cells |
 | spec width and height | 74 um, 180 um |

@@ -10,7 +10,7 @@ qg_vsslink links the core ground vss to the I/O ground iovss with back-to-back d
 | size | 74 x 180 um, 13,320 um2 | floorplan, from the schematic |
 | npn13G2 emitters | 200 | 20 devices of 10 emitters |
 
-The schematic is written by `bin/quellgen schematic qg_vsslink -stages 0 -devices 10 -nx 10 -emitter tied`, and the layout is drawn by the same generator as qg_string4 from its netlist. The clamp, pulse and headroom rows hold at every corner. The leakage rows miss with iovss below vss, as explained under Substrate, and are listed in signoff/pending.
+The schematic is written by `bin/quellgen schematic qg_vsslink -stages 0 -devices 10 -nx 10 -emitter tied`, the choice of `bin/quellgen search qg_vsslink` (Sizing below), and the layout is drawn by the same generator as qg_string4 from its netlist. The clamp, pulse and headroom rows hold at every corner. The leakage rows miss with iovss below vss, as explained under Substrate, and are listed in signoff/pending.
 
 ## Ports
 
@@ -72,6 +72,24 @@ The figures below come from `signoff run signoff/quellgen.toml` on this layout (
 The headroom is set by the base-collector junctions of the diodes that are off, which stand at 0.3 V against BVCBO 3.8 V (SG13G2 process specification, section 3.1). The ground offsets are the locked leakage rows' voff values. The collector-substrate junctions have no rating in that section and are not judged.
 
 The tlp bench is only a simulation and claims no robustness. Ten devices each way is one more than the nine that the self-heating probe of qg_string4's reverse diodes (the same device and pulse, qg_string4 cell notes, Sizing) needs to converge at every corner, and it leaves 0.16 V of the pulse budget at slow_25.
+
+## Sizing
+
+The sizes are the choice of the search, `bin/quellgen search qg_vsslink` (the project README, Search), over 8 to 12 devices each way, Nx = 8 and 10, with the emitter tied or floating (cells/qg_vsslink/qg_vsslink.space). No candidate meets the leakage rows at voff = -0.3 V, so the search chooses the nearest. Of the 20 candidates, 11 abort with 'timestep too small' in the tlp bench: every candidate with 8 devices each way or 9 of Nx = 8, and 8 of the 10 with a floating emitter. The other 9 ran to the end.
+
+| Devices each way | Nx | Emitter | Emitters | leak_na at leaky_125, voff = -0.3 V | Points missed |
+|---|---|---|---|---|---|
+| 10 | 8 | tied | 160 | 20,909 | 5 (vpeak too) |
+| 11 | 8 | tied | 176 | 22,999 | 5 (vpeak too) |
+| 9 | 10 | tied | 180 | 21,524 | 5 (vpeak too) |
+| 12 | 8 | tied | 192 | 25,089 | 5 (vpeak too) |
+| 10 | 10 | tied | 200 | 23,915 | 3, chosen |
+| 11 | 10 | tied | 220 | 26,305 | 3 |
+| 11 | 10 | floating | 220 | 25,996 | 11 (vpeak too) |
+| 12 | 10 | tied | 240 | 28,696 | 3 |
+| 12 | 10 | floating | 240 | 28,359 | 11 (vpeak too) |
+
+Every one misses the leakage rows at their three points with iovss below vss. The smaller ones also miss the pulse peak with the search's 2% margin (2.45 V), so 10 devices each way of Nx = 10 is the nearest. The figures come from `make search` on this release (build/search/qg_vsslink.csv).
 
 ## Checks
 
