@@ -384,8 +384,8 @@ given the requirements and the plan, judged the change before it landed.
    * - X2.1
      - The kit's DRC deck passes Metal2 straps 0.22 um apart, where M2.e
        asks 0.24 um. With Mn_e written as 0.22 um, the 44 strap gaps of
-       qg_string4 passed signoff drc and the deck run by hand, because the
-       deck measures M2.e and M2.f with KLayout's default shielding.
+       qg_string4 passed signoff drc and a direct run of the kit's deck,
+       because the deck measures M2.e and M2.f with KLayout's default shielding.
      - Medium
      - Not fixed. The planted fault spacing_cut cuts Mn_e to 0.20 um, under
        M2.b, which the deck does catch. A generator error between 0.21 and

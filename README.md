@@ -85,6 +85,8 @@ When no candidate passes, the search names the rows that none meets and chooses 
 | qg_string4 | 84 | 36 | 41 | 7 | 270 s |
 | qg_vsslink | 20 | 0 | 11 | 9 | 24 s |
 
+In `.ci/run` on a clean clone pinned to 2 cores (`taskset -c 0,1`), the reruns in tests/search.test took 361 s for qg_string4 and 64 s for qg_vsslink, and the whole run 17.5 minutes.
+
 `bin/quellgen search CELL -write` writes the choice into the schematic, and `-check` fails, naming each parameter, when the committed schematic does not hold it. tests/search.test reruns the search on both cells in `make test`.
 
 ## Sign-off
