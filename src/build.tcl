@@ -20,6 +20,22 @@ proc qg::run {what args} {
     return $output
 }
 
+# Write the kit's npn13G2 PCell at one emitter count into build/devices, with its measured terminals.
+# The kit's PCell library writes its modules to fixed names in TMPDIR and deletes them, so each
+# run takes a folder of its own.
+proc qg::draw_npn {root nx} {
+    set kit [kit]
+    set temporary [file join $root build tmp klayout.[pid]]
+    file mkdir $temporary
+    try {
+        run "npn13G2 Nx=$nx from SG13_dev" env KLAYOUT_PATH=[file join $kit libs.tech klayout] TMPDIR=$temporary \
+            klayout -zz -r [file join $root devices npn.py] -rd MODEL=npn13G2 -rd NX=$nx \
+            -rd OUTDIR=[file join $root build devices]
+    } finally {
+        file delete -force $temporary
+    }
+}
+
 proc qg::build_cell {root cell} {
     set kit [kit]
     set schematic [file join $root cells $cell $cell.sch]
@@ -46,20 +62,9 @@ proc qg::build_cell {root cell} {
     }
 
     # devices from the kit's PCells, one per emitter count
-    # The kit's PCell library writes its modules to fixed names in TMPDIR and deletes them, so
-    # parallel builds each take a folder of their own.
     set sizes [lsort -unique [regexp -all -inline -nocase {Nx=\d+} $text]]
-    set temporary [file join $root build tmp klayout.[pid]]
-    file mkdir $temporary
-    try {
-        foreach size $sizes {
-            set nx [lindex [split $size =] 1]
-            set ::env(KLAYOUT_PATH) [file join $kit libs.tech klayout]
-            run "npn13G2 Nx=$nx from SG13_dev" env TMPDIR=$temporary klayout -zz -r [file join $root devices npn.py] \
-                -rd MODEL=npn13G2 -rd NX=$nx -rd OUTDIR=[file join $root build devices]
-        }
-    } finally {
-        file delete -force $temporary
+    foreach size $sizes {
+        draw_npn $root [lindex [split $size =] 1]
     }
 
     # layout

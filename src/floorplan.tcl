@@ -126,7 +126,7 @@ proc qg::floorplan::string_plan {geometry devices frame} {
     for {set columns 1} {$columns <= 20} {incr columns} {
         set rows [expr {int(ceil(double($perStage) / $columns))}]
         set halfHeight [expr {$halfStages * $rows * $length}]
-        if {$halfTop - $halfHeight + $endMargin - $plateSpace > $floor} {
+        if {[round [expr {$halfTop - $halfHeight}]] + $endMargin - $plateSpace > $floor} {
             set best [list $columns $rows $halfHeight]
             break
         }
@@ -148,9 +148,6 @@ proc qg::floorplan::string_plan {geometry devices frame} {
         error "quellgen floorplan: the reverse diodes reach [round $rowTop] um, above the cell's $height um"
     }
     set halfBottom [round [expr {$halfTop - $halfHeight}]]
-    if {$halfBottom + $endMargin - $plateSpace <= $margin} {
-        error "quellgen floorplan: the halves leave no room for the return plate"
-    }
 
     set plan [dict create kind string cell_width $width cell_height $height columns $columns rows $rows \
         margin $margin left_x $leftX right_x $rightX left [list $halfBottom $halfTop] \

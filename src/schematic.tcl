@@ -2,6 +2,15 @@
 source [file join [file dirname [file normalize [info script]]] files.tcl]
 namespace eval qg::schematic {}
 
+# Schematic of a shape {stages devices nx emitter reverse}: a link when it has no stages
+proc qg::schematic::for_shape {cell shape} {
+    if {[dict get $shape stages] == 0} {
+        return [link_sch $cell [dict get $shape devices] [dict get $shape nx] [dict get $shape emitter]]
+    }
+    return [string_sch $cell [dict get $shape stages] [dict get $shape devices] [dict get $shape nx] \
+        [dict get $shape reverse] [dict get $shape emitter]]
+}
+
 # Lay the string out as one column of symbols per stage, each pin tied to a net by a lab_pin
 proc qg::schematic::string_sch {cell stages devices nx reverse emitter} {
     set lines [list "v {xschem version=3.4.7 file_version=1.2}" "G {}" "K {}" "V {}" "S {}" "E {}"]

@@ -1,5 +1,5 @@
 # Area search
-foreach file {files netlist spice schematic corners spec wiring sweep rules ring floorplan} {
+foreach file {files netlist spice schematic corners spec wiring sweep rules ring floorplan build} {
     source [file join [file dirname [file normalize [info script]]] $file.tcl]
 }
 namespace eval qg::search {
@@ -95,31 +95,13 @@ proc qg::search::candidates {space} {
     return $numbered
 }
 
-# Schematic text of a candidate, as `quellgen schematic` writes it
-proc qg::search::schematic {cell parameters} {
-    dict with parameters {}
-    if {$stages == 0} {
-        return [qg::schematic::link_sch $cell $devices $nx $emitter]
-    }
-    return [qg::schematic::string_sch $cell $stages $devices $nx $reverse $emitter]
-}
-
 # Geometry of the kit's npn13G2 PCell at one emitter count, drawn once into build/devices
 proc qg::search::geometry {nx} {
     variable root
     set name npn13G2_nx$nx
     set path [file join $root build devices $name.tcl]
     if {![file readable $path]} {
-        set kit [file join $::env(PDK_ROOT) ihp-sg13g2]
-        set temporary [file join $root build tmp klayout.[pid]]
-        file mkdir $temporary
-        set status [catch {exec env KLAYOUT_PATH=[file join $kit libs.tech klayout] TMPDIR=$temporary klayout -zz \
-                -r [file join $root devices npn.py] -rd MODEL=npn13G2 -rd NX=$nx \
-                -rd OUTDIR=[file join $root build devices] 2>@1} message]
-        file delete -force $temporary
-        if {$status} {
-            error "quellgen search: the kit's PCell npn13G2 with Nx = $nx could not be drawn: $message"
-        }
+        qg::draw_npn $root $nx
     }
     source $path
     return $::qg::device::geometry($name)
@@ -131,7 +113,7 @@ proc qg::search::prepare {cell candidate folder frame kit} {
     set parameters [dict get $candidate parameters]
     file mkdir $folder
     set schematic [file join $folder $cell.sch]
-    qg::write_file [schematic $cell $parameters] $schematic
+    qg::write_file [qg::schematic::for_shape $cell $parameters] $schematic
     set netlist [qg::schematic::netlist $schematic $folder $cell]
     set devices [dict get [qg::netlist::read $netlist $cell] devices]
     dict set candidate netlist $netlist
@@ -688,7 +670,7 @@ proc qg::search::main {arguments} {
     }
     if {$write} {
         set target [file join $root cells $cell]
-        qg::schematic::write [schematic $cell $parameters] [file join $target $cell.sch]
+        qg::schematic::write [qg::schematic::for_shape $cell $parameters] [file join $target $cell.sch]
         qg::schematic::write [qg::schematic::symbol $cell] [file join $target $cell.sym]
         say $cell "wrote cells/$cell/$cell.sch"
     }

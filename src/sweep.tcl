@@ -20,13 +20,7 @@ proc qg::sweep::cores {} {
 proc qg::sweep::netlist {folder cell shape devices} {
     file mkdir $folder
     set schematic [file join $folder $cell.sch]
-    if {[dict get $shape stages] == 0} {
-        set text [qg::schematic::link_sch $cell $devices [dict get $shape nx] [dict get $shape emitter]]
-    } else {
-        set text [qg::schematic::string_sch $cell [dict get $shape stages] $devices [dict get $shape nx] \
-            [dict get $shape reverse] [dict get $shape emitter]]
-    }
-    qg::write_file $text $schematic
+    qg::write_file [qg::schematic::for_shape $cell [dict replace $shape devices $devices]] $schematic
     return [qg::schematic::netlist $schematic $folder $cell]
 }
 

@@ -389,7 +389,7 @@ foreach cell {qg_string4 qg_vsslink} {
 test search-8.3 {a schematic of other sizes reads back with the parameters it was written with} {
     set folder [file join $search_test::scratch other]
     file mkdir $folder
-    qg::write_file [qg::search::schematic qg_string4 {stages 4 devices 14 nx 8 emitter floating reverse 9}] [file join $folder qg_string4.sch]
+    qg::write_file [qg::schematic::for_shape qg_string4 {stages 4 devices 14 nx 8 emitter floating reverse 9}] [file join $folder qg_string4.sch]
     qg::search::differences [qg::search::committed qg_string4 [file join $folder qg_string4.sch] $folder] \
         {stages 4 devices 14 nx 8 emitter tied reverse 9}
 } {{emitter: the schematic holds floating, the search chooses tied}}
