@@ -43,7 +43,7 @@ signoff: $(foreach cell,$(CELLS),build/gds/$(cell).gds build/lef/$(cell).lef)
 	tclsh tests/signoff.tcl $(CONFIG)
 
 # every cell between the kit's pads and fillers, in both flips (report in build/segment/CELL.FLIP)
-segment: $(foreach cell,$(CELLS),build/gds/$(cell).gds build/lef/$(cell).lef)
+segment: build/rules.tcl $(foreach cell,$(CELLS),build/gds/$(cell).gds build/lef/$(cell).lef)
 	tclsh src/segment.tcl $(CELLS)
 
 # the area search of every cell, with its candidate count and wall time (build/search/CELL.csv)
@@ -59,6 +59,8 @@ review:
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit tests/cases/review/*.sp tests/cases/review/*.inc build/review/
 	cd build/review && for deck in *.sp; do echo "make review: $$deck"; PDK=ihp-sg13g2 ngspice -b $$deck 2>&1 | grep -E '^(vpeak|vplateau)_v|aborted' || true; done
 	tclsh tests/cases/review/reverse_count.tcl
+	tclsh tests/cases/review/reverse_options.tcl
+	tclsh tests/cases/review/least_wiring.tcl
 	tclsh tests/cases/review/link_substrate.tcl
 
 # the dc and tlp benches on qg_string4 and on the kit's sg13g2_IOPadVdd (doc/comparison.rst)

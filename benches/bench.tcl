@@ -65,8 +65,12 @@ try {
             set result [qg::spice::run [file join $folder dc] [qg::spice::compose $deck $lines] $figures]
         }
         tlp {
-            set lines [list $wiring ".include $header" ".include $netlist"]
-            set result [qg::spice::run [file join $folder tlp] [qg::spice::compose $deck $lines] {vpeak_v}]
+            source [file join $root src headroom.tcl]
+            set run [qg::headroom::pulse $deck $header $netlist $cell [file join $folder tlp] [list $wiring] {vpeak_v} \
+                [qg::headroom::wire_ends $deck]]
+            set result [dict get $run figures]
+            dict set result pulse_margin_v [format %.6g [dict get $run pulse_margin_v]]
+            dict set result rise_k [format %.6g [dict get $run rise_k]]
         }
         headroom {
             source [file join $root src headroom.tcl]

@@ -34,8 +34,17 @@ def main():
     try:
         model, nx, outdir = MODEL, int(NX), OUTDIR
     except NameError:
-        fail("run as: klayout -zz -r devices/npn.py -rd MODEL=npn13G2 -rd NX=10 -rd OUTDIR=build/devices")
+        fail("run as: klayout -zz -r devices/npn.py -rd MODEL=npn13G2 -rd NX=10 [-rd LE=5] -rd OUTDIR=build/devices")
+    le = globals().get("LE", "")
+    if model not in ("npn13G2", "npn13G2V"):
+        fail(f"no geometry is measured for {model}")
+    if (model == "npn13G2V") != bool(le):
+        fail("LE, the emitter length in um, is given for npn13G2V and only there")
+    parameters = {"Nx": nx}
     name = f"{model}_nx{nx}"
+    if le:
+        parameters["le"] = f"{le}u"
+        name += "_le" + le.replace(".", "p")
 
     # draw the device from SG13_dev
     # KLAYOUT_PATH must name the kit's klayout folder so that SG13_dev is registered
@@ -43,7 +52,7 @@ def main():
         fail("the SG13_dev library is not loaded; set KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout")
     layout = db.Layout()
     layout.technology_name = "sg13g2"
-    pcell = layout.create_cell(model, "SG13_dev", {"Nx": nx})
+    pcell = layout.create_cell(model, "SG13_dev", parameters)
     if pcell is None:
         fail(f"SG13_dev has no PCell {model}")
     pcell.name = name
@@ -63,8 +72,11 @@ def main():
                        key=lambda box: box.left)
     collector_cuts = [box for box in contacts if box.bottom >= collector.bottom and box.top <= collector.top]
     vias = boxes(pcell, layout, 19, 0)
-    if not base_cuts or not collector_cuts or not vias:
-        fail("no contacts on the base or collector strip, or no Via1 on the emitter")
+    # npn13G2V joins its fingers with Metal1 bars that hold no contact
+    if model == "npn13G2" and (not base_cuts or not collector_cuts):
+        fail("no contacts on the base or collector strip")
+    if not vias:
+        fail("no Via1 on the emitter")
 
     # ring width from the Activ ring's inner edge
     activ = db.Region(pcell.begin_shapes_rec(layout.find_layer(1, 0))).merged()
@@ -90,6 +102,9 @@ def main():
                                      max(b.right for b in vias), max(b.top for b in vias))),
         "emitter_cuts": len(vias),
     }
+
+    if le:
+        geometry["le"] = float(le)
 
     # write GDS and geometry, each through a temporary name
     os.makedirs(outdir, exist_ok=True)

@@ -11,8 +11,8 @@ specification.
 The two cells
 -------------
 
-qg_string4 is a four-stage forward diode string from vdd to vss with a
-reverse diode for the other polarity. It conducts whenever vdd rises about
+qg_string4 is a four-stage forward diode string from vdd to vss with four
+npn13G2V reverse diodes for the other polarity. It conducts whenever vdd rises about
 four diode drops above vss, whether the event is fast or static.
 
 sg13g2_IOPadVdd is, per its netlist, an RC-triggered NMOS clamp from vdd to
@@ -55,50 +55,51 @@ supplies give at the corner's rails.
      - 14,400
    * - Leakage (nA)
      - typ_25
-     - 0.460
+     - 0.442
      - 0.0153
    * - Leakage (nA)
      - leaky_125
-     - 1,049
+     - 1,048
      - 34.9
    * - vclamp, forward (V)
      - typ_25
-     - 3.74
+     - 3.58
      - 32.1
    * - vclamp, forward (V)
      - leaky_125
-     - 3.31
+     - 3.19
      - 27.3
    * - vclamp, reverse (V)
      - typ_25
-     - 0.94
+     - 0.99
      - 1.53
    * - vclamp, reverse (V)
      - leaky_125
-     - 0.84
+     - 0.89
      - 1.39
    * - vpeak, forward (V)
      - typ_25
-     - 8.34
+     - 6.33
      - not finished
    * - vpeak, forward (V)
      - leaky_125
-     - 7.35
+     - 5.69
      - not finished
    * - vpeak, reverse (V)
      - typ_25
-     - 1.99
+     - 2.58
      - 6.82
    * - vpeak, reverse (V)
      - leaky_125
-     - 1.76
+     - 2.25
      - 7.01
 
 The sizes come from each cell's LEF. The sg13g2_IOPadVdd figures were made
 by ``make compare``, which the last section describes. The qg_string4
-figures come from the sign-off run in ``make test`` after the search chose 9
-reverse diodes (build/signoff/quellgen/spec/values.csv), which runs the same
-benches on the same extracted cell.
+figures come from the sign-off run in ``make test`` on the cell with its
+wiring on Metal2 to Metal4 and four npn13G2V reverse diodes
+(build/signoff/quellgen/spec/values.csv), which runs the same benches on the
+same extracted cell.
 
 Reading the figures
 -------------------
@@ -108,8 +109,8 @@ that either cell survives an ESD event, because the models describe neither
 snapback nor failure current.
 
 The qg_string4 figures include the series resistance of its drawn straps
-(1.97 ohm forward and 0.13 ohm reverse at typ_25, 1.60 and 0.09 ohm at
-leaky_125), which accounts for about 2.6 V of its forward vpeak at typ_25.
+(0.44 ohm forward and 0.10 ohm reverse at typ_25, 0.35 and 0.06 ohm at
+leaky_125), which accounts for about 0.58 V of its forward vpeak at typ_25.
 The sg13g2_IOPadVdd figures include none of that cell's wiring, because
 signoff's extraction gives no wire resistance. Its decks take 0.1 ohm (dc)
 and 1 mOhm (tlp) in place of the wiring, which adds 10 mV to its vclamp and
@@ -126,7 +127,7 @@ and vdd rises until the clamp transistors' drains break down to the
 substrate in the model (32.1 V at typ_25). That figure says only that a
 static current does not trigger the clamp, and it is far beyond any rating of
 the cell. qg_string4 clamps a
-static current at 3.74 V.
+static current at 3.58 V.
 
 The forward pulse on the kit cell does not finish. About 0.1 ns into the
 pulse, ngspice 45 reduces its time step to about 1e-14 s and makes no further

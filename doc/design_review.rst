@@ -100,7 +100,8 @@ Findings
      - tests/headroom.test, whose case in tests/cases/headroom reverse-biases
        an emitter-base junction more at 25 C than at 125 C and finds the
        least margin cold, with the temperatures given in both orders. The
-       signoff spec row ``string4_headroom`` (2.48 V at both temperatures).
+       signoff spec row ``string4_headroom`` (5.68 V at both temperatures,
+       the npn13G2V reverse diodes' base-collector junctions).
    * - C1
      - At slow_25 a stage needs 14 or more npn13G2 of Nx = 10 to keep vpeak
        within its row, and with one stage a column the cell is 117 um wide,
@@ -108,10 +109,9 @@ Findings
      - High
      - A folded floorplan of turned devices, in which two stages run down
        the left half from vdd and two climb the right half to vss, each a
-       block of 3 rows of 5 devices, with a row of 5 reverse diodes over
-       each half (the plan's three were too few, see Changes to the plan).
-       The cell is 74 um wide, as the qg_string4 cell notes, Floorplan, work
-       out.
+       block of 3 rows of 5 devices, with a row of four turned npn13G2V
+       reverse diodes over both halves (see Changes to the plan). The cell
+       is 74 um wide, as the qg_string4 cell notes, Floorplan, work out.
      - signoff spec rows ``string4_width`` and ``string4_height``, and
        tests/layout.test, which keeps the device outlines inside the cell
        and apart.
@@ -124,9 +124,10 @@ Findings
        from the drawn floorplan and the sheet and cut resistances of the
        kit's Magic extraction rules at each res corner, and writes them to
        build/wiring/CELL.lib, which the dc and tlp benches put in series
-       with vdd. For qg_string4 the forward path is 1.60 to 2.42 ohm, which
-       adds 2.1 to 3.2 V to the pulse peak and is why the vpeak row with vdd
-       positive is missed.
+       with vdd. For qg_string4 the forward path is 0.35 to 0.58 ohm on
+       Metal2 to Metal4, which adds 0.46 to 0.77 V to the pulse peak and is
+       why the vpeak row with vdd positive is missed at slow_25. A sheet
+       solve of the drawn GDS agrees with it within 10% (the third change).
      - tests/wiring.test, which compares one strap and one via stack with a
        hand calculation in its comments, one collector row's cut count with
        the drawn GDS, and fails on a stack of no cuts and a garbled sheet
@@ -176,8 +177,9 @@ Findings
      - Rule npn13G2.bR allows 4,000 npn13G2 emitters on a chip, and nothing
        in a cell's views tells a user how many clamps fit within it.
      - Low
-     - qg_string4 holds 69 npn13G2 of Nx = 10, or 690 emitters, which allows
-       at most five such cells on a chip, as its cell notes state.
+     - qg_string4 holds 60 npn13G2 of Nx = 10, or 600 emitters, which
+       allows at most six such cells on a chip, and 32 npn13G2V emitters
+       against npn13G2V.cR's 800, as its cell notes state.
        qg_vsslink holds 20, or 200 emitters. The
        datasheets that are to state it come in release 0.3.
      - signoff lvs of both cells for the device count. Pending row
@@ -245,15 +247,59 @@ Findings
      - tests/ring.test for the pitch and the unequal widths. tests/bench.test
        for the substrate tap, and tests/figures.test, which compares sub_na
        at typ_125 with single devices within 1%.
+   * - D2
+     - Emitter-base strings share a pulse with vss positive unevenly and
+       take a junction past BVEBO, and VBIC has no breakdown to show it.
+     - High
+     - The tlp bench prints pulse_margin_v, the least margin of any
+       judged junction's largest reverse voltage during the pulse below
+       its minimum breakdown, in both directions, and the search refuses
+       a candidate under 0.2 V at any point of the pulse row. A port
+       behind the bench's lumped wire is judged at the pad's node.
+     - tests/pulse.test (a pair just past and just inside its breakdown,
+       unequal margins and times in both orders, garbled and missing
+       data, and the built qg_string4 at typ_25 against a hand
+       calculation), tests/search.test (search-1.13 and 1.14), and
+       pending row ``review:string4:reverse_breakdown`` for the 0.088 V
+       left at slow_25.
+   * - D3
+     - Two npn13G2 in series do not hold the forward peak as a reverse
+       diode, and an npn13G2V holds 7.0 V only while the peak stays under
+       it.
+     - High
+     - The series option is dropped. The reverse diode is four npn13G2V of
+       Nx = 8 and le = 5 um, judged by pulse_margin_v at the measured
+       forward peak. The collector-substrate option is refused, because
+       the model's 1.3 kOhm substrate lead a device holds the rail at
+       170 V with nine of them.
+     - The probe tests/cases/review/reverse_options.tcl in ``make review``,
+       the tlp bench's pulse_margin_v in the sign-off run, and pending row
+       ``review:string4:reverse_breakdown``.
+   * - D4
+     - Freed Metal3 and Metal4 cannot bring the forward wiring to the
+       0.26 ohm of slow_25, and a freed band needs the wide-metal space
+       from the neighbours' rails that end at the cell's sides.
+     - High
+     - The least-wiring table in the qg_string4 cell notes puts the best
+       floorplan at 0.58 ohm at wcs, which is drawn, and the slow_25 point
+       of the pulse row stays listed with its bound (6.92 V). The side
+       margin takes Mn.f for each freed layer, and the ring-segment check
+       judges the cell's own metal on a freed layer against the
+       neighbours' rail ends.
+     - tests/cases/review/least_wiring.tcl in ``make review``,
+       tests/layout.test (layout-4.9), tests/segment.test (segment-1.7
+       to 1.22 and 6.1 to 6.4), and pending row
+       ``quellgen:spec:string4_vpeak``.
    * - R2.1
      - The four vdd-to-vss clamps have no path for a pulse of reversed
        polarity.
      - High
      - None needed, as the plan already carries a reverse diode in each
-       vdd-to-vss clamp. qg_string4 draws ten npn13G2 with base on vss and
-       collector on vdd, which signoff lvs matches.
-     - The locked vclamp and vpeak rows at dir = -1, met at every corner
-       (0.83 to 0.95 V and 1.67 to 2.17 V). The probe run ``make review``
+       vdd-to-vss clamp. qg_string4 draws four npn13G2V with base on vss and
+       collector on vdd, which signoff lvs matches (ten npn13G2 before the
+       third change).
+     - The locked vclamp and vpeak rows at dir = -1, met at every corner.
+       The probe run ``make review``
        (hbt_typ, 25 C, ideal wires) drove vss to 402 V without the reverse
        diode, and stopped with 'timestep too small' with three of them,
        which is why the cell now has ten.
@@ -463,3 +509,131 @@ given the requirements and the plan, judged the change before it landed.
 The plan's own text still describes the three reverse diodes and the tech
 LEF's sheet values. Where it and this document differ, the cell notes and
 this document describe what is built.
+
+The third change redraws qg_string4's wiring and replaces its reverse
+diode. Inside its frame the cell takes Metal3 and Metal4 out of the iovdd
+and iovss rails, which keep Metal5, TopMetal1 and TopMetal2, and every Metal2
+strap, bus and plate of the string gets copies on both layers, stitched by
+Via2 and Via3 arrays. Stage 1 joins vdd's Metal4 and stage 4 vss's Metal3
+directly. The generator widens each npn13G2's collector and base strips
+outside the PCell and adds Via1 rows over them. The reverse diode is a row
+of turned npn13G2V over the halves. The wiring model counts an even strap
+by the square of the current share that passes each point, a sheet solve of
+the drawn GDS checks it, the tlp bench prints pulse_margin_v and the
+hottest device's rise, and the search judges both. One reviewer, given the
+requirements and the plan with the change, judged it before it landed. The
+reviewer's figures come from the reviewer's own ngspice probes with the
+kit's models and lumped wiring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 32 22
+
+   * - Finding
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y1
+     - Three npn13G2V, the fewest that converge, heat by 661 K at slow_25
+       with vss positive, hotter than release 0.1's nine npn13G2 (433 K),
+       because the search sized the bank by convergence alone.
+     - High
+     - The reverse row holds up to six npn13G2V turned upright, the tlp
+       bench prints rise_k, the hottest device's rise, and the search
+       refuses a candidate whose devices heat by more than 433 K, the
+       most that the plan's sizing accepted. It chooses four, which heat
+       by 377 K. The figure ranks banks and claims no robustness.
+     - tests/search.test (search-1.13 to 1.15, and search-8.1, the search
+       rerun on qg_string4), tests/layout.test (layout-5.5, 5.10).
+   * - Y2
+     - The forward margin of the reverse diodes, 0.085 V at slow_25, lies
+       within the wiring figure's tolerance, and BVCBO is specified on a
+       device 160 times smaller.
+     - High
+     - Not fixed: the forward peak is the wiring's, which D4 bounds. The
+       row ``review:string4:reverse_breakdown`` stays listed with its
+       figures, and the cell notes state both reasons.
+     - Pending row ``review:string4:reverse_breakdown``.
+   * - Y3
+     - Each rail is two layer groups that the cell cannot join, so the
+       string's current leaves on one of them and crosses the ring to the
+       pad there.
+     - Medium
+     - Stage 1 lands on vdd's Metal4 and stage 4 on vss's Metal3, the only
+       groups each can reach. The cell notes give each rail's resistance
+       across the cell beside sg13g2_Filler200's and state that the
+       figures take the rails as ideal nodes at the cell.
+     - tests/rails.test, the cell notes, Ports.
+   * - Y4
+     - A sheet solve that reads the same table as the lumped model cannot
+       fail on a doubled sheet resistance, and a symmetric device cannot
+       show a swapped strap.
+     - Medium
+     - Each fault is planted in the lumped model alone: a doubled sheet
+       resistance, half the cuts, and each block's anode and cathode
+       straps fed from each other's ends. The terminal strips of each
+       device are stated in src/sheet.tcl, and the solve's figures stand
+       in the cell notes.
+     - tests/wiring.test (wiring-5.1 to 5.4), tests/sheet.test.
+   * - Y5
+     - No candidate meets the slow_25 point, so the search never stops
+       early, and its space holds sizes the floorplan cannot draw.
+     - Medium
+     - The nearest-candidate rule of the search's second change chooses
+       (fewest missed points, then the least shortfall, area and
+       emitters). Floating emitters and 16 devices a stage stay in the
+       space and are refused at once, so the table shows why.
+     - tests/search.test (search-5.x, 8.1), the project README, Search.
+   * - Y6
+     - A refusal of emitters off their base's net, stated for every
+       floorplan, would block the LLCDS and HBT cells.
+     - Medium
+     - The refusal belongs to the string's and the link's plans alone.
+     - tests/layout.test (layout-5.9).
+   * - Y7
+     - The reverse row might come within npnG2.d (1.21 um) of a filler's
+       NWell at the cell's sides.
+     - Medium
+     - The turned row stands 3.4 um from each side. signoff drc and the
+       ring-segment check run the kit's deck with its extra rules, which
+       hold npnG2.d.
+     - The drc check of the sign-off run, tests/segment.test
+       (segment-5.1 to 5.4).
+   * - Y8
+     - The layout rules, section 6.1, allow only metal for connections in
+       a bipolar TRANS region, while the cell puts cuts over its devices.
+     - Low
+     - Not fixed: the deck cannot judge it, the kit's own PCell puts its
+       emitter Via1 there, and the rule's meaning for cuts is not
+       disclosed.
+     - Pending row ``review:kit_rules:trans_cuts``.
+   * - Y9
+     - LVS might not see an npn13G2V drawn with the wrong emitter length,
+       and the change gave no sign-off status.
+     - Medium
+     - The planted fault reverse_le draws one reverse diode with a 2.5 um
+       emitter, which signoff lvs catches (the reverse diodes split into
+       two sizes). The cell notes give every check's result.
+     - The faults check of the sign-off run, tests/faults/README.md.
+   * - Y10
+     - The margin with vss positive was not reported, and the string's
+       first junctions take most of that peak.
+     - Low
+     - pulse_margin_v is printed in both directions, and the cell notes
+       give it at every corner.
+     - The cell notes, Figures.
+   * - Y11
+     - The search, the convergence sweep and the sheet solve add to the CI
+       time on 2 cores.
+     - Low
+     - Measured in the CI run and stated in the project README.
+     - ``.ci/run`` on a clean clone.
+   * - Y12
+     - The emitter budget was stale: the string holds 600 npn13G2
+       emitters, and the reverse row 32 of npn13G2V.
+     - Low
+     - The cell notes give both counts and the limit of six cells a chip
+       that npn13G2.bR sets.
+     - The cell notes.
+

@@ -1,5 +1,5 @@
 # Build steps run from bin/quellgen
-foreach file {rules ring schematic views} {
+foreach file {rules ring schematic views netlist floorplan} {
     source [file join [file dirname [file normalize [info script]]] $file.tcl]
 }
 namespace eval qg {}
@@ -20,19 +20,35 @@ proc qg::run {what args} {
     return $output
 }
 
-# Write the kit's npn13G2 PCell at one emitter count into build/devices, with its measured terminals.
+# Write the kit's npn13G2 or npn13G2V PCell at one size into build/devices, with its measured terminals.
 # The kit's PCell library writes its modules to fixed names in TMPDIR and deletes them, so each
 # run takes a folder of its own.
-proc qg::draw_npn {root nx} {
+proc qg::draw_npn {root nx {model npn13G2} {length ""}} {
     set kit [kit]
     set temporary [file join $root build tmp klayout.[pid]]
+    set options [list -rd MODEL=$model -rd NX=$nx]
+    set what "$model Nx=$nx"
+    if {$length ne ""} {
+        lappend options -rd LE=$length
+        append what " le=${length}u"
+    }
     file mkdir $temporary
     try {
-        run "npn13G2 Nx=$nx from SG13_dev" env KLAYOUT_PATH=[file join $kit libs.tech klayout] TMPDIR=$temporary \
-            klayout -zz -r [file join $root devices npn.py] -rd MODEL=npn13G2 -rd NX=$nx \
-            -rd OUTDIR=[file join $root build devices]
+        run "$what from SG13_dev" env KLAYOUT_PATH=[file join $kit libs.tech klayout] TMPDIR=$temporary \
+            klayout -zz -r [file join $root devices npn.py] {*}$options -rd OUTDIR=[file join $root build devices]
     } finally {
         file delete -force $temporary
+    }
+}
+
+# Draw the PCell behind a device cell name of qg::floorplan::device_cell
+proc qg::draw_cell {root cell} {
+    if {[regexp {^npn13G2_nx(\d+)$} $cell -> nx]} {
+        draw_npn $root $nx
+    } elseif {[regexp {^npn13G2V_nx(\d+)_le([0-9p]+)$} $cell -> nx length]} {
+        draw_npn $root $nx npn13G2V [string map {p .} $length]
+    } else {
+        error "quellgen build: no PCell draws the device cell $cell"
     }
 }
 
@@ -55,16 +71,15 @@ proc qg::build_cell {root cell} {
     try {
         puts "quellgen: xschem netlist of $cell"
         set written [qg::schematic::netlist $schematic $scratch $cell]
-        set text [qg::read_file $written]
         file rename -force $written [file join $netlists $cell.spice]
     } finally {
         file delete -force $scratch
     }
 
-    # devices from the kit's PCells, one per emitter count
-    set sizes [lsort -unique [regexp -all -inline -nocase {Nx=\d+} $text]]
-    foreach size $sizes {
-        draw_npn $root [lindex [split $size =] 1]
+    # devices from the kit's PCells, one per size
+    set devices [dict get [qg::netlist::read [file join $netlists $cell.spice] $cell] devices]
+    foreach deviceCell [lsort -unique [lmap device $devices {qg::floorplan::device_cell $device}]] {
+        draw_cell $root $deviceCell
     }
 
     # layout

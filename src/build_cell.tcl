@@ -1,6 +1,6 @@
 # Magic entry for one cell
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach file {files rules ring floorplan netlist draw wiring} {
+foreach file {files rules ring floorplan netlist draw wiring sheet} {
     source [file join $root src $file.tcl]
 }
 
@@ -11,14 +11,16 @@ proc qg::build {root cell} {
     set netlist [qg::netlist::read [file join $root build schematic $cell.spice] $cell]
     set devices [dict get $netlist devices]
 
-    # one device cell for every size in the netlist
-    set sizes [lsort -unique [lmap device $devices {dict get $device parameters nx}]]
-    if {[llength $sizes] != 1} {
-        error "quellgen build: $cell mixes emitter counts ($sizes), which the floorplan does not place"
+    # one device cell for every size in the netlist; the npn13G2 of the string or the link share one
+    set cells [lsort -unique [lmap device $devices {qg::floorplan::device_cell $device}]]
+    foreach deviceCell $cells {
+        source [file join $root build devices $deviceCell.tcl]
     }
-    set deviceCell npn13G2_nx[lindex $sizes 0]
-    source [file join $root build devices $deviceCell.tcl]
-    set geometry $::qg::device::geometry($deviceCell)
+    set main [lsearch -all -inline -glob $cells npn13G2_*]
+    if {[llength $main] != 1} {
+        error "quellgen build: $cell holds npn13G2 of [llength $main] sizes ([join $main {, }]), the floorplan places one"
+    }
+    set geometry $::qg::device::geometry([lindex $main 0])
 
     set plan [qg::floorplan::plan $geometry $devices $frame]
     dict set plan cell $cell
@@ -35,12 +37,21 @@ proc qg::build {root cell} {
     # draw
     gds readonly true
     gds rescale false
-    gds read [file join $root build devices $deviceCell.gds]
-    qg::draw::place_devices $plan $deviceCell
+    foreach deviceCell $cells {
+        gds read [file join $root build devices $deviceCell.gds]
+    }
+    qg::draw::place_devices $plan [lindex $main 0]
     qg::draw::paint_shapes [dict get $plan shapes]
     qg::draw::label_ports [dict get $plan shapes] [dict get $netlist ports]
     qg::draw::set_boundary [dict get $plan cell_width] [dict get $plan cell_height]
     qg::draw::write_gds $cell [file join $root build gds $cell.gds]
+
+    # input of the sheet solve that checks the wiring figures, each device as its stated resistance
+    if {[dict get $plan kind] eq "string"} {
+        qg::sheet::write_input [file join $root build wiring $cell.sheet.json] $cell [file join $root build gds $cell.gds] \
+            [dict get $plan cell_width] [dict get $plan cell_height] $frame $kit \
+            [qg::sheet::devices $plan [array get ::qg::device::geometry] $::qg::sheet::resistance]
+    }
 
     # keep the plan for the views and the resistance figures
     qg::write_file "# $cell floorplan, written by src/build_cell.tcl, do not edit\n[list set ::qg::plan($cell) $plan]\n" \

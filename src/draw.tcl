@@ -20,10 +20,19 @@ proc qg::draw::cell_bbox {name} {
     return $values
 }
 
-proc qg::draw::place_devices {plan deviceCell} {
-    set bbox [cell_bbox $deviceCell]
+# Place every device of a plan, each as its own cell or the plan's common one
+proc qg::draw::place_devices {plan common} {
+    set boxes {}
+    foreach device [dict get $plan devices] {
+        set deviceCell [expr {[dict exists $device cell] ? [dict get $device cell] : $common}]
+        if {![dict exists $boxes $deviceCell]} {
+            dict set boxes $deviceCell [cell_bbox $deviceCell]
+        }
+    }
     load [dict get $plan cell]
     foreach device [dict get $plan devices] {
+        set deviceCell [expr {[dict exists $device cell] ? [dict get $device cell] : $common}]
+        set bbox [dict get $boxes $deviceCell]
         set placement [dict get $device placement]
         lassign [qg::floorplan::turn_rect [dict get $placement orient] $bbox] x0 y0
         set x [expr {$x0 + [dict get $placement dx]}]
@@ -37,7 +46,7 @@ proc qg::draw::place_devices {plan deviceCell} {
 
 # Paint metal before contacts: a metal painted later would replace a contact on its plane
 proc qg::draw::paint_shapes {shapes} {
-    set order {metal1 metal2 metal3 metal4 metal5 metal6 metal7 ptapc via1 via2}
+    set order {metal1 metal2 metal3 metal4 metal5 metal6 metal7 ptapc via1 via2 via3}
     foreach layer $order {
         foreach shape $shapes {
             lassign $shape kind net rect

@@ -1,5 +1,12 @@
 # Floorplans of the strings and the link
-namespace eval qg::floorplan {}
+namespace eval qg::floorplan {
+    # rails that only pass through a cell, and the layers that a string takes out of them
+    variable io_rails {iovdd iovss}
+    variable string_freed {Metal3 Metal4}
+
+    # Magic names of the freed layers and of the cuts that join each to the layer below
+    variable copies {Metal3 {metal3 via2} Metal4 {metal4 via3}}
+}
 namespace eval qg::device {
     variable geometry
 }
@@ -97,7 +104,8 @@ proc qg::floorplan::stages {devices} {
 
 # Plan a folded string: the first half of the stages runs down the left half from vdd, the second
 # half climbs the right half to vss, and a row of reverse diodes tops each half
-proc qg::floorplan::string_plan {geometry devices frame} {
+proc qg::floorplan::string_plan {geometry devices frame {freed default}} {
+    tied_emitters $devices
     lassign [stages $devices] stages reverse
     set count [llength $stages]
     if {$count % 2} {
@@ -114,14 +122,19 @@ proc qg::floorplan::string_plan {geometry devices frame} {
     set height [dict get $frame site height]
     set plateSpace [qg::rule Mn_f]
 
-    # the halves end low enough that the left row's vss straps reach vss's Metal3 with four rows of Via2
+    # the halves end low enough that the reverse row's vss plate reaches vss's Metal3 with four rows of Via2
+    set reverseGeometry [reverse_geometry $reverse]
     set vssTop [lindex [dict get $frame rails vss Metal3] end end]
     set viaBand [expr {2 * [qg::rule Vn_c] + 4 * [qg::rule Vn_a] + 3 * [qg::rule Vn_b1]}]
-    set halfTop [snap_down [expr {$vssTop - 2 * [qg::rule Vn_c1] - $viaBand - $endMargin}]]
+    set halfTop [snap_down [expr {$vssTop - [qg::rule Vn_c1] - $viaBand - [reverse_offsets $reverseGeometry]}]]
 
     # fewest columns a half whose rows leave the return plate its room below the halves
+    variable string_freed
+    if {$freed eq "default"} {
+        set freed $string_freed
+    }
     set halfStages [expr {$count / 2}]
-    set floor [side_margin $frame $geometry]
+    set floor [side_margin $frame $geometry $freed]
     set best {}
     for {set columns 1} {$columns <= 20} {incr columns} {
         set rows [expr {int(ceil(double($perStage) / $columns))}]
@@ -135,23 +148,14 @@ proc qg::floorplan::string_plan {geometry devices frame} {
         error "quellgen floorplan: no column count fits $halfStages stages of $perStage devices under [round $halfTop] um"
     }
     lassign $best columns rows halfHeight
-    lassign [halves $geometry $frame $columns] width margin leftX rightX
+    set rowWidth [expr {[llength $reverse] * [lindex [device_size $reverseGeometry] 1]}]
+    lassign [halves $geometry $frame $columns $freed $rowWidth] width margin leftX rightX
 
-    # heights: a row of reverse diodes tops each half, and stage 1 takes vdd through the left row's
-    # cathode straps, so the left row must be full
-    set reverseCount [llength $reverse]
-    if {$reverseCount < $columns || $reverseCount > 2 * $columns} {
-        error "quellgen floorplan: $reverseCount reverse diodes, but the rows above the halves take $columns to [expr {2 * $columns}]"
-    }
-    set rowTop [expr {$halfTop + $length}]
-    if {$rowTop > $height} {
-        error "quellgen floorplan: the reverse diodes reach [round $rowTop] um, above the cell's $height um"
-    }
     set halfBottom [round [expr {$halfTop - $halfHeight}]]
 
     set plan [dict create kind string cell_width $width cell_height $height columns $columns rows $rows \
         margin $margin left_x $leftX right_x $rightX left [list $halfBottom $halfTop] \
-        right [list $halfBottom $halfTop] devices {} shapes {} notes {}]
+        right [list $halfBottom $halfTop] freed $freed devices {} shapes {} notes {}]
 
     # devices of each half, rows counted from where the current enters
     set nodes [list vdd]
@@ -183,49 +187,176 @@ proc qg::floorplan::string_plan {geometry devices frame} {
     set shapes {}
     set placed {}
     foreach block $blocks {
-        lappend placed {*}[place_block $geometry $block $columns $rows]
+        foreach device [place_block $geometry $block $columns $rows] {
+            lappend placed [dict merge $device [dict create freed $freed widen 1]]
+        }
     }
 
-    # reverse diodes turned the other way from the stage rows below, so that their vdd straps stand on
-    # stage 1's and their vss straps on stage 4's; the left row fills first
-    set slot 0
-    foreach device $reverse {
-        set half [expr {$slot < $columns ? "left" : "right"}]
-        set column [expr {$slot % $columns}]
-        set x [expr {[dict get $plan ${half}_x] + $column * $thickness}]
-        set orient [expr {$column % 2 ? "R270" : "R90"}]
-        set placement [place $geometry $orient $x $halfTop]
-        set count [expr {$half eq "left" ? min($reverseCount, $columns) : $reverseCount - $columns}]
-        set row [dict create stage R half $half x [dict get $plan ${half}_x] bottom $halfTop top [round $rowTop] \
-            entry [expr {$half eq "left" ? "top" : "bottom"}] anode vss cathode vdd devices [list $device]]
-        lappend placed [dict create name [dict get $device name] placement $placement anode vss cathode vdd \
-            outer_left [expr {$column == 0}] outer_right [expr {$column == $count - 1}] \
-            top_end block bottom_end block block $row reverse $slot]
-        incr slot
-    }
+    # reverse diodes in one row over both halves
+    lassign [reverse_row $reverseGeometry $reverse $frame $width $margin $halfTop] row rowShapes
+    lappend placed {*}$row
     dict set plan devices $placed
 
-    # draw each device's share of straps, vias and ties
+    # draw each string device's share of straps, vias and ties
     foreach device $placed {
-        lappend shapes {*}[device_shapes $geometry $device $frame]
+        if {![dict exists $device reverse]} {
+            lappend shapes {*}[device_shapes $geometry $device $frame]
+        }
     }
+    lappend shapes {*}$rowShapes
     lappend shapes {*}[bus_shapes $geometry $plan $frame]
-    lappend shapes {*}[rail_shapes $frame $width]
+    lappend shapes {*}[rail_shapes $frame $width $freed]
     dict set plan shapes $shapes
     return $plan
 }
 
+# Geometry of the reverse diodes, which must be npn13G2V of one size, loaded from build/devices
+proc qg::floorplan::reverse_geometry {reverse} {
+    if {![llength $reverse]} {
+        error "quellgen floorplan: the string has no reverse diode"
+    }
+    set cells [lsort -unique [lmap device $reverse {device_cell $device}]]
+    if {[llength $cells] != 1} {
+        error "quellgen floorplan: the reverse diodes are of [llength $cells] sizes ([join $cells {, }]), the row takes one"
+    }
+    set cell [lindex $cells 0]
+    if {![string match npn13G2V_* $cell]} {
+        error "quellgen floorplan: the reverse diodes are $cell, and the row draws npn13G2V, whose base-collector junction holds the forward peak"
+    }
+    if {![info exists ::qg::device::geometry($cell)]} {
+        error "quellgen floorplan: no geometry of $cell is loaded, draw it from the kit's PCell first"
+    }
+    return $::qg::device::geometry($cell)
+}
+
+# Device cell of a netlist device: npn13G2_nxN, or npn13G2V_nxN_leL with the emitter length in um
+proc qg::floorplan::device_cell {device} {
+    set model [string tolower [dict get $device model]]
+    set parameters [dict get $device parameters]
+    if {![dict exists $parameters nx]} {
+        error "quellgen floorplan: device [dict get $device name] gives no Nx"
+    }
+    set nx [dict get $parameters nx]
+    switch -- $model {
+        npn13g2 {
+            return npn13G2_nx$nx
+        }
+        npn13g2v {
+            if {[dict exists $parameters el]} {
+                set length [dict get $parameters el]
+            } elseif {[dict exists $parameters le]} {
+                set length [expr {[dict get $parameters le] * 1e6}]
+            } else {
+                error "quellgen floorplan: device [dict get $device name] gives no emitter length"
+            }
+            if {![string is double -strict $length] || $length <= 0} {
+                error "quellgen floorplan: device [dict get $device name] has an emitter length of '$length'"
+            }
+            set text [string map {. p} [format %g [round $length]]]
+            return npn13G2V_nx${nx}_le$text
+        }
+        default {
+            error "quellgen floorplan: no device cell for model [dict get $device model]"
+        }
+    }
+}
+
+# Height above the reverse row's bottom at which its vss plates' Via2 may start: the wide-metal space
+# from the halves' Metal2 below and the plates' endcap
+proc qg::floorplan::reverse_offsets {geometry} {
+    return [round [expr {[qg::rule Mn_f] + [qg::rule Vn_c1]}]]
+}
+
+# One row of npn13G2V turned on end across the top of the cell, neighbours mirrored so that they
+# share a strap. Each device's base bar and emitter Metal2 form a vss plate that runs down into vss's
+# Metal3 below 158 um, and its collector bar a vdd strap that runs up into vdd's Metal3 above 160 um.
+proc qg::floorplan::reverse_row {geometry reverse frame width margin bottom} {
+    lassign [device_size $geometry] length thickness
+    lassign [dict get $geometry outline] ox0 oy0 ox1 oy1
+    lassign [dict get $geometry ring] rx0 ry0 rx1 ry1
+    lassign [dict get $geometry collector] cx0 cy0 cx1 cy1
+    lassign [dict get $geometry base] bx0 by0 bx1 by1
+    lassign [dict get $geometry emitter] ex0 ey0 ex1 ey1
+    set ringWidth [dict get $geometry ring_width]
+    set wideSpace1 [qg::rule M1_e]
+    set m1Enclosure [qg::rule V1_c]
+    set m1Endcap [qg::rule V1_c1]
+    set mnEndcap [qg::rule Vn_c1]
+    set count [llength $reverse]
+    set room [expr {$width - 2 * $margin}]
+    if {$count * $thickness > $room + 1e-6} {
+        error "quellgen floorplan: $count reverse diodes of [dict get $geometry name] need [round [expr {$count * $thickness}]] um, the row holds [expr {int(floor($room / $thickness + 1e-6))}] in [round $room] um"
+    }
+    set top [round [expr {$bottom + $length}]]
+    if {$top > [dict get $frame site height]} {
+        error "quellgen floorplan: the reverse row reaches $top um, above the cell"
+    }
+    set vddWindows [windows $frame vdd]
+    set vssWindows [windows $frame vss]
+    set x [snap_down [expr {$margin + ($room - $count * $thickness) / 2.0}]]
+    set row [dict create stage R half row x $x bottom $bottom top $top entry top anode vss cathode vdd \
+        devices $reverse]
+
+    set placed {}
+    set shapes {}
+    set slot 0
+    set baseMetal [snap_up [expr {$ry0 + $ringWidth + $wideSpace1}]]
+    set collectorMetal [snap_down [expr {$ry1 - $ringWidth - $wideSpace1}]]
+    foreach device $reverse {
+        set orient [expr {$slot % 2 ? "R90" : "R270"}]
+        set placement [place $geometry $orient [expr {$x + $slot * $thickness}] $bottom]
+        lappend placed [dict create name [dict get $device name] cell [dict get $geometry name] placement $placement \
+            anode vss cathode vdd outer_left [expr {$slot == 0}] outer_right [expr {$slot == $count - 1}] \
+            top_end block bottom_end block block $row reverse $slot]
+
+        # base bar widened toward the ring, Via1 over it
+        lappend shapes [shape metal1 vss [map $placement [list $bx0 $baseMetal $bx1 $by1]]]
+        lappend shapes [shape via1 vss [map $placement [via_region [list [expr {$bx0 + $m1Endcap}] \
+            [expr {$baseMetal + $m1Enclosure}] [expr {$bx1 - $m1Endcap}] [expr {$by1 - $m1Enclosure}]]]]]
+
+        # collector bar widened toward the ring, Via1 over it
+        lappend shapes [shape metal1 vdd [map $placement [list $cx0 $cy0 $cx1 $collectorMetal]]]
+        lappend shapes [shape via1 vdd [map $placement [via_region [list [expr {$cx0 + $m1Endcap}] \
+            [expr {$cy0 + $m1Enclosure}] [expr {$cx1 - $m1Endcap}] [expr {$collectorMetal - $m1Enclosure}]]]]]
+
+        # vss plate from the device's side over the base bar and the emitter's own Metal2, which ties
+        # the emitter to the base, the whole length of the device and down to the vss rail
+        # Each device's Via2 stand apart from its neighbour's across the shared strap, because Magic
+        # squares abutting regions separately and would put two cuts too close at the seam.
+        set vss [map $placement [list $ox0 $oy0 $ox1 $ey1]]
+        set vdd [map $placement [list $ox0 [expr {$ey1 + [qg::rule Mn_f]}] $ox1 $oy1]]
+        set inset [expr {[qg::rule Vn_b1] / 2.0 + $mnEndcap}]
+        foreach {net rect windows} [list vss $vss $vssWindows vdd $vdd $vddWindows] {
+            lassign $rect x0 y0 x1 y1
+            set rect [list $x0 [expr {$bottom + [qg::rule Mn_f]}] $x1 $top]
+            lappend shapes [shape metal2 $net $rect]
+            foreach window $windows {
+                set cuts [list [expr {$x0 + $inset}] [expr {max([lindex $rect 1] + $mnEndcap, [lindex $window 0])}] \
+                    [expr {$x1 - $inset}] [expr {min($top - $mnEndcap, [lindex $window 1])}]]
+                if {[lindex $cuts 3] - [lindex $cuts 1] >= [qg::rule Vn_a]} {
+                    lappend shapes [shape via2 $net [via_region $cuts]]
+                }
+            }
+        }
+        lappend shapes {*}[ring_ties $geometry $placement]
+        incr slot
+    }
+    return [list $placed $shapes]
+}
+
 # Width and left edges of two halves of columns a wide-metal space apart, centred in whole sites
-proc qg::floorplan::halves {geometry frame columns} {
+proc qg::floorplan::halves {geometry frame columns {freed {}} {inner 0.0}} {
     lassign [device_size $geometry] length thickness
     set pitch [dict get $frame pitch]
     set siteWidth [dict get $frame site width]
     set plateSpace [qg::rule Mn_f]
 
-    # side margin: the neighbour's overhang and the ring's tap spacing to a foreign well
-    set margin [side_margin $frame $geometry]
-    set rawWidth [expr {2 * $margin + 2 * $columns * $thickness + $plateSpace}]
-    set width [expr {ceil($rawWidth / $siteWidth - 1e-6) * $siteWidth}]
+    # side margin: the neighbour's overhang and the ring's tap spacing to a foreign well; inner is the
+    # least width between the margins that another row of the cell needs
+    set margin [side_margin $frame $geometry $freed]
+    set halvesWidth [expr {2 * $columns * $thickness + $plateSpace}]
+    set rawWidth [expr {2 * $margin + $halvesWidth}]
+    set width [expr {ceil(($rawWidth + max(0.0, $inner - $halvesWidth)) / $siteWidth - 1e-6) * $siteWidth}]
     if {$width > $pitch} {
         error "quellgen floorplan: the plan is $width um wide, more than the pad pitch $pitch um"
     }
@@ -263,6 +394,7 @@ proc qg::floorplan::place_block {geometry block columns rows} {
 # Plan a link between the grounds: the diodes from vss into iovss fill the left half and those from
 # iovss into vss the right half, both straddling the gap between the two rails' Metal3 windows
 proc qg::floorplan::link_plan {geometry devices frame} {
+    tied_emitters $devices
     set forward {}
     set backward {}
     foreach device $devices {
@@ -349,13 +481,23 @@ proc qg::floorplan::link_plan {geometry devices frame} {
 }
 
 # The plan that the netlist's devices call for: a link when they join the two grounds
-proc qg::floorplan::plan {geometry devices frame} {
+proc qg::floorplan::plan {geometry devices frame {freed default}} {
     foreach device $devices {
         if {"iovss" in [list [dict get $device base] [dict get $device collector]]} {
             return [link_plan $geometry $devices $frame]
         }
     }
-    return [string_plan $geometry $devices $frame]
+    return [string_plan $geometry $devices $frame $freed]
+}
+
+# The string's and the link's straps cover each PCell's own emitter metal, which ties the emitter to
+# the anode, so a device with an emitter of its own cannot be drawn by them
+proc qg::floorplan::tied_emitters {devices} {
+    foreach device $devices {
+        if {[dict get $device emitter] ne [dict get $device base]} {
+            error "quellgen floorplan: device [dict get $device name] has its emitter on [dict get $device emitter], but the floorplan draws every emitter on its base's strap"
+        }
+    }
 }
 
 # Substrate ties of the two halves meet across the gap, where both halves hold devices
@@ -370,13 +512,19 @@ proc qg::floorplan::join_halves {geometry plan} {
 }
 
 # Margin from a side edge: the neighbour's deepest overhang or strip band plus the spacing it needs
-proc qg::floorplan::side_margin {frame geometry} {
+proc qg::floorplan::side_margin {frame geometry {freed {}}} {
     lassign [dict get $geometry outline] ox0 oy0 ox1 oy1
     lassign [dict get $geometry ring] rx0 ry0 rx1 ry1
     set inset [expr {min($rx0 - $ox0, $ry0 - $oy0)}]
     set margin 0.0
-    foreach {layer spacing} [list Metal1 [qg::rule M1_b] Metal2 [qg::rule Mn_f] NWell [qg::rule NW_f] \
-            Activ [qg::rule Act_b] pSD [qg::rule pSD_b]] {
+
+    # a freed layer keeps the wide-metal space from the neighbours' rails, which end at the side
+    set bands [list Metal1 [qg::rule M1_b] Metal2 [qg::rule Mn_f] NWell [qg::rule NW_f] \
+        Activ [qg::rule Act_b] pSD [qg::rule pSD_b]]
+    foreach layer $freed {
+        lappend bands $layer [qg::rule Mn_f]
+    }
+    foreach {layer spacing} $bands {
         foreach band [qg::ring::keepout $frame $layer $spacing] {
             set depth [lindex $band 2]
             # the ring's Activ sits inside the outline, metal reaches the outline
@@ -465,13 +613,31 @@ proc qg::floorplan::device_shapes {geometry device frame} {
     }
     lappend shapes [shape metal2 $anode $anodeCell] [shape metal2 $cathode $cathodeCell]
 
-    # collector strip to its strap: one row of cuts above the contacts
-    set top [expr {$cy1 - $m1Enclosure}]
+    # copies on the freed layers, stitched along the device's length
+    set freed [expr {[dict exists $device freed] ? [dict get $device freed] : {}}]
+    if {[llength $freed]} {
+        set anodeCore [map $placement [list $ex0 $oy0 $ex1 $ey1]]
+        set cathodeCore [map $placement [list $ex0 [expr {$ey1 + $wideSpace}] $ex1 $oy1]]
+        lappend shapes {*}[copy_up $frame $anode $anodeCell $anodeCore $freed]
+        lappend shapes {*}[copy_up $frame $cathode $cathodeCell $cathodeCore $freed]
+    }
+
+    # collector strip to its strap: rows of cuts above the contacts, over the strip widened toward the
+    # ring outside the PCell where the device is widened, else one row inside the strip
+    set widen [expr {[dict exists $device widen] && [dict get $device widen]}]
+    set wideSpace1 [qg::rule M1_e]
+    set collectorMetal [expr {$widen ? [snap_down [expr {$ry1 - $ringWidth - $wideSpace1}]] : $cy1}]
+    set top [expr {$collectorMetal - $m1Enclosure}]
     set contactTop [tcl::mathfunc::max {*}[lmap box [dict get $geometry collector_cuts] {lindex $box 3}]]
     if {$top - $cut - $border < $contactTop} {
         error "quellgen floorplan: no room for Via1 above the collector contacts of [dict get $geometry name]"
     }
-    set collectorVias [list [expr {$cx0 + $m1Endcap}] [expr {$top - $cut}] [expr {$cx1 - $m1Endcap}] $top]
+    if {$widen} {
+        lappend shapes [shape metal1 $cathode [map $placement [list $cx0 $cy0 $cx1 $collectorMetal]]]
+        set collectorVias [list [expr {$cx0 + $m1Endcap}] [expr {$contactTop + $border}] [expr {$cx1 - $m1Endcap}] $top]
+    } else {
+        set collectorVias [list [expr {$cx0 + $m1Endcap}] [expr {$top - $cut}] [expr {$cx1 - $m1Endcap}] $top]
+    }
     lappend shapes [shape via1 $cathode [map $placement [via_region $collectorVias]]]
 
     # base strip to the anode strap: one cut in each gap between base contacts
@@ -494,24 +660,23 @@ proc qg::floorplan::device_shapes {geometry device frame} {
         error "quellgen floorplan: no gap between the base contacts of [dict get $geometry name] takes a Via1"
     }
     set baseViaBottom [expr {$middle - $cut / 2 - $border}]
+
+    # base strip widened toward the ring, with rows of Via1 clear of the cuts in its gaps
+    set baseMetal [snap_up [expr {$ry0 + $ringWidth + $wideSpace1}]]
+    set baseTop [expr {$baseViaBottom - [qg::rule V1_b] - $border}]
+    if {$widen && $baseTop - $cut - $border >= $baseMetal + $m1Enclosure} {
+        lappend shapes [shape metal1 $anode [map $placement [list $bx0 $baseMetal $bx1 $by1]]]
+        set baseVias [list [expr {$bx0 + $m1Endcap}] [expr {$baseMetal + $m1Enclosure}] [expr {$bx1 - $m1Endcap}] $baseTop]
+        lappend shapes [shape via1 $anode [map $placement [via_region $baseVias]]]
+    }
     set collectorViaTop [expr {$top + $border}]
 
-    # substrate ring: Metal1 out to the outline so that neighbours meet, contacts along each side
-    set inner [list [expr {$rx0 + $ringWidth}] [expr {$ry0 + $ringWidth}] [expr {$rx1 - $ringWidth}] [expr {$ry1 - $ringWidth}]]
-    lassign $inner ix0 iy0 ix1 iy1
-    foreach rect [list [list $ox0 $oy0 $ox1 $iy0] [list $ox0 $iy1 $ox1 $oy1] [list $ox0 $oy0 $ix0 $oy1] [list $ix1 $oy0 $ox1 $oy1]] {
-        lappend shapes [shape metal1 vss [map $placement $rect]]
-    }
-    set half [expr {$contact / 2.0}]
-    set centres [list [expr {$ry0 + $ringWidth / 2}] [expr {$ry1 - $ringWidth / 2}]]
-    foreach centre $centres {
-        lappend shapes [shape ptapc vss [map $placement [list $ix0 [expr {$centre - $half}] $ix1 [expr {$centre + $half}]]]]
-    }
-    foreach centre [list [expr {$rx0 + $ringWidth / 2}] [expr {$rx1 - $ringWidth / 2}]] {
-        lappend shapes [shape ptapc vss [map $placement [list [expr {$centre - $half}] $iy0 [expr {$centre + $half}] $iy1]]]
-    }
+    lappend shapes {*}[ring_ties $geometry $placement]
 
-    # Via2 to the rail where the strap's net has a Metal3 window
+    # Via2 to the rail where the strap's net has a Metal3 window, unless the copies reach it
+    if {[llength $freed]} {
+        return $shapes
+    }
     set anodeVia [list [expr {$ex0 + $mnEndcap}] $oy0 [expr {$ex1 - $mnEndcap}] [expr {$baseViaBottom - $viaSpace}]]
     set cathodeVia [list [expr {$ex0 + $mnEndcap}] [expr {$collectorViaTop + $viaSpace}] [expr {$ex1 - $mnEndcap}] $oy1]
     if {[outer_side $device $placement anode]} {
@@ -530,6 +695,28 @@ proc qg::floorplan::device_shapes {geometry device frame} {
                 lappend shapes [shape via2 $net $clipped]
             }
         }
+    }
+    return $shapes
+}
+
+# Substrate ring: Metal1 out to the outline so that neighbours meet, contacts along each side
+proc qg::floorplan::ring_ties {geometry placement} {
+    lassign [dict get $geometry outline] ox0 oy0 ox1 oy1
+    lassign [dict get $geometry ring] rx0 ry0 rx1 ry1
+    set ringWidth [dict get $geometry ring_width]
+    set shapes {}
+    set inner [list [expr {$rx0 + $ringWidth}] [expr {$ry0 + $ringWidth}] [expr {$rx1 - $ringWidth}] [expr {$ry1 - $ringWidth}]]
+    lassign $inner ix0 iy0 ix1 iy1
+    foreach rect [list [list $ox0 $oy0 $ox1 $iy0] [list $ox0 $iy1 $ox1 $oy1] [list $ox0 $oy0 $ix0 $oy1] [list $ix1 $oy0 $ox1 $oy1]] {
+        lappend shapes [shape metal1 vss [map $placement $rect]]
+    }
+    set half [expr {[qg::rule Cnt_a] / 2.0}]
+    set centres [list [expr {$ry0 + $ringWidth / 2}] [expr {$ry1 - $ringWidth / 2}]]
+    foreach centre $centres {
+        lappend shapes [shape ptapc vss [map $placement [list $ix0 [expr {$centre - $half}] $ix1 [expr {$centre + $half}]]]]
+    }
+    foreach centre [list [expr {$rx0 + $ringWidth / 2}] [expr {$rx1 - $ringWidth / 2}]] {
+        lappend shapes [shape ptapc vss [map $placement [list [expr {$centre - $half}] $iy0 [expr {$centre + $half}] $iy1]]]
     }
     return $shapes
 }
@@ -555,6 +742,7 @@ proc qg::floorplan::outer_side {device placement side} {
 }
 
 proc qg::floorplan::bus_shapes {geometry plan frame} {
+    set freed [expr {[dict exists $plan freed] ? [dict get $plan freed] : {}}]
     lassign [device_size $geometry] length thickness
     lassign [dict get $geometry outline] ox0 oy0 ox1 oy1
     lassign [dict get $geometry emitter] ex0 ey0 ex1 ey1
@@ -578,7 +766,9 @@ proc qg::floorplan::bus_shapes {geometry plan frame} {
             set shared [expr {[dict get $upper entry] eq "top" ? [dict get $upper cathode] : [dict get $upper anode]}]
             set y [dict get $upper bottom]
             set x [dict get $upper x]
-            lappend shapes [shape metal2 $shared [list $x [expr {$y - $endMargin + $wideSpace}] [expr {$x + $halfWidth}] [expr {$y + $endMargin - $wideSpace}]]]
+            set bus [list $x [expr {$y - $endMargin + $wideSpace}] [expr {$x + $halfWidth}] [expr {$y + $endMargin - $wideSpace}]]
+            lappend shapes [shape metal2 $shared $bus]
+            lappend shapes {*}[copy_up $frame $shared $bus $bus $freed]
         }
     }
 
@@ -589,7 +779,9 @@ proc qg::floorplan::bus_shapes {geometry plan frame} {
     set turn [dict get [lindex $blocks [expr {[llength $blocks] / 2}]] anode]
     set floor [dict get $plan margin]
     set plateTop [expr {$halfBottom + $endMargin - $plateSpace}]
-    lappend shapes [shape metal2 $turn [list $leftX $floor [expr {$rightX + $halfWidth}] $plateTop]]
+    set plate [list $leftX $floor [expr {$rightX + $halfWidth}] $plateTop]
+    lappend shapes [shape metal2 $turn $plate]
+    lappend shapes {*}[copy_up $frame $turn $plate $plate $freed]
 
     lappend shapes {*}[join_halves $geometry $plan]
 
@@ -640,14 +832,104 @@ proc qg::floorplan::tie_vias {geometry plan frame} {
     return $shapes
 }
 
-# Ring rails across the whole width, each piece labelled with its net
-proc qg::floorplan::rail_shapes {frame width} {
+# Pieces of a rect on one rail layer that keep the wide-metal space from every other net's rail drawn
+# there; a piece may run into its own net's rail and join it
+proc qg::floorplan::clear_of_rails {frame net layer rect freed} {
+    variable io_rails
+    set space [qg::rule Mn_f]
+    set bands {}
+    dict for {rail layers} [dict get $frame rails] {
+        if {$rail eq $net || ![dict exists $layers $layer] || ($rail in $io_rails && $layer in $freed)} {
+            continue
+        }
+        foreach range [dict get $layers $layer] {
+            lassign $range y0 y1
+            lappend bands [list [expr {$y0 - $space}] [expr {$y1 + $space}]]
+        }
+    }
+    lassign $rect x0 y0 x1 y1
+    set pieces [list [list $y0 $y1]]
+    foreach band [lsort -real -index 0 $bands] {
+        lassign $band low high
+        set next {}
+        foreach piece $pieces {
+            lassign $piece a b
+            if {$high <= $a || $low >= $b} {
+                lappend next $piece
+                continue
+            }
+            if {$low > $a} {
+                lappend next [list $a $low]
+            }
+            if {$high < $b} {
+                lappend next [list $high $b]
+            }
+        }
+        set pieces $next
+    }
+    return [lmap piece $pieces {list $x0 [lindex $piece 0] $x1 [lindex $piece 1]}]
+}
+
+proc qg::floorplan::overlap_rect {first second} {
+    lassign $first ax0 ay0 ax1 ay1
+    lassign $second bx0 by0 bx1 by1
+    set result [list [expr {max($ax0, $bx0)}] [expr {max($ay0, $by0)}] [expr {min($ax1, $bx1)}] [expr {min($ay1, $by1)}]]
+    lassign $result x0 y0 x1 y1
+    if {$x1 <= $x0 || $y1 <= $y0} {
+        return {}
+    }
+    return $result
+}
+
+# Copy of Metal2 wiring onto the freed layers, stitched to the layer below over the stitch rect. A
+# piece too short to carry current is left out. Each stitch region stands alone, inset from the
+# stitch rect's edges, because Magic squares the cuts of merged regions of unequal width tile by
+# tile and can put two cuts too close at the seam.
+proc qg::floorplan::copy_up {frame net rect stitch freed} {
+    variable copies
+    set shapes {}
+    set inset [expr {[qg::rule Vn_b1] / 2.0 + [qg::rule Vn_c1]}]
+    set shortest [expr {4 * [qg::rule Mn_a]}]
+    set below [list $rect]
+    foreach layer $freed {
+        lassign [dict get $copies $layer] metal via
+        set pieces {}
+        foreach piece [clear_of_rails $frame $net $layer $rect $freed] {
+            if {[lindex $piece 3] - [lindex $piece 1] < $shortest} {
+                continue
+            }
+            lappend pieces $piece
+            lappend shapes [shape $metal $net $piece]
+            foreach under $below {
+                set both [overlap_rect [overlap_rect $piece $under] $stitch]
+                if {![llength $both]} {
+                    continue
+                }
+                lassign $both x0 y0 x1 y1
+                set cuts [list [expr {$x0 + $inset}] [expr {$y0 + $inset}] [expr {$x1 - $inset}] [expr {$y1 - $inset}]]
+                if {[lindex $cuts 2] - [lindex $cuts 0] >= [qg::rule Vn_a] && [lindex $cuts 3] - [lindex $cuts 1] >= [qg::rule Vn_a]} {
+                    lappend shapes [shape $via $net [via_region $cuts]]
+                }
+            }
+        }
+        set below $pieces
+    }
+    return $shapes
+}
+
+# Ring rails across the whole width, each piece labelled with its net. The I/O rails leave out the
+# freed layers, which the cell's own wiring takes inside its frame.
+proc qg::floorplan::rail_shapes {frame width {freed {}}} {
+    variable io_rails
     set layers {Metal3 metal3 Metal4 metal4 Metal5 metal5 TopMetal1 metal6 TopMetal2 metal7}
     set shapes {}
     foreach net {vdd vss iovdd iovss} {
         dict for {layer ranges} [dict get $frame rails $net] {
             if {![dict exists $layers $layer]} {
                 error "quellgen floorplan: rail $net is on $layer, which the generator cannot draw"
+            }
+            if {$net in $io_rails && $layer in $freed} {
+                continue
             }
             foreach range $ranges {
                 lassign $range y0 y1

@@ -61,49 +61,79 @@ proc qg::headroom::voltage {voltages net device} {
 # voltages a dict of net to voltage. Each record holds device, model, pair, rating, reverse_v and
 # judged (1 or 0); a judged record also holds breakdown_v and margin_v, an unjudged one a reason.
 proc qg::headroom::judge {devices voltages} {
-    variable pairs
     if {![llength $devices]} {
         error "quellgen headroom: there is no device to judge"
     }
     set records {}
     foreach device $devices {
-        foreach key {name collector base emitter substrate model} {
-            if {![dict exists $device $key]} {
-                error "quellgen headroom: a device has no $key ($device)"
-            }
-        }
+        qg::headroom::device_check $device
         set name [dict get $device name]
-        set model [dict get $device model]
-        # an unknown model fails here, before any of its pairs is looked at
-        qg::headroom::breakdown $model BVCBO
         set volts {}
         foreach terminal {collector base emitter substrate} {
             dict set volts $terminal [qg::headroom::voltage $voltages [dict get $device $terminal] $name]
         }
-        foreach {pair rating plus minus} $pairs {
-            set reverse [expr {[dict get $volts $plus] - [dict get $volts $minus]}]
-            set record [dict create device $name model $model pair $pair rating $rating reverse_v $reverse]
-            if {$pair eq "C-E" && [dict get $device base] eq [dict get $device emitter]} {
-                # Where base and emitter are one net, C-E is not judged against BVCEO, an open-base rating,
-                # because V(c)-V(e) then equals V(c)-V(b) and the B-C junction against BVCBO governs.
-                dict set record judged 0
-                dict set record reason "base tied to emitter"
-            } elseif {$reverse <= 0} {
-                dict set record judged 0
-                dict set record reason "not reverse biased"
-            } else {
-                set limit [qg::headroom::breakdown $model $rating]
-                dict set record judged 1
-                dict set record breakdown_v $limit
-                dict set record margin_v [expr {$limit - $reverse}]
-            }
-            lappend records $record
+        set reverses {}
+        dict for {pair ends} [qg::headroom::terminals] {
+            lassign $ends plus minus
+            dict set reverses $pair [expr {[dict get $volts $plus] - [dict get $volts $minus]}]
         }
-        # collector-substrate is logged only: no table value covers it
-        lappend records [dict create device $name model $model pair C-S rating - judged 0 \
-            reason "logged, no table value" \
-            reverse_v [expr {[dict get $volts collector] - [dict get $volts substrate]}]]
+        lappend records {*}[qg::headroom::device_records $device $reverses]
     }
+    return $records
+}
+
+# Every pair as a dict of name to {plus minus} terminals: the judged pairs, then collector-substrate
+proc qg::headroom::terminals {} {
+    variable pairs
+    set result {}
+    foreach {pair rating plus minus} $pairs {
+        dict set result $pair [list $plus $minus]
+    }
+    dict set result C-S {collector substrate}
+    return $result
+}
+
+# A device must have every terminal and a model of the table
+proc qg::headroom::device_check {device} {
+    foreach key {name collector base emitter substrate model} {
+        if {![dict exists $device $key]} {
+            error "quellgen headroom: a device has no $key ($device)"
+        }
+    }
+    # an unknown model fails here, before any of its pairs is looked at
+    qg::headroom::breakdown [dict get $device model] BVCBO
+}
+
+# The records of one device, in the order of qg::headroom::terminals, from a dict of each pair's
+# reverse voltage
+proc qg::headroom::device_records {device reverses} {
+    variable pairs
+    set name [dict get $device name]
+    set model [dict get $device model]
+    set records {}
+    foreach {pair rating plus minus} $pairs {
+        set reverse [dict get $reverses $pair]
+        set record [dict create device $name model $model pair $pair rating $rating reverse_v $reverse]
+        if {$pair eq "C-E" && [dict get $device base] eq [dict get $device emitter]} {
+            # Where base and emitter are one net, C-E is not judged against BVCEO, an open-base rating,
+            # because V(c)-V(e) then equals V(c)-V(b) and the B-C junction against BVCBO governs.
+            dict set record judged 0
+            dict set record reason "base tied to emitter"
+        } elseif {$reverse <= 0} {
+            dict set record judged 0
+            dict set record reason "not reverse biased"
+        } else {
+            set limit [qg::headroom::breakdown $model $rating]
+            dict set record judged 1
+            dict set record breakdown_v $limit
+            dict set record margin_v [expr {$limit - $reverse}]
+        }
+        lappend records $record
+    }
+
+    # collector-substrate is logged only: no table value covers it
+    lappend records [dict create device $name model $model pair C-S rating - judged 0 \
+        reason "logged, no table value" reverse_v [dict get $reverses C-S]]
     return $records
 }
 
@@ -362,12 +392,9 @@ proc qg::headroom::least_line {least} {
         [dict get $least reverse_v] [dict get $least breakdown_v]]
 }
 
-# One operating point with extra lines after the netlist; writes its files and table in folder and
-# returns the least record, as qg::headroom::least gives it
-proc qg::headroom::point {deck header netlist cell folder temp extra} {
-    file mkdir $folder
-
-    # the device list, read from a copy without the extracted capacitors
+# Devices of the cell, read from a copy of the netlist without the extracted capacitors (devices.spice
+# in folder), every net they touch, and each net's deck node: {devices nets nodes}
+proc qg::headroom::cell_nets {deck netlist cell folder} {
     set copy [file join $folder devices.spice]
     qg::headroom::device_copy $netlist $cell $copy
     set cellnet [qg::netlist::read $copy $cell]
@@ -375,8 +402,6 @@ proc qg::headroom::point {deck header netlist cell folder temp extra} {
     if {![llength $devices]} {
         error "quellgen headroom: .subckt $cell in $netlist holds no device"
     }
-
-    # every net a device touches, printed as v_1, v_2, ... except ground
     set nets {}
     foreach device $devices {
         foreach terminal {collector base emitter substrate} {
@@ -387,6 +412,16 @@ proc qg::headroom::point {deck header netlist cell folder temp extra} {
         }
     }
     set nodes [qg::headroom::nodes [dict get $cellnet ports] [qg::headroom::instance $deck $cell] $nets]
+    return [list $devices $nets $nodes]
+}
+
+# One operating point with extra lines after the netlist; writes its files and table in folder and
+# returns the least record, as qg::headroom::least gives it
+proc qg::headroom::point {deck header netlist cell folder temp extra} {
+    file mkdir $folder
+
+    # every net a device touches, printed as v_1, v_2, ... except ground
+    lassign [qg::headroom::cell_nets $deck $netlist $cell $folder] devices nets nodes
     # ngspice runs in the folder, so the includes take whole paths
     set lines [concat [list ".include [file normalize $header]" ".include [file normalize $netlist]"] $extra [list ".control"]]
     set figures {}
@@ -422,4 +457,316 @@ proc qg::headroom::point {deck header netlist cell folder temp extra} {
     }
     qg::write_file [qg::headroom::table $cell $temp $sources $voltages $nodes $records $least] [file join $folder headroom.txt]
     return $least
+}
+
+# Waveforms of a wrdata file written with wr_singlescale and wr_vecnames: {time {T ...} nodes {NODE {V ...} ...}}
+# for the nodes asked for, each read from its column v(NODE). A missing file or column, a value that
+# is not a number, a short row, time going back or fewer than two time points is an error.
+proc qg::headroom::waveforms {path nodes} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "quellgen headroom: the waveform file $path is missing"
+    }
+    set lines [split [string trim [qg::read_file $path]] \n]
+    set header [string tolower [regexp -all -inline {\S+} [lindex $lines 0]]]
+    if {[lindex $header 0] ne "time"} {
+        error "quellgen headroom: $path does not begin with a header whose first column is time ('[string trim [lindex $lines 0]]')"
+    }
+
+    # find each node's column
+    set columns {}
+    foreach node $nodes {
+        set index [lsearch -exact $header [string tolower "v($node)"]]
+        if {$index < 0} {
+            error "quellgen headroom: $path has no column v($node)"
+        }
+        dict set columns $node $index
+    }
+
+    # read every row
+    set times {}
+    set values {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != [llength $header]} {
+            error "quellgen headroom: $path line $number has [llength $words] values, the header names [llength $header] columns"
+        }
+        foreach word $words name $header {
+            if {![string is double -strict $word] || [string match -nocase *nan* $word]
+                    || [string match -nocase *inf* $word]} {
+                error "quellgen headroom: $path line $number: the $name value '$word' is not a number"
+            }
+        }
+        set time [lindex $words 0]
+        if {[llength $times] && $time < [lindex $times end]} {
+            error "quellgen headroom: $path line $number: time goes back from [lindex $times end] to $time s"
+        }
+        lappend times $time
+        dict for {node index} $columns {
+            dict lappend values $node [lindex $words $index]
+        }
+    }
+    if {[llength $times] < 2} {
+        error "quellgen headroom: $path holds fewer than two time points ([llength $times])"
+    }
+    return [dict create time $times nodes $values]
+}
+
+# Greatest temperature rise over the thermal nodes of a transient: {rise_k K node N time_s T}. On equal
+# rises the earlier node of the list holds, and then the earlier time.
+proc qg::headroom::hottest {waveforms nodes} {
+    if {![llength $nodes]} {
+        error "quellgen headroom: no thermal node to read a temperature from"
+    }
+    set best {}
+    foreach node $nodes {
+        lassign [dict values [largest $waveforms $node 0]] rise time
+        if {![llength $best] || $rise > [dict get $best rise_k]} {
+            set best [dict create rise_k $rise node $node time_s $time]
+        }
+    }
+    return $best
+}
+
+# Largest of V(plus) - V(minus) over a transient and its time: {reverse_v V time_s T}. Node 0 is ground.
+# On equal values the earlier time holds.
+proc qg::headroom::largest {waveforms plus minus} {
+    set times [dict get $waveforms time]
+    set zeros [lrepeat [llength $times] 0.0]
+    set sides {}
+    foreach node [list $plus $minus] {
+        if {$node eq "0"} {
+            lappend sides $zeros
+        } elseif {[dict exists $waveforms nodes $node]} {
+            lappend sides [dict get $waveforms nodes $node]
+        } else {
+            error "quellgen headroom: no waveform of node $node"
+        }
+    }
+    lassign $sides high low
+    set best {}
+    foreach time $times first $high second $low {
+        set value [expr {$first - $second}]
+        if {![llength $best] || $value > [lindex $best 0]} {
+            set best [list $value $time]
+        }
+    }
+    return [dict create reverse_v [lindex $best 0] time_s [lindex $best 1]]
+}
+
+# Every pair of every device over a transient, judged as qg::headroom::judge does on each pair's
+# largest reverse voltage. nodes maps each net to its deck node. Each record also holds time_s, the
+# time of its largest reverse voltage.
+proc qg::headroom::pulse_judge {devices nodes waveforms} {
+    if {![llength $devices]} {
+        error "quellgen headroom: there is no device to judge"
+    }
+    set found {}
+    set records {}
+    foreach device $devices {
+        qg::headroom::device_check $device
+        set name [dict get $device name]
+
+        # the largest of each pair, once for each pair of nodes
+        set reverses {}
+        set times {}
+        dict for {pair ends} [qg::headroom::terminals] {
+            set ends [lmap terminal $ends {
+                set net [dict get $device $terminal]
+                if {![dict exists $nodes $net]} {
+                    error "quellgen headroom: no deck node for net $net of device $name"
+                }
+                dict get $nodes $net
+            }]
+            if {![dict exists $found $ends]} {
+                if {[catch {qg::headroom::largest $waveforms {*}$ends} largest]} {
+                    error "$largest (device $name)"
+                }
+                dict set found $ends $largest
+            }
+            dict set reverses $pair [dict get $found $ends reverse_v]
+            dict set times $pair [dict get $found $ends time_s]
+        }
+
+        foreach record [qg::headroom::device_records $device $reverses] {
+            dict set record time_s [dict get $times [dict get $record pair]]
+            lappend records $record
+        }
+    }
+    return $records
+}
+
+# Least margin of transient records, as qg::headroom::least gives it, with the time of its reverse voltage
+proc qg::headroom::pulse_least {records} {
+    set least [qg::headroom::least $records]
+    foreach record $records {
+        if {[dict get $record device] eq [dict get $least device] && [dict get $record pair] eq [dict get $least pair]} {
+            return [dict merge $least [dict create time_s [dict get $record time_s]]]
+        }
+    }
+    error "quellgen headroom: the least margin's record of [dict get $least device] is lost"
+}
+
+# Least margin of a transient in words, with the time of the reverse voltage
+proc qg::headroom::pulse_line {least} {
+    return "[qg::headroom::least_line $least], at [format %.3f [expr {[dict get $least time_s] * 1e9}]] ns"
+}
+
+# Plain-text table of a transient: each node's range, every judged pair, the pairs left out and the
+# collector-substrate log
+proc qg::headroom::pulse_table {cell temp sources nodes waveforms records least} {
+    set times [dict get $waveforms time]
+    set lines [list "$cell pulse margin at [format %g $temp] C over the whole transient, minimum breakdown from the SG13G2 process specification, section 3.1"]
+    dict for {what path} $sources {
+        lappend lines "  $what: $path"
+    }
+    lappend lines [format "  %d time points from %.3f to %.3f ns" [llength $times] \
+        [expr {[lindex $times 0] * 1e9}] [expr {[lindex $times end] * 1e9}]]
+
+    lappend lines "" "net voltages over the transient (least and largest, V at ns):"
+    foreach net [lsort -dictionary [dict keys $nodes]] {
+        set node [dict get $nodes $net]
+        if {$node eq "0"} {
+            lappend lines [format "  %-12s %-20s ground" $net ($node)]
+            continue
+        }
+        set high [qg::headroom::largest $waveforms $node 0]
+        set low [qg::headroom::largest $waveforms 0 $node]
+        lappend lines [format "  %-12s %-20s %10.6f at %8.3f %10.6f at %8.3f" $net ($node) \
+            [expr {-[dict get $low reverse_v]}] [expr {[dict get $low time_s] * 1e9}] \
+            [dict get $high reverse_v] [expr {[dict get $high time_s] * 1e9}]]
+    }
+
+    lappend lines "" "judged pairs (margin = breakdown - largest reverse voltage):"
+    lappend lines [format "  %-10s %-9s %-4s %-6s %10s %9s %12s %10s" device model pair rating reverse_v time_ns breakdown_v margin_v]
+    set left {}
+    foreach record $records {
+        if {[dict get $record judged]} {
+            lappend lines [format "  %-10s %-9s %-4s %-6s %10.6f %9.3f %12.3f %10.6f" [dict get $record device] \
+                [dict get $record model] [dict get $record pair] [dict get $record rating] \
+                [dict get $record reverse_v] [expr {[dict get $record time_s] * 1e9}] \
+                [dict get $record breakdown_v] [dict get $record margin_v]]
+        } elseif {[dict get $record pair] ne "C-S"} {
+            dict lappend left "[dict get $record pair] [dict get $record reason]" [dict get $record device]
+        }
+    }
+    lappend lines "" "pairs not judged:"
+    dict for {why devices} $left {
+        lappend lines "  $why: [llength $devices] devices"
+        for {set i 0} {$i < [llength $devices]} {incr i 12} {
+            lappend lines "    [join [lrange $devices $i [expr {$i + 11}]] { }]"
+        }
+    }
+
+    lappend lines "" "collector-substrate largest reverse voltage (logged, not judged: no table value covers it):"
+    foreach record $records {
+        if {[dict get $record pair] eq "C-S"} {
+            lappend lines [format "  %-10s %10.6f V at %8.3f ns" [dict get $record device] \
+                [dict get $record reverse_v] [expr {[dict get $record time_s] * 1e9}]]
+        }
+    }
+    lappend lines "" "least margin: [qg::headroom::pulse_line $least]"
+    return [join $lines \n]\n
+}
+
+# Temperature of the analyses of an ngspice log, which must all run at one
+proc qg::headroom::log_temperature {log} {
+    set text [qg::read_file $log]
+    set found [lsort -unique -real [lmap {- value} [regexp -all -inline {Doing analysis at TEMP = ([-+0-9.eE]+)} $text] {
+        set value
+    }]]
+    if {![llength $found]} {
+        error "quellgen headroom: $log tells no analysis temperature"
+    }
+    if {[llength $found] > 1} {
+        error "quellgen headroom: ngspice ran at [join [lmap value $found {format %g $value}] {, }] C in one run ($log)"
+    }
+    return [lindex $found 0]
+}
+
+# One transient run of a deck with the header, the netlist and extra lines, and the least margin of
+# every junction over the whole transient. figures are the names the deck itself prints. Writes run.sp,
+# run.log, devices.spice, pulse.data and pulse.txt in folder. Returns {pulse_margin_v M device D
+# pair P rating R reverse_v V breakdown_v B time_s T figures {NAME VALUE ...}}; a negative margin is
+# returned like any other.
+# The deck's wire element: {outer inner}, the node at the cell's rail and the node of the cell's port
+# behind the cell's own wiring, exactly one rwire line
+proc qg::headroom::wire_ends {deck} {
+    set found {}
+    foreach line [split [qg::read_file $deck] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $words 0]] eq "rwire"} {
+            lappend found [list [string tolower [lindex $words 1]] [string tolower [lindex $words 2]]]
+        }
+    }
+    if {[llength $found] != 1} {
+        error "quellgen headroom: $deck must hold exactly one rwire line, not [llength $found]"
+    }
+    return [lindex $found 0]
+}
+
+proc qg::headroom::pulse {deck header netlist cell folder extra figures {rail {}}} {
+    foreach {what path} [list deck $deck header $header netlist $netlist] {
+        if {![file isfile $path] || ![file readable $path]} {
+            error "quellgen headroom: the $what $path is missing"
+        }
+    }
+    file mkdir $folder
+
+    # every net a device touches and its deck node
+    lassign [qg::headroom::cell_nets $deck $netlist $cell $folder] devices nets nodes
+
+    # A port behind the wire is judged at the rail's node: the devices that carry no current sit on
+    # the rail, and the lumped wire stands for the path of those that do.
+    if {[llength $rail]} {
+        lassign $rail outer inner
+        dict for {net node} $nodes {
+            if {$node eq $inner} {
+                dict set nodes $net $outer
+            }
+        }
+    }
+    set written {}
+    foreach net $nets {
+        set node [dict get $nodes $net]
+        if {$node ne "0" && $node ni $written} {
+            lappend written $node
+        }
+    }
+    if {![llength $written]} {
+        error "quellgen headroom: every net of $cell is on ground in $deck, so no junction can be reverse biased"
+    }
+
+    # the kit's subcircuits hold each device's temperature rise above ambient on node t, in V a K
+    set instance [dict get [qg::headroom::instance $deck $cell] name]
+    set thermal [lmap device $devices {string tolower "$instance.[dict get $device name].t"}]
+    lappend written {*}$thermal
+
+    # Write every node's waveform after the deck's tran and take each pair's largest in Tcl, because
+    # the largest of a difference cannot be had from the largest of each node.
+    set data pulse.data
+    set lines [concat [list ".include [file normalize $header]" ".include [file normalize $netlist]"] $extra \
+        [list ".control" "set wr_singlescale" "set wr_vecnames" \
+            "wrdata $data [join [lmap node $written {string cat v( $node )}] { }]" ".endc"]]
+    set printed [qg::spice::run $folder [qg::spice::compose $deck $lines] $figures]
+    set temp [qg::headroom::log_temperature [file join $folder run.log]]
+
+    # judge the largest reverse voltage of every pair
+    set waveforms [qg::headroom::waveforms [file join $folder $data] $written]
+    set records [qg::headroom::pulse_judge $devices $nodes $waveforms]
+    set least [qg::headroom::pulse_least $records]
+    set hottest [qg::headroom::hottest $waveforms $thermal]
+    set sources [dict create deck $deck header $header netlist $netlist waveforms [file join $folder $data]]
+    if {[llength $extra]} {
+        dict set sources "added lines" [join $extra "; "]
+    }
+    set heat [format "hottest device: %.1f K above ambient on %s at %.3g s" [dict get $hottest rise_k] \
+        [dict get $hottest node] [dict get $hottest time_s]]
+    qg::write_file "[qg::headroom::pulse_table $cell $temp $sources $nodes $waveforms $records $least]$heat\n" \
+        [file join $folder pulse.txt]
+    return [dict create pulse_margin_v [dict get $least margin_v] device [dict get $least device] \
+        pair [dict get $least pair] rating [dict get $least rating] reverse_v [dict get $least reverse_v] \
+        breakdown_v [dict get $least breakdown_v] time_s [dict get $least time_s] figures $printed \
+        rise_k [dict get $hottest rise_k] hottest [dict get $hottest node] hottest_s [dict get $hottest time_s]]
 }

@@ -55,7 +55,7 @@ proc qg::netlist::read {path cell} {
                 }
                 dict set parameters [string tolower $key] $value
             }
-            if {[string tolower $model] ni {npn13g2}} {
+            if {[string tolower $model] ni {npn13g2 npn13g2v}} {
                 error "quellgen netlist: $path line $number: device $name is a $model, which the string generator does not draw"
             }
             lappend devices [dict create name $name collector $collector base $base emitter $emitter \

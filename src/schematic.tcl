@@ -1,6 +1,10 @@
 # xschem schematic writer
 source [file join [file dirname [file normalize [info script]]] files.tcl]
-namespace eval qg::schematic {}
+namespace eval qg::schematic {
+    # The reverse diode of a string: npn13G2V, whose base-collector junction holds the forward peak,
+    # at the PCell's largest Nx and the deck's longest emitter
+    variable reverse_device {symbol npn13G2v model npn13G2v parameters {Nx=8 El=5}}
+}
 
 # Schematic of a shape {stages devices nx emitter reverse}: a link when it has no stages
 proc qg::schematic::for_shape {cell shape} {
@@ -41,9 +45,10 @@ proc qg::schematic::string_sch {cell stages devices nx reverse emitter} {
     }
 
     # reverse diode: base on vss, collector on vdd
+    variable reverse_device
     for {set index 1} {$index <= $reverse} {incr index} {
         lappend lines {*}[npn_symbol "QR$index" [expr {$column * 200}] [expr {$index * 120}] \
-            vdd vss [emitter_net $emitter vss R $index] vss $nx]
+            vdd vss [emitter_net $emitter vss R $index] vss "" $reverse_device]
     }
     return "[join $lines \n]\n"
 }
@@ -77,9 +82,13 @@ proc qg::schematic::emitter_net {emitter anode stage index} {
     }
 }
 
-# One npn13G2 with a lab_pin on each of its pins C (20,-30), B (-20,0), E (20,30), S (20,0)
-proc qg::schematic::npn_symbol {name x y collector base emitter substrate nx} {
-    set lines [list "C {sg13g2_pr/npn13G2.sym} $x $y 0 0 {name=$name model=npn13G2 spiceprefix=X Nx=$nx}"]
+# One npn13G2 of nx emitters, or another kit device {symbol model parameters}, with a lab_pin on each
+# of its pins C (20,-30), B (-20,0), E (20,30), S (20,0)
+proc qg::schematic::npn_symbol {name x y collector base emitter substrate nx {device {}}} {
+    if {![llength $device]} {
+        set device [dict create symbol npn13G2 model npn13G2 parameters "Nx=$nx"]
+    }
+    set lines [list "C {sg13g2_pr/[dict get $device symbol].sym} $x $y 0 0 {name=$name model=[dict get $device model] spiceprefix=X [dict get $device parameters]}"]
     foreach {dx dy net flip} [list 20 -30 $collector 1 -20 0 $base 0 20 30 $emitter 1 20 0 $substrate 1] {
         lappend lines "C {lab_pin.sym} [expr {$x + $dx}] [expr {$y + $dy}] 0 $flip {name=l_${name}_$dx$dy lab=$net}"
     }

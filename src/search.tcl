@@ -1,5 +1,5 @@
 # Area search
-foreach file {files netlist spice schematic corners spec wiring sweep rules ring floorplan build} {
+foreach file {files netlist spice schematic corners spec wiring sweep rules ring floorplan build headroom} {
     source [file join [file dirname [file normalize [info script]]] $file.tcl]
 }
 namespace eval qg::search {
@@ -9,6 +9,15 @@ namespace eval qg::search {
     # A simulated figure must clear its limit by this share of the limit, for the difference between
     # the schematic netlist with computed wiring and the extracted cell. Drawn sizes are exact.
     variable margin 0.02
+
+    # A candidate whose junctions come within this of their minimum breakdown during the pulse is
+    # refused, as a cell at its rail is by the headroom rows.
+    variable pulse_margin 0.2
+
+    # Nor may any device heat in the pulse by more than release 0.1's nine npn13G2 reverse diodes
+    # did at slow_25 (433 K above ambient), the most that the plan's sizing accepted; the model's
+    # own range ends at 125 C, so the figure ranks banks and claims no robustness.
+    variable pulse_rise 433
 
     variable string_keys {stages devices nx emitter reverse}
     variable link_keys {stages devices nx emitter}
@@ -95,13 +104,12 @@ proc qg::search::candidates {space} {
     return $numbered
 }
 
-# Geometry of the kit's npn13G2 PCell at one emitter count, drawn once into build/devices
-proc qg::search::geometry {nx} {
+# Geometry of a kit PCell by its device cell name, drawn once into build/devices
+proc qg::search::geometry {name} {
     variable root
-    set name npn13G2_nx$nx
     set path [file join $root build devices $name.tcl]
     if {![file readable $path]} {
-        qg::draw_npn $root $nx
+        qg::draw_cell $root $name
     }
     source $path
     return $::qg::device::geometry($name)
@@ -117,9 +125,16 @@ proc qg::search::prepare {cell candidate folder frame kit} {
     set netlist [qg::schematic::netlist $schematic $folder $cell]
     set devices [dict get [qg::netlist::read $netlist $cell] devices]
     dict set candidate netlist $netlist
-    dict set candidate emitters [expr {[llength $devices] * [dict get $parameters nx]}]
+    set emitters 0
+    foreach device $devices {
+        incr emitters [dict get $device parameters nx]
+    }
+    dict set candidate emitters $emitters
 
-    set geometry [geometry [dict get $parameters nx]]
+    foreach name [lsort -unique [lmap device $devices {qg::floorplan::device_cell $device}]] {
+        geometry $name
+    }
+    set geometry [geometry npn13G2_nx[dict get $parameters nx]]
     if {[catch {qg::floorplan::plan $geometry $devices $frame} plan]} {
         dict set candidate status rejected
         dict set candidate note [regsub {^quellgen floorplan: } $plan {}]
@@ -230,6 +245,22 @@ proc qg::search::job {cell candidate run corners folder limits} {
     }
 
     set figures [dict get $run figures]
+    if {[dict get $run kind] eq "tlp" && ("pulse_margin_v" in $figures || "rise_k" in $figures)} {
+        set lines {}
+        foreach file {files netlist spice headroom} {
+            lappend lines [list source [file join $source $file.tcl]]
+        }
+        set printed [lmap figure $figures {expr {$figure in {pulse_margin_v rise_k} ? [continue] : $figure}}]
+        lappend lines [list set arguments [list $deck $header $netlist $cell $folder [list $wiring] $printed \
+            [qg::headroom::wire_ends $deck]]]
+        lappend lines {if {[catch {qg::headroom::pulse {*}$arguments} result]} {
+            puts [list failed [string map {\n " | "} $result]]
+            exit 1
+        }}
+        lappend lines {puts [list ok [dict merge [dict get $result figures] [list pulse_margin_v [dict get $result pulse_margin_v] \
+            rise_k [dict get $result rise_k]]]]}
+        return [join $lines \n]\n
+    }
     if {[dict get $run kind] eq "dc" && "sub_na" in $figures} {
         set tapped [file join $folder $cell.substrate.spice]
         qg::spice::tap_substrate $netlist $cell $tapped
@@ -238,6 +269,28 @@ proc qg::search::job {cell candidate run corners folder limits} {
         set lines [list $wiring ".include $header" ".include $netlist"]
     }
     return [qg::sweep::job $folder [qg::spice::compose $deck $lines] $figures]
+}
+
+# The search's own rows beside the locked ones: the pulse margin of every tlp bench, at the points of
+# the row that reads its peak
+proc qg::search::own_rows {rows} {
+    variable pulse_margin
+    variable pulse_rise
+    set own {}
+    foreach row $rows {
+        lassign [split [dict get $row figure] .] bench name
+        if {$name ne "vpeak_v"} {
+            continue
+        }
+        regexp {^(.+)_tlp$} $bench -> stem
+        lappend own [dict create name ${stem}_pulse_margin cell [dict get $row cell] figure $bench.pulse_margin_v \
+            min $pulse_margin unit V stretch 0 points [dict get $row points] \
+            about "least margin of any junction below its minimum breakdown during the pulse"] \
+            [dict create name ${stem}_pulse_rise cell [dict get $row cell] figure $bench.rise_k \
+            max $pulse_rise unit K stretch 0 points [dict get $row points] \
+            about "greatest temperature rise of any device during the pulse"]
+    }
+    return $own
 }
 
 # Whether a failed run is ngspice giving up, which aborts the candidate, rather than a fault of the flow
@@ -481,6 +534,7 @@ proc qg::search::run {settings} {
     dict with settings {}
     set started [clock milliseconds]
     lassign [qg::spec::binding $limits $cell] corners rows
+    lappend rows {*}[own_rows $rows]
     set runs [runs $rows]
     set all [candidates [qg::search::space $space]]
 

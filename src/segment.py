@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import math
 import os
 import re
 import sys
@@ -42,6 +43,10 @@ def intervals_text(intervals):
     return " ".join("%s-%s" % (um(low), um(high)) for low, high in intervals)
 
 
+def span_text(intervals):
+    return intervals_text(intervals) + (" um" if intervals else "")
+
+
 def write_json(data, path):
     temporary = "%s.%d.tmp" % (path, os.getpid())
     with open(temporary, "w") as handle:
@@ -73,7 +78,7 @@ def layer_table():
     return table
 
 
-# LEF macros with their size, class and symmetry
+# LEF macros with their size, class, symmetry and pin rectangles
 def read_lef(path):
     if not os.path.isfile(path):
         raise Broken("LEF %s is missing" % path)
@@ -81,24 +86,61 @@ def read_lef(path):
         text = handle.read()
     macros = {}
     current = None
+    pin = None
+    block = None
+    layer = None
     for number, raw in enumerate(text.splitlines(), 1):
         words = raw.split("#", 1)[0].replace(";", " ; ").split()
         if not words:
             continue
         if words[0] == "MACRO" and len(words) > 1:
             current = words[1]
-            macros[current] = {"line": number}
+            macros[current] = {"line": number, "pins": {}, "polygons": {}}
         elif words[0] == "END" and len(words) > 1 and words[1] == current:
             current = None
-        elif current and words[0] == "SIZE":
+            pin = None
+        elif not current:
+            continue
+        elif words[0] == "PIN" and len(words) > 1:
+            pin = words[1]
+            macros[current]["pins"].setdefault(pin, [])
+        elif words[0] == "END" and len(words) > 1 and words[1] == pin:
+            pin = None
+        elif words[0] in ("PORT", "OBS"):
+            block = words[0]
+            layer = None
+        elif words == ["END"]:
+            block = None
+            layer = None
+        elif words[0] == "SIZE":
             match = re.match(r"SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", " ".join(words))
             try:
                 size = (float(match.group(1)), float(match.group(2)))
             except (AttributeError, ValueError):
                 raise Broken("LEF %s line %d: cannot read SIZE of %s: %s" % (path, number, current, raw.strip()))
             macros[current]["size"] = tuple(int(round(value / DBU)) for value in size)
-        elif current and words[0] in ("CLASS", "SYMMETRY"):
+        elif words[0] in ("CLASS", "SYMMETRY"):
             macros[current][words[0].lower()] = [word for word in words[1:] if word != ";"]
+        elif block == "PORT" and pin and words[0] == "LAYER":
+            if len(words) < 3 or words[-1] != ";":
+                raise Broken("LEF %s line %d: cannot read LAYER of PIN %s in MACRO %s: %s" % (
+                    path, number, pin, current, raw.strip()))
+            layer = words[1]
+        elif block == "PORT" and pin and words[0] == "RECT":
+            numbers = words[3:-1] if len(words) > 2 and words[1] == "MASK" else words[1:-1]
+            try:
+                if words[-1] != ";" or len(numbers) != 4:
+                    raise ValueError
+                x0, y0, x1, y1 = (int(round(float(value) / DBU)) for value in numbers)
+            except ValueError:
+                raise Broken("LEF %s line %d: cannot read RECT of PIN %s in MACRO %s: %s" % (
+                    path, number, pin, current, raw.strip()))
+            if layer is None:
+                raise Broken("LEF %s line %d: RECT of PIN %s in MACRO %s comes before any LAYER" % (
+                    path, number, pin, current))
+            macros[current]["pins"][pin].append((layer, db.Box(x0, y0, x1, y1), number))
+        elif block == "PORT" and pin and words[0] == "POLYGON":
+            macros[current]["polygons"].setdefault(pin, number)
     if current:
         raise Broken("LEF %s: MACRO %s has no END" % (path, current))
     for name, macro in macros.items():
@@ -148,9 +190,132 @@ def compare_edge(layer, edge, left, right):
         layer, edge, intervals_text(left), intervals_text(right))
 
 
+def within(intervals, low, high):
+    return [(max(a, low), min(b, high)) for a, b in intervals if min(b, high) > max(a, low)]
+
+
+def outside(intervals, holes):
+    kept = list(intervals)
+    for hole_low, hole_high in holes:
+        cut = []
+        for low, high in kept:
+            if low < hole_low:
+                cut.append((low, min(high, hole_low)))
+            if high > hole_high:
+                cut.append((max(low, hole_high), high))
+        kept = cut
+    return kept
+
+
+def probe(line, direction, height):
+    return db.Box(line, 0, line + 1, height) if direction > 0 else db.Box(line - 1, 0, line, height)
+
+
+# Rail rectangles of a LEF macro that reach an abutment line, by layer, placed
+def rail_pieces(macro, trans, line):
+    pieces = {layer: [] for layer in RAIL_LAYERS}
+    for rail in RAILS:
+        for layer, box, _ in macro["pins"].get(rail, []):
+            placed = box.transformed(trans)
+            if layer in pieces and placed.left <= line <= placed.right:
+                pieces[layer].append((rail, placed.bottom, placed.top))
+    for layer in pieces:
+        pieces[layer].sort(key=lambda piece: (piece[1], piece[2], piece[0]))
+    return pieces
+
+
+# Least distance, under the spacing, from a rail end on the line to the cell's metal
+def clearance(metal, line, into, low, high, spacing):
+    reach = line + into * spacing
+    window = db.Box(min(line, reach), low - spacing, max(line, reach), high + spacing)
+    nearest = None
+    for polygon in (metal & db.Region(window)).each():
+        # A trapezoid's box is never farther than the trapezoid, so a slanted edge can only fail early
+        for piece in polygon.decompose_trapezoids():
+            box = piece.bbox()
+            across = max(box.left - line if into > 0 else line - box.right, 0)
+            along = max(low - box.top, box.bottom - high, 0)
+            distance = math.hypot(across, along)
+            if distance < spacing and (nearest is None or distance < nearest):
+                nearest = distance
+    return nearest
+
+
+def side_name(line, side, flip):
+    own = side if flip == "N" else {"left": "right", "right": "left"}[side]
+    text = "the cell's %s side x = %s um" % (side, um(line))
+    if own != side:
+        text += " (its own %s side, mirrored)" % own
+    return text
+
+
+# Judge an abutment of the cell. A rail piece of the neighbour that the cell's LEF
+# does not declare on that layer is freed: the neighbour's piece must end flush at
+# the line and the cell's own metal on that layer keep the spacing from it.
+def cell_edge(label, line, side, flip, spacing, height, neighbour, cell):
+    failures = []
+    freed = {}
+    into = 1 if side == "left" else -1
+    where = side_name(line, side, flip)
+    for layer in RAIL_LAYERS:
+        near = touching(neighbour["metal"][layer], probe(line, -into, height))
+        own = touching(cell["metal"][layer], probe(line, into, height))
+        holes = []
+        for rail, low, high in neighbour["pins"][layer]:
+            if any(other == rail and start < high and end > low for other, start, end in cell["pins"][layer]):
+                continue
+            holes.append((low, high))
+            freed.setdefault(layer, []).append((rail, low, high))
+            piece = "%s %s y %s-%s um, freed at %s" % (rail, layer, um(low), um(high), where)
+
+            # Check that the neighbour's rail ends flush at the line
+            reach = line + into * spacing
+            beyond = neighbour["metal"][layer] & db.Region(db.Box(min(line, reach), low, max(line, reach), high))
+            meets = within(near, low, high)
+            if meets != [(low, high)] or not beyond.is_empty():
+                failures.append("edge check: %s: %s's rail does not end flush at the line"
+                                " (it meets the line at %s and reaches %s um past it)" % (
+                                    piece, neighbour["name"], span_text(meets),
+                                    um(0 if beyond.is_empty() else beyond.bbox().width())))
+
+            # Keep the cell's own metal clear of the rail end
+            distance = clearance(cell["metal"][layer], line, into, low, high, spacing)
+            if distance is not None:
+                failures.append("edge check: %s: the cell's own %s lies %.3f um from the side, under Mn.f %s um" % (
+                    piece, layer, distance * DBU, um(spacing)))
+
+        # Compare the rest of the line as between kit cells
+        left, right = (near, own) if side == "left" else (own, near)
+        message = compare_edge(layer, label, outside(left, holes), outside(right, holes))
+        if message:
+            failures.append(message)
+
+        # Find every rail piece of the cell's LEF in its drawing
+        for rail, low, high in cell["pins"][layer]:
+            drawn = within(own, low, high)
+            if drawn != [(low, high)]:
+                failures.append("edge check: %s %s y %s-%s um of the cell's LEF is missing from the drawing at %s,"
+                                " which has %s of it" % (rail, layer, um(low), um(high), where, span_text(drawn)))
+
+    carried = sorted({piece[0] for layer in RAIL_LAYERS for piece in neighbour["pins"][layer]}, key=RAILS.index)
+    for rail in carried:
+        if not any(piece[0] == rail for layer in RAIL_LAYERS for piece in cell["pins"][layer]):
+            failures.append("edge check: the cell's LEF declares %s on no layer at %s" % (rail, where))
+    return failures, freed
+
+
+def freed_text(line, freed):
+    parts = []
+    for layer in RAIL_LAYERS:
+        for rail, low, high in freed.get(layer, []):
+            parts.append("%s %s %s-%s" % (rail, layer, um(low), um(high)))
+    return "freed at x = %s um: %s" % (um(line), ", ".join(parts) if parts else "none")
+
+
 # Build the segment and check its abutments
 def assemble(args):
     table = layer_table()
+    spacing = length(args.spacing, "--spacing")
     kit_names = [args.pads[0], args.filler, args.filler, args.pads[1]]
 
     # Find the kit cells
@@ -178,6 +343,11 @@ def assemble(args):
         raise Broken("%s: LEF height %s um differs from the kit's %s um" % (name, um(lef_height), um(height)))
     if args.flip == "FN" and "Y" not in lef[name].get("symmetry", []):
         raise Broken("%s: LEF SYMMETRY %s does not allow FN" % (name, " ".join(lef[name].get("symmetry", []))))
+    for macros, macro, source in ((lef, name, args.lef), (kit_lef, args.filler, args.kit_lef)):
+        for rail in RAILS:
+            if rail in macros[macro]["polygons"]:
+                raise Broken("LEF %s line %d: PIN %s of MACRO %s has a POLYGON, which the edge check cannot read" % (
+                    source, macros[macro]["polygons"][rail], rail, macro))
 
     # Check that the drawing fits the LEF outline
     extent = layout.cell(name).bbox()
@@ -224,26 +394,45 @@ def assemble(args):
     # Compare the rails at each abutment line
     failures = []
     edges = []
+    notes = []
     for left, right in zip(instances, instances[1:]):
         line = right["x"]
         label = "x = %s um (%s | %s)" % (um(line), left["cell"], right["cell"])
         entry = {"x": line, "left": left["role"], "right": right["role"], "layers": {}}
+        metal = {}
+        for instance in (left, right):
+            trans = db.Trans.from_s(instance["trans"])
+            index = kit.cell(instance["cell"]).cell_index()
+            metal[instance["role"]] = {layer: shapes_of(kit, index, tuple(table[layer]), trans) for layer in RAIL_LAYERS}
         for layer in RAIL_LAYERS:
-            key = tuple(table[layer])
-            left_shapes = shapes_of(kit, kit.cell(left["cell"]).cell_index(), key, db.Trans.from_s(left["trans"]))
-            right_shapes = shapes_of(kit, kit.cell(right["cell"]).cell_index(), key, db.Trans.from_s(right["trans"]))
-            from_left = touching(left_shapes, db.Box(line - 1, 0, line, height))
-            from_right = touching(right_shapes, db.Box(line, 0, line + 1, height))
+            from_left = touching(metal[left["role"]][layer], probe(line, -1, height))
+            from_right = touching(metal[right["role"]][layer], probe(line, 1, height))
             entry["layers"][layer] = {"left": from_left, "right": from_right}
-            message = compare_edge(layer, label, from_left, from_right)
-            if message:
-                failures.append(message)
+        if "cell" in (left["role"], right["role"]):
+            side = "left" if right["role"] == "cell" else "right"
+            sides = {}
+            for instance in (left, right):
+                macro = lef[name] if instance["role"] == "cell" else kit_lef[instance["cell"]]
+                pieces = rail_pieces(macro, db.Trans.from_s(instance["trans"]), line)
+                sides[instance["role"]] = {"name": instance["cell"], "metal": metal[instance["role"]], "pins": pieces}
+            other = left["role"] if side == "left" else right["role"]
+            found, freed = cell_edge(label, line, side, args.flip, spacing, height, sides[other], sides["cell"])
+            failures.extend(found)
+            entry["freed"] = {layer: [list(piece) for piece in pieces] for layer, pieces in freed.items()}
+            notes.append(freed_text(line, freed))
+        else:
+            for layer in RAIL_LAYERS:
+                message = compare_edge(layer, label, entry["layers"][layer]["left"], entry["layers"][layer]["right"])
+                if message:
+                    failures.append(message)
         edges.append(entry)
 
     write_json({"top": TOP, "cell": name, "flip": args.flip, "gds": args.gds, "lef": args.lef,
                 "kit_gds": args.kit_gds, "kit_lef": args.kit_lef, "width": x, "height": height,
                 "instances": instances, "edges": edges, "edge_failures": failures},
                os.path.join(args.out, "segment.json"))
+    for note in notes:
+        print("segment: " + note, flush=True)
     for message in failures:
         print("segment: " + message, flush=True)
     print("segment: %d abutments, %d rail layers, %d mismatches -> %s" % (
@@ -260,6 +449,64 @@ def parse_intervals(text):
         except ValueError:
             raise Broken("cannot read interval %r (want LOW:HIGH in um)" % word)
     return intervals
+
+
+def length(text, what):
+    try:
+        value = int(round(float(text) / DBU))
+    except ValueError:
+        raise Broken("cannot read %s %r (want a length in um)" % (what, text))
+    if value <= 0:
+        raise Broken("%s %s is not a positive length" % (what, text))
+    return value
+
+
+def parse_pieces(text):
+    pieces = {layer: [] for layer in RAIL_LAYERS}
+    for word in text.split():
+        parts = word.split(":")
+        try:
+            rail, layer, low, high = parts
+            if rail not in RAILS or layer not in RAIL_LAYERS:
+                raise ValueError
+            pieces[layer].append((rail, int(round(float(low) / DBU)), int(round(float(high) / DBU))))
+        except ValueError:
+            raise Broken("cannot read rail piece %r (want RAIL:LAYER:LOW:HIGH in um, a rail of %s on one of %s)" % (
+                word, " ".join(RAILS), " ".join(RAIL_LAYERS)))
+    for layer in pieces:
+        pieces[layer].sort(key=lambda piece: (piece[1], piece[2], piece[0]))
+    return pieces
+
+
+def parse_metal(text):
+    metal = {layer: db.Region() for layer in RAIL_LAYERS}
+    for word in text.split():
+        parts = word.split(":")
+        try:
+            layer = parts[0]
+            x0, y0, x1, y1 = (int(round(float(value) / DBU)) for value in parts[1:])
+            if layer not in RAIL_LAYERS:
+                raise ValueError
+        except ValueError:
+            raise Broken("cannot read metal box %r (want LAYER:X0:Y0:X1:Y1 in um on one of %s)" % (
+                word, " ".join(RAIL_LAYERS)))
+        metal[layer].insert(db.Box(x0, y0, x1, y1))
+    return metal
+
+
+# One abutment of the cell from rail pieces and boxes given in um
+def edge(args):
+    line = int(round(args.line / DBU))
+    spacing = length(args.spacing, "--spacing")
+    height = length(args.height, "--height")
+    neighbour = {"name": "the neighbour", "pins": parse_pieces(args.neighbour_pins), "metal": parse_metal(args.neighbour_metal)}
+    cell = {"name": "the cell", "pins": parse_pieces(args.cell_pins), "metal": parse_metal(args.cell_metal)}
+    label = "x = %s um" % um(line)
+    failures, freed = cell_edge(label, line, args.side, args.flip, spacing, height, neighbour, cell)
+    print("segment: " + freed_text(line, freed))
+    for message in failures:
+        print("segment: " + message)
+    return FAILED if failures else PASSED
 
 
 def compare(args):
@@ -452,7 +699,19 @@ def main(argv):
     command.add_argument("--kit-lef", required=True)
     command.add_argument("--pads", required=True, nargs=2)
     command.add_argument("--filler", required=True)
+    command.add_argument("--spacing", required=True, help="wide-metal spacing Mn.f, um")
     command.add_argument("--out", required=True)
+
+    command = commands.add_parser("edge")
+    command.add_argument("--line", required=True, type=float)
+    command.add_argument("--side", required=True, choices=["left", "right"], help="the cell's side on the line")
+    command.add_argument("--flip", default="N", choices=["N", "FN"])
+    command.add_argument("--spacing", required=True)
+    command.add_argument("--height", default="180")
+    command.add_argument("--neighbour-pins", default="")
+    command.add_argument("--cell-pins", default="")
+    command.add_argument("--neighbour-metal", default="")
+    command.add_argument("--cell-metal", default="")
 
     command = commands.add_parser("compare")
     command.add_argument("--layer", required=True)
@@ -473,7 +732,7 @@ def main(argv):
     command.add_argument("--json", required=True)
 
     args = parser.parse_args(argv[1:])
-    action = {"assemble": assemble, "compare": compare, "strip": strip,
+    action = {"assemble": assemble, "edge": edge, "compare": compare, "strip": strip,
               "drc-report": drc_report, "place": place}[args.command]
     try:
         return action(args)

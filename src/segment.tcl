@@ -11,6 +11,7 @@ namespace eval ::qg::segment {
     variable flips {N FN}
     variable rails {vdd vss iovdd iovss}
     variable roles {pad_left filler_left cell filler_right pad_right}
+    variable rules [file join $root build rules.tcl]
 
     # Time-outs in seconds, far above the runs on a 2-core machine
     variable timeouts {assemble 300 drc 2400 magic 1200 strip 600 place 600}
@@ -21,14 +22,15 @@ namespace eval ::qg::segment {
         cap resist port killnode subcap distance abstract}
 
     variable usage {usage: tclsh src/segment.tcl [-jobs N] [-run FOLDER] [-flips {N FN}]
-                           [-pads {LEFT RIGHT}] CELL|CELL.gds ...
+                           [-pads {LEFT RIGHT}] [-rules FILE] CELL|CELL.gds ...
 
   CELL          checks build/gds/CELL.gds with build/lef/CELL.lef
   CELL.gds      checks that GDS with the LEF of the same name beside it
   -jobs N       segments run at once, at most nproc (default: nproc)
   -run FOLDER   run folders go to FOLDER/CELL.FLIP (default: build/segment)
   -flips LIST   flips to check (default: N FN)
-  -pads LIST    the kit's pads left and right (default: sg13g2_IOPadVdd sg13g2_IOPadVss)}
+  -pads LIST    the kit's pads left and right (default: sg13g2_IOPadVdd sg13g2_IOPadVss)
+  -rules FILE   rule table that gives Mn_f (default: build/rules.tcl)}
 }
 
 proc ::qg::segment::python {} {
@@ -43,6 +45,23 @@ proc ::qg::segment::kit {args} {
         error "PDK_ROOT is not set"
     }
     return [file join $::env(PDK_ROOT) ihp-sg13g2 {*}$args]
+}
+
+# Wide-metal spacing Mn.f from the project's rule table
+proc ::qg::segment::spacing {} {
+    variable root
+    variable rules
+
+    # Source the rule table's procs only once, because sourcing them again empties a table already loaded
+    if {![llength [info commands ::qg::rules::load]]} {
+        source [file join $root src rules.tcl]
+    }
+    qg::rules::load $rules
+    set value [qg::rule Mn_f]
+    if {![string is double -strict $value] || $value <= 0} {
+        error "rule Mn_f of $rules is '$value', not a length in um"
+    }
+    return $value
 }
 
 # Run a program under a time-out and return its exit code and output
@@ -370,9 +389,14 @@ proc ::qg::segment::steps {tag folder gds lef flip pads notesName} {
     # Assemble the segment and compare the rails at each abutment
     say $tag "assembling [join $pads { | }] around the cell"
     set start [clock milliseconds]
+    if {[catch {spacing} spacing]} {
+        lappend steps [list assemble fail [elapsed $start] [list "no wide-metal spacing: $spacing"]]
+        return $steps
+    }
+    lappend notes "wide-metal spacing Mn.f: $spacing um"
     lassign [call assemble $folder $python $tool assemble --gds $gds --lef $lef --flip $flip \
         --kit-gds [kit libs.ref sg13g2_io gds sg13g2_io.gds] --kit-lef [kit libs.ref sg13g2_io lef sg13g2_io.lef] \
-        --pads {*}$pads --filler $filler --out $folder] code output
+        --pads {*}$pads --filler $filler --spacing $spacing --out $folder] code output
     if {$code ni {0 1} || ![file isfile $segment] || ![file isfile $layout]} {
         set message [regsub -all -line {^segment: } [string trim $output] ""]
         lappend steps [list assemble fail [elapsed $start] [list "the segment was not built: $message"]]
@@ -382,18 +406,23 @@ proc ::qg::segment::steps {tag folder gds lef flip pads notesName} {
     foreach line [lines $output "segment: pad_left*"] {
         lappend notes "placed: [string range $line 9 end]"
     }
+    foreach line [lines $output "segment: freed at*"] {
+        lappend notes [string range $line 9 end]
+    }
     set failures [lmap line [lines $output "segment: edge check:*"] {string range $line 9 end}]
     if {$code == 1 && ![llength $failures]} {
         lappend failures "the edge check failed without naming an edge"
     }
     lappend steps [list edges [expr {$code == 0 && ![llength $failures] ? "pass" : "fail"}] - $failures]
 
-    # Run the kit's DRC deck without its density rules
+    # Run the kit's DRC deck without its density rules. run_drc.py gives every deck
+    # the thread count of --density_thr, nproc by default, so one thread is asked
+    # for to keep a segment on one core, as -jobs counts them.
     say $tag "kit DRC without density"
     set drc [file join $folder drc]
     set start [clock milliseconds]
     lassign [call drc $folder $python [kit libs.tech klayout tech drc run_drc.py] \
-        --path $segment --topcell segment --run_dir $drc --no_density] code output
+        --path $segment --topcell segment --run_dir $drc --no_density --density_thr 1] code output
     set seconds [elapsed $start]
     set handle [open [file join $folder drc.log] w]
     puts -nonewline $handle $output
@@ -523,13 +552,14 @@ proc ::qg::segment::write_report {path cell flip gds lef pads steps notes passed
 # Run segments as child processes, at most jobs at once
 proc ::qg::segment::pool {jobs runs pads queue} {
     variable script
+    variable rules
     variable running 0
     variable results {}
     while {[llength $queue] || $running} {
         while {[llength $queue] && $running < $jobs} {
             set queue [lassign $queue item]
             lassign $item spec flip
-            set command [list [info nameofexecutable] $script -jobs 1 -run $runs -flips $flip -pads $pads $spec]
+            set command [list [info nameofexecutable] $script -jobs 1 -run $runs -flips $flip -pads $pads -rules $rules $spec]
             set channel [open "|$command 2>@1" r]
             fconfigure $channel -blocking 0 -buffering line
             fileevent $channel readable [list ::qg::segment::relay $channel $item]
@@ -557,6 +587,7 @@ proc ::qg::segment::relay {channel item} {
 
 proc ::qg::segment::main {argv} {
     variable usage
+    variable rules
     variable pads
     variable flips
     variable root
@@ -568,7 +599,7 @@ proc ::qg::segment::main {argv} {
     while {[llength $argv]} {
         set argv [lassign $argv word]
         switch -glob -- $word {
-            -jobs - -run - -flips - -pads {
+            -jobs - -run - -flips - -pads - -rules {
                 if {![llength $argv]} {
                     error "$word needs a value\n$usage"
                 }
@@ -583,6 +614,7 @@ proc ::qg::segment::main {argv} {
                     -run { set runs [file normalize $value] }
                     -flips { set chosen_flips $value }
                     -pads { set chosen_pads $value }
+                    -rules { set rules [file normalize $value] }
                 }
             }
             -h - -help - --help {

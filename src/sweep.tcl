@@ -74,16 +74,21 @@ proc qg::sweep::shape {path cell} {
     set reverse 0
     set sizes {}
     set emitters {}
+    # the reverse diodes are the schematic writer's one device, the string's sizes are the shape's
+    set reverseModel [string tolower [dict get $::qg::schematic::reverse_device model]]
     foreach device $devices {
-        if {[dict get $device base] eq "vss" && [dict get $device collector] eq "vdd"} {
-            incr reverse
-        } else {
-            dict lappend forward [dict get $device base] [dict get $device name]
-        }
         if {![dict exists $device parameters nx]} {
             error "quellgen sweep: $path: device [dict get $device name] has no Nx"
         }
-        lappend sizes [dict get $device parameters nx]
+        if {[dict get $device base] eq "vss" && [dict get $device collector] eq "vdd"} {
+            if {[string tolower [dict get $device model]] ne $reverseModel} {
+                error "quellgen sweep: $path: reverse diode [dict get $device name] is a [dict get $device model], not the $reverseModel that the schematic writer draws"
+            }
+            incr reverse
+        } else {
+            dict lappend forward [dict get $device base] [dict get $device name]
+            lappend sizes [dict get $device parameters nx]
+        }
         lappend emitters [expr {[dict get $device emitter] eq [dict get $device base] ? "tied" : "floating"}]
     }
     if {![dict size $forward]} {

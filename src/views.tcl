@@ -3,7 +3,8 @@ source [file join [file dirname [file normalize [info script]]] files.tcl]
 namespace eval qg::views {}
 
 proc qg::views::lef_layer {layer} {
-    set names {metal1 Metal1 metal2 Metal2 metal3 Metal3 metal4 Metal4 metal5 Metal5 metal6 TopMetal1 metal7 TopMetal2 via1 Via1 via2 Via2}
+    set names {metal1 Metal1 metal2 Metal2 metal3 Metal3 metal4 Metal4 metal5 Metal5 metal6 TopMetal1 metal7 TopMetal2
+        via1 Via1 via2 Via2 via3 Via3}
     if {![dict exists $names $layer]} {
         error "quellgen views: no LEF name for layer $layer"
     }
@@ -43,8 +44,12 @@ proc qg::views::lef {cell plan frame} {
             error "quellgen views: $cell has no shape labelled $net"
         }
 
-        # every rail range of the frame must come out as a port
+        # every rail range of the frame must come out as a port, but where the cell frees the layer
+        set freed [expr {[dict exists $plan freed] && $net in {iovdd iovss} ? [dict get $plan freed] : {}}]
         dict for {layer ranges} [dict get $frame rails $net] {
+            if {$layer in $freed} {
+                continue
+            }
             foreach range $ranges {
                 lassign $range y0 y1
                 if {[list $layer [number $y0] [number $y1]] ni $found} {
@@ -64,7 +69,7 @@ proc qg::views::lef {cell plan frame} {
         }
     }
     lappend lines "  OBS"
-    foreach layer {Metal1 Via1 Metal2 Via2} {
+    foreach layer {Metal1 Via1 Metal2 Via2 Metal3 Via3 Metal4} {
         if {[dict exists $layers $layer]} {
             lappend lines "    LAYER $layer ;" "      RECT 0.000 0.000 [number $width] [number $height] ;"
         }

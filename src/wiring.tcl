@@ -3,13 +3,20 @@ source [file join [file dirname [file normalize [info script]]] files.tcl]
 namespace eval qg::wiring {
     # signoff's res corners and the variants of the kit's Magic extraction rules that hold them
     variable variants {typ () wcs (hrhc) bcs (lrhc)}
-    variable layers {metal1 metal2 via1 via2}
+    variable layers {metal1 metal2 metal3 metal4 via1 via2 via3}
+    variable freed_names {Metal3 metal3 Metal4 metal4}
 }
 
-# Sheet (ohm/sq) and cut (ohm) resistances of each res corner, with file and line
-proc qg::wiring::read_kit {path} {
+# Sheet (ohm/sq) and cut (ohm) resistances of each res corner, with file and line; wanted names the
+# layers to read, by default those of the string's wiring
+proc qg::wiring::read_kit {path {wanted {}}} {
     variable variants
     variable layers
+    if {[llength $wanted]} {
+        set layers_read $wanted
+    } else {
+        set layers_read $layers
+    }
     if {![file readable $path]} {
         error "quellgen wiring: the kit's extraction rules $path are missing"
     }
@@ -43,7 +50,7 @@ proc qg::wiring::read_kit {path} {
                 continue
             }
         }
-        if {$layer ni $layers || ![llength $current]} {
+        if {$layer ni $layers_read || ![llength $current]} {
             continue
         }
         set milliohm [lindex $words 2]
@@ -55,7 +62,7 @@ proc qg::wiring::read_kit {path} {
         }
     }
     dict for {corner name} $variants {
-        foreach layer $layers {
+        foreach layer $layers_read {
             if {![dict exists $values $corner $layer]} {
                 error "quellgen wiring: $path gives no $layer resistance for the $name variant ($corner corner)"
             }
@@ -90,12 +97,50 @@ proc qg::wiring::via_cuts {layer rect} {
     return [cut_count $rect [qg::rule Vn_a] [qg::rule Vn_b] [qg::rule Vn_b1] [qg::rule Vn_c]]
 }
 
+# A strap of one or more layers of equal shape in parallel, counted at share of its end-to-end resistance
 proc qg::wiring::strap {name path layer length width share note} {
     if {$length <= 0 || $width <= 0} {
         error "quellgen wiring: strap '$name' is $length by $width um"
     }
     return [dict create name $name path $path kind strap layer $layer length $length width $width \
         squares [expr {double($length) / $width}] share $share note $note]
+}
+
+# Straps of one net along a block from bottom to top that feed or collect its devices evenly, with
+# the current entering or leaving at y feed. Each segment {y0 y1 width layers} gives the straps' total
+# width and the layers that carry them there. A segment is counted at the integral of its resistance
+# per length times the square of the share of the block's current that passes each point, which is
+# one third of the end-to-end resistance for an even strap fed at one end.
+proc qg::wiring::distributed {name path segments bottom top feed note} {
+    if {$top <= $bottom || $feed < $bottom || $feed > $top} {
+        error "quellgen wiring: straps '$name' span $bottom to $top um with the feed at $feed um"
+    }
+    if {![llength $segments]} {
+        error "quellgen wiring: straps '$name' have no segment"
+    }
+    foreach segment $segments {
+        lassign $segment y0 y1 width layers
+        if {$y1 <= $y0 || $y0 < $bottom - 1e-6 || $y1 > $top + 1e-6 || $width <= 0 || ![llength $layers]} {
+            error "quellgen wiring: straps '$name' have a segment $y0 to $y1 um, $width um wide on '$layers'"
+        }
+    }
+    return [dict create name $name path $path kind distributed segments $segments bottom $bottom top $top \
+        feed $feed share 1.0 note $note]
+}
+
+# Integral over y0 to y1 of the squared share of the block current passing y
+proc qg::wiring::passing {y0 y1 bottom top feed} {
+    set length [expr {double($top - $bottom)}]
+    set total 0.0
+    # below the feed the current serves the devices under y, above it those over y
+    foreach {low high origin} [list $y0 [expr {min($y1, $feed)}] $bottom [expr {max($y0, $feed)}] $y1 $top] {
+        if {$high > $low} {
+            set a [expr {abs($low - $origin)}]
+            set b [expr {abs($high - $origin)}]
+            set total [expr {$total + abs($b ** 3 - $a ** 3) / (3.0 * $length ** 2)}]
+        }
+    }
+    return $total
 }
 
 proc qg::wiring::stack {name path layer cuts share note} {
@@ -105,16 +150,40 @@ proc qg::wiring::stack {name path layer cuts share note} {
     return [dict create name $name path $path kind stack layer $layer cuts $cuts share $share note $note]
 }
 
-# Resistance of one element at one corner
-proc qg::wiring::resistance {element kit corner} {
-    set layer [dict get $element layer]
+proc qg::wiring::unit {kit corner layer} {
     if {![dict exists $kit $corner $layer]} {
         error "quellgen wiring: no $layer resistance at the $corner corner"
     }
-    set unit [dict get $kit $corner $layer value]
+    return [dict get $kit $corner $layer value]
+}
+
+# Sheet resistance of layers of equal shape in parallel
+proc qg::wiring::parallel_sheet {kit corner layers} {
+    set conductance 0.0
+    foreach layer $layers {
+        set conductance [expr {$conductance + 1.0 / [unit $kit $corner $layer]}]
+    }
+    return [expr {1.0 / $conductance}]
+}
+
+# Resistance of one element at one corner
+proc qg::wiring::resistance {element kit corner} {
+    if {[dict get $element kind] eq "distributed"} {
+        set value 0.0
+        foreach segment [dict get $element segments] {
+            lassign $segment y0 y1 width layers
+            set perLength [expr {[parallel_sheet $kit $corner $layers] / $width}]
+            set value [expr {$value + $perLength * [passing $y0 $y1 [dict get $element bottom] \
+                [dict get $element top] [dict get $element feed]]}]
+        }
+        return $value
+    }
+    set layer [dict get $element layer]
     if {[dict get $element kind] eq "strap"} {
+        set unit [parallel_sheet $kit $corner $layer]
         set value [expr {$unit * [dict get $element squares]}]
     } else {
+        set unit [unit $kit $corner $layer]
         set cuts [dict get $element cuts]
         if {$cuts < 1} {
             error "quellgen wiring: via stack '[dict get $element name]' has no cuts"
@@ -196,74 +265,185 @@ proc qg::wiring::strap_width {geometry frame members net} {
     return $width
 }
 
-# Elements of the folded string, from vdd through every stage to vss and back through the reverse diodes.
-# A strap that spreads its current evenly along its length counts half its end-to-end resistance.
+# Spans of one net's straps over a block on each layer: Metal2 the whole block, each freed layer
+# where it keeps clear of the other nets' rails, as qg::floorplan::copy_up draws it
+proc qg::wiring::layer_spans {frame net bottom top freed} {
+    variable freed_names
+    set spans [dict create metal2 [list [list $bottom $top]]]
+    set shortest [expr {4 * [qg::rule Mn_a]}]
+    foreach layer $freed {
+        set pieces {}
+        foreach piece [qg::floorplan::clear_of_rails $frame $net $layer [list 0 $bottom 1 $top] $freed] {
+            lassign $piece - y0 - y1
+            if {$y1 - $y0 >= $shortest} {
+                lappend pieces [list $y0 $y1]
+            }
+        }
+        dict set spans [dict get $freed_names $layer] $pieces
+    }
+    return $spans
+}
+
+# Segments {y0 y1 width layers} between every edge of the spans within low to high
+proc qg::wiring::segments {spans width low high} {
+    set edges [list $low $high]
+    dict for {layer pieces} $spans {
+        foreach piece $pieces {
+            foreach y $piece {
+                if {$y > $low && $y < $high} {
+                    lappend edges $y
+                }
+            }
+        }
+    }
+    set edges [lsort -real -unique $edges]
+    set result {}
+    foreach y0 [lrange $edges 0 end-1] y1 [lrange $edges 1 end] {
+        set middle [expr {($y0 + $y1) / 2.0}]
+        set layers {}
+        dict for {layer pieces} $spans {
+            foreach piece $pieces {
+                if {$middle > [lindex $piece 0] && $middle < [lindex $piece 1]} {
+                    lappend layers $layer
+                }
+            }
+        }
+        if {![llength $layers]} {
+            error "quellgen wiring: no strap layer covers $y0 to $y1 um"
+        }
+        lappend result [list $y0 $y1 $width $layers]
+    }
+    return $result
+}
+
+# Straps of one net over a block, fed or collected at end (top or bottom). Where a freed layer runs
+# into the net's own rail inside the block, the rail is the end: if every layer between Metal2 and
+# it reaches the rail too, the straps stop at the rail's edge; otherwise the current enters at the
+# top of those layers and a link on the rail's layer from its edge is counted whole.
+proc qg::wiring::block_straps {frame name net bottom top end width freed} {
+    variable freed_names
+    set spans [layer_spans $frame $net $bottom $top $freed]
+    set feed [expr {$end eq "top" ? $top : $bottom}]
+    set high $top
+    set link {}
+    set joined ""
+    foreach layer $freed {
+        if {![dict exists $frame rails $net $layer]} {
+            continue
+        }
+        foreach range [dict get $frame rails $net $layer] {
+            lassign $range r0 r1
+            if {$r0 <= $bottom || $r0 >= $top} {
+                continue
+            }
+            if {$end ne "top"} {
+                error "quellgen wiring: $name meet their rail at $r0 um, away from the end they are fed at"
+            }
+            set joined $layer
+            set below {}
+            foreach lower $freed {
+                if {$lower eq $layer} {
+                    break
+                }
+                lappend below [dict get $freed_names $lower]
+            }
+            set reach $r0
+            foreach lower $below {
+                set top_of [tcl::mathfunc::max {*}[lmap piece [dict get $spans $lower] {lindex $piece 1}]]
+                set reach [expr {min($reach, $top_of)}]
+            }
+            if {$reach >= $r0 - 1e-6} {
+                set high $r0
+            } else {
+                set feed $reach
+                set link [strap "$name, [dict get $freed_names $layer] from the rail" forward \
+                    [dict get $freed_names $layer] [expr {$r0 - $reach}] $width 1.0 \
+                    "from the rail's edge at $r0 um down to the top of the stitched layers, the whole current"]
+            }
+        }
+    }
+    set note [expr {$joined eq "" ? "fed at the block's $end" : "joined to the $net rail on $joined"}]
+    set element [distributed $name forward [segments $spans $width $bottom $high] $bottom $top $feed \
+        "$note, current taken off evenly, each point counted at the square of the share passing it"]
+    return [list $element $link $joined]
+}
+
+# Stitching cuts of one net's straps over a set of devices, each array counted at the square of the
+# share of the current that crosses it, as the crossing spreads evenly along the straps
+proc qg::wiring::stitching {geometry frame members net name joined freed} {
+    variable freed_names
+    set elements {}
+    set layers [concat metal2 [lmap layer $freed {dict get $freed_names $layer}]]
+    foreach via {via2 via3} lower [lrange $layers 0 end-1] upper [lrange $layers 1 end] {
+        if {$upper eq ""} {
+            break
+        }
+        set cuts 0
+        foreach device $members {
+            foreach rect [device_rects $geometry $device $frame $via $net] {
+                incr cuts [via_cuts $via $rect]
+            }
+        }
+        # the current crosses a cut level whole where it enters or leaves on a freed layer alone,
+        # and otherwise in the share of the layers above, all of equal width
+        set above [expr {[llength $layers] - [lsearch $layers $upper]}]
+        if {$joined ne "" && [lsearch $layers [dict get $freed_names $joined]] >= [lsearch $layers $upper]} {
+            set crossing 1.0
+        } else {
+            set crossing [expr {double($above) / [llength $layers]}]
+        }
+        lappend elements [stack "$name $via stitching" forward $via $cuts [expr {$crossing ** 2}] \
+            [format "%s to %s, %.2f of the current crosses, counted at its square" $lower $upper $crossing]]
+    }
+    return $elements
+}
+
+# Elements of the folded string, from vdd through every stage to vss and back through the reverse diodes
 proc qg::wiring::string_elements {plan geometry frame} {
     set elements {}
     set blocks [dict get $plan blocks]
     set placed [dict get $plan devices]
-    set reverse [lmap device $placed {expr {[dict exists $device reverse] ? $device : [continue]}}]
-    set leftRow [lmap device $reverse {expr {[dict get $device block half] eq "left" ? $device : [continue]}}]
+    set freed [expr {[dict exists $plan freed] ? [dict get $plan freed] : {}}]
     lassign [qg::floorplan::device_size $geometry] deviceLength thickness
+    set upper [concat metal2 [lmap layer $freed {dict get $::qg::wiring::freed_names $layer}]]
 
     foreach block $blocks {
         set stage [dict get $block stage]
-        set anode [dict get $block anode]
-        set cathode [dict get $block cathode]
         set members [lmap device $placed {
             expr {![dict exists $device reverse] && [dict get $device block stage] == $stage ? $device : [continue]}
         }]
         set first [lmap device $members {expr {[dict get $device top_end] eq "block" ? $device : [continue]}}]
-        set length [expr {[dict get $block top] - [dict get $block bottom]}]
+        set entry [dict get $block entry]
+        set exit [expr {$entry eq "top" ? "bottom" : "top"}]
 
-        # straps: one a column, the full height of the block
-        foreach {side net} [list anode $anode cathode $cathode] {
-            lappend elements [strap "stage $stage $side straps" forward metal2 $length \
-                [strap_width $geometry $frame $first $net] 0.5 "[llength $members] devices, current spread along the straps"]
+        # straps: the anode fed at the block's entry, the cathode collected at its other end
+        foreach {side net end} [list anode [dict get $block anode] $entry cathode [dict get $block cathode] $exit] {
+            set name "stage $stage $side straps"
+            lassign [block_straps $frame $name $net [dict get $block bottom] [dict get $block top] $end \
+                [strap_width $geometry $frame $first $net] $freed] straps link joined
+            lappend elements $straps
+            if {[llength $link]} {
+                lappend elements $link
+            }
+            if {[llength $freed]} {
+                lappend elements {*}[stitching $geometry $frame $members $net "stage $stage $side" $joined $freed]
+            }
         }
         lassign [device_cuts $geometry $frame $members] anodeCuts cathodeCuts
         lappend elements [stack "stage $stage anode Via1" forward via1 $anodeCuts 1.0 "emitter or base cuts of [llength $members] devices"]
         lappend elements [stack "stage $stage cathode Via1" forward via1 $cathodeCuts 1.0 "collector cuts of [llength $members] devices"]
-
-        # the last stage reaches vss's Metal3 over its own top row
-        if {$cathode eq "vss"} {
-            lappend elements [stack "stage $stage Via2 to vss" forward via2 [rail_cuts $geometry $frame $members vss] 1.0 \
-                "Metal3 window of vss"]
-        }
     }
-
-    # stage 1 takes vdd down the left row's cathode straps from the middle of their Via2
-    if {![llength $leftRow]} {
-        error "quellgen wiring: no reverse diodes above the left half, so stage 1 has no way to vdd"
-    }
-    set low {}
-    set high {}
-    foreach device $leftRow {
-        foreach rect [device_rects $geometry $device $frame via2 vdd] {
-            lappend low [lindex $rect 1]
-            lappend high [lindex $rect 3]
-        }
-    }
-    if {![llength $low]} {
-        error "quellgen wiring: the left row of reverse diodes has no Via2 to vdd"
-    }
-    set middle [expr {([tcl::mathfunc::min {*}$low] + [tcl::mathfunc::max {*}$high]) / 2.0}]
-    set rowBottom [dict get [lindex $leftRow 0] block bottom]
-    lappend elements [strap "stage 1 feed, left row cathode straps" forward metal2 [expr {$middle - $rowBottom}] \
-        [strap_width $geometry $frame $leftRow vdd] 1.0 "from the middle of the Via2 down to stage 1"]
-    lappend elements [stack "stage 1 Via2 to vdd" forward via2 [rail_cuts $geometry $frame $leftRow vdd] 1.0 \
-        "Metal3 window of vdd over the left row"]
 
     # buses between the blocks of a half carry the stage current sideways by one column at most
     set columns [dict get $plan columns]
     set endMargin [qg::floorplan::end_margin $geometry]
     set busHeight [expr {2 * ($endMargin - [qg::rule Mn_e])}]
-    foreach upper $blocks {
-        foreach lower $blocks {
-            if {[dict get $upper half] eq [dict get $lower half] && abs([dict get $upper bottom] - [dict get $lower top]) < 1e-6} {
-                set node [expr {[dict get $upper entry] eq "top" ? [dict get $upper cathode] : [dict get $upper anode]}]
-                lappend elements [strap "bus $node" forward metal2 $thickness [expr {$busHeight * $columns}] 1.0 \
-                    "one column sideways, over $columns columns"]
+    foreach top $blocks {
+        foreach bottom $blocks {
+            if {[dict get $top half] eq [dict get $bottom half] && abs([dict get $top bottom] - [dict get $bottom top]) < 1e-6} {
+                set node [expr {[dict get $top entry] eq "top" ? [dict get $top cathode] : [dict get $top anode]}]
+                lappend elements [strap "bus $node" forward $upper $thickness [expr {$busHeight * $columns}] 1.0 \
+                    "one column sideways, over $columns columns, on [join $upper {, }] in parallel"]
             }
         }
     }
@@ -272,26 +452,76 @@ proc qg::wiring::string_elements {plan geometry frame} {
     lassign [dict get $plan left] halfBottom halfTop
     set plateTop [expr {$halfBottom + $endMargin - [qg::rule Mn_f]}]
     set turn [dict get [lindex $blocks [expr {[llength $blocks] / 2}]] anode]
-    lappend elements [strap "plate $turn, across" forward metal2 [expr {[dict get $plan right_x] - [dict get $plan left_x]}] \
-        [expr {$plateTop - [dict get $plan margin]}] 1.0 "centre of the left half to centre of the right half"]
+    lappend elements [strap "plate $turn, across" forward $upper [expr {[dict get $plan right_x] - [dict get $plan left_x]}] \
+        [expr {$plateTop - [dict get $plan margin]}] 1.0 "centre of the left half to centre of the right half, on [join $upper {, }] in parallel"]
 
-    # reverse diodes: straps along each device, vdd through Via2 above them, vss through their own Via2
-    # and through the last stage's, whose cathode straps the right row stands on
-    set lastStage [dict get [lindex $blocks end] stage]
-    set lastMembers [lmap device $placed {
-        expr {![dict exists $device reverse] && [dict get $device block stage] == $lastStage ? $device : [continue]}
-    }]
-    foreach {side net} {anode vss cathode vdd} {
-        lappend elements [strap "reverse $side straps" reverse metal2 $deviceLength \
-            [strap_width $geometry $frame $reverse $net] 0.5 "[llength $reverse] devices, current spread along the straps"]
+    lappend elements {*}[reverse_elements $plan]
+    return $elements
+}
+
+# Cuts of one layer and net among a plan's shapes at or above y
+proc qg::wiring::plan_cuts {plan layer net bottom} {
+    set cuts 0
+    foreach shape [dict get $plan shapes] {
+        lassign $shape shapeLayer shapeNet rect
+        if {$shapeLayer eq $layer && $shapeNet eq $net && [lindex $rect 1] >= $bottom - 1e-6} {
+            incr cuts [via_cuts $layer $rect]
+        }
     }
-    lassign [device_cuts $geometry $frame $reverse] anodeCuts cathodeCuts
-    lappend elements [stack "reverse anode Via1" reverse via1 $anodeCuts 1.0 "emitter or base cuts of [llength $reverse] devices"]
-    lappend elements [stack "reverse cathode Via1" reverse via1 $cathodeCuts 1.0 "collector cuts of [llength $reverse] devices"]
-    lappend elements [stack "reverse Via2 to vdd" reverse via2 [rail_cuts $geometry $frame $reverse vdd] 1.0 \
-        "Metal3 window of vdd over both rows"]
-    set vssCuts [expr {[rail_cuts $geometry $frame $reverse vss] + [rail_cuts $geometry $frame $lastMembers vss]}]
-    lappend elements [stack "reverse Via2 to vss" reverse via2 $vssCuts 1.0 "Metal3 window of vss, both rows and stage $lastStage"]
+    return $cuts
+}
+
+# Elements of the reverse row: Via2 from vss's Metal3 onto each device's vss plate, the plate up to
+# the base bar and along it, Via1 into the base bar, Via1 from the collector bar and Via2 from the vdd
+# strap into vdd's Metal3. The vdd strap hands its current to the cuts over the same length as it
+# takes it from the collector bar, so it carries little and is left out. The model puts three
+# quarters or more of an npn13G2V's current through its base at the pulse's current, so the PCell's
+# own emitter cuts are left out too, which overstates the anode's cuts a little.
+proc qg::wiring::reverse_elements {plan} {
+    set reverse [lmap device [dict get $plan devices] {expr {[dict exists $device reverse] ? $device : [continue]}}]
+    if {![llength $reverse]} {
+        error "quellgen wiring: the plan has no reverse diode"
+    }
+    set bottom [dict get [lindex $reverse 0] block bottom]
+    set count [llength $reverse]
+    set elements {}
+    lappend elements [stack "reverse Via2 from vss" reverse via2 [plan_cuts $plan via2 vss $bottom] 1.0 \
+        "Metal3 of vss onto the vss plates of $count devices"]
+
+    # the plates from the middle of their Via2 to the base bars, and along the bars
+    set width 0.0
+    set low {}
+    set high {}
+    foreach shape [dict get $plan shapes] {
+        lassign $shape layer net rect
+        if {$net ne "vss" || [lindex $rect 1] < $bottom - 1e-6} {
+            continue
+        }
+        if {$layer eq "metal2"} {
+            set width [expr {$width + [lindex $rect 2] - [lindex $rect 0]}]
+        } elseif {$layer eq "via2"} {
+            lappend low [lindex $rect 1]
+            lappend high [lindex $rect 3]
+        }
+    }
+    set cell [dict get [lindex $reverse 0] cell]
+    if {![info exists ::qg::device::geometry($cell)]} {
+        error "quellgen wiring: no geometry of $cell is loaded for the reverse row"
+    }
+    lassign [qg::floorplan::map [dict get [lindex $reverse 0] placement] [dict get $::qg::device::geometry($cell) base]] - y0 - y1
+    set feed [expr {([tcl::mathfunc::min {*}$low] + [tcl::mathfunc::max {*}$high]) / 2.0}]
+    if {$feed < $y0} {
+        lappend elements [strap "reverse vss plates to the base bars" reverse metal2 [expr {$y0 - $feed}] $width 1.0 \
+            "from the middle of the Via2 up to the base bars, the whole current"]
+    }
+    lappend elements [distributed "reverse vss plates along the base bars" reverse \
+        [list [list $y0 $y1 $width metal2]] $y0 $y1 $y0 "fed at the bars' lower end, current taken off evenly"]
+    lappend elements [stack "reverse anode Via1" reverse via1 [plan_cuts $plan via1 vss $bottom] 1.0 \
+        "base bar cuts of $count devices"]
+    lappend elements [stack "reverse cathode Via1" reverse via1 [plan_cuts $plan via1 vdd $bottom] 1.0 \
+        "collector bar cuts of $count devices"]
+    lappend elements [stack "reverse Via2 to vdd" reverse via2 [plan_cuts $plan via2 vdd $bottom] 1.0 \
+        "the vdd plate into Metal3 of vdd"]
     return $elements
 }
 
@@ -359,7 +589,7 @@ proc qg::wiring::write {cell elements kit path} {
     set lines [list "* $cell wiring resistance: generated by `quellgen build $cell` (src/wiring.tcl) from the drawn geometry, do not edit"]
     lappend lines "* sheet and cut resistances from the kit's Magic extraction rules"
     dict for {corner name} $variants {
-        foreach layer {metal1 metal2 via1 via2} {
+        foreach layer [dict keys [dict get $kit $corner]] {
             set entry [dict get $kit $corner $layer]
             set unit [expr {[string match via* $layer] ? "ohm a cut" : "ohm/sq"}]
             lappend lines "*   $corner $layer [dict get $entry value] $unit, [kit_path [dict get $entry file]] line [dict get $entry line]"
@@ -367,15 +597,8 @@ proc qg::wiring::write {cell elements kit path} {
     }
     lappend lines "* elements: path, geometry and resistance (ohm) at typ, wcs and bcs"
     foreach element $elements {
-        if {[dict get $element kind] eq "strap"} {
-            set shape [format "%s %.2f x %.2f um, %.3f sq" [dict get $element layer] [dict get $element length] \
-                [dict get $element width] [dict get $element squares]]
-        } else {
-            set shape "[dict get $element layer] [dict get $element cuts] cuts"
-        }
         set values [lmap corner [dict keys $variants] {format %.4f [resistance $element $kit $corner]}]
-        set share [expr {[dict get $element share] < 1 ? ", half counted" : ""}]
-        lappend lines "*   [dict get $element path]: [dict get $element name]: $shape$share ([dict get $element note]): [join $values {, }]"
+        lappend lines "*   [dict get $element path]: [dict get $element name]: [describe $element] ([dict get $element note]): [join $values {, }]"
     }
     foreach corner [dict keys $variants] {
         set totals [totals $elements $kit $corner]
@@ -387,6 +610,32 @@ proc qg::wiring::write {cell elements kit path} {
     file mkdir [file dirname $path]
     qg::write_file "[join $lines \n]\n" $path
     return [totals $elements $kit typ]
+}
+
+# Geometry of an element and how it is counted, in words
+proc qg::wiring::describe {element} {
+    switch -- [dict get $element kind] {
+        strap {
+            set text [format "%s %.2f x %.2f um, %.3f sq" [join [dict get $element layer] +] [dict get $element length] \
+                [dict get $element width] [dict get $element squares]]
+        }
+        stack {
+            set text "[dict get $element layer] [dict get $element cuts] cuts"
+        }
+        distributed {
+            set pieces [lmap segment [dict get $element segments] {
+                lassign $segment y0 y1 width layers
+                format "%s %.2f um wide from %.2f to %.2f um" [join $layers +] $width $y0 $y1
+            }]
+            return [format "%s, block %.2f to %.2f um, feed at %.2f um, integrated" [join $pieces "; "] \
+                [dict get $element bottom] [dict get $element top] [dict get $element feed]]
+        }
+    }
+    set share [dict get $element share]
+    if {abs($share - 1.0) < 1e-9} {
+        return "$text, counted whole"
+    }
+    return [format "%s, counted at %.3f" $text $share]
 }
 
 # A kit file's path from the kit's own folder

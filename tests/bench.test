@@ -154,6 +154,52 @@ test bench-5.4 {an unknown bench kind fails} -body {
     list $status [string match {*no bench kind ac*} $message]
 } -result {1 1}
 
+# transients run again at smaller or larger steps when ngspice stops them
+namespace eval ::bench_test {
+    variable fake [file join $scratch fake]
+    file mkdir $fake
+    file copy -force [case fake_ngspice] [file join $fake ngspice]
+}
+
+# Run a deck with the stand-in ngspice first on PATH, which converges at the given step or never, and
+# give its figures or its error
+proc ::bench_test::with_fake {step folder text} {
+    variable fake
+    set path $::env(PATH)
+    set ::env(PATH) "$fake:$path"
+    set ::env(QG_FAKE_STEP) $step
+    try {
+        catch {qg::spice::run [file join $bench_test::scratch $folder] $text {half_v}} result
+        return $result
+    } finally {
+        set ::env(PATH) $path
+        unset ::env(QG_FAKE_STEP)
+    }
+}
+
+test bench-7.1 {a deck's one transient is offered at each retry step, and decks without one or with a step of their own are not} -body {
+    bench_test::progress "retry steps"
+    set text [qg::read_file [bench_test::case stops.sp]]
+    list [lmap variant [qg::spice::step_variants $text] {lindex [regexp -inline -line {^tran .*$} $variant] 0}] \
+        [llength [qg::spice::step_variants [string map {"tran 0.1n 130n" op} $text]]] \
+        [llength [qg::spice::step_variants [string map {"tran 0.1n 130n" "tran 0.1n 130n 0 1n"} $text]]] \
+        [llength [qg::spice::step_variants [string map {"tran 0.1n 130n" "tran 0.1n 130n\ntran 1n 10n"} $text]]]
+} -result {{{tran 0.1n 130n 0 0.05n} {tran 0.1n 130n 0 0.2n} {tran 0.1n 130n 0 0.02n}} 0 0 0}
+
+test bench-7.2 {a transient stopped at its own step converges at the second retry step, and the stopped runs' logs stay} -body {
+    set result [bench_test::with_fake 0.2n second [qg::read_file [bench_test::case stops.sp]]]
+    list $result [lsort [glob -tails -directory [file join $bench_test::scratch second] run.stopped*.log]]
+} -result {{half_v 0.5} {run.stopped1.log run.stopped2.log}}
+
+test bench-7.3 {a transient that stops at every step fails with ngspice's words} -body {
+    bench_test::with_fake 1n never [qg::read_file [bench_test::case stops.sp]]
+} -match glob -result {*ngspice in *never: *Timestep too small*}
+
+test bench-7.4 {a deck without a transient is not run again} -body {
+    set text [string map {"tran 0.1n 130n" op} [qg::read_file [bench_test::case stops.sp]]]
+    list [bench_test::with_fake 0.05n op $text] [glob -nocomplain -directory [file join $bench_test::scratch op] run.stopped*.log]
+} -match glob -result {{*Timestep too small*} {}}
+
 # qg_vsslink decks
 test bench-6.1 {the link's decks have title lines and close with .end} -body {
     bench_test::progress "qg_vsslink decks"

@@ -166,7 +166,7 @@ test convergence-1.4 {the netlist of M=12 with three stages holds three stages o
         dict incr counts "[dict get $device base]>[dict get $device collector] e=[dict get $device emitter] nx=[dict get $device parameters nx]"
     }
     list [llength $devices] $counts
-} {38 {{vdd>n1 e=vdd nx=10} 12 {n1>n2 e=n1 nx=10} 12 {n2>vss e=n2 nx=10} 12 {vss>vdd e=vss nx=10} 2}}
+} {38 {{vdd>n1 e=vdd nx=10} 12 {n1>n2 e=n1 nx=10} 12 {n2>vss e=n2 nx=10} 12 {vss>vdd e=vss nx=8} 2}}
 
 test convergence-1.5 {the shape of a written netlist reads back, floating emitters and all} {
     set shape {stages 2 nx 4 reverse 5 emitter floating}

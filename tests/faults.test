@@ -70,8 +70,8 @@ proc ::faults_test::cells {path} {
     return $names
 }
 
-# Group a cell's devices as lvs merges parallel ones: model and collector, base and emitter nets.
-# Each group holds the Nx of its members.
+# Group a cell's devices as lvs merges parallel ones: model, emitter length and collector, base and
+# emitter nets. Each group holds the Nx of its members.
 proc ::faults_test::groups {path cell} {
     set groups {}
     foreach device [dict get [qg::netlist::read $path $cell] devices] {
@@ -80,15 +80,19 @@ proc ::faults_test::groups {path cell} {
         if {![dict exists $parameters nx]} {
             error "faults test: $name in $path has no Nx"
         }
-        if {[llength [dict keys $parameters]] > 1} {
+        set others [lmap key [dict keys $parameters] {expr {$key in {nx el} ? [continue] : $key}}]
+        if {[llength $others]} {
             error "faults test: $name in $path has parameters [dict keys $parameters], of which only nx is counted"
         }
         set nx [dict get $parameters nx]
         if {![regexp {^[0-9]+$} $nx] || [scan $nx %d] < 1} {
             error "faults test: $name in $path has Nx=$nx, not a count of emitters"
         }
-        set key [list [string tolower [dict get $device model]] \
-            [dict get $device collector] [dict get $device base] [dict get $device emitter]]
+        set model [string tolower [dict get $device model]]
+        if {[dict exists $parameters el]} {
+            append model " El=[dict get $parameters el]"
+        }
+        set key [list $model [dict get $device collector] [dict get $device base] [dict get $device emitter]]
         dict lappend groups $key [scan $nx %d]
     }
     if {![dict size $groups]} {

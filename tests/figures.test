@@ -165,7 +165,7 @@ proc ::figures_test::cold_copy {netlist output {cell qg_string4}} {
         if {[string tolower [lindex $words 0]] eq ".subckt" && [lindex $words 1] eq $cell} {
             set line [join [lreplace $words 1 1 ${cell}_cold] " "]
             incr renamed
-        } elseif {[string match -nocase x* [lindex $words 0]] && [string tolower [lindex $words 5]] eq "npn13g2"} {
+        } elseif {[string match -nocase x* [lindex $words 0]] && [string tolower [lindex $words 5]] in {npn13g2 npn13g2v}} {
             append line " selft=0"
             incr devices
         } elseif {[string index [string trimleft $line] 0] eq "+"} {
@@ -291,7 +291,7 @@ test figures-1.3 {the benches fail on a missing netlist or wiring library (one n
     list [figures_test::lacks [figures_test::failure {figures_test::bench dc_none dc typ_25 1 $none {leak_na vclamp_v sub_na}}] \
             none.spice missing] \
         [figures_test::lacks [figures_test::failure {figures_test::bench tlp_none tlp typ_25 1 $none {vpeak_v}}] \
-            none.spice "Could not find"] \
+            none.spice missing] \
         [figures_test::lacks [figures_test::failure {
             exec env SIGNOFF_DIR=$figures_test::scratch/nocell SIGNOFF_HEADER=$none SIGNOFF_NETLIST=$none SIGNOFF_RES=typ \
                 [info nameofexecutable] [file join $figures_test::root benches bench.tcl] dc qg_nocell
@@ -412,16 +412,16 @@ test figures-2.4 {the comparison refuses a doubled, halved, negated or just-outs
 
 # leak_na, typ_25, against single devices (tests/cases/figures/devices_dc.sp)
 # leak_na is the current drawn from vdd, which enters the 15 anodes of stage 1 and the collectors of
-# the reverse diodes (10, counted in the extracted netlist). Each single device sits where the string would put it if the rail divided evenly:
+# the reverse diodes (3 npn13G2V, counted in the extracted netlist). Each single device sits where the string would put it if the rail divided evenly:
 # stage k at anode 1.2 (5-k)/4 V and cathode 1.2 (4-k)/4 V, substrate at 0 V. Every stage then
 # draws the same anode current Ia (27.41 pA at 25 C), and the reverse diode at 1.2 V draws Ir
-# (3.66 pA). The divide is not quite even, because each stage loses its substrate current Sk
+# (3.69 pA). The divide is not quite even, because each stage loses its substrate current Sk
 # between anode and cathode: stage 1 carries the current of stage 4 plus S1 + S2 + S3, so its
 # drop rises a little above 0.3 V and that of stage 4 falls below. The anode current of stage 1 therefore lies
 # between Ia and Ia + S1 + S2 + S3, and leak_na lies between
-#   15 Ia + 10 Ir                     447.7 pA
-#   15 (Ia + S1 + S2 + S3) + 10 Ir    475.6 pA
-# a band of 6.6% that a factor of 2, a swapped sign, or every stage summed (1.7 nA) falls out of.
+#   15 Ia + 3 Ir                      422.2 pA
+#   15 (Ia + S1 + S2 + S3) + 3 Ir     450.1 pA
+# a band of 6.6% that a factor of 2, a swapped sign, or every stage summed (1.6 nA) falls out of.
 # At 25 C the substrate currents are mostly ngspice's GMIN (1e-12 S across each junction, so
 # 0.9 pA at 0.9 V against 19 fA of the model's own current) and so is the reverse diode's Ir, but
 # the bench and the single devices carry the same GMIN.
@@ -434,7 +434,7 @@ proc ::figures_test::reverse_count {} {
     set handle [open $extracted]
     set text [read $handle]
     close $handle
-    set count [regexp -all -line -nocase {^x\S+ vdd vss vss vss npn13g2\M} $text]
+    set count [regexp -all -line -nocase {^x\S+ vdd vss vss vss npn13g2v\M} $text]
     if {!$count} {
         error "figures test: $extracted holds no reverse diode"
     }
@@ -476,13 +476,13 @@ test figures-3.3 {the comparison refuses a doubled, halved, negated, four-stage 
 # mostly GMIN, see above), so 125 C tells whether the bench sums the substrate pins right. Each
 # single device's substrate ammeter reads the current out of its substrate pin into the
 # substrate: the collector-substrate junction's reverse current of 0.44 nA wherever the collector
-# is above 0 V (stages 1 to 3 and the reverse diodes), and in every stage the parasitic pnp's
-# 24 pA, driven by the forward B-C junction.
-#   15 (S1 + S2 + S3 + S4) + 10 S5    15 * 1.4128 + 10 * 0.4401 = 25.59 nA
+# is above 0 V (stages 1 to 3 and the reverse diodes, 0.69 nA for an npn13G2V), and in every stage the
+# parasitic pnp's 24 pA, driven by the forward B-C junction.
+#   15 (S1 + S2 + S3 + S4) + 3 S5     15 * 1.4128 + 3 * 0.6893 = 23.26 nA
 # The sum changes by 0.16% over 0.6 V of collector voltage, and stage 4's share is 1.6% of the
 # total, so the few millivolts by which the real divide differs move it far less than the 1%
 # tolerance. That tolerance catches a swapped sign, a factor of 2, and the reverse diodes left
-# untapped (17%).
+# untapped (8.9%).
 
 figures_test::progress "sub_na against single devices"
 
@@ -519,16 +519,14 @@ test figures-4.3 {the comparison refuses a negated, doubled or reverse-less figu
 } {0 0 0 0 0}
 
 # vpeak_v, typ_25, dir 1, against the tlp bench's circuit in dc (tests/cases/figures/tlp_plateau.sp)
-# A probe of the bench's transient, printing v(across) and one device's temperature, put the peak
-# at 3.0 ns, the end of the rising edge, with the devices 26 K above ambient. The voltage
-# then falls as they heat (tau = rth cth = 1429 K/W * 3.82 pF = 5.5 ns) and settles
-# and 182 K from about 40 ns to the falling edge. The peak therefore lies between the dc operating
-# points at 1.33 A with the self-heating settled (hot, 8.194 V) and with none (cold, every
-# npn13G2 at selft=0, 8.360 V), near the cold end because a 2 ns edge leaves little time to heat.
-# The bench's figure must lie in the upper half of that span, up to the cold point plus 0.2% for
-# the simulator's tolerance, a band of 1.2%. A value from the settled plateau or the falling edge
-# sits at the hot point and fails, and so do a pulse of the wrong sign, twice or half the
-# amplitude, or one 5% low, which a probe at 1.2635 A put 0.23 V lower.
+# The peak comes at the end of the pulse's rising edge, before the string's devices heat (their
+# thermal time constant, rth cth = 1429 K/W * 3.82 pF = 5.5 ns, is longer than the 2 ns edge), and the
+# voltage then falls as they heat. The peak therefore lies between the dc operating points at
+# 1.33 A with the self-heating settled (hot, 6.183 V) and with none (cold, every npn13G2 and npn13G2V
+# at selft=0, 6.349 V), near the cold end. The bench's figure must lie in the upper half of that
+# span, up to the cold point plus 0.2% for the simulator's tolerance, a band of 1.5%. A value from
+# the settled plateau or the falling edge sits at the hot point and fails, and so do a pulse of the
+# wrong sign, twice or half the amplitude, or one 5% away.
 
 figures_test::progress "vpeak_v against the plateau in dc"
 

@@ -346,11 +346,12 @@ test headroom-5.3 {the least over both temperatures is at 25 C, in either order}
 # The extracted qg_string4 at 1.32 V and 25 C, leaky_125's models
 # Hand calculation: the string's four stages are B-C diodes in series, each forward biased by
 # 1.32 / 4 = 0.33 V (n1 0.99 V, n2 0.66 V, n3 0.33 V); their E-B junctions are shorted and their
-# C-E pairs have the base on the emitter, so none is reverse biased. The three reverse diodes
-# (collector on vdd, base and emitter on vss) hold V(c)-V(b) = 1.32 V against BVCBO = 3.8 V:
-# margin 3.8 - 1.32 = 2.48 V. The extracted netlist has no wire resistance and the deck drives vdd
-# straight from its source, so the nA leakage drops nothing: 2.48 V within 10 mV. A halved or
-# doubled rail gives 3.14 or 1.16 V, and a swapped sense judges the string's 0.33 V: 3.47 V.
+# C-E pairs have the base on the emitter, so none is reverse biased. The reverse diodes, npn13G2V
+# (collector on vdd, base and emitter on vss), hold V(c)-V(b) = 1.32 V against BVCBO = 7.0 V:
+# margin 7.0 - 1.32 = 5.68 V. The extracted netlist has no wire resistance and the deck drives vdd
+# straight from its source, so the nA leakage drops nothing: 5.68 V within 10 mV. A halved or
+# doubled rail gives 6.34 or 4.36 V, an npn13G2's BVCBO 2.48 V, and a swapped sense judges the
+# string's 0.33 V: 6.67 V.
 
 namespace eval ::headroom_test {
     if {![file isfile $extracted] || [file mtime $extracted] < [file mtime [file join $root build gds qg_string4.gds]]} {
@@ -366,14 +367,14 @@ namespace eval ::headroom_test {
     }]
 }
 
-test headroom-6.1 {the extracted qg_string4's margin is the reverse diodes' B-C, 2.48 V within 10 mV} {
+test headroom-6.1 {the extracted qg_string4's margin is the reverse diodes' B-C, 5.68 V within 10 mV} {
     lassign $headroom_test::real status result
     if {$status ne "ok"} {
         error "headroom: the extracted qg_string4 run failed: $result"
     }
     set margin [dict get $result margin_v]
-    list [expr {abs($margin - 2.48) < 0.01}] \
-        [regexp {, X\d+ B-C against BVCBO \(1\.3} [headroom_test::least_line $headroom_test::real_folder]]
+    list [expr {abs($margin - 5.68) < 0.01}] \
+        [regexp {, X\d+ B-C against BVCBO \(1\.3\d* V reverse, 7\.000 V} [headroom_test::least_line $headroom_test::real_folder]]
 } {1 1}
 
 test headroom-6.2 {the string divides the rail in four, 0.99, 0.66 and 0.33 V within 30 mV} {

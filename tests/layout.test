@@ -55,8 +55,9 @@ namespace eval ::layout_test {
         }
     }
     if {![file isfile [file join $root build devices npn13G2_nx10.tcl]]
+            || ![file isfile [file join $root build devices npn13G2V_nx8_le5.tcl]]
             || ![file isfile [file join $root build schematic qg_string4.spice]]} {
-        progress "the npn13G2 geometry or the qg_string4 netlist is missing, building qg_string4 (a few seconds)"
+        progress "a device geometry or the qg_string4 netlist is missing, building qg_string4 (a few seconds)"
         quellgen build qg_string4
     }
 }
@@ -68,14 +69,16 @@ source [file join $layout_test::root src netlist.tcl]
 source [file join $layout_test::root src schematic.tcl]
 source [file join $layout_test::root src views.tcl]
 
-layout_test::progress "loading the rule table, the ring frame and the npn13G2 geometry"
+layout_test::progress "loading the rule table, the ring frame and the npn13G2 and npn13G2V geometries"
 qg::rules::load [file join $layout_test::root build rules.tcl]
 qg::ring::load [file join $layout_test::root build ring.tcl]
 source [file join $layout_test::root build devices npn13G2_nx10.tcl]
+source [file join $layout_test::root build devices npn13G2V_nx8_le5.tcl]
 
 namespace eval ::layout_test {
     variable frame $::qg::ring::frame
     variable geometry $::qg::device::geometry(npn13G2_nx10)
+    variable reverseGeometry $::qg::device::geometry(npn13G2V_nx8_le5)
     variable netlist [file join $root build schematic qg_string4.spice]
     variable devices [dict get [qg::netlist::read $netlist qg_string4] devices]
     progress "planning qg_string4"
@@ -83,13 +86,13 @@ namespace eval ::layout_test {
 }
 
 # Device lists
-proc ::layout_test::device {name collector base} {
+proc ::layout_test::device {name collector base {model npn13G2} {parameters {nx 10}}} {
     return [dict create name $name collector $collector base $base emitter $base substrate vss \
-        model npn13G2 parameters {nx 10}]
+        model $model parameters $parameters]
 }
 
-# A string from vdd down to vss with one size a stage, and its reverse diodes
-proc ::layout_test::string_devices {sizes {reverse 10}} {
+# A string from vdd down to vss with one size a stage, and its npn13G2V reverse diodes
+proc ::layout_test::string_devices {sizes {reverse 4}} {
     set nodes [list vdd]
     for {set stage 1} {$stage < [llength $sizes]} {incr stage} {
         lappend nodes n$stage
@@ -105,12 +108,12 @@ proc ::layout_test::string_devices {sizes {reverse 10}} {
         incr stage
     }
     for {set index 1} {$index <= $reverse} {incr index} {
-        lappend devices [device XQR$index vdd vss]
+        lappend devices [device XQR$index vdd vss npn13G2v {nx 8 el 5}]
     }
     return $devices
 }
 
-proc ::layout_test::plan_for {sizes {reverse 10}} {
+proc ::layout_test::plan_for {sizes {reverse 4}} {
     variable geometry
     variable frame
     return [qg::floorplan::string_plan $geometry [string_devices $sizes $reverse] $frame]
@@ -135,10 +138,12 @@ proc ::layout_test::shapes {plan layer} {
     }
 }
 
+# Outline of each placed device, from its own cell's geometry or the plan's common one
 proc ::layout_test::outlines {plan geometry} {
     set result {}
     foreach device [dict get $plan devices] {
-        lappend result [dict get $device name] [qg::floorplan::map [dict get $device placement] [dict get $geometry outline]]
+        set own [expr {[dict exists $device cell] ? $::qg::device::geometry([dict get $device cell]) : $geometry}]
+        lappend result [dict get $device name] [qg::floorplan::map [dict get $device placement] [dict get $own outline]]
     }
     return $result
 }
@@ -223,7 +228,7 @@ proc ::layout_test::instances {schematic} {
     foreach line [split $schematic \n] {
         if {[regexp {^C \{lab_pin\.sym\} (\S+) (\S+) .*lab=([^ \}]+)\}$} $line -> x y net]} {
             dict lappend labels [list $x $y] $net
-        } elseif {[regexp {^C \{sg13g2_pr/npn13G2\.sym\} (\S+) (\S+) .*name=(\S+)} $line -> x y name]} {
+        } elseif {[regexp {^C \{sg13g2_pr/npn13G2v?\.sym\} (\S+) (\S+) .*name=(\S+)} $line -> x y name]} {
             lappend symbols $name $x $y
         }
     }
@@ -304,14 +309,31 @@ proc ::layout_test::difference {first second} {
 
 layout_test::progress "netlist reader"
 
-test layout-1.1 {the built netlist holds 69 devices and the ring's four ports} {
+test layout-1.1 {the built netlist holds 64 devices and the ring's four ports} {
     set netlist [qg::netlist::read $layout_test::netlist qg_string4]
     list [dict get $netlist ports] [llength [dict get $netlist devices]]
-} {{vdd vss iovdd iovss} 69}
+} {{vdd vss iovdd iovss} 64}
 
 test layout-1.2 {a device reads with its pins, model and Nx} {
     lindex $layout_test::devices 0
 } {name XQS1_1 collector n1 base vdd emitter vdd substrate vss model npn13G2 parameters {nx 10}}
+
+test layout-1.8 {a reverse diode reads as an npn13G2V with its Nx and emitter length} {
+    lindex $layout_test::devices end
+} {name XQR4 collector vdd base vss emitter vss substrate vss model npn13G2v parameters {nx 8 el 5}}
+
+test layout-1.9 {each device names its cell: npn13G2 by Nx, npn13G2V by Nx and emitter length from El or le} {
+    list [qg::floorplan::device_cell [lindex $layout_test::devices 0]] \
+        [qg::floorplan::device_cell [lindex $layout_test::devices end]] \
+        [qg::floorplan::device_cell [layout_test::device XQ vdd vss npn13g2v {nx 4 le 2.5e-06}]]
+} {npn13G2_nx10 npn13G2V_nx8_le5 npn13G2V_nx4_le2p5}
+
+test layout-1.10 {a device cell without Nx, without an emitter length, with a garbled length or of another model fails} {
+    list [layout_test::lacks [layout_test::failure {qg::floorplan::device_cell [layout_test::device XA vdd vss npn13G2 {}]}] XA "no Nx"] \
+        [layout_test::lacks [layout_test::failure {qg::floorplan::device_cell [layout_test::device XB vdd vss npn13g2v {nx 8}]}] XB "no emitter length"] \
+        [layout_test::lacks [layout_test::failure {qg::floorplan::device_cell [layout_test::device XC vdd vss npn13g2v {nx 8 el 5u}]}] XC 5u] \
+        [layout_test::lacks [layout_test::failure {qg::floorplan::device_cell [layout_test::device XD vdd vss npn13g2l {nx 1}]}] npn13g2l]
+} {{} {} {} {}}
 
 test layout-1.3 {Nx without its equals sign fails with its file and line} {
     set file [layout_test::case parameter_garbled.spice]
@@ -342,12 +364,12 @@ test layout-1.7 {a netlist without the cell's subcircuit fails, naming file and 
 
 layout_test::progress "stages"
 
-test layout-2.1 {the built string runs vdd, n1, n2, n3, vss in 4 stages of 15, with 9 reverse diodes} {
+test layout-2.1 {the built string runs vdd, n1, n2, n3, vss in 4 stages of 15, with 4 reverse diodes} {
     lassign [qg::floorplan::stages $layout_test::devices] stages reverse
     list [lmap stage $stages {llength $stage}] [layout_test::chain $stages] \
         [llength $reverse] [lsort -unique [lmap device $reverse {dict get $device base}]] \
         [lsort -unique [lmap device $reverse {dict get $device collector}]]
-} {{15 15 15 15} {{vdd n1} {n1 n2} {n2 n3} {n3 vss}} 9 vss vdd}
+} {{15 15 15 15} {{vdd n1} {n1 n2} {n2 n3} {n3 vss}} 4 vss vdd}
 
 test layout-2.2 {a stage whose cathode feeds no stage breaks the chain, naming that node} {
     set devices [lmap device [layout_test::string_devices {2 2 2 2}] {
@@ -429,7 +451,7 @@ test layout-4.1 {qg_string4 is 74 x 180 um, whole 1 um sites, within the 80 um p
 test layout-4.2 {every device's outline lies inside the cell} {
     list [expr {[llength [layout_test::outlines $layout_test::plan $layout_test::geometry]] / 2}] \
         [layout_test::outside $layout_test::plan $layout_test::geometry]
-} {69 {}}
+} {64 {}}
 
 test layout-4.3 {no two device outlines overlap} {
     set outlines [layout_test::outlines $layout_test::plan $layout_test::geometry]
@@ -447,70 +469,119 @@ test layout-4.3 {no two device outlines overlap} {
         }
     }
     list $pairs $overlapping
-} {2346 {}}
+} {2016 {}}
 
-# The halves stop where the left row's vss straps keep four rows of Via2 under vss's Metal3 top:
-# 158 - 2 x 0.05 endcap - (2 x 0.005 + 4 x 0.19 + 3 x 0.29) - 2.425 end margin = 153.835 um.
-test layout-4.4 {both halves top out under the reverse rows, which end under vdd's Metal3 top} {
+# The halves stop where the reverse row's vss plates keep four rows of Via2 under vss's Metal3 top:
+# 158 - 0.05 endcap - (2 x 0.005 + 4 x 0.19 + 3 x 0.29) - 0.6 (the plates' wide-metal space above the
+# halves) - 0.05 endcap = 155.66 um. The turned npn13G2V are 24.12 um long, so the row ends at 179.78 um.
+test layout-4.4 {both halves top out under the reverse row, which ends above vdd's Metal3 top and under the cell's} {
     set tops [list [lindex [dict get $layout_test::plan left] 1] [lindex [dict get $layout_test::plan right] 1]]
     set rows [lsort -unique [lmap device [dict get $layout_test::plan devices] {
-        expr {[dict exists $device reverse] ? [dict get $device block top] : [continue]}
+        expr {[dict exists $device reverse] ? [list [dict get $device block bottom] [dict get $device block top]] : [continue]}
     }]]
     set vddTop [tcl::mathfunc::max {*}[lmap range [dict get $layout_test::frame rails vdd Metal3] {lindex $range 1}]]
-    list $tops $rows [expr {[lindex $rows 0] <= $vddTop}]
-} {{153.835 153.835} 177.185 1}
+    list $tops $rows [expr {[lindex $rows 0 1] <= $vddTop}] [expr {[lindex $rows 0 1] <= [dict get $layout_test::plan cell_height]}]
+} {{155.66 155.66} {{155.66 179.78}} 0 1}
 
-test layout-4.5 {every Via2 lies in a Metal3 rail of its own net and its stack touches no other} {
-    set frame $layout_test::frame
-    set vias [layout_test::shapes $layout_test::plan via2]
+# Every cut lies under metal of its own net on the layer above, a rail or a copy of a strap, and under
+# no metal of another net there
+proc ::layout_test::covered {plan via metal} {
     set stray {}
-    foreach via $vias {
-        lassign $via layer net rect
-        lassign $rect x0 y0 x1 y1
-        set inside 0
-        if {[dict exists $frame rails $net Metal3]} {
-            foreach range [dict get $frame rails $net Metal3] {
-                lassign $range bottom top
-                if {$y0 >= $bottom && $y1 <= $top} {
-                    set inside 1
-                }
+    set count 0
+    foreach shape [shapes $plan $via] {
+        lassign $shape - net rect
+        incr count
+        set own 0
+        set other 0
+        foreach upper [shapes $plan $metal] {
+            lassign $upper - upperNet upperRect
+            if {![overlap $rect $upperRect]} {
+                continue
+            }
+            lassign $rect x0 y0 x1 y1
+            lassign $upperRect ux0 uy0 ux1 uy1
+            if {$upperNet eq $net && $x0 >= $ux0 - 1e-6 && $x1 <= $ux1 + 1e-6 && $y0 >= $uy0 - 1e-6 && $y1 <= $uy1 + 1e-6} {
+                set own 1
+            } elseif {$upperNet ne $net} {
+                set other 1
             }
         }
-        if {!$inside || ![qg::ring::stack_ok $frame $net $y0 $y1 Metal2 Metal3]} {
-            lappend stray $via
+        if {!$own || $other} {
+            lappend stray $shape
         }
     }
-    list [expr {[llength $vias] > 0}] $stray
+    return [list [expr {$count > 0}] $stray]
+}
+
+test layout-4.5 {every Via2 lies under Metal3 of its own net and of no other} {
+    layout_test::covered $layout_test::plan via2 metal3
 } {1 {}}
 
-test layout-4.6 {Metal2 of different nets keeps Mn_b apart} {
-    set metal2 [layout_test::shapes $layout_test::plan metal2]
-    set space [qg::rule Mn_b]
+test layout-4.8 {every Via3 lies under Metal4 of its own net and of no other} {
+    layout_test::covered $layout_test::plan via3 metal4
+} {1 {}}
+
+proc ::layout_test::crowded {plan layer space} {
+    set metal [shapes $plan $layer]
     set pairs 0
     set crowded {}
-    for {set first 0} {$first < [llength $metal2]} {incr first} {
-        lassign [lindex $metal2 $first] - net rect
-        for {set second [expr {$first + 1}]} {$second < [llength $metal2]} {incr second} {
-            lassign [lindex $metal2 $second] - otherNet otherRect
+    for {set first 0} {$first < [llength $metal]} {incr first} {
+        lassign [lindex $metal $first] - net rect
+        for {set second [expr {$first + 1}]} {$second < [llength $metal]} {incr second} {
+            lassign [lindex $metal $second] - otherNet otherRect
             if {$net eq $otherNet} {
                 continue
             }
             incr pairs
-            if {[layout_test::separation $rect $otherRect] < $space - 1e-6} {
+            if {[separation $rect $otherRect] < $space - 1e-6} {
                 lappend crowded [list $net $rect $otherNet $otherRect]
             }
         }
     }
-    list [expr {$pairs > 0}] $crowded
-} {1 {}}
+    return [list [expr {$pairs > 0}] $crowded]
+}
 
-test layout-4.7 {every Metal2 piece is narrower than Slt_c one way} {
+test layout-4.6 {Metal2, Metal3 and Metal4 of different nets keep Mn_b apart} {
+    lmap layer {metal2 metal3 metal4} {layout_test::crowded $layout_test::plan $layer [qg::rule Mn_b]}
+} {{1 {}} {1 {}} {1 {}}}
+
+test layout-4.7 {every Metal2, Metal3 and Metal4 piece is narrower than Slt_c one way} {
     set slit [qg::rule Slt_c]
-    lmap shape [layout_test::shapes $layout_test::plan metal2] {
+    lmap shape [concat {*}[lmap layer {metal2 metal3 metal4} {layout_test::shapes $layout_test::plan $layer}]] {
         lassign [lindex $shape 2] x0 y0 x1 y1
-        expr {min($x1 - $x0, $y1 - $y0) < $slit ? [continue] : $shape}
+        expr {min($x1 - $x0, $y1 - $y0) < $slit || [lindex $shape 3] ne "" ? [continue] : $shape}
     }
 } {}
+
+# The copies keep Mn_f from every rail of another net on their layer and run into their own
+test layout-4.9 {the Metal3 and Metal4 copies keep the wide-metal space from the other nets' rails} {
+    set space [qg::rule Mn_f]
+    set close {}
+    set joined {}
+    foreach {layer lef} {metal3 Metal3 metal4 Metal4} {
+        foreach shape [layout_test::shapes $layout_test::plan $layer] {
+            lassign $shape - net rect label
+            if {$label ne ""} {
+                continue
+            }
+            lassign $rect x0 y0 x1 y1
+            dict for {rail layers} [dict get $layout_test::frame rails] {
+                if {![dict exists $layers $lef] || ($rail in {iovdd iovss})} {
+                    continue
+                }
+                foreach range [dict get $layers $lef] {
+                    lassign $range r0 r1
+                    if {$rail eq $net && $y1 > $r0} {
+                        dict set joined "$net $lef" 1
+                    } elseif {$rail ne $net && $y1 > $r0 - $space + 1e-6 && $y0 < $r1 + $space - 1e-6} {
+                        lappend close [list $net $lef $rect $rail]
+                    }
+                }
+            }
+        }
+    }
+    list $close [lsort [dict keys $joined]]
+} {{} {{vdd Metal4} {vss Metal3}}}
 
 # Floorplan limits
 
@@ -532,10 +603,40 @@ test layout-5.4 {eight stages a half of one device do not fit in 180 um} {
     layout_test::lacks [layout_test::failure {layout_test::plan_for [lrepeat 16 1]}] "no column count fits" "8 stages" under
 } {}
 
-test layout-5.5 {eleven reverse diodes, one past the 10 that fit, and four, one short of a full left row, fail} {
-    list [layout_test::lacks [layout_test::failure {layout_test::plan_for [lrepeat 4 15] 11}] "11 reverse diodes" "take 5 to 10"] \
-        [layout_test::lacks [layout_test::failure {layout_test::plan_for [lrepeat 4 15] 4}] "4 reverse diodes" "take 5 to 10"]
+# Six turned npn13G2V of 11.2 um fill 67.2 um of the 72.68 um between the margins of the 74 um cell;
+# seven need 78.4 um and widen it to 80 um, the pitch; eight need 89.6 um, 91 um with the margins
+test layout-5.5 {six reverse diodes fit in 74 um and seven in 80 um; eight and none fail} {
+    list [dict get [layout_test::plan_for [lrepeat 4 15] 6] cell_width] [dict get [layout_test::plan_for [lrepeat 4 15] 7] cell_width] \
+        [layout_test::lacks [layout_test::failure {layout_test::plan_for [lrepeat 4 15] 8}] "91.0 um wide" "pad pitch 80.0 um"] \
+        [layout_test::lacks [layout_test::failure {layout_test::plan_for [lrepeat 4 15] 0}] "no reverse diode"]
+} {74.0 80.0 {} {}}
+
+test layout-5.8 {the row refuses reverse diodes that are npn13G2 or of two sizes} {
+    set devices [layout_test::string_devices [lrepeat 4 15] 0]
+    set npn [concat $devices [list [layout_test::device XQR1 vdd vss] [layout_test::device XQR2 vdd vss]]]
+    set mixed [concat $devices [list [layout_test::device XQR1 vdd vss npn13g2v {nx 8 el 5}] \
+        [layout_test::device XQR2 vdd vss npn13g2v {nx 4 el 5}]]]
+    list [layout_test::lacks [layout_test::failure {qg::floorplan::string_plan $layout_test::geometry $npn $layout_test::frame}] \
+            npn13G2_nx10 "draws npn13G2V"] \
+        [layout_test::lacks [layout_test::failure {qg::floorplan::string_plan $layout_test::geometry $mixed $layout_test::frame}] \
+            "2 sizes" npn13G2V_nx4_le5 npn13G2V_nx8_le5]
 } {{} {}}
+
+test layout-5.9 {a device whose emitter is not on its base's net is refused} {
+    set devices [lmap device [layout_test::string_devices [lrepeat 4 15]] {
+        expr {[dict get $device name] eq "XQS2_3" ? [dict replace $device emitter e2_3] : $device}
+    }]
+    layout_test::lacks [layout_test::failure {qg::floorplan::plan $layout_test::geometry $devices $layout_test::frame}] XQS2_3 e2_3
+} {}
+
+test layout-5.10 {four turned reverse diodes of Nx = 8 span 44.8 um, centred between the margins} {
+    set row [lmap device [dict get $layout_test::plan devices] {expr {[dict exists $device reverse] ? $device : [continue]}}]
+    set outlines [layout_test::outlines [dict replace $layout_test::plan devices $row] $layout_test::geometry]
+    set x0 [tcl::mathfunc::min {*}[lmap {name rect} $outlines {lindex $rect 0}]]
+    set x1 [tcl::mathfunc::max {*}[lmap {name rect} $outlines {lindex $rect 2}]]
+    list [llength $row] [qg::floorplan::round [expr {$x1 - $x0}]] \
+        [expr {abs($x0 - ([dict get $layout_test::plan cell_width] - $x1)) < 0.01}]
+} {4 44.8 1}
 
 test layout-5.6 {an odd number of stages fails} {
     layout_test::lacks [layout_test::failure {layout_test::plan_for [lrepeat 3 15]}] "even number of stages" "not 3"
@@ -587,15 +688,16 @@ test layout-6.4 {a pSD overhang made deeper than NWell's sets the margin instead
 
 layout_test::progress "schematic"
 
-test layout-7.1 {4 stages of 2 and a reverse diode: each pin of each npn13G2 labelled with its net} {
+test layout-7.1 {4 stages of 2 and a reverse diode: each pin of each npn13G2 and npn13G2V labelled with its net} {
     layout_test::instances [qg::schematic::string_sch qg_test 4 2 10 1 tied]
 } {{QR1 vdd vss vss vss} {QS1_1 n1 vdd vdd vss} {QS1_2 n1 vdd vdd vss} {QS2_1 n2 n1 n1 vss} {QS2_2 n2 n1 n1 vss} {QS3_1 n3 n2 n2 vss} {QS3_2 n3 n2 n2 vss} {QS4_1 vss n3 n3 vss} {QS4_2 vss n3 n3 vss}}
 
-test layout-7.2 {the same schematic has 9 npn13G2 of Nx = 10 and four labels each} {
+test layout-7.2 {the same schematic has 8 npn13G2 of Nx = 10, one npn13G2V of Nx = 8 and El = 5, and four labels each} {
     set schematic [qg::schematic::string_sch qg_test 4 2 10 1 tied]
     list [regexp -all -line {^C \{sg13g2_pr/npn13G2\.sym\} .* Nx=10\}$} $schematic] \
+        [regexp -all -line {^C \{sg13g2_pr/npn13G2v\.sym\} .* model=npn13G2v .*Nx=8 El=5\}$} $schematic] \
         [regexp -all -line {^C \{lab_pin\.sym\}} $schematic]
-} {9 36}
+} {8 1 36}
 
 test layout-7.3 {a floating emitter gives each device an emitter net of its own} {
     set instances [layout_test::instances [qg::schematic::string_sch qg_test 4 2 10 1 floating]]
@@ -649,12 +751,15 @@ test layout-8.2 {one PIN each for vdd, vss, iovdd and iovss} {
     dict keys [layout_test::lef_pins $layout_test::lef]
 } {vdd vss iovdd iovss}
 
-test layout-8.3 {each pin has a PORT for every rail range of the frame, on its layer, across the cell} {
+test layout-8.3 {each pin has a PORT for every rail range of the frame on the layers the cell keeps, across the cell} {
     set width [format %.3f [dict get $layout_test::plan cell_width]]
     set differ {}
     foreach {net ports} [layout_test::lef_pins $layout_test::lef] {
         set expected {}
         dict for {layer ranges} [dict get $layout_test::frame rails $net] {
+            if {$net in {iovdd iovss} && $layer in {Metal3 Metal4}} {
+                continue
+            }
             foreach range $ranges {
                 lassign $range y0 y1
                 lappend expected [list $layer 0.000 [format %.3f $y0] $width [format %.3f $y1]]
@@ -667,16 +772,22 @@ test layout-8.3 {each pin has a PORT for every rail range of the frame, on its l
     set differ
 } {}
 
-test layout-8.4 {Metal1 and Metal2 are obstructed over the whole cell} {
+test layout-8.4 {Metal1 to Metal4 and their cuts are obstructed over the whole cell} {
     set obstructions [layout_test::lef_obstructions $layout_test::lef]
-    lmap layer {Metal1 Metal2} {
+    lmap layer {Metal1 Via1 Metal2 Via2 Metal3 Via3 Metal4} {
         expr {[dict exists $obstructions $layer] ? [dict get $obstructions $layer] : "none"}
     }
-} {{{0.000 0.000 74.000 180.000}} {{0.000 0.000 74.000 180.000}}}
+} [lrepeat 7 {{0.000 0.000 74.000 180.000}}]
+
+test layout-8.8 {iovdd and iovss pass through on Metal5, TopMetal1 and TopMetal2 alone, vdd and vss on Metal3 up} {
+    dict map {net ports} [layout_test::lef_pins $layout_test::lef] {
+        lsort -unique [lmap port $ports {lindex $port 0}]
+    }
+} {vdd {Metal3 Metal4 Metal5 TopMetal1} vss {Metal3 Metal4 Metal5 TopMetal1} iovdd {Metal5 TopMetal1 TopMetal2} iovss {Metal5 TopMetal1 TopMetal2}}
 
 test layout-8.5 {a rail shape without its label fails, naming the net} {
     set shapes [lmap shape [dict get $layout_test::plan shapes] {
-        expr {[lindex $shape 0] eq "metal3" && [lindex $shape 2 1] == 126.0 ? [lreplace $shape 3 3 ""] : $shape}
+        expr {[lindex $shape 0] eq "metal5" && [lindex $shape 2 1] == 126.0 ? [lreplace $shape 3 3 ""] : $shape}
     }]
     set plan [dict replace $layout_test::plan shapes $shapes]
     layout_test::lacks [layout_test::failure {qg::views::lef qg_string4 $plan $layout_test::frame}] iovss

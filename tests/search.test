@@ -132,6 +132,29 @@ test search-1.12 {qg_string4 needs 22 bench runs a candidate: 12 dc, 8 tlp and 2
     set counts
 } {dc 12 tlp 8 headroom 2}
 
+test search-1.13 {the search's own rows read the tlp bench's margin and heating at the points of its peak row} {
+    lassign [qg::spec::binding $search_test::locked qg_string4] corners rows
+    set own [qg::search::own_rows $rows]
+    set peak [lindex [lmap row $rows {expr {[dict get $row name] eq "string4_vpeak" ? $row : [continue]}}] 0]
+    list [lmap row $own {list [dict get $row name] [dict get $row figure] \
+            [expr {[dict exists $row min] ? "min [dict get $row min]" : "max [dict get $row max]"}]}] \
+        [lsort -unique [lmap row $own {expr {[dict get $row points] eq [dict get $peak points]}}]] \
+        [llength [dict get [lindex $own 0] points]]
+} {{{string4_pulse_margin string4_tlp.pulse_margin_v {min 0.2}} {string4_pulse_rise string4_tlp.rise_k {max 433}}} 1 8}
+
+test search-1.14 {the own rows add figures to the tlp runs, not runs} {
+    lassign [qg::spec::binding $search_test::locked qg_string4] corners rows
+    set runs [qg::search::runs [concat $rows [qg::search::own_rows $rows]]]
+    set figures [lsort -unique [concat {*}[lmap {key run} $runs {expr {[dict get $run kind] eq "tlp" ? [dict get $run figures] : [continue]}}]]]
+    list [dict size $runs] $figures
+} {22 {pulse_margin_v rise_k vpeak_v}}
+
+test search-1.15 {a heating just past its ceiling less 2% fails, just inside passes} {
+    set row [search_test::row rise cell_tlp.rise_k max 433 {{slow_25 {dir -1}}}]
+    list [dict get [qg::search::judge_row $row [dict create {slow_25 {dir -1}} 424.4] 0.02] passed] \
+        [dict get [qg::search::judge_row $row [dict create {slow_25 {dir -1}} 424.3] 0.02] passed]
+} {0 1}
+
 # Search spaces
 
 search_test::progress "search spaces"
@@ -141,7 +164,7 @@ test search-2.1 {the committed spaces read, and candidates turn the last paramet
     set candidates [qg::search::candidates $space]
     list [llength $candidates] [dict get [lindex $candidates 0] parameters] [dict get [lindex $candidates 1] parameters reverse] \
         [llength [qg::search::candidates [qg::search::space [file join $search_test::root cells qg_vsslink qg_vsslink.space]]]]
-} {84 {stages 4 devices 10 nx 8 emitter tied reverse 8} 9 20}
+} {140 {stages 4 devices 10 nx 8 emitter tied reverse 2} 3 20}
 
 foreach {number name words} {
     2 unknown_key.space {"line 5" bias}
@@ -350,8 +373,9 @@ test search-6.2 {the built string's candidate has the built cell's width and wir
     set prepared [qg::search::prepare qg_string4 $candidate [file join $search_test::scratch built] $::qg::ring::frame $search_test::kit]
     set built [qg::read_file [file join $search_test::root build wiring qg_string4.lib]]
     regexp {\.lib typ\n\.param wire_forward = (\S+)\n\.param wire_reverse = (\S+)} $built -> forward reverse
-    set devices [expr {[dict get $shape stages] * [dict get $shape devices] + [dict get $shape reverse]}]
-    list [dict get $prepared width_um] [expr {[dict get $prepared emitters] == $devices * [dict get $shape nx]}] \
+    # every npn13G2 of the string and every npn13G2V of the reverse row, Nx = 8 each
+    set emitters [expr {[dict get $shape stages] * [dict get $shape devices] * [dict get $shape nx] + 8 * [dict get $shape reverse]}]
+    list [dict get $prepared width_um] [expr {[dict get $prepared emitters] == $emitters}] \
         [expr {[dict get $prepared wire_forward_typ] == $forward}] [expr {[dict get $prepared wire_reverse_typ] == $reverse}]
 } {74.0 1 1 1}
 

@@ -28,13 +28,15 @@ proc ::wiring_test::failure {script} {
 # the built cell's plan, geometry and elements
 proc ::wiring_test::elements {} {
     variable root
-    foreach needed {build/ring.tcl build/devices/npn13G2_nx10.tcl build/gds/qg_string4.plan.tcl} {
+    foreach needed {build/ring.tcl build/devices/npn13G2_nx10.tcl build/devices/npn13G2V_nx8_le5.tcl
+            build/gds/qg_string4.plan.tcl} {
         if {![file readable [file join $root $needed]]} {
             error "wiring test: $needed is missing, run `make cell` first"
         }
     }
     qg::ring::load [file join $root build ring.tcl]
     source [file join $root build devices npn13G2_nx10.tcl]
+    source [file join $root build devices npn13G2V_nx8_le5.tcl]
     source [file join $root build gds qg_string4.plan.tcl]
     return [qg::wiring::string_elements $::qg::plan(qg_string4) $::qg::device::geometry(npn13G2_nx10) $::qg::ring::frame]
 }
@@ -74,12 +76,14 @@ test wiring-1.5 {the good copy reads back} -body {
 } -result 0.088
 
 # cut counts
-# A collector via row of XQS1_1 is 18.41 x 0.2 um as a Magic region (the cut row grown by 5 nm).
-# Along: (18.41 - 2*0.005 + 0.22) / (0.19 + 0.22) = 45.4, so 45 cuts; across: one row.
-test wiring-2.1 {a collector via row against the hand count} -body {
+# A single row of Via1 18.41 x 0.2 um as a Magic region (the cut row grown by 5 nm):
+# along, (18.41 - 2*0.005 + 0.22) / (0.19 + 0.22) = 45.4, so 45 cuts; across, one row.
+# XQS1_1's collector cuts over its widened strip, 18.41 x 1.645 um: four rows or more each way take
+# the 0.29 um spacing, (1.645 - 0.01 + 0.29) / 0.48 = 4.01 rows of (18.41 - 0.01 + 0.29) / 0.48 = 38.9.
+test wiring-2.1 {a collector via row and the widened strip's cuts against the hand count} -body {
     wiring_test::progress "cut counts"
-    qg::wiring::via_cuts via1 {5.735 157.12 5.935 175.53}
-} -result 45
+    list [qg::wiring::via_cuts via1 {5.735 157.12 5.935 175.53}] [qg::wiring::via_cuts via1 {0 0 1.645 18.41}]
+} -result {45 152}
 
 # A 2 x 2 um Via2 region is large, so the 0.29 um spacing holds: (2 - 0.01 + 0.29) / 0.48 = 4.75, 4 x 4.
 test wiring-2.2 {a large region takes the wider spacing} -body {
@@ -102,24 +106,56 @@ test wiring-2.4 {the drawn GDS holds the counted cuts of XQS1_1's collector row}
         -rd window=[join $row ,] 2>@1]
     regexp {cuts = (\d+)} $output -> drawn
     list [dict get $device name] [qg::wiring::via_cuts via1 $row] $drawn
-} -result {XQS1_1 45 45}
+} -result {XQS1_1 152 152}
 
 # elements and their resistance
-# Stage 1's cathode straps: five columns of 2.77 um, 70.05 um long, so 70.05 / 13.85 = 5.058 squares.
-# At 0.088 ohm/sq that is 0.445 ohm end to end, and half of it, 0.2225 ohm, is counted because the
-# current leaves evenly along the straps. Its collector vias: 15 devices of 45 cuts, 9 ohm / 675 = 0.01333 ohm.
+# Stage 1's cathode straps: five columns of 2.77 um, 13.85 um in all, over the block from 85.61 to
+# 155.66 um (L = 70.05 um), on Metal2, Metal3 and Metal4 up to 139.4 um and on Metal2 alone above, where
+# Metal3 is vss's rail. They collect the devices' current evenly and hand it to the bus at the
+# block's bottom, so at height y they carry the share (155.66 - y) / L, and each um counts its
+# resistance times that share squared:
+#   up to 139.4 um: 0.088 / (3 x 13.85) x (70.05^3 - 16.26^3) / (3 x 70.05^2) = 0.0021179 x 23.058 = 0.04883
+#   above:          0.088 / 13.85 x 16.26^3 / (3 x 70.05^2)              = 0.0063538 x 0.2920 = 0.00186
+# 0.05069 ohm in all, where half the end-to-end resistance of the Metal2 straps alone would be 0.2225.
+# Its collector vias: 15 devices of 152 cuts, 9 ohm / 2280 = 0.003947 ohm.
 test wiring-3.1 {one strap against the hand calculation} -body {
     wiring_test::progress "strap and stack of stage 1"
     set kit [qg::wiring::read_kit $wiring_test::kitFile]
     set strap [wiring_test::element [wiring_test::elements] "stage 1 cathode straps"]
     format %.4f [qg::wiring::resistance $strap $kit typ]
-} -result 0.2225
+} -result 0.0507
 
 test wiring-3.2 {one via stack against the hand calculation} -body {
     set kit [qg::wiring::read_kit $wiring_test::kitFile]
     set stack [wiring_test::element [wiring_test::elements] "stage 1 cathode Via1"]
-    list [dict get $stack cuts] [format %.5f [qg::wiring::resistance $stack $kit typ]]
-} -result {675 0.01333}
+    list [dict get $stack cuts] [format %.6f [qg::wiring::resistance $stack $kit typ]]
+} -result {2280 0.003947}
+
+# An even strap fed at one end counts a third of its end-to-end resistance; fed in its middle, a
+# twelfth; a segment of it, the share that passes there
+test wiring-3.8 {a distributed strap's integral against the hand values} -body {
+    set kit [dict create typ [dict create metal2 {value 0.1}]]
+    set end [qg::wiring::distributed a forward {{0 10 1 metal2}} 0 10 10 x]
+    set middle [qg::wiring::distributed b forward {{0 10 1 metal2}} 0 10 5 x]
+    set bottom [qg::wiring::distributed c forward {{0 10 1 metal2}} 0 10 0 x]
+    set part [qg::wiring::distributed d forward {{0 5 1 metal2} {5 10 2 metal2}} 0 10 10 x]
+    lmap element [list $end $middle $bottom $part] {format %.5f [qg::wiring::resistance $element $kit typ]}
+} -result {0.33333 0.08333 0.33333 0.18750}
+
+test wiring-3.9 {straps with their feed outside their span, no segment, or an empty segment fail} -body {
+    list [wiring_test::failure {qg::wiring::distributed e forward {{0 10 1 metal2}} 0 10 11 x}] \
+        [wiring_test::failure {qg::wiring::distributed f forward {} 0 10 10 x}] \
+        [wiring_test::failure {qg::wiring::distributed g forward {{4 4 1 metal2}} 0 10 10 x}] \
+        [wiring_test::failure {qg::wiring::distributed h forward {{0 10 0 metal2}} 0 10 10 x}]
+} -match glob -result {{*'e' span 0 to 10 um with the feed at 11 um} {*'f' have no segment} {*'g' have a segment 4 to 4 um*} {*'h' have a segment 0 to 10 um, 0 um wide*}}
+
+# Stitching cuts count the square of the share of the current that crosses them
+test wiring-3.10 {stitching of three layers counts four ninths at Via2 and one ninth at Via3, whole where a rail feeds} -body {
+    set elements [wiring_test::elements]
+    lmap name {"stage 2 anode via2 stitching" "stage 2 anode via3 stitching" "stage 1 anode via3 stitching" "stage 4 cathode via2 stitching"} {
+        format %.3f [dict get [wiring_test::element $elements $name] share]
+    }
+} -result {0.444 0.111 1.000 1.000}
 
 test wiring-3.3 {a stack of zero cuts fails} -body {
     wiring_test::failure {qg::wiring::stack "empty" forward via1 0 1.0 "none"}
@@ -171,5 +207,89 @@ test wiring-4.4 {the built library holds every corner} -body {
     set path [file join $wiring_test::root build wiring qg_string4.lib]
     lmap corner {typ wcs bcs} {lindex [qg::wiring::section $path $corner] end}
 } -result {typ wcs bcs}
+
+# the second calculation: the drawn metal solved as sheets
+namespace eval ::wiring_test {
+    variable solved {}
+    variable tolerance 0.10
+}
+foreach wiring_file {sheet} {
+    source [file join $wiring_test::root src $wiring_file.tcl]
+}
+
+proc ::wiring_test::solved {} {
+    variable solved
+    variable root
+    if {![dict size $solved]} {
+        set input [file join $root build wiring qg_string4.sheet.json]
+        if {![file readable $input]} {
+            error "wiring test: $input is missing, run `make cell` first"
+        }
+        progress "solving the drawn Metal1 to Metal4 of qg_string4 as sheets"
+        set solved [qg::sheet::run $input]
+    }
+    return $solved
+}
+
+# Lumped totals of a set of elements against the sheet solve at typ and wcs: {corner path lumped solved ratio}
+proc ::wiring_test::compare {elements kit} {
+    set result {}
+    foreach corner {typ wcs} {
+        set totals [qg::wiring::totals $elements $kit $corner]
+        foreach path {forward reverse} {
+            set lumped [dict get $totals $path]
+            set sheet [dict get [solved] $corner $path]
+            lappend result [list $corner $path [format %.4f $lumped] $sheet [format %.3f [expr {$lumped / $sheet}]]]
+        }
+    }
+    return $result
+}
+
+# Rows of a comparison whose lumped figure lies more than the tolerance from the solve
+proc ::wiring_test::outside {rows} {
+    variable tolerance
+    return [lmap row $rows {expr {abs([lindex $row 4] - 1.0) > $tolerance ? [lrange $row 0 1] : [continue]}}]
+}
+
+test wiring-5.1 {the lumped wiring agrees with the sheet solve within 10% at typ and wcs on both paths} -body {
+    set kit [qg::wiring::read_kit $wiring_test::kitFile]
+    set rows [wiring_test::compare [wiring_test::elements] $kit]
+    foreach row $rows {
+        wiring_test::progress "[lindex $row 0] [lindex $row 1]: lumped [lindex $row 2] ohm, sheet [lindex $row 3] ohm, ratio [lindex $row 4]"
+    }
+    wiring_test::outside $rows
+} -result {}
+
+test wiring-5.2 {a doubled sheet resistance in the lumped model leaves the solve on both paths} -body {
+    set kit [qg::wiring::read_kit $wiring_test::kitFile]
+    foreach corner {typ wcs bcs} {
+        foreach layer {metal1 metal2 metal3 metal4} {
+            dict set kit $corner $layer value [expr {2 * [dict get $kit $corner $layer value]}]
+        }
+    }
+    wiring_test::outside [wiring_test::compare [wiring_test::elements] $kit]
+} -result {{typ forward} {typ reverse} {wcs forward} {wcs reverse}}
+
+test wiring-5.3 {a halved cut count in the lumped model leaves the solve on both paths} -body {
+    set kit [qg::wiring::read_kit $wiring_test::kitFile]
+    set halved [lmap element [wiring_test::elements] {
+        expr {[dict get $element kind] eq "stack" ? [dict replace $element cuts [expr {[dict get $element cuts] / 2}]] : $element}
+    }]
+    wiring_test::outside [wiring_test::compare $halved $kit]
+} -result {{typ forward} {typ reverse} {wcs forward} {wcs reverse}}
+
+# Each block's anode straps fed from the end where its cathode straps leave, and the other way round
+test wiring-5.4 {swapped anode and cathode strap ends in the lumped model leave the solve on the forward path} -body {
+    set kit [qg::wiring::read_kit $wiring_test::kitFile]
+    set swapped [lmap element [wiring_test::elements] {
+        if {[dict get $element kind] eq "distributed"} {
+            set bottom [dict get $element bottom]
+            set top [dict get $element top]
+            dict set element feed [expr {[dict get $element feed] > ($bottom + $top) / 2.0 ? $bottom : $top}]
+        }
+        set element
+    }]
+    wiring_test::outside [wiring_test::compare $swapped $kit]
+} -result {{typ forward} {wcs forward}}
 
 cleanupTests

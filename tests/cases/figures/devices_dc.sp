@@ -1,6 +1,6 @@
 qg_string4 devices one at a time
 * One npn13G2 (nx=10) for each stage of the string, at the stage's terminals when the rail divides
-* evenly, and one reverse diode across the whole rail. Every substrate pin sits on its own 0 V
+* evenly, and one reverse diode (npn13G2V, nx=8, le=5 um) across the whole rail. Every substrate pin sits on its own 0 V
 * ammeter. tests/figures.test adds the corner's header before .end.
 
 .param vdd=1.2
@@ -30,7 +30,7 @@ xstage4 cathode4 anode4 anode4 substrate4 npn13G2 nx=10
 vcollector collector 0 {vdd}
 vreverse reverse 0 0
 vsubstrate5 substrate5 0 0
-xreverse collector reverse reverse substrate5 npn13G2 nx=10
+xreverse collector reverse reverse substrate5 npn13G2v nx=8 le=5e-6
 
 .control
 op

@@ -7,10 +7,10 @@ signoff runs each deck through benches/bench.tcl, its command bench. The command
 | Bench | Prints | Stimulus |
 |---|---|---|
 | CELL_dc | leak_na, sub_na, vclamp_v | rails at the corner's vdd and vddio, and a second instance with 100 mA forced in direction dir through the wiring |
-| CELL_tlp | vpeak_v | a 1.33 A pulse, 100 ns at half height with 2 ns edges, in direction dir, from a current source with a 1 kOhm Norton resistance, into the unpowered cell through its wiring |
+| CELL_tlp | vpeak_v, pulse_margin_v | a 1.33 A pulse, 100 ns at half height with 2 ns edges, in direction dir, from a current source with a 1 kOhm Norton resistance, into the unpowered cell through its wiring. pulse_margin_v is the least margin of any junction below the breakdown table in src/headroom.tcl, taken at each junction's largest reverse voltage over the whole transient, and tlp/pulse.txt in the run's folder lists every pair. The port behind the deck's rwire is judged at the pad's node, because a device that carries no current sits on the rail and sees the rail's whole voltage, while the lumped wire stands for the path of the devices that conduct. The kit's VBIC model has no junction breakdown, so a negative margin is printed like any other and marks a run outside the model's range |
 | CELL_headroom | margin_v | rails at the corner's vdd and vddio; every junction's reverse voltage against the breakdown table in src/headroom.tcl |
 | vsslink_dc | leak_na, vclamp_v | vss at 0 V and iovss at the ground offset voff through the wiring, vdd and iovdd at the corner's rails, and a second instance with 100 mA forced across vss and iovss in direction dir through the wiring |
-| vsslink_tlp | vpeak_v | the pulse of CELL_tlp across vss and iovss, in direction dir, into the unpowered link through its wiring |
+| vsslink_tlp | vpeak_v, pulse_margin_v | the pulse of CELL_tlp across vss and iovss, in direction dir, into the unpowered link through its wiring. pulse_margin_v is taken as in CELL_tlp |
 | vsslink_headroom | margin_v | the rails, vss at 0 V and iovss at voff = -0.3 V and then +0.3 V; the least margin of the two runs |
 
 leak_na is the current delivered by every supply that the bench drives, so no pin can hide leakage. vclamp_v and vpeak_v are magnitudes in the direction of the forced current, so one limit serves both directions. For a string, dir = 1 drives current into vdd and dir = -1 into vss.
@@ -20,6 +20,8 @@ To run one bench while you work, use
     signoff sim signoff/quellgen.toml string4_tlp --corner slow_25
 
 which leaves each run's deck and log under build/signoff/.
+
+A transient that ngspice stops with 'timestep too small' is run again with a largest step of 50 ps, then 200 ps, then 20 ps (`qg::spice::retry_steps` in src/spice.tcl), and the first run that ends is the bench's; the stopped runs' logs stay in the run's folder as run.stopped1.log and on. With npn13G2V reverse diodes the string's tlp deck stops so at the pulse's corners on some sizes and corners only, which step gets through differs from run to run, and every step that ends gives the same peak within 0.02%. Only a run that stops at every step is reported as aborted.
 
 The tlp decks integrate with Gear's method. With the trapezoidal default, some sizes stop with 'timestep too small' on the pulse's first edge at the 125 C corners, and the two methods agree on the peak within 0.01%. The link's tlp deck also sets reltol to 1e-4, because M = 11 at typ_125 stopped in the same way with the default, and the peaks agree within 0.03%. tests/convergence.test runs the dc and tlp decks of qg_string4 over M = 12 to 24 devices a stage, and those of qg_vsslink over 8 to 16 devices each way with the dc deck at both ends of the ground offset. Each runs at every corner in both directions, and the test fails on any run that ends in an ngspice error, unless signoff/pending lists that size and corner as a miss, in which case the test checks that it still fails.
 

@@ -1,19 +1,20 @@
 # qg_string4
 
-qg_string4 is the conventional forward diode string of the thesis *ESD protection circuit design for SiGe processes*, section 4.1 (Fig. 4.2), mapped onto SG13G2. Each diode is the base-collector junction of an npn13G2 with its emitter tied to its base, anode on the base and cathode on the collector. Four stages in series clamp vdd to vss. Nine more npn13G2, with base and emitter on vss and collector on vdd, carry a pulse of the other polarity, because with vss positive every string diode is reverse-biased.
+qg_string4 is the conventional forward diode string of the thesis *ESD protection circuit design for SiGe processes*, section 4.1 (Fig. 4.2), mapped onto SG13G2. Each diode is the base-collector junction of an npn13G2 with its emitter tied to its base, anode on the base and cathode on the collector. Four stages in series clamp vdd to vss. Four npn13G2V, with base and emitter on vss and collector on vdd, carry a pulse of the other polarity, because with vss positive every string diode is reverse-biased, and their base-collector junctions (BVCBO 7.0 V) hold the forward peak that an npn13G2's (3.8 V) could not.
 
 | Parameter | Value | Where it is set |
 |---|---|---|
 | stages | 4 | cells/qg_string4/qg_string4.sch |
 | devices a stage | 15 npn13G2, Nx = 10 | cells/qg_string4/qg_string4.sch |
 | emitter connection | tied to the base | cells/qg_string4/qg_string4.sch |
-| reverse diodes | 9 npn13G2, Nx = 10, emitter tied to the base | cells/qg_string4/qg_string4.sch |
+| reverse diodes | 4 npn13G2V, Nx = 8, le = 5 um, emitter tied to the base | cells/qg_string4/qg_string4.sch, the device fixed by src/schematic.tcl |
 | size | 74 x 180 um, 13,320 um2 | floorplan, from the schematic |
-| npn13G2 emitters | 690 | 69 devices of 10 emitters |
+| npn13G2 emitters | 600 | 60 devices of 10 emitters |
+| npn13G2V emitters | 32 | 4 devices of 8 emitters |
 
-The schematic is written by `bin/quellgen schematic qg_string4 -stages 4 -devices 15 -reverse 9 -nx 10 -emitter tied` and is the source of truth for the layout, which reads device counts, sizes and nets from its netlist. The sizes are the choice of `bin/quellgen search qg_string4`, described under Sizing. Every row of the specification holds at every corner except the pulse peak with vdd positive, which the wiring's resistance puts 0.8 to 2.8 V over its limit. That row is listed in signoff/pending.
+The schematic is written by `bin/quellgen schematic qg_string4 -stages 4 -devices 15 -reverse 4 -nx 10 -emitter tied` and is the source of truth for the layout, which reads device counts, sizes and nets from its netlist. The sizes are the choice of `bin/quellgen search qg_string4`, described under Sizing. Every row of the specification holds at every corner except the pulse peak with vdd positive at slow_25, which the wiring puts 0.41 V over its limit. That row is listed in signoff/pending.
 
-The deck caps npn13G2 at 4,000 emitters a chip (rule npn13G2.bR), so a chip holds at most five qg_string4.
+The deck caps npn13G2 at 4,000 emitters a chip (rule npn13G2.bR) and npn13G2V at 800 (rule npn13G2V.cR), so a chip holds at most six qg_string4, a limit that the npn13G2 set.
 
 ## Ports
 
@@ -21,24 +22,42 @@ The deck caps npn13G2 at 4,000 emitters a chip (rule npn13G2.bR), so a chip hold
 |---|---|---|
 | vdd | core supply, clamp anode | Metal3 at 160 to 178 um, Metal4 at 140 to 155.8 um, Metal5 and TopMetal1 at 140 to 158 um |
 | vss | core ground, clamp cathode, substrate | Metal3 at 140 to 158 um, Metal4 at 162.2 to 178 um, Metal5 and TopMetal1 at 160 to 178 um |
-| iovdd | I/O supply, passes through | the kit's iovdd rail heights on Metal3 to TopMetal2 |
-| iovss | I/O ground, passes through | the kit's iovss rail heights on Metal3 to TopMetal2 |
+| iovdd | I/O supply, passes through | Metal5, TopMetal1 and TopMetal2 at the kit's heights |
+| iovss | I/O ground, passes through | Metal5, TopMetal1 and TopMetal2 at the kit's heights |
 
-Every rail crosses the full width at the heights of the kit's sg13g2_Filler200, so the cell abuts the kit's pads and fillers. The pieces of one rail on different layers are not joined inside the cell, as in the kit's fillers. The power pads of the ring join them, so place the clamp beside a kit pad: the figures below do not include the Metal3 rail between the cell and the pad that joins the upper metals. The string reaches the ring through Via2 onto Metal3 only, where Metal3 carries the strap's own net: vdd at 160 to 178 um over both rows of reverse diodes, and vss at 140 to 158 um over stage 4 and the reverse diodes' vss straps.
+Every rail crosses the full width at the heights of the kit's sg13g2_Filler200, so the cell abuts the kit's pads and fillers. Inside its frame the cell takes Metal3 and Metal4 out of the iovdd and iovss rails for its own wiring, as the kit's sg13g2_IOPadVdd takes TopMetal2 out of the same rails for its pad, and the LEF declares those rails on the three layers kept. The neighbours' Metal3 and Metal4 rails of iovdd and iovss then end at the cell's sides, and the cell keeps its own Metal3 and Metal4 0.6 um (rule Mn.f) from both sides.
+
+The pieces of one rail on different layers are not joined inside the cell, as in the kit's fillers. Each net's Metal3 lies at the height of the other net's Metal4 and above, so no via stack can join them within the rail band. The power pads of the ring join them, so place the clamp beside a kit pad. The string reaches the ring where it can: stage 1 runs its Metal4 straps into vdd's Metal4 at 140 um, stage 4 its Metal3 straps into vss's Metal3 at 140 um, and the reverse diodes reach vss's Metal3 below 158 um and vdd's Metal3 above 160 um through Via2. The figures below take each rail as an ideal node at the cell. The current then runs along the ring to the pad on those layers.
+
+Each rail's resistance across the cell, on the layers that the cell keeps, beside sg13g2_Filler200's over the same 74 um on every layer its LEF declares, from `tclsh src/rails.tcl qg_string4` (the kit's Magic extraction rules, tests/rails.test compares one rail at one corner with a hand calculation):
+
+| Rail | Layers in qg_string4 | qg_string4, typ | sg13g2_Filler200, typ | qg_string4, wcs | sg13g2_Filler200, wcs |
+|---|---|---|---|---|---|
+| vdd | Metal3 to TopMetal1 | 46.6 mohm | 46.6 mohm | 54.4 mohm | 54.4 mohm |
+| vss | Metal3 to TopMetal1 | 46.6 mohm | 46.6 mohm | 54.4 mohm | 54.4 mohm |
+| iovdd | Metal5, TopMetal1, TopMetal2 | 9.9 mohm | 8.5 mohm | 12.5 mohm | 10.7 mohm |
+| iovss | Metal5, TopMetal1, TopMetal2 | 8.7 mohm | 7.5 mohm | 11.0 mohm | 9.4 mohm |
+
+## Least wiring
+
+With ideal wires, 15 devices a stage peak at 6.15 V at slow_25, which leaves 0.35 V, or 0.26 ohm at 1.33 A, for the whole forward path. Before the wiring was drawn, each candidate floorplan was worked out at the least forward resistance that it reaches with each layer set, with the same element model as the drawn cell (Wiring resistance) and the drawn cuts: the PCell's own 80 emitter Via1 cuts a device, 152 collector cuts a device over the collector strip that the generator widens, and full Via2 and Via3 arrays between layers. The table comes from `tclsh tests/cases/review/least_wiring.tcl` (run by `make review`).
+
+| Floorplan | Layers | Straps, typ | Plate and buses, typ | Cuts, typ | Feed, typ | Total, typ | Total, wcs |
+|---|---|---|---|---|---|---|---|
+| folded (release 0.1) | Metal2 | 0.994 | 0.247 | 0.046 | 0.111 | 1.399 ohm | 1.712 ohm |
+| folded | Metal2, Metal3 | 0.487 | 0.124 | 0.054 | 0.111 | 0.775 ohm | 0.991 ohm |
+| folded, drawn | Metal2 to Metal4 | 0.293 | 0.082 | 0.064 | 0 | 0.439 ohm | 0.582 ohm |
+| straight stack of flat devices | Metal2 to Metal4, full-width Metal4 feed sheet | 0.487 | | 0.046 | 0.149 | 0.681 ohm | 0.846 ohm |
+
+The cuts' floor is 0.102 ohm at wcs in every folded row: the emitters' own cuts are 0.067 ohm over four stages of 15 and the collectors' 0.035 ohm. The drawn plan's stitching adds 0.041 ohm.
+
+Without Metal4 the folded plan has no way from vdd to stage 1 but the one release 0.1 drew through its npn13G2 reverse diodes (0.111 ohm at typ, 0.156 at wcs, counted in the first two rows), because Metal3 at 140 to 158 um is vss. With Metal4, stage 1 reaches vdd's Metal4 directly.
+
+The straight stack puts four stages of five rows of three flat devices (35.55 um a stage) under vss's rails, with stage 1 at the bottom, and feeds it from vdd's Metal4 at 140 um with a Metal4 sheet the full width (70 um). Each stage carries its current across its rows on Metal3, its anode and cathode on half the width each, and the Metal2 strips along the rows take their devices' current over the whole width and hand it to their half of Metal3 (a twelfth of their resistance per length over the width). The figure leaves out the cuts between the layers and the Metal3 islands that the crossing nets need, so it is a lower bound, and it is still above the folded plan's. The folded plan on Metal2 to Metal4 is therefore drawn. It misses the 0.26 ohm of slow_25 by 0.32 ohm, and the slow_25 point of the pulse row stays a listed miss with a bound of 6.15 V + 1.33 A x 0.582 ohm = 6.92 V.
 
 ## Floorplan
 
-The kit's PCell draws an npn13G2 of Nx = 10 in an outline of 23.35 x 7.11 um (166 um2), with its terminals as three strips along its length. The cell has 69 such devices, 11,455 um2 of outlines in a frame of at most 80 x 180 um (14,400 um2). Three floorplans were worked through.
-
-| Floorplan | Width | Height | Result |
-|---|---|---|---|
-| one column a stage and one for the reverse diode, devices flat | 5 x 23.35 = 116.75 um | 15 x 7.11 = 106.7 um | too wide (design review C1) |
-| full-width rows of three flat devices, stages stacked from vdd down | 3 x 23.35 = 70.05 um plus straps | 21 x 7.11 = 149.3 um | fits, but the vss end lies about 110 um below the vss rail |
-| folded, devices turned upright, two stages down the left half and two up the right half | 74 um | 140.1 um a half, with a row of reverse diodes over each half | drawn |
-
-The straight stack fits, but it cannot be wired. Metal3 and every layer above it carry rails over almost the whole height, so the return from the stack's far end to the rail must run on Metal1 and Metal2 in the 9 um left beside the devices. At 0.103 ohm a square, 110 um of Metal2 4.5 um wide is 2.5 ohm, or 3.4 V at 1.33 A, which is half of the 6.5 V pulse budget.
-
-The folded plan brings both ends of the string to the top of the cell, where the rails are. Each half holds two stage blocks, and each block is 5 columns of turned devices in 3 rows.
+The kit's PCell draws an npn13G2 of Nx = 10 in an outline of 23.35 x 7.11 um (166 um2), with its terminals as three strips along its length, and an npn13G2V of Nx = 8 and le = 5 um in 24.12 x 11.2 um (270 um2), its base and collector bars along its length on either side of its emitters' Metal2. The string is folded, its devices turned upright: two stages run down the left half from vdd and two climb the right half to vss, so both ends of the string come to the top of the cell, where the rails are.
 
 | Quantity | Arithmetic | Value |
 |---|---|---|
@@ -48,109 +67,133 @@ The folded plan brings both ends of the string to the top of the cell, where the
 | side margin | filler NWell overhang 0.62 + NW.f 0.24 - ring inset 0.2 | 0.66 um |
 | gap between halves | Mn.f, for Metal2 wider than 10 um | 0.6 um |
 | width | 2 x 0.66 + 2 x 35.55 + 0.6 = 73.02, up to whole sites | 74 um |
-| halves | top where the left row keeps 4 rows of Via2 under vss's Metal3 | 13.735 to 153.835 um |
-| reverse diodes | a row of 5 turned devices over the left half and 4 over the right | 153.835 to 177.185 um |
+| halves | top where the reverse row's vss plates keep 4 rows of Via2 under vss's Metal3: 158 - 0.05 - 1.64 - 0.6 - 0.05 | 15.56 to 155.66 um |
+| reverse diodes | 4 npn13G2V turned upright, 11.2 um each, centred | 155.66 to 179.78 um |
 
-Four columns would need 4 rows a stage, 186.8 um a half, and six columns 88 um of width, so 5 columns is the narrowest plan. It holds 14 or 15 devices a stage. Sixteen devices a stage fit in neither shape of this plan, so a size of 16 or more needs another floorplan, for example devices of smaller Nx.
+Four columns would need 4 rows a stage, 186.8 um a half, and six columns 88 um of width, so 5 columns is the narrowest plan. It holds 14 or 15 devices a stage, and 16 or more need another floorplan. The row over the halves holds up to six npn13G2V of this size in 74 um and seven in 80 um.
 
-The turned devices alternate between R270 and R90, so neighbours face each other with the same terminal and share one strap. Each strap runs the height of its stage block on Metal2.
+The turned devices alternate between R270 and R90, so neighbours face each other with the same terminal and share one strap. Each strap runs the height of its stage block on Metal2, with copies of the same shape on Metal3 and Metal4 stitched to it by full Via2 and Via3 arrays over each device's emitter span.
 
 | Strap | Width | Net |
 |---|---|---|
 | anode, between two columns | 8.2 um, over both emitters and the base vias | the stage's anode |
 | cathode, between two columns | 5.54 um, over the collector vias | the stage's cathode |
 | bus between stage blocks | 4.37 um, inside the devices' ends | the node between the stages |
-| return plate under both halves | 14.9 um across the full width | n2 |
+| return plate under both halves | 16.73 um across the full width | n2 |
 
-The return plate is one piece 14.9 um tall, narrower than the 30 um at which Metal2 needs slits (rule Slt.c). Via1 never sits on a contact of the PCell, because Magic keeps one contact type a plane and the later one would replace the earlier one. The base vias therefore sit in the gaps between the base contacts, and the collector vias in a row above the collector contacts.
+Each copy stops 0.6 um (Mn.f) short of any other net's rail on its layer and runs into its own net's rail. So Metal3 stops at 139.4 um under vss's Metal3, except stage 4's cathode copies, which join it, and Metal4 stops there under vdd's Metal4, except stage 1's anode copies, which join it. Above 139.4 um the top row of stage 1 and stage 4 has Metal2 alone, where stage 4's cathode straps reach vss's Metal3 through their stitching. The return plate is one piece 16.73 um tall on each layer, narrower than the 30 um at which metal needs slits (rule Slt.c).
 
-The reverse diodes are turned the other way from the stage row beneath them (R90 where that row has R270). The left row's vdd straps therefore stand on stage 1's anode straps and continue them, and stage 1 takes vdd through the left row's Via2. The right row's vss straps stand on stage 4's cathode straps. Straps of different nets never meet across a row boundary, because a strap that does not join stops at the end of the emitter, 2.4 um inside the device. Both halves end at 153.835 um, so that the left row's vss straps keep four rows of Via2 at the wide spacing of large arrays under the top of vss's Metal3: 158 - 2 x 0.05 (Metal2 endcap, Vn.c1) - (2 x 0.005 + 4 x 0.19 + 3 x 0.29) - 2.425 (the device's end margin) = 153.835 um. The floorplan needs a full left row, and refuses fewer than 5 or more than 10 reverse diodes.
+The generator widens each npn13G2's collector strip outside the PCell toward the substrate ring, to the wide-metal space M1.e (0.22 um) from the ring's Metal1, and puts four rows of Via1 over it above the collector contacts, 152 cuts a device against 45 in one row. It widens the base strip the same way and puts two rows of Via1 under it, clear of the cuts in the gaps between the base contacts. Via1 never sits on a contact of the PCell, because Magic keeps one contact type a plane there.
 
-Each PCell's substrate ring is an Activ ring in pSD with no contacts. The generator puts contacts along every side of every ring and a Metal1 frame over it. The frames of neighbours meet, so all the rings form one mesh, which is tied to vss through Via1 under the last stage's cathode straps, below the Via2 window. vss is the only net that taps the substrate.
+The reverse diodes stand in one row over both halves. Each is turned upright and mirrored against its neighbour, so pairs share a vss plate and a vdd strap. The vss plate covers the device's base bar and the PCell's own emitter Metal2, which ties the emitter to the base, and runs down to 156.26 um, 0.6 um above the halves' straps, where four rows of Via2 join it to vss's Metal3 below 158 um. The vdd strap over the collector bar, 0.6 um from the plate, climbs into vdd's Metal3 and holds Via2 from 160 to 178 um. Each device's Via2 arrays stand apart from its neighbour's, because Magic squares abutting regions separately and would put two cuts too close at the seam.
+
+Each PCell's substrate ring is an Activ ring in pSD with no contacts. The generator puts contacts along every side of every ring and a Metal1 frame over it. The frames of neighbours meet, so all the rings form one mesh, which is tied to vss through Via1 under the last stage's cathode straps. vss is the only net that taps the substrate.
 
 ## Wiring resistance
 
-signoff extracts the npn13G2 cells with no wire resistance, so `quellgen build qg_string4` computes the resistance of every strap and via stack from the drawn floorplan and writes it to build/wiring/qg_string4.lib. The file lists each element with its geometry and resistance, and gives two series resistances in one section for each res corner: wire_forward for the path from vdd through the four stages to vss, and wire_reverse for the path through the reverse diodes. The benches put the one for their direction in series with vdd.
+signoff extracts the npn13G2 cells with no wire resistance, so `quellgen build qg_string4` computes the resistance of every strap and via stack from the drawn floorplan and writes it to build/wiring/qg_string4.lib. The file lists each element with its geometry, its resistance at typ, wcs and bcs, and how it was counted, and gives two series resistances in one section for each res corner: wire_forward for the path from vdd through the four stages to vss, and wire_reverse for the path through the reverse diodes. The benches put the one for their direction in series with vdd.
 
-The sheet and cut resistances come from the kit's Magic extraction rules (ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech), whose three variants are the typical, high and low resistance corners. The tech LEF gives the high values. They are room-temperature values, and the kit gives no temperature coefficient, so the wiring at the 125 C corners is not raised.
+The sheet and cut resistances come from the kit's Magic extraction rules (ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech), whose three variants are the typical, high and low resistance corners. They are room-temperature values, and the kit gives no temperature coefficient, so the wiring at the 125 C corners is not raised.
 
-| res corner | Metal2 | Via1, Via2 | wire_forward | wire_reverse |
+| res corner | Metal2 to Metal4 | Via1 to Via3 | wire_forward | wire_reverse |
 |---|---|---|---|---|
-| typ (typ_25, typ_125) | 0.088 ohm/sq | 9 ohm a cut | 1.965 ohm | 0.126 ohm |
-| wcs (slow_25) | 0.103 ohm/sq | 20 ohm a cut | 2.423 ohm | 0.208 ohm |
-| bcs (leaky_125) | 0.073 ohm/sq | 5 ohm a cut | 1.598 ohm | 0.089 ohm |
+| typ (typ_25, typ_125) | 0.088 ohm/sq | 9 ohm a cut | 0.439 ohm | 0.103 ohm |
+| wcs (slow_25) | 0.103 ohm/sq | 20 ohm a cut | 0.582 ohm | 0.208 ohm |
+| bcs (leaky_125) | 0.073 ohm/sq | 5 ohm a cut | 0.347 ohm | 0.063 ohm |
 
-A strap that feeds or collects its devices evenly along its length counts half of its end-to-end resistance, which is the drop at its far end. A via stack counts its cuts as Magic squares them into each via region, with the wider 0.29 um spacing where an array is four cuts or more each way (rules V1.b1 and Vn.b1). With the emitter tied to the base, the inverse transistor carries nearly all of the anode current through the emitter, so the anode stack is the PCell's 80 emitter cuts a device and the base cuts are left out.
+The elements are counted in three ways.
 
-At typ the forward path is 0.37 ohm of straps a stage (0.15 ohm of anode straps and 0.22 ohm of cathode straps, each 70 um long), 0.21 ohm of return plate, 0.06 ohm of buses, 0.09 ohm for stage 1's feed through the left row, and 0.12 ohm of cuts. tests/wiring.test compares one strap and one via stack with a hand calculation, and one collector row's 45 cuts with the drawn GDS.
+| Element | Counted as |
+|---|---|
+| a block's anode or cathode straps | the integral over the block of the resistance per length of the layers present at each height, times the square of the share of the block's current that passes there: one third of the end-to-end resistance for an even strap fed at one end. The straps end where a copy joins its own net's rail. Where the stitched layers stop below the rail, stage 1's current enters at their top and its Metal4 from the rail's edge is counted whole |
+| a stitching array between layers | its cuts' resistance times the square of the share of the current that crosses it: all of it where the current enters or leaves on one freed layer alone, else the share of the layers above |
+| a via stack, bus, plate or the reverse row's plates | whole, except the reverse diodes' vss plates along their base bars, which count as straps |
+
+With the emitter tied to the base, the inverse transistor carries nearly all of a string device's anode current through its emitter, so the anode stack is the PCell's 80 emitter cuts a device and the base cuts are left out. In an npn13G2V the model puts three quarters of the current through the base at 0.44 A (a dc operating point at hbt_typ), so its anode stack is the base bar's cuts, and the PCell's emitter cuts are left out. At typ the forward path is 0.293 ohm of straps (stage 1's anode straps 0.018 ohm, the cathode straps of stages 1 to 3 about 0.050 ohm each), 0.064 ohm of return plate, 0.019 ohm of buses, 0.045 ohm of Via1 and 0.019 ohm of stitching.
+
+A second calculation, `python3 src/sheet.py build/wiring/qg_string4.sheet.json` (input written by the build), solves the drawn Metal1 to Metal4 of the GDS as resistive sheets on a rectilinear grid of cells up to 1 um, joined by every drawn cut, with each device a stated 7 ohm between its terminal strips (the emitter and collector strips of an npn13G2, the base and collector bars of an npn13G2V) and the vdd and vss rails as ideal nodes. It reports the wiring as the solved resistance less that of the devices alone. tests/wiring.test requires the two to agree within 10% at typ and wcs, and fails when the lumped model takes a doubled sheet resistance, half the cuts, or anode and cathode straps fed from each other's ends.
+
+| Figure | Lumped | Sheet solve | Lumped / solve |
+|---|---|---|---|
+| wire_forward, typ | 0.439 ohm | 0.414 ohm | 1.061 |
+| wire_forward, wcs | 0.582 ohm | 0.566 ohm | 1.028 |
+| wire_reverse, typ | 0.103 ohm | 0.104 ohm | 0.986 |
+| wire_reverse, wcs | 0.208 ohm | 0.210 ohm | 0.990 |
+
+The lumped forward figure lies above the solve, because it takes every device to carry an equal share, while the sheet's current finds the paths of least resistance.
 
 ## Figures
 
-The figures below come from `signoff run signoff/quellgen.toml` on this layout (build/signoff/quellgen/spec/values.csv), with the wiring above in series.
+The figures below come from `signoff run signoff/quellgen.toml` on this layout (build/signoff/quellgen/spec/values.csv), with the wiring above in series, and pulse_margin_v and rise_k from `signoff sim signoff/quellgen.toml string4_tlp --corner CORNER --at dir=-1,1`.
 
 | Figure | typ_25 | typ_125 | slow_25 | leaky_125 | Limit |
 |---|---|---|---|---|---|
-| leak_na, nA | 0.460 | 377 | | 1049 | 2 cold, 1500 hot |
-| sub_na, nA | 0.039 | 25.2 | 0.035 | 27.0 | 1500 |
-| vclamp_v at 100 mA, dir 1, V | 3.735 | 3.407 | 3.835 | 3.312 | 4.0 |
-| vclamp_v at 100 mA, dir -1, V | 0.939 | 0.864 | 0.966 | 0.841 | 4.0 |
-| vpeak_v at 1.33 A, dir 1, V | 8.341 | 8.252 | 9.338 | 7.346 | 6.5, missed |
-| vpeak_v at 1.33 A, dir -1, V | 1.995 | 2.011 | 2.334 | 1.757 | 6.5 |
-| margin_v at 1.32 V, 25 and 125 C, V | | | | 2.48 | at least 0.2 |
+| leak_na, nA | 0.442 | 376 | | 1,048 | 2 cold, 1500 hot |
+| sub_na, nA | 0.033 | 24.0 | 0.029 | 25.8 | 1500 |
+| vclamp_v at 100 mA, dir 1, V | 3.583 | 3.255 | 3.651 | 3.187 | 4.0 |
+| vclamp_v at 100 mA, dir -1, V | 0.989 | 0.913 | 1.021 | 0.886 | 4.0 |
+| vpeak_v at 1.33 A, dir 1, V | 6.329 | 6.240 | 6.912 | 5.692 | 6.5, missed at slow_25 |
+| vpeak_v at 1.33 A, dir -1, V | 2.577 | 2.577 | 2.996 | 2.246 | 6.5 |
+| pulse_margin_v, dir 1, V | 0.671 | 0.760 | 0.088 | 1.308 | 0.2, the search's own row |
+| pulse_margin_v, dir -1, V | 1.673 | 1.422 | 1.238 | 1.782 | 0.2, the search's own row |
+| rise_k, dir 1, K | 182.5 | 179.5 | 197.7 | 164.1 | 433, the search's own row |
+| rise_k, dir -1, K | 335.0 | 333.9 | 376.7 | 290.7 | 433, the search's own row |
+| margin_v at 1.32 V, 25 and 125 C, V | | | | 5.68 | at least 0.2 |
 
-With vdd positive, the reverse diodes' base-collector junctions stand at the clamp voltage: 3.84 V at 100 mA at slow_25, against a BVCBO of 3.8 V, and up to 9.3 V under the pulse, beyond the model's vbc_max of 5.1 V. The VBIC model has weak avalanche only, so the benches do not show these junctions breaking down or sharing the pulse. A reverse diode of npn13G2V (BVCBO 7.0 V) would avoid it and needs another floorplan. This is listed in signoff/pending.
+With vdd positive the reverse diodes carry no current and stand on the rails, so the tlp bench judges them at the pad's voltage. Their base-collector junctions then keep 0.088 V below BVCBO (7.0 V) at slow_25 and 0.67 V at typ_25. The SG13G2 process specification, section 3.1, gives BVCBO at 0.1 uA on an emitter of 0.12 x 1 um2, and the four devices hold 160 um2, so they reach 0.1 uA somewhat lower. The slow_25 margin is also smaller than the 10% by which the lumped wiring may stand off the sheet solve (0.06 V), so review:string4:reverse_breakdown stays listed. With vss positive the least margin is on a string device's base-collector junction, which takes most of the reverse peak because the collector-substrate junctions pull the inner nodes toward vss.
 
-At the rail the headroom is set by the reverse diodes' base-collector junctions, which stand at 1.32 V against BVCBO 3.8 V. Their collectors also sit 1.32 V above their emitters, which BVCEO (1.4 V) would leave only 0.08 V. BVCEO is an open-base rating, and a device whose base is tied to its emitter is judged on its base-collector junction, because the SG13G2 process specification, section 3.1, gives no BVCES. The string's own junctions are all forward-biased at the rail.
+At the rail the headroom is set by the reverse diodes' base-collector junctions, which stand at 1.32 V against BVCBO 7.0 V. Their collectors also sit 1.32 V above their emitters, but a device whose base is tied to its emitter is judged on its base-collector junction, because BVCEO is an open-base rating and section 3.1 gives no BVCES. The string's own junctions are all forward-biased at the rail.
 
 At 25 C the substrate current is mostly ngspice's GMIN (1e-12 S across each junction), and about 5% of the leakage is too. Both read high.
 
-The tlp bench is only a simulation and claims no robustness. During the 100 ns plateau the string's devices heat by about 180 K, to a junction temperature near 207 C at the 25 C corners, which is beyond the model's stated range of -40 to 125 C. The peak itself comes at the end of the rising edge, before they heat.
+The tlp bench is only a simulation and claims no robustness. During the 100 ns plateau with vdd positive the string's devices heat by about 200 K, to a junction temperature near 225 C at the 25 C corners, and with vss positive the four npn13G2V by up to 377 K, both beyond the model's stated range of -40 to 125 C. The peak itself comes at the end of the rising edge, before they heat. The kit's model puts each npn13G2V's thermal resistance at 421 K/W.
+
+## Reverse diode
+
+With vdd positive the reverse diode's junctions stand at the forward peak, up to 6.9 V, above an npn13G2's BVCBO (3.8 V), and two npn13G2 in series do not share a fast edge evenly. The probe `tclsh tests/cases/review/reverse_options.tcl` (run by `make review`) drives the 1.33 A pulse with vss positive into each option with a 0.1 ohm wire, and the forward pulse into the ideal string with the option across the rails, at every corner.
+
+| Option | Converges with vss positive | Peak with vss positive, slow_25 | Rise, slow_25 | Reverse voltage with vdd positive, slow_25, 0.45 ohm | Outlines |
+|---|---|---|---|---|---|
+| 9 npn13G2, Nx = 10 (release 0.1) | yes | 2.19 V | 433 K | 6.74 V against BVCBO 3.8 V | 1,494 um2 |
+| 3 npn13G2V, Nx = 8, le = 5 um | yes | 3.69 V | 662 K | 6.74 V against 7.0 V | 810 um2 |
+| 4 npn13G2V, Nx = 8, le = 5 um | yes | 2.85 V | 377 K | 6.74 V against 7.0 V | 1,081 um2 |
+| 4 npn13G2V, Nx = 4, le = 5 um | yes | 5.35 V | 1,341 K | 6.74 V against 7.0 V | 661 um2 |
+| 9 npn13G2 collector-substrate junctions (collector, base and emitter on vdd) | yes | 170 V | | 6.74 V, no rating in section 3.1 | 1,494 um2 |
+
+The collector-substrate option cannot carry the pulse in the model, whose substrate lead holds 1.3 kOhm a device (300 + 100 Nx ohm), so 9 devices hold the rail at 170 V and 100 still at 18 V. An npn13G2V of Nx = 8 and le = 5 um, the PCell's largest Nx and the deck's longest emitter (rules npn13G2V.a and .b), gives the most emitter in the least area, and two of them abort at slow_25. Three converge but heat by 662 K in the model, so the search takes the heating as a row of its own (Sizing) and chooses four, which heat less than release 0.1's nine npn13G2.
 
 ## Sizing
 
-The sizes are the choice of the search, `bin/quellgen search qg_string4` (the project README, Search), over the space in cells/qg_string4/qg_string4.space. No candidate meets the pulse peak with vdd positive, so the search chooses the nearest: 15 devices a stage of Nx = 10 with the emitter tied, which misses that row at its four dir 1 points and no other, and 9 reverse diodes, because 9 and 10 miss the same points by the same whole percent and 9 need fewer emitters.
+The sizes are the choice of the search, `bin/quellgen search qg_string4` (the project README, Search), over the space in cells/qg_string4/qg_string4.space. Beside the locked rows the search judges two rows of its own at the points of the pulse row: pulse_margin_v at least 0.2 V, and no device heating by more than 433 K, release 0.1's nine npn13G2 at slow_25, the most that the plan's sizing accepted. No candidate meets the pulse peak with vdd positive or its margin at slow_25, so the search chooses the nearest: 15 devices a stage of Nx = 10 with the emitter tied, which misses those two rows at slow_25 in direction 1 and nothing else, and 4 reverse diodes, the fewest that also keep the heating row.
 
-Of the 84 candidates, 36 are refused by the floorplan (16 devices a stage are 88 um wide, and 10 to 12 devices a stage take 4 columns, whose rows above the halves hold at most 8 reverse diodes), and 41 abort with 'timestep too small'. Of these, 39 stop in the tlp bench (38 of them with vss positive, as the reverse diodes heat), among them every candidate with a floating emitter or 8 reverse diodes, and 2 stop in the dc bench's operating point at leaky_125 (13 devices a stage of Nx = 10 with 9 reverse diodes, and 15 of Nx = 8 with 10). The 7 that ran to the end all miss the pulse peak with vdd positive at slow_25.
+Of the 140 candidates, 80 are refused by the floorplan: the 70 with a floating emitter, because the straps cover the PCell's own emitter metal, and the 10 of 16 devices a stage, 88 um wide. Twelve abort with 'timestep too small' at every retry step, every candidate with 2 reverse diodes, whose two npn13G2V heat until the run stops at about 19 ns at slow_25 with vss positive. The other 48 run to the end, and every one misses the pulse peak with vdd positive at slow_25.
 
-| Devices a stage | Nx | Reverse diodes | Emitters | vpeak dir 1 at slow_25 | Points missed |
+| Devices a stage | Nx | Reverse diodes | npn13G2 and npn13G2V emitters | Points missed | pulse_margin_v, slow_25, dir 1 |
 |---|---|---|---|---|---|
-| 13 | 8 | 10 | 496 | 9.97 V | 5 (vclamp too) |
-| 14 | 8 | 10 | 528 | 9.68 V | 4 |
-| 13 | 10 | 10 | 620 | 9.75 V | 4 |
-| 14 | 10 | 9 | 650 | 9.53 V | 4 |
-| 14 | 10 | 10 | 660 | 9.53 V | 4 |
-| 15 | 10 | 9 | 690 | 9.34 V | 4, chosen |
-| 15 | 10 | 10 | 700 | 9.34 V | 4 |
+| 13 | 10 | 4 | 520 + 32 | 4 | -0.318 V |
+| 14 | 10 | 4 | 560 + 32 | 4 | -0.101 V |
+| 15 | 8 | 4 | 480 + 32 | 4 | -0.436 V |
+| 15 | 10 | 3 | 600 + 24 | 6 (the heating too) | 0.087 V |
+| 15 | 10 | 4 | 600 + 32 | 2, chosen | 0.087 V |
+| 15 | 10 | 5 | 600 + 40 | 2 | 0.087 V |
+| 15 | 10 | 6 | 600 + 48 | 2 | 0.087 V |
 
 The figures come from `make search` on this release (build/search/qg_string4.csv), on the schematic's netlist with each candidate's own wiring.
 
-The convergence sweep, `tclsh tests/all.tcl convergence.test`, runs the dc and tlp benches on the schematic's netlist over a wider range, M = 12 to 24 devices a stage, at every corner and in both directions, with the drawn cell's wiring (build/tests/convergence.txt). It shows how far the peak is from the limit at any size.
+The convergence sweep, `tclsh tests/all.tcl convergence.test`, runs the dc and tlp benches on the schematic's netlist over a wider range, M = 12 to 24 devices a stage, at every corner and in both directions, with the drawn cell's wiring (build/tests/convergence.txt). It shows how far the peak is from the limit at any size, and every run ends.
 
 | M | vpeak dir 1, slow_25 | vpeak dir 1, leaky_125 | leak_na, leaky_125 |
 |---|---|---|---|
-| 12 | 9.94 V | 7.79 V | 841 nA |
-| 14 | 9.51 V | 7.47 V | 980 nA |
-| 15 | 9.34 V | 7.35 V | 1050 nA |
-| 16 | 9.19 V | 7.23 V | 1120 nA |
-| 20 | 8.73 V | 6.88 V | 1398 nA |
-| 21 | 8.64 V | 6.82 V | 1468 nA |
-| 22 | 8.56 V | 6.75 V | 1538 nA |
-| 24 | 8.42 V | 6.65 V | 1677 nA |
+| 12 | 7.52 V | 6.14 V | 839 nA |
+| 14 | 7.09 V | 5.82 V | 979 nA |
+| 15 | 6.91 V | 5.69 V | 1048 nA |
+| 16 | 6.76 V | 5.58 V | 1118 nA |
+| 18 | 6.50 V | 5.39 V | 1257 nA |
+| 20 | 6.30 V | 5.23 V | 1397 nA |
+| 21 | 6.21 V | 5.16 V | 1466 nA |
+| 22 | 6.13 V | 5.10 V | 1536 nA |
 
-No size meets the pulse peak with vdd positive. With ideal wires (the tlp deck with wire_forward at 1 mOhm on the extracted cell) 15 devices a stage give 6.15 V at slow_25, which leaves 0.35 V, or 0.26 ohm at 1.33 A, for the whole path. One stage's straps alone are 0.43 ohm at the high resistance corner, because Metal3 and every layer above it carry the ring's rails over almost the whole height and the straps must run on Metal2 for 70 um a stage. More devices a stage lower the peak by about 0.15 V a device, but the floorplan holds at most 15, and 22 or more exceed the hot leakage limit. The layout is therefore kept at 15 devices a stage, the largest that fits, and the row is listed in signoff/pending with its figures. The leakage and substrate rows hold at every size up to 21.
-
-The emitter is tied to the base. The plan's probes give 7.3 V against 5.6 V at 1.33 A for a floating emitter at M = 16, because the inverse transistor carries the current that a bare base-collector junction cannot.
-
-The reverse diode is sized by its self-heating, not by its clamp voltage. The kit's model gives each device a thermal resistance of 1430 K/W at Nx = 10, and with 3 reverse diodes (0.44 A each) the tlp bench stopped with 'timestep too small' at about 3.4 ns at every corner, as the devices heated by hundreds of kelvin. The floorplan therefore tops each half with a row of up to 5, which keeps the cell at 74 x 180 um. The probe tests/cases/review/reverse_count.tcl (run by `make review`) drives the pulse into n devices with 0.3 ohm in series at every corner.
-
-| Corner | 8 devices | 9 devices | 10 devices |
-|---|---|---|---|
-| typ_25 | 2.37 V, 466 K | 2.23 V, 384 K | 2.12 V, 325 K |
-| typ_125 | 2.41 V, 477 K | 2.24 V, 388 K | 2.13 V, 326 K |
-| slow_25 | aborted at 33 ns | 2.46 V, 433 K | 2.31 V, 363 K |
-| leaky_125 | 2.14 V, 410 K | 2.04 V, 339 K | 1.96 V, 288 K |
-
-Each entry is the peak voltage and the largest rise of a device's temperature above the corner's. Nine devices are the fewest that converge at every corner, and the search finds the same with the cell's own wiring: every candidate with 8 reverse diodes aborts. The 9 devices heat by up to about 430 K, far beyond the model's range of -40 to 125 C, so the figure says only that the simulation converges.
+More devices a stage lower the peak by about 0.15 V a device near M = 15. With this wiring, 20 or 21 devices a stage would meet every row, the peak with its 2% margin and the hot leakage (1,500 nA) alike, but the floorplan holds at most 15 in the 80 um pitch, and 22 or more exceed the hot leakage limit. The emitter is tied to the base. The plan's probes give 7.3 V against 5.6 V at 1.33 A for a floating emitter at M = 16, because the inverse transistor carries the current that a bare base-collector junction cannot.
 
 ## Checks
 
@@ -158,11 +201,12 @@ Each entry is the peak voltage and the largest rise of a device's temperature ab
 
 | Check | Result |
 |---|---|
-| drc (the kit's KLayout deck, density not judged on a cell) | no violation |
-| lvs | 69 devices and 4 ports match |
+| drc (the kit's KLayout deck with its extra rules, density not judged on a cell) | no violation |
+| lvs | 64 devices and 4 ports match |
 | lef | size, site, pins and cover |
 | original | differs from all 168 kit cells |
 | spec width and height | 74 um, 180 um |
 | spec leakage, substrate, vclamp and headroom rows | met at every corner |
-| spec vpeak row | met with vss positive, missed with vdd positive (listed in signoff/pending) |
+| spec vpeak row | met with vss positive, and with vdd positive but at slow_25 (listed in signoff/pending) |
 | ring segment | between kit pads and fillers in both flips (tests/segment.test) |
+| wiring | lumped against the sheet solve within 10% (tests/wiring.test) |

@@ -7,6 +7,7 @@ Each planted fault is a patch for `patch -p1`, applied by `signoff run` to a cop
 | spacing_cut.patch | the rule table writer: Mn_e is written 0.04 um under the deck's value, so Metal2 straps stand 0.20 um apart | signoff drc of qg_string4 (M2.b) |
 | stage_dropped.patch | the string floorplan: stage 3 is left out of the plan, so its devices are never drawn | signoff lvs of qg_string4 |
 | nx_changed.patch | the layout's devices: XQS2_8 is drawn as the PCell with Nx = 2 | signoff lvs of qg_string4 (stage 2 has 142 emitters against 150), and tests/faults.test, which checks that the change exceeds LVS's 1% in every merged group at the schematics' sizes |
+| reverse_le.patch | the layout's devices: reverse diode XQR2 is drawn as the npn13G2V PCell with a 2.5 um emitter in place of 5 um, with the same Nx | signoff lvs of qg_string4 (the reverse diodes split into two sizes) |
 | corners_swapped.patch | the reading of the locked corners: typ_25 and typ_125 exchange temperatures | tests/corners.test, which compares each corner's temperature with the locked file, with signoff's header and with SIGNOFF_TEMP in a bench run |
 
 The picker fault of the plan comes with the optimum-R picker in release 0.2 and is listed in signoff/pending until then.
