@@ -618,7 +618,7 @@ foreach candidate $candidates {
 }
 run_keys $keys
 
-# Check each figure kind by hand
+# Compare each figure kind with a hand calculation
 
 # temperature rise: the device's power at 99 ns, less its substrate resistor's, times the model's thermal
 # resistance. Option c is only reported, because its thermal node does not follow the power.
@@ -641,14 +641,14 @@ dict for {key result} $results {
     }
     if {abs([dict get $value heat_late_k] - $hand) > 0.03 * abs($hand) + 0.5} {
         error "reverse_options: [option_text $option $size $count] at $corner heats by [dict get $value heat_late_k] K\
-            at 99 ns, against $hand K by hand"
+            at 99 ns, against the hand calculation's $hand K"
     }
 }
 puts "reverse_options: every temperature rise of options a and b at 99 ns is within 3% of power times thermal resistance"
 dict for {where figures} $unheated {
     lassign $where count corner
     lassign $figures model hand
-    puts [format "reverse_options: option c x%d at %s: the thermal node reads %.1f K at 99 ns, against %.1f K by hand" \
+    puts [format "reverse_options: option c x%d at %s: the thermal node reads %.1f K at 99 ns, against %.1f K from the hand calculation" \
         $count $corner $model $hand]
 }
 
@@ -659,7 +659,7 @@ foreach corner $names {
     set parallel [expr {[substrate_resistance npn13G2 {nx 10}] / 9}]
     set hand [expr {1.33 / (1e-3 + 1 / $parallel)}]
     if {abs($peak - $hand) > 0.03 * $hand} {
-        error "reverse_options: option c x9 at $corner peaks at $peak V with vss positive, against $hand V by hand"
+        error "reverse_options: option c x9 at $corner peaks at $peak V with vss positive, against the hand calculation's $hand V"
     }
 }
 puts "reverse_options: option c x9 peaks within 3% of 1.33 A into 1 kohm against 9 substrate resistors"
@@ -676,7 +676,7 @@ foreach candidate $candidates {
             set rail [figure $key rail_v]
             set hand [expr {[figure $key string_v] + $resistance * (1.33 - $rail / 1000)}]
             if {abs($rail - $hand) > 0.01} {
-                error "reverse_options: [option_text {*}$candidate] at $corner, $resistance ohm: rail $rail V, by hand $hand V"
+                error "reverse_options: [option_text {*}$candidate] at $corner, $resistance ohm: rail $rail V, hand calculation $hand V"
             }
             if {[dict get $options $option pins] eq {vdd 0 0 0} && abs([figure $key bc_v] - $rail) > 1e-6} {
                 error "reverse_options: [option_text {*}$candidate] at $corner: base-collector [figure $key bc_v] V off the rail's $rail V"
@@ -740,7 +740,7 @@ foreach candidate $candidates {
         continue
     }
     if {$leak < 0.95 * $hand || $leak > 1.2 * $hand} {
-        error "reverse_options: [option_text {*}$candidate] leaks $leak nA at typ_25, against $hand nA of gmin by hand"
+        error "reverse_options: [option_text {*}$candidate] leaks $leak nA at typ_25, against $hand nA of gmin from the hand calculation"
     }
 }
 puts "reverse_options: every typ_25 leakage that ended is within -5% and +20% of gmin across the reverse-biased junctions"
