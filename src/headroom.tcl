@@ -302,23 +302,14 @@ proc qg::headroom::table {cell temp sources voltages nodes records least} {
     }
     lappend lines "" "judged pairs (margin = breakdown - reverse voltage):"
     lappend lines [format "  %-10s %-9s %-4s %-6s %10s %12s %10s" device model pair rating reverse_v breakdown_v margin_v]
-    set left {}
     foreach record $records {
         if {[dict get $record judged]} {
             lappend lines [format "  %-10s %-9s %-4s %-6s %10.6f %12.3f %10.6f" [dict get $record device] \
                 [dict get $record model] [dict get $record pair] [dict get $record rating] \
                 [dict get $record reverse_v] [dict get $record breakdown_v] [dict get $record margin_v]]
-        } elseif {[dict get $record pair] ne "C-S"} {
-            dict lappend left "[dict get $record pair] [dict get $record reason]" [dict get $record device]
         }
     }
-    lappend lines "" "pairs not judged:"
-    dict for {why devices} $left {
-        lappend lines "  $why: [llength $devices] devices"
-        for {set i 0} {$i < [llength $devices]} {incr i 12} {
-            lappend lines "    [join [lrange $devices $i [expr {$i + 11}]] { }]"
-        }
-    }
+    lappend lines "" {*}[qg::headroom::unjudged_lines $records]
     lappend lines "" "collector-substrate reverse voltage (logged, not judged: no table value covers it):"
     foreach record $records {
         if {[dict get $record pair] eq "C-S"} {
@@ -383,6 +374,25 @@ proc qg::headroom::bench {deck header netlist cell folder temp {offsets {}}} {
     lappend lines "" "least margin: [qg::headroom::least_line [dict get $found [dict get $worst voff]]], at voff = [dict get $worst voff] V"
     qg::write_file [join $lines \n]\n [file join $folder headroom.txt]
     return [dict create margin_v [format %.6g [dict get $worst margin_v]]]
+}
+
+# The lines of a report that list the pairs left unjudged (collector-substrate
+# pairs are logged apart), grouped by pair and reason, twelve devices a line.
+proc qg::headroom::unjudged_lines {records} {
+    set left {}
+    foreach record $records {
+        if {![dict get $record judged] && [dict get $record pair] ne "C-S"} {
+            dict lappend left "[dict get $record pair] [dict get $record reason]" [dict get $record device]
+        }
+    }
+    set lines [list "pairs not judged:"]
+    dict for {why devices} $left {
+        lappend lines "  $why: [llength $devices] devices"
+        for {set i 0} {$i < [llength $devices]} {incr i 12} {
+            lappend lines "    [join [lrange $devices $i [expr {$i + 11}]] { }]"
+        }
+    }
+    return $lines
 }
 
 # Least margin in words: MARGIN V, DEVICE PAIR against RATING (REVERSE V reverse, BREAKDOWN V breakdown)
@@ -640,24 +650,15 @@ proc qg::headroom::pulse_table {cell temp sources nodes waveforms records least}
 
     lappend lines "" "judged pairs (margin = breakdown - largest reverse voltage):"
     lappend lines [format "  %-10s %-9s %-4s %-6s %10s %9s %12s %10s" device model pair rating reverse_v time_ns breakdown_v margin_v]
-    set left {}
     foreach record $records {
         if {[dict get $record judged]} {
             lappend lines [format "  %-10s %-9s %-4s %-6s %10.6f %9.3f %12.3f %10.6f" [dict get $record device] \
                 [dict get $record model] [dict get $record pair] [dict get $record rating] \
                 [dict get $record reverse_v] [expr {[dict get $record time_s] * 1e9}] \
                 [dict get $record breakdown_v] [dict get $record margin_v]]
-        } elseif {[dict get $record pair] ne "C-S"} {
-            dict lappend left "[dict get $record pair] [dict get $record reason]" [dict get $record device]
         }
     }
-    lappend lines "" "pairs not judged:"
-    dict for {why devices} $left {
-        lappend lines "  $why: [llength $devices] devices"
-        for {set i 0} {$i < [llength $devices]} {incr i 12} {
-            lappend lines "    [join [lrange $devices $i [expr {$i + 11}]] { }]"
-        }
-    }
+    lappend lines "" {*}[qg::headroom::unjudged_lines $records]
 
     lappend lines "" "collector-substrate largest reverse voltage (logged, not judged: no table value covers it):"
     foreach record $records {
