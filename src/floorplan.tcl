@@ -870,7 +870,11 @@ proc qg::floorplan::clear_of_rails {frame net layer rect freed} {
     return [lmap piece $pieces {list $x0 [lindex $piece 0] $x1 [lindex $piece 1]}]
 }
 
+# Overlap of two rects, or nothing where they do not overlap or either is nothing
 proc qg::floorplan::overlap_rect {first second} {
+    if {![llength $first] || ![llength $second]} {
+        return {}
+    }
     lassign $first ax0 ay0 ax1 ay1
     lassign $second bx0 by0 bx1 by1
     set result [list [expr {max($ax0, $bx0)}] [expr {max($ay0, $by0)}] [expr {min($ax1, $bx1)}] [expr {min($ay1, $by1)}]]

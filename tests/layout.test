@@ -785,6 +785,24 @@ test layout-8.8 {iovdd and iovss pass through on Metal5, TopMetal1 and TopMetal2
     }
 } {vdd {Metal3 Metal4 Metal5 TopMetal1} vss {Metal3 Metal4 Metal5 TopMetal1} iovdd {Metal5 TopMetal1 TopMetal2} iovss {Metal5 TopMetal1 TopMetal2}}
 
+test layout-8.9 {copies on Metal3 and Metal4 that another rail cuts at unequal heights are stitched only where they overlap} {
+    # vss's Metal3 and Metal4 cut a vdd strap at different heights, so each freed layer has two
+    # pieces and each Metal4 piece lies over one Metal3 piece only
+    set frame [dict create rails [dict create vss [dict create Metal3 {{20 30}} Metal4 {{24 36}}]]]
+    set strap {0 0 10 60}
+    set shapes [qg::floorplan::copy_up $frame vdd $strap $strap {Metal3 Metal4}]
+    set counts {}
+    set spans {}
+    foreach shape $shapes {
+        lassign $shape layer net rect
+        dict incr counts $layer
+        if {$layer eq "via3"} {
+            lappend spans [expr {[lindex $rect 1] >= 0 && [lindex $rect 3] <= 19.4 || [lindex $rect 1] >= 36.6 && [lindex $rect 3] <= 60}]
+        }
+    }
+    list [lsort -stride 2 $counts] $spans
+} {{metal3 2 metal4 2 via2 2 via3 2} {1 1}}
+
 test layout-8.5 {a rail shape without its label fails, naming the net} {
     set shapes [lmap shape [dict get $layout_test::plan shapes] {
         expr {[lindex $shape 0] eq "metal5" && [lindex $shape 2 1] == 126.0 ? [lreplace $shape 3 3 ""] : $shape}
