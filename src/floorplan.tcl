@@ -126,7 +126,7 @@ proc qg::floorplan::string_plan {geometry devices frame {freed default}} {
     set reverseGeometry [reverse_geometry $reverse]
     set vssTop [lindex [dict get $frame rails vss Metal3] end end]
     set viaBand [expr {2 * [qg::rule Vn_c] + 4 * [qg::rule Vn_a] + 3 * [qg::rule Vn_b1]}]
-    set halfTop [snap_down [expr {$vssTop - [qg::rule Vn_c1] - $viaBand - [reverse_offsets $reverseGeometry]}]]
+    set halfTop [snap_down [expr {$vssTop - [qg::rule Vn_c1] - $viaBand - [reverse_offsets]}]]
 
     # fewest columns a half whose rows leave the return plate its room below the halves
     variable string_freed
@@ -263,7 +263,7 @@ proc qg::floorplan::device_cell {device} {
 
 # Height above the reverse row's bottom at which its vss plates' Via2 may start: the wide-metal space
 # from the halves' Metal2 below and the plates' endcap
-proc qg::floorplan::reverse_offsets {geometry} {
+proc qg::floorplan::reverse_offsets {} {
     return [round [expr {[qg::rule Mn_f] + [qg::rule Vn_c1]}]]
 }
 
@@ -591,7 +591,6 @@ proc qg::floorplan::device_shapes {geometry device frame} {
     set mnEndcap [qg::rule Vn_c1]
     set viaSpace [qg::rule Vn_b]
     set border [qg::rule Vn_c]
-    set contact [qg::rule Cnt_a]
     set shapes {}
 
     # straps: anode below the emitter's top edge, cathode above it, lengthened where they join

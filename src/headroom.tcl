@@ -531,9 +531,9 @@ proc qg::headroom::hottest {waveforms nodes} {
     }
     set best {}
     foreach node $nodes {
-        lassign [dict values [largest $waveforms $node 0]] rise time
-        if {![llength $best] || $rise > [dict get $best rise_k]} {
-            set best [dict create rise_k $rise node $node time_s $time]
+        set found [largest $waveforms $node 0]
+        if {![llength $best] || [dict get $found reverse_v] > [dict get $best rise_k]} {
+            set best [dict create rise_k [dict get $found reverse_v] node $node time_s [dict get $found time_s]]
         }
     }
     return $best
@@ -686,11 +686,6 @@ proc qg::headroom::log_temperature {log} {
     return [lindex $found 0]
 }
 
-# One transient run of a deck with the header, the netlist and extra lines, and the least margin of
-# every junction over the whole transient. figures are the names the deck itself prints. Writes run.sp,
-# run.log, devices.spice, pulse.data and pulse.txt in folder. Returns {pulse_margin_v M device D
-# pair P rating R reverse_v V breakdown_v B time_s T figures {NAME VALUE ...}}; a negative margin is
-# returned like any other.
 # The deck's wire element: {outer inner}, the node at the cell's rail and the node of the cell's port
 # behind the cell's own wiring, exactly one rwire line
 proc qg::headroom::wire_ends {deck} {
@@ -707,6 +702,12 @@ proc qg::headroom::wire_ends {deck} {
     return [lindex $found 0]
 }
 
+# One transient run of a deck with the header, the netlist and extra lines, and the least margin of
+# every junction over the whole transient. figures are the names the deck itself prints; rail, when
+# given, is the deck's wire element as qg::headroom::wire_ends gives it. Writes run.sp, run.log,
+# devices.spice, pulse.data and pulse.txt in folder. Returns {pulse_margin_v M device D pair P rating R
+# reverse_v V breakdown_v B time_s T figures {NAME VALUE ...} rise_k K hottest NODE hottest_s T}; a
+# negative margin is returned like any other.
 proc qg::headroom::pulse {deck header netlist cell folder extra figures {rail {}}} {
     foreach {what path} [list deck $deck header $header netlist $netlist] {
         if {![file isfile $path] || ![file readable $path]} {

@@ -245,12 +245,12 @@ proc qg::wiring::device_cuts {geometry frame members} {
     return [list $anodeCuts $cathodeCuts]
 }
 
-# Via2 cuts of one net over a set of devices
-proc qg::wiring::rail_cuts {geometry frame members net} {
+# Cuts of one via layer and net over a set of devices
+proc qg::wiring::net_cuts {geometry frame members via net} {
     set cuts 0
     foreach device $members {
-        foreach rect [device_rects $geometry $device $frame via2 $net] {
-            incr cuts [via_cuts via2 $rect]
+        foreach rect [device_rects $geometry $device $frame $via $net] {
+            incr cuts [via_cuts $via $rect]
         }
     }
     return $cuts
@@ -378,12 +378,7 @@ proc qg::wiring::stitching {geometry frame members net name joined freed} {
         if {$upper eq ""} {
             break
         }
-        set cuts 0
-        foreach device $members {
-            foreach rect [device_rects $geometry $device $frame $via $net] {
-                incr cuts [via_cuts $via $rect]
-            }
-        }
+        set cuts [net_cuts $geometry $frame $members $via $net]
         # the current crosses a cut level whole where it enters or leaves on a freed layer alone,
         # and otherwise in the share of the layers above, all of equal width
         set above [expr {[llength $layers] - [lsearch $layers $upper]}]
@@ -554,7 +549,7 @@ proc qg::wiring::link_elements {plan geometry frame} {
                 lappend elements [strap "$stage $side straps to $net" $path metal2 $stretch \
                     [strap_width $geometry $frame $first $net] 0.5 "[llength $members] devices, longest stretch outside the $net windows"]
             }
-            lappend elements [stack "$stage Via2 to $net" $path via2 [rail_cuts $geometry $frame $members $net] 1.0 \
+            lappend elements [stack "$stage Via2 to $net" $path via2 [net_cuts $geometry $frame $members via2 $net] 1.0 \
                 "Metal3 windows of $net"]
         }
         lassign [device_cuts $geometry $frame $members] anodeCuts cathodeCuts
