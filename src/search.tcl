@@ -271,8 +271,8 @@ proc qg::search::job {cell candidate run corners folder limits} {
     return [qg::sweep::job $folder [qg::spice::compose $deck $lines] $figures]
 }
 
-# The search's own rows beside the locked ones: the pulse margin of every tlp bench, at the points of
-# the row that reads its peak
+# The search's own rows beside the locked ones: the pulse margin and the greatest temperature rise
+# of every tlp bench, at the points of the row that reads its peak
 proc qg::search::own_rows {rows} {
     variable pulse_margin
     variable pulse_rise
@@ -282,7 +282,9 @@ proc qg::search::own_rows {rows} {
         if {$name ne "vpeak_v"} {
             continue
         }
-        regexp {^(.+)_tlp$} $bench -> stem
+        if {![regexp {^(.+)_tlp$} $bench -> stem]} {
+            error "quellgen search: row [dict get $row name] reads a peak from $bench, which is not a tlp bench"
+        }
         lappend own [dict create name ${stem}_pulse_margin cell [dict get $row cell] figure $bench.pulse_margin_v \
             min $pulse_margin unit V stretch 0 points [dict get $row points] \
             about "least margin of any junction below its minimum breakdown during the pulse"] \

@@ -155,6 +155,11 @@ test search-1.15 {a heating just past its ceiling less 2% fails, just inside pas
         [dict get [qg::search::judge_row $row [dict create {slow_25 {dir -1}} 424.3] 0.02] passed]
 } {0 1}
 
+test search-1.16 {a peak row read from a bench that is not a tlp bench fails, naming the row and the bench} {
+    set rows [list [dict create name odd_peak cell qg_string4 figure string4_dc.vpeak_v max 6.5 points {{typ_25 {}}}]]
+    search_test::lacks [search_test::failure {qg::search::own_rows $rows}] odd_peak string4_dc
+} {}
+
 # Search spaces
 
 search_test::progress "search spaces"
