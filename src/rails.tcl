@@ -27,14 +27,7 @@ proc ::qg::rails::fail {message} {
 proc ::qg::rails::sheets {path} {
     variable magic_names
 
-    # Ask read_kit for the rail layers, then give its own list back
-    set saved $::qg::wiring::layers
-    set ::qg::wiring::layers [dict values $magic_names]
-    try {
-        set kit [qg::wiring::read_kit $path]
-    } finally {
-        set ::qg::wiring::layers $saved
-    }
+    set kit [qg::wiring::read_kit $path [dict values $magic_names]]
 
     set sheets {}
     dict for {corner values} $kit {

@@ -4,7 +4,6 @@ namespace eval qg::wiring {
     # signoff's res corners and the variants of the kit's Magic extraction rules that hold them
     variable variants {typ () wcs (hrhc) bcs (lrhc)}
     variable layers {metal1 metal2 metal3 metal4 via1 via2 via3}
-    variable freed_names {Metal3 metal3 Metal4 metal4}
 }
 
 # Sheet (ohm/sq) and cut (ohm) resistances of each res corner, with file and line; wanted names the
@@ -265,10 +264,14 @@ proc qg::wiring::strap_width {geometry frame members net} {
     return $width
 }
 
+# Magic name of a freed layer, as qg::floorplan::copies draws it
+proc qg::wiring::freed_name {layer} {
+    return [lindex [dict get $::qg::floorplan::copies $layer] 0]
+}
+
 # Spans of one net's straps over a block on each layer: Metal2 the whole block, each freed layer
 # where it keeps clear of the other nets' rails, as qg::floorplan::copy_up draws it
 proc qg::wiring::layer_spans {frame net bottom top freed} {
-    variable freed_names
     set spans [dict create metal2 [list [list $bottom $top]]]
     set shortest [expr {4 * [qg::rule Mn_a]}]
     foreach layer $freed {
@@ -279,7 +282,7 @@ proc qg::wiring::layer_spans {frame net bottom top freed} {
                 lappend pieces [list $y0 $y1]
             }
         }
-        dict set spans [dict get $freed_names $layer] $pieces
+        dict set spans [freed_name $layer] $pieces
     }
     return $spans
 }
@@ -321,7 +324,6 @@ proc qg::wiring::segments {spans width low high} {
 # it reaches the rail too, the straps stop at the rail's edge; otherwise the current enters at the
 # top of those layers and a link on the rail's layer from its edge is counted whole.
 proc qg::wiring::block_straps {frame name net bottom top end width freed} {
-    variable freed_names
     set spans [layer_spans $frame $net $bottom $top $freed]
     set feed [expr {$end eq "top" ? $top : $bottom}]
     set high $top
@@ -345,7 +347,7 @@ proc qg::wiring::block_straps {frame name net bottom top end width freed} {
                 if {$lower eq $layer} {
                     break
                 }
-                lappend below [dict get $freed_names $lower]
+                lappend below [freed_name $lower]
             }
             set reach $r0
             foreach lower $below {
@@ -356,8 +358,8 @@ proc qg::wiring::block_straps {frame name net bottom top end width freed} {
                 set high $r0
             } else {
                 set feed $reach
-                set link [strap "$name, [dict get $freed_names $layer] from the rail" forward \
-                    [dict get $freed_names $layer] [expr {$r0 - $reach}] $width 1.0 \
+                set link [strap "$name, [freed_name $layer] from the rail" forward \
+                    [freed_name $layer] [expr {$r0 - $reach}] $width 1.0 \
                     "from the rail's edge at $r0 um down to the top of the stitched layers, the whole current"]
             }
         }
@@ -371,9 +373,8 @@ proc qg::wiring::block_straps {frame name net bottom top end width freed} {
 # Stitching cuts of one net's straps over a set of devices, each array counted at the square of the
 # share of the current that crosses it, as the crossing spreads evenly along the straps
 proc qg::wiring::stitching {geometry frame members net name joined freed} {
-    variable freed_names
     set elements {}
-    set layers [concat metal2 [lmap layer $freed {dict get $freed_names $layer}]]
+    set layers [concat metal2 [lmap layer $freed {freed_name $layer}]]
     foreach via {via2 via3} lower [lrange $layers 0 end-1] upper [lrange $layers 1 end] {
         if {$upper eq ""} {
             break
@@ -382,7 +383,7 @@ proc qg::wiring::stitching {geometry frame members net name joined freed} {
         # the current crosses a cut level whole where it enters or leaves on a freed layer alone,
         # and otherwise in the share of the layers above, all of equal width
         set above [expr {[llength $layers] - [lsearch $layers $upper]}]
-        if {$joined ne "" && [lsearch $layers [dict get $freed_names $joined]] >= [lsearch $layers $upper]} {
+        if {$joined ne "" && [lsearch $layers [freed_name $joined]] >= [lsearch $layers $upper]} {
             set crossing 1.0
         } else {
             set crossing [expr {double($above) / [llength $layers]}]
@@ -400,7 +401,7 @@ proc qg::wiring::string_elements {plan geometry frame} {
     set placed [dict get $plan devices]
     set freed [expr {[dict exists $plan freed] ? [dict get $plan freed] : {}}]
     lassign [qg::floorplan::device_size $geometry] deviceLength thickness
-    set upper [concat metal2 [lmap layer $freed {dict get $::qg::wiring::freed_names $layer}]]
+    set upper [concat metal2 [lmap layer $freed {freed_name $layer}]]
 
     foreach block $blocks {
         set stage [dict get $block stage]
