@@ -14,6 +14,14 @@ proc qg::write_file {text path} {
     file rename -force $temporary $path
 }
 
+# The Python that runs the project's scripts: PYTHON_EXE, which has the klayout module, else python3
+proc qg::python {} {
+    if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} {
+        return $::env(PYTHON_EXE)
+    }
+    return python3
+}
+
 proc qg::read_file {path} {
     set handle [open $path]
     set text [read $handle]

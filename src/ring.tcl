@@ -1,4 +1,5 @@
 # Pad-ring frame
+source [file join [file dirname [file normalize [info script]]] files.tcl]
 
 namespace eval ::qg::ring {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -555,12 +556,8 @@ proc ::qg::ring::json_string {token} {
 proc ::qg::ring::read_sides {gds json lef parsed} {
     variable root
 
-    set python python3
-    if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} {
-        set python $::env(PYTHON_EXE)
-    }
     set script [file join $root src sidebands.py]
-    if {[catch {exec $python $script $gds $json 2>@1} output]} {
+    if {[catch {exec [qg::python] $script $gds $json 2>@1} output]} {
         fail "side bands of $gds: [string trim $output]"
     }
     foreach line [split $output \n] {

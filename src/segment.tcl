@@ -1,4 +1,5 @@
 # Ring-segment check
+source [file join [file dirname [file normalize [info script]]] files.tcl]
 
 namespace eval ::qg::segment {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -31,13 +32,6 @@ namespace eval ::qg::segment {
   -flips LIST   flips to check (default: N FN)
   -pads LIST    the kit's pads left and right (default: sg13g2_IOPadVdd sg13g2_IOPadVss)
   -rules FILE   rule table that gives Mn_f (default: build/rules.tcl)}
-}
-
-proc ::qg::segment::python {} {
-    if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} {
-        return $::env(PYTHON_EXE)
-    }
-    return python3
 }
 
 proc ::qg::segment::kit {args} {
@@ -260,7 +254,7 @@ proc ::qg::segment::judge_untied {extraction instances} {
 # Rule counts of a DRC report, or an error when it cannot be read
 proc ::qg::segment::read_drc {report} {
     variable root
-    lassign [call assemble [pwd] [python] [file join $root src segment.py] drc-report $report] code output
+    lassign [call assemble [pwd] [qg::python] [file join $root src segment.py] drc-report $report] code output
     if {$code ni {0 1}} {
         error "cannot judge the DRC report: [string trim $output]"
     }
@@ -380,7 +374,7 @@ proc ::qg::segment::steps {tag folder gds lef flip pads notesName} {
     variable filler
     variable roles
     upvar 1 $notesName notes
-    set python [python]
+    set python [qg::python]
     set tool [file join $root src segment.py]
     set segment [file join $folder segment.gds]
     set layout [file join $folder segment.json]

@@ -173,17 +173,10 @@ proc qg::sheet::write_input {path cell gds width height frame kit devices} {
     return $path
 }
 
-proc qg::sheet::python {} {
-    if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} {
-        return $::env(PYTHON_EXE)
-    }
-    return python3
-}
-
 # Run src/sheet.py on an input and return its figures as corner, path and ohms
 proc qg::sheet::run {input args} {
     variable here
-    set command [list [python] [file join $here sheet.py] $input {*}$args]
+    set command [list [qg::python] [file join $here sheet.py] $input {*}$args]
     set failed [catch {exec {*}$command 2>@1} output options]
     regsub {\n?child process exited abnormally$} $output "" output
 

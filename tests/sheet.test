@@ -20,7 +20,7 @@ namespace eval ::sheet_test {
     variable generator [file join $cases make_cases.py]
     set cases [file join $scratch cases]
     puts "sheet: writing the cases with tests/cases/sheet/make_cases.py"
-    exec [qg::sheet::python] $generator $cases >@ stdout 2>@ stderr
+    exec [qg::python] $generator $cases >@ stdout 2>@ stderr
 }
 
 proc ::sheet_test::progress {message} {
