@@ -6,7 +6,7 @@ QUELLGEN := bin/quellgen
 CONFIG := signoff/quellgen.toml
 SOURCES := $(filter-out src/segment.tcl,$(wildcard src/*.tcl)) devices/npn.py
 
-.PHONY: all cell views test tests signoff segment search review compare clean
+.PHONY: all cell views test tests signoff segment search review compare study clean
 
 # build the default cell and print its sign-off verdict
 all: cell
@@ -49,6 +49,11 @@ segment: build/rules.tcl $(foreach cell,$(CELLS),build/gds/$(cell).gds build/lef
 # the area search of every cell, with its candidate count and wall time (build/search/CELL.csv)
 search: build/rules.tcl build/ring.tcl
 	for cell in $(CELLS); do $(QUELLGEN) search $$cell || exit 1; done
+
+# the LLCDS mapping study: every mapping's R sweep, headroom and pulse, and the mapping taken
+# (build/study/llcds.txt)
+study:
+	tclsh src/study.tcl
 
 clean:
 	rm -rf build

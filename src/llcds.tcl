@@ -1,0 +1,139 @@
+# LLCDS mapping netlists
+source [file join [file dirname [file normalize [info script]]] files.tcl]
+namespace eval qg::llcds {
+    # Each mapping: the junction that forms the string's diode, what its free terminal joins, and
+    # its part in the study. The base-collector mappings follow the cells' diodes; the emitter-base
+    # ones follow the thesis's own N+/P-well diode in a deep N-well and are compared only.
+    variable mappings {
+        bc_shared   {label a diode base-collector free shared    part candidate
+            text "base-collector diodes, every emitter on one node fed from vdd through R"}
+        bc_stage    {label b diode base-collector free stage     part candidate
+            text "base-collector diodes, one emitter node a stage, each through its own R from vdd"}
+        bc_tied     {label c1 diode base-collector free tied     part reference
+            text "base-collector diodes with each emitter tied to its base (qg_string4's circuit)"}
+        bc_floating {label c2 diode base-collector free floating part reference
+            text "base-collector diodes with floating emitters"}
+        eb_shared   {label d1 diode emitter-base free shared     part comparison
+            text "emitter-base diodes, every collector on one node fed from vdd through R (Fig. 4.4)"}
+        eb_stage    {label d2 diode emitter-base free stage      part comparison
+            text "emitter-base diodes, one collector node a stage, each through its own R from vdd"}
+        eb_floating {label d3 diode emitter-base free floating   part comparison
+            text "emitter-base diodes with floating collectors"}
+        eb_diode    {label d4 diode emitter-base free tied       part comparison
+            text "emitter-base diodes with each collector tied to its base (a diode-connected HBT)"}
+    }
+    variable stages 4
+    variable nx 10
+
+    # qg_string4's reverse diode, carried by every mapping so that the pulse with vss positive meets
+    # the same path
+    variable reverse {count 4 model npn13G2v parameters "Nx=8 El=5"}
+}
+
+# One mapping's entry; an unknown name is an error
+proc qg::llcds::mapping {name} {
+    variable mappings
+    if {![dict exists $mappings $name]} {
+        error "quellgen llcds: no mapping $name (known: [join [dict keys $mappings] {, }])"
+    }
+    return [dict get $mappings $name]
+}
+
+proc qg::llcds::names {} {
+    variable mappings
+    return [dict keys $mappings]
+}
+
+# Whether a mapping has bias resistors
+proc qg::llcds::biased {name} {
+    return [expr {[dict get [qg::llcds::mapping $name] free] in {shared stage}}]
+}
+
+# Text of the .subckt llcds (ports vdd vss) of one mapping with devices a stage; the bias resistors
+# take the value {rbias}, which the bench sets
+proc qg::llcds::subckt {name devices} {
+    variable stages
+    variable nx
+    variable reverse
+    set entry [qg::llcds::mapping $name]
+    if {![string is integer -strict $devices] || $devices < 1} {
+        error "quellgen llcds: $devices devices a stage is not a positive count"
+    }
+    set diode [dict get $entry diode]
+    set free [dict get $entry free]
+
+    set lines [list "* $name: [dict get $entry text]" \
+        "* $stages stages of $devices npn13G2 (Nx=$nx) a stage, [dict get $reverse count] reverse diodes, ideal wires" \
+        ".subckt llcds vdd vss"]
+
+    # stage nodes: stage k runs from its anode n(k-1) to its cathode n(k)
+    set nodes [list vdd]
+    for {set stage 1} {$stage < $stages} {incr stage} {
+        lappend nodes n$stage
+    }
+    lappend nodes vss
+
+    # free terminal of each stage
+    set letter [expr {$diode eq "base-collector" ? "e" : "c"}]
+    for {set stage 1} {$stage <= $stages} {incr stage} {
+        set anode [lindex $nodes [expr {$stage - 1}]]
+        set cathode [lindex $nodes $stage]
+        switch -- $free {
+            shared {set node $letter}
+            stage - floating {set node $letter$stage}
+            tied {set node $anode}
+        }
+        for {set index 1} {$index <= $devices} {incr index} {
+            if {$diode eq "base-collector"} {
+                set pins [list $cathode $anode $node vss]
+            } else {
+                set pins [list $node $anode $cathode vss]
+            }
+            lappend lines "xq${stage}_$index [join $pins { }] npn13G2 Nx=$nx"
+        }
+    }
+
+    # bias resistors
+    switch -- $free {
+        shared {
+            lappend lines "rbias vdd $letter {rbias}"
+        }
+        stage {
+            for {set stage 1} {$stage <= $stages} {incr stage} {
+                lappend lines "rbias$stage vdd $letter$stage {rbias}"
+            }
+        }
+    }
+
+    # reverse diodes, base-collector junctions from vss to vdd
+    for {set index 1} {$index <= [dict get $reverse count]} {incr index} {
+        lappend lines "xqr$index vdd vss vss vss [dict get $reverse model] [dict get $reverse parameters]"
+    }
+    lappend lines ".ends llcds"
+    return [join $lines \n]\n
+}
+
+# Write one mapping's netlist and return its path
+proc qg::llcds::netlist {name devices path} {
+    file mkdir [file dirname $path]
+    qg::write_file [qg::llcds::subckt $name $devices] $path
+    return $path
+}
+
+# Bias resistor instances of a netlist's .subckt llcds, in lower case
+proc qg::llcds::resistors {path} {
+    set inside 0
+    set found {}
+    foreach line [split [qg::read_file $path] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set head [string tolower [lindex $words 0]]
+        if {$head eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq "llcds"}]
+        } elseif {$head eq ".ends"} {
+            set inside 0
+        } elseif {$inside && [string match rbias* $head]} {
+            lappend found $head
+        }
+    }
+    return $found
+}

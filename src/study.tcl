@@ -1,0 +1,450 @@
+# LLCDS mapping study
+foreach file {files netlist spice corners headroom llcds rsweep picker sweep} {
+    source [file join [file dirname [file normalize [info script]]] $file.tcl]
+}
+package require json
+namespace eval qg::study {
+    variable source [file dirname [file normalize [info script]]]
+    variable root [file dirname $source]
+    variable limits [file join $root signoff quellgen.limits.toml]
+    variable tlp [file join $root benches llcds_tlp.sp]
+    variable sizes {15 1}
+    variable pulse_size 15
+    variable pulse_corner slow_25
+    variable pulse_values {1e3 1e4 1e5 1e6 1e7 1e8 1e9}
+    variable decades {1e3 1e4 1e5 1e6 1e7 1e8 1e9}
+
+    # floor onset: the least R at which the leakage comes within this factor of its least
+    variable onset_factor 2
+
+    # The locked rows that the window is judged on, as the study's own figures give them: ideal
+    # wires and the rail at 1.32 V at every leakage corner. pulse_margin_v is not a locked row; the
+    # search rejects a candidate under 0.2 V, so the window is also given with it.
+    variable rows {
+        leak_cold    {figure leak_na corners {typ_25} max 2}
+        leak_hot     {figure leak_na corners {typ_125 leaky_125} max 1500}
+        sub          {figure sub_na corners {typ_25 typ_125 leaky_125} max 1500}
+        headroom     {figure margin_v corners {leaky_125 leaky_125_25C} min 0.2}
+        vpeak        {figure vpeak_v corners {slow_25} max 6.5}
+    }
+    variable stretch {leak_hot_target {figure leak_na corners {typ_125 leaky_125} max 500}}
+    variable search_margin 0.2
+}
+
+# Jobs of the study: a sweep for every mapping, size and corner, and a pulse for every swept point
+# of the pulse's list (or one, for a mapping without R) in both directions
+proc qg::study::jobs {folder} {
+    variable sizes
+    variable pulse_size
+    variable pulse_corner
+    variable pulse_values
+    variable limits
+    variable source
+    set jobs {}
+    foreach mapping [qg::llcds::names] {
+        foreach size $sizes {
+            set netlist [qg::llcds::netlist $mapping $size [file join $folder netlists $mapping.M$size.spice]]
+            foreach name [dict keys $::qg::rsweep::corners] {
+                set key [list sweep $mapping $size $name]
+                set run [file join $folder runs $mapping M$size $name]
+                set csv [file join $folder rsweep $mapping M$size $name.csv]
+                lappend jobs $key [qg::study::script $source [list qg::study::sweep_job $netlist $name $run $csv]]
+            }
+        }
+        set netlist [file join $folder netlists $mapping.M$pulse_size.spice]
+        set values [lsort -unique [lmap value $pulse_values {qg::study::key $mapping $value}]]
+        foreach value $values {
+            foreach dir {1 -1} {
+                set key [list pulse $mapping $pulse_size $value $dir]
+                set run [file join $folder runs $mapping M$pulse_size tlp_${value}_$dir]
+                lappend jobs $key [qg::study::script $source [list qg::study::pulse_job $netlist $pulse_corner $value $dir $run]]
+            }
+        }
+    }
+    return $jobs
+}
+
+# Child script of one job
+proc qg::study::script {source call} {
+    return [join [list [list source [file join $source study.tcl]] \
+        [list set call $call] \
+        {if {[catch {{*}$call} result]} {
+            puts [list failed [string map {\n " | "} $result]]
+            exit 1
+        }} \
+        {puts [list ok $result]}] \n]\n
+}
+
+proc qg::study::sweep_job {netlist name folder csv} {
+    variable limits
+    set corner [qg::rsweep::corner $limits $name]
+    set rows [qg::rsweep::run $netlist $corner [qg::rsweep::values] $folder $csv]
+    return [lmap row $rows {
+        list [dict get $row r_ohm] [dict get $row leak_na] [dict get $row sub_na] [dict get $row margin_v] \
+            "[dict get $row least device] [dict get $row least pair]"
+    }]
+}
+
+proc qg::study::pulse_job {netlist name value dir folder} {
+    variable limits
+    variable tlp
+    set corner [qg::corners::find [qg::corners::read $limits] $name]
+    file mkdir $folder
+    set header [file join $folder header.spice]
+    qg::write_file [qg::corners::header $corner] $header
+    set extra [list ".param dir=$dir"]
+    if {$value ne "none"} {
+        lappend extra ".param rbias=$value"
+    }
+    set result [qg::headroom::pulse $tlp $header $netlist llcds $folder $extra {vpeak_v}]
+    return [list [dict get $result figures vpeak_v] [dict get $result pulse_margin_v] \
+        "[dict get $result device] [dict get $result pair]" [dict get $result rise_k]]
+}
+
+# Largest rhigh resistance that a serpentine of the kit's least width and bend space draws in an area
+proc qg::study::rhigh_squares {area} {
+    set tech [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout python sg13g2_pycell_lib sg13g2_tech_mod.json]
+    if {![file readable $tech]} {
+        error "quellgen study: the kit's $tech is missing"
+    }
+    set params [dict get [::json::json2dict [qg::read_file $tech]] pcells]
+    foreach key {rhigh_rspec rhigh_minW rhigh_minPS} {
+        if {![dict exists $params $key]} {
+            error "quellgen study: $tech gives no $key"
+        }
+    }
+    set sheet [dict get $params rhigh_rspec]
+    set width [expr {[string map {u ""} [dict get $params rhigh_minW]]}]
+    set space [expr {[string map {u ""} [dict get $params rhigh_minPS]]}]
+    set squares [expr {$area / ($width * ($width + $space))}]
+    return [dict create sheet $sheet width $width space $space squares $squares r_ohm [expr {$squares * $sheet}]]
+}
+
+# Figures of one mapping at one R (a value of the sweep, or the first point for a mapping without R)
+proc qg::study::figure {results mapping size name value column} {
+    set rows [dict get $results [list sweep $mapping $size $name]]
+    if {![qg::llcds::biased $mapping]} {
+        return [lindex $rows 0 $column]
+    }
+    foreach row $rows {
+        if {abs([lindex $row 0] / $value - 1.0) < 1e-6} {
+            return [lindex $row $column]
+        }
+    }
+    error "quellgen study: the $mapping sweep at $name has no point at $value ohm"
+}
+
+proc qg::study::points {results mapping size name} {
+    return [lmap row [dict get $results [list sweep $mapping $size $name]] {lrange $row 0 1}]
+}
+
+# Every row's verdict at one R of a mapping: a dict of row to {value pass}
+proc qg::study::verdicts {results mapping value} {
+    variable rows
+    variable stretch
+    variable pulse_size
+    variable search_margin
+    set key [qg::study::key $mapping $value]
+    set result {}
+    foreach {row spec} [dict merge $rows $stretch] {
+        set figure [dict get $spec figure]
+        set values {}
+        foreach name [dict get $spec corners] {
+            if {$figure eq "vpeak_v"} {
+                foreach dir {1 -1} {
+                    lappend values [lindex [dict get $results [list pulse $mapping $pulse_size $key $dir]] 0]
+                }
+            } else {
+                set column [lsearch -exact {r_ohm leak_na sub_na margin_v} $figure]
+                lappend values [qg::study::figure $results $mapping $pulse_size $name $value $column]
+            }
+        }
+        if {[dict exists $spec max]} {
+            set worst [tcl::mathfunc::max {*}$values]
+            dict set result $row [list $worst [expr {$worst <= [dict get $spec max]}]]
+        } else {
+            set worst [tcl::mathfunc::min {*}$values]
+            dict set result $row [list $worst [expr {$worst >= [dict get $spec min]}]]
+        }
+    }
+    set margins [lmap dir {1 -1} {lindex [dict get $results [list pulse $mapping $pulse_size $key $dir]] 1}]
+    set least [tcl::mathfunc::min {*}$margins]
+    dict set result pulse_margin [list $least [expr {$least >= $search_margin}]]
+    return $result
+}
+
+# Key of a pulse run: its R, or none for a mapping without R
+proc qg::study::key {mapping value} {
+    if {[qg::llcds::biased $mapping]} {
+        return $value
+    }
+    return none
+}
+
+proc qg::study::decade {value} {
+    set exponent [expr {round(log10($value))}]
+    return [dict get {3 1k 4 10k 5 100k 6 1M 7 10M 8 100M 9 1G} $exponent]
+}
+
+# Number in a table: three significant figures, or the word for no value
+proc qg::study::number {value} {
+    if {$value eq ""} {
+        return -
+    }
+    return [format %.3g $value]
+}
+
+# The study's tables as text lines
+proc qg::study::report {results} {
+    variable sizes
+    variable decades
+    variable pulse_values
+    variable pulse_size
+    variable onset_factor
+    variable rows
+    set lines {}
+    set names {typ_25 typ_125 leaky_125}
+    set header [format "%-4s %-12s %-10s" "" mapping corner]
+    foreach value $decades {
+        append header [format " %9s" [qg::study::decade $value]]
+    }
+
+    # leakage and substrate current against R
+    foreach size $sizes {
+        foreach {figure column what} {leak_na 1 "total leakage (nA), every current vdd delivers"
+                sub_na 2 "substrate current (nA)"} {
+            lappend lines "" "$what, $size npn13G2 a stage, rail 1.32 V, ideal wires" $header
+            foreach mapping [qg::llcds::names] {
+                set label [dict get [qg::llcds::mapping $mapping] label]
+                foreach name $names {
+                    set line [format "%-4s %-12s %-10s" $label $mapping $name]
+                    foreach value $decades {
+                        append line [format " %9s" [qg::study::number [qg::study::figure $results $mapping $size $name $value $column]]]
+                    }
+                    lappend lines $line
+                }
+            }
+        }
+
+        # picker and floor onset
+        lappend lines "" "least-leakage picker over 1k to 1G, $size npn13G2 a stage (floor onset: the least R within a factor $onset_factor of the least leakage)"
+        foreach mapping [qg::llcds::names] {
+            if {![qg::llcds::biased $mapping]} {
+                continue
+            }
+            foreach name $names {
+                set points [qg::study::points $results $mapping $size $name]
+                set pick [qg::picker::pick $points $::qg::rsweep::low $::qg::rsweep::high]
+                set onset [qg::picker::onset $points $onset_factor]
+                lappend lines [format "%-4s %-12s %-10s %s; floor %s nA, onset %s ohm" \
+                    [dict get [qg::llcds::mapping $mapping] label] $mapping $name [qg::picker::line $pick] \
+                    [qg::study::number [dict get $onset floor_na]] [qg::study::number [dict get $onset onset_r_ohm]]]
+            }
+        }
+    }
+
+    # headroom at leaky_125's models and 1.32 V, cold and hot
+    lappend lines "" "headroom margin (V) at leaky_125's models, 1.32 V, $pulse_size a stage, and the pair that sets it at the lowest and highest R" $header
+    foreach mapping [qg::llcds::names] {
+        set label [dict get [qg::llcds::mapping $mapping] label]
+        foreach name {leaky_125_25C leaky_125} {
+            set line [format "%-4s %-12s %-10s" $label $mapping [dict get {leaky_125_25C 25C leaky_125 125C} $name]]
+            foreach value $decades {
+                append line [format " %9s" [qg::study::number [qg::study::figure $results $mapping $pulse_size $name $value 3]]]
+            }
+            set low [qg::study::figure $results $mapping $pulse_size $name [lindex $decades 0] 4]
+            set high [qg::study::figure $results $mapping $pulse_size $name [lindex $decades end] 4]
+            lappend lines "$line  ($low; $high)"
+        }
+    }
+
+    # pulse at slow_25
+    lappend lines "" "1.33 A pulse at slow_25, $pulse_size a stage, ideal wires: vpeak_v (V) and pulse_margin_v (V) in each direction" $header
+    foreach mapping [qg::llcds::names] {
+        set label [dict get [qg::llcds::mapping $mapping] label]
+        foreach dir {1 -1} {
+            foreach {column what} {0 vpeak 1 margin} {
+                set line [format "%-4s %-12s %-10s" $label $mapping "$what $dir"]
+                foreach value $decades {
+                    set key [qg::study::key $mapping $value]
+                    set entry ""
+                    if {[dict exists $results [list pulse $mapping $pulse_size $key $dir]]} {
+                        set entry [lindex [dict get $results [list pulse $mapping $pulse_size $key $dir]] $column]
+                    }
+                    append line [format " %9s" [qg::study::number $entry]]
+                }
+                if {$column == 1} {
+                    set key [qg::study::key $mapping [lindex $pulse_values 0]]
+                    append line "  ([lindex [dict get $results [list pulse $mapping $pulse_size $key $dir]] 2] at [qg::study::decade [lindex $pulse_values 0]])"
+                }
+                lappend lines $line
+            }
+        }
+    }
+    return $lines
+}
+
+# The window of each candidate: the R of the pulse's list at which every locked row holds, and the
+# choice among the candidates with the reasons
+proc qg::study::choice {results} {
+    variable rows
+    variable pulse_values
+    set lines [list "" "window of the candidates (locked rows with ideal wires and 1.32 V; + met, x missed)"]
+    set header [format "%-4s %-12s %-16s" "" mapping row]
+    foreach value $pulse_values {
+        append header [format " %9s" [qg::study::decade $value]]
+    }
+    lappend lines $header
+    set windows {}
+    foreach mapping [qg::llcds::names] {
+        if {[dict get [qg::llcds::mapping $mapping] part] ne "candidate"} {
+            continue
+        }
+        set label [dict get [qg::llcds::mapping $mapping] label]
+        set verdicts [lmap value $pulse_values {qg::study::verdicts $results $mapping $value}]
+        foreach row [concat [dict keys $rows] leak_hot_target pulse_margin] {
+            set line [format "%-4s %-12s %-16s" $label $mapping $row]
+            foreach verdict $verdicts {
+                lassign [dict get $verdict $row] value pass
+                append line [format " %9s" "[expr {$pass ? {+} : {x}}][qg::study::number $value]"]
+            }
+            lappend lines $line
+        }
+        set window {}
+        set misses {}
+        foreach value $pulse_values verdict $verdicts {
+            set missed {}
+            foreach row [dict keys $rows] {
+                if {![lindex [dict get $verdict $row] 1]} {
+                    lappend missed $row
+                }
+            }
+            if {![llength $missed]} {
+                lappend window $value
+            }
+            lappend misses $value $missed
+        }
+        dict set windows $mapping [dict create window $window misses $misses]
+    }
+
+    # choose the candidate with the widest window
+    set best ""
+    set widest 0
+    dict for {mapping entry} $windows {
+        if {[llength [dict get $entry window]] > $widest} {
+            set best $mapping
+            set widest [llength [dict get $entry window]]
+        }
+    }
+    lappend lines ""
+    if {$best ne ""} {
+        set window [dict get $windows $best window]
+        lappend lines "chosen mapping: $best ([dict get [qg::llcds::mapping $best] text]), every locked row met from [qg::study::decade [lindex $window 0]] to [qg::study::decade [lindex $window end]] ohm"
+        return [list $lines $best $windows]
+    }
+    lappend lines "no candidate leaves a window: none meets every locked row at any R of the study"
+    dict for {mapping entry} $windows {
+        set parts {}
+        foreach {value missed} [dict get $entry misses] {
+            lappend parts "[qg::study::decade $value]: [join $missed {, }]"
+        }
+        lappend lines "  $mapping misses [join $parts {; }]"
+    }
+
+    # Without a window, take the candidate that meets the hot leakage at the least R, because cutting
+    # the hot leakage is what the bias resistor is for; the rows it misses stay listed.
+    set least ""
+    dict for {mapping entry} $windows {
+        set found [qg::study::least_r $results $mapping leak_hot]
+        dict set windows $mapping leak_hot_r $found
+        lappend lines "  $mapping meets leak_hot [expr {$found eq {} ? {at no R of the sweep} : "from [qg::study::number $found] ohm"}], headroom [qg::study::range_text [qg::study::least_r $results $mapping headroom]]"
+        if {$found ne "" && ($least eq "" || $found < $least)} {
+            set least $found
+            set best $mapping
+        }
+    }
+    if {$best eq ""} {
+        lappend lines "taken for the cell: none, because no candidate meets leak_hot at any R"
+    } else {
+        lappend lines "taken for the cell: $best ([dict get [qg::llcds::mapping $best] text]), which meets leak_hot from the least R, [qg::study::number $least] ohm; its other misses stay listed"
+    }
+    return [list $lines $best $windows]
+}
+
+# Least R of the sweep at which one row holds at every corner of the row and at every R above it, or
+# nothing
+proc qg::study::least_r {results mapping row} {
+    variable rows
+    variable pulse_size
+    set spec [dict get $rows $row]
+    set column [lsearch -exact {r_ohm leak_na sub_na margin_v} [dict get $spec figure]]
+    set holds {}
+    foreach name [dict get $spec corners] {
+        set index 0
+        foreach entry [dict get $results [list sweep $mapping $pulse_size $name]] {
+            set value [lindex $entry $column]
+            set pass [expr {[dict exists $spec max] ? $value <= [dict get $spec max] : $value >= [dict get $spec min]}]
+            if {[llength $holds] <= $index} {
+                lappend holds [list [lindex $entry 0] $pass]
+            } elseif {!$pass} {
+                lset holds $index 1 0
+            }
+            incr index
+        }
+    }
+    set found ""
+    foreach entry [lreverse $holds] {
+        if {![lindex $entry 1]} {
+            break
+        }
+        set found [lindex $entry 0]
+    }
+    return $found
+}
+
+proc qg::study::range_text {found} {
+    if {$found eq ""} {
+        return "at no R of the sweep"
+    }
+    return "from [qg::study::number $found] ohm"
+}
+
+# Run the whole study into folder and print its tables
+proc qg::study::main {folder} {
+    file delete -force [file join $folder runs]
+    file mkdir $folder
+    set jobs [qg::study::jobs $folder]
+    puts "study: [expr {[llength $jobs] / 2}] ngspice runs on [qg::sweep::cores] cores"
+    flush stdout
+    set results {}
+    dict for {key result} [qg::sweep::pool $jobs [qg::sweep::cores]] {
+        if {[lindex $result 0] ne "ok"} {
+            error "quellgen study: $key failed: [lindex $result 1]"
+        }
+        dict set results $key [lindex $result 1]
+    }
+    set lines [qg::study::report $results]
+    lassign [qg::study::choice $results] chosen best windows
+    lappend lines {*}$chosen
+
+    # Take rhigh that the frame could hold: the device outlines are the PCells' at Nx = 10 (npn13G2)
+    # and Nx = 8 with a 5 um emitter (npn13G2V), and no strap, tie or resistor end is counted, so the
+    # figure is a bound from above.
+    set frame [expr {80.0 * 180.0}]
+    set devices [expr {60 * 23.35 * 7.11 + 4 * (7.74 + 7 * 2.34) * (6.2 + 5.0)}]
+    set whole [qg::study::rhigh_squares $frame]
+    set left [qg::study::rhigh_squares [expr {$frame - $devices}]]
+    lappend lines "" [format "largest rhigh (%s ohm/sq, %.2f um wide, %.2f um bends): %.3g ohm in the whole 80 x 180 um frame; %.3g ohm in the %.0f um2 that the outlines of 60 npn13G2 and 4 npn13G2V leave, so at most %.3g ohm for the one resistor of bc_shared and %.3g ohm for each of the four of bc_stage" \
+        [dict get $whole sheet] [dict get $whole width] [dict get $whole space] [dict get $whole r_ohm] \
+        [dict get $left r_ohm] [expr {$frame - $devices}] [dict get $left r_ohm] [expr {[dict get $left r_ohm] / 4}]]
+    qg::write_file [join $lines \n]\n [file join $folder llcds.txt]
+    puts [join $lines \n]
+    return $best
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {qg::study::main [file join $qg::study::root build study]} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

@@ -9,5 +9,4 @@ Each planted fault is a patch for `patch -p1`, applied by `signoff run` to a cop
 | nx_changed.patch | the layout's devices: XQS2_8 is drawn as the PCell with Nx = 2 | signoff lvs of qg_string4 (stage 2 has 142 emitters against 150), and tests/faults.test, which checks that the change exceeds LVS's 1% in every merged group at the schematics' sizes |
 | reverse_le.patch | the layout's devices: reverse diode XQR2 is drawn as the npn13G2V PCell with a 2.5 um emitter in place of 5 um, with the same Nx | signoff lvs of qg_string4 (the reverse diodes split into two sizes) |
 | corners_swapped.patch | the reading of the locked corners: typ_25 and typ_125 exchange temperatures | tests/corners.test, which compares each corner's temperature with the locked file, with signoff's header and with SIGNOFF_TEMP in a bench run |
-
-The picker fault of the plan comes with the optimum-R picker in release 0.2 and is listed in signoff/pending until then.
+| picker_greatest.patch | the least-leakage picker of the R sweep: qg::picker::least keeps the greatest leakage, so every curve is judged flat and every floor onset falls on the first point | tests/picker.test, whose cases of unequal values in both orders (picker-2.8, picker-4.3) fail with it |
