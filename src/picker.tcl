@@ -213,13 +213,24 @@ proc qg::picker::pick {points low high {tolerance {}}} {
         above_r_ohm [lindex $above 0] above_leak_na [lindex $above 1]] $result]
 }
 
-# Floor of a sweep's leakage and the least R at which the leakage comes within factor of it
-proc qg::picker::onset {points factor} {
+# Floor of a sweep's leakage and the least R at which the leakage comes within factor of it. The
+# floor is the least leakage of the sweep, or floor when given (the leakage with R open), which must
+# not lie above the sweep's least; when no point comes within factor of it, the onset lies beyond the
+# upper end and no R is returned.
+proc qg::picker::onset {points factor {floor {}}} {
+    variable tolerance
     check $points
     if {![finite $factor] || $factor <= 1} {
         error "quellgen picker: the onset factor '$factor' must be a finite number above 1"
     }
-    set floor [lindex $points [least $points] 1]
+    set least [lindex $points [least $points] 1]
+    if {$floor eq ""} {
+        set floor $least
+    } elseif {![finite $floor] || $floor <= 0} {
+        error "quellgen picker: the floor '$floor' is not a positive finite leakage"
+    } elseif {$floor > $least * (1 + $tolerance)} {
+        error "quellgen picker: the floor $floor nA lies above the sweep's least leakage, $least nA"
+    }
     set threshold [expr {$factor * $floor}]
 
     set index 0
@@ -229,8 +240,11 @@ proc qg::picker::onset {points factor} {
         }
         incr index
     }
+    if {$index == [llength $points]} {
+        return [dict create floor_na $floor onset_r_ohm {} at_lower_end 0 beyond_upper_end 1]
+    }
     if {$index == 0} {
-        return [dict create floor_na $floor onset_r_ohm [lindex $points 0 0] at_lower_end 1]
+        return [dict create floor_na $floor onset_r_ohm [lindex $points 0 0] at_lower_end 1 beyond_upper_end 0]
     }
 
     # interpolate log R against log leakage across the threshold
@@ -238,7 +252,7 @@ proc qg::picker::onset {points factor} {
     lassign [lindex $points $index] r_below leak_below
     set fraction [expr {(log($threshold) - log($leak_above)) / (log($leak_below) - log($leak_above))}]
     set onset [expr {exp(log($r_above) + $fraction * (log($r_below) - log($r_above)))}]
-    return [dict create floor_na $floor onset_r_ohm $onset at_lower_end 0]
+    return [dict create floor_na $floor onset_r_ohm $onset at_lower_end 0 beyond_upper_end 0]
 }
 
 # R in ohm, kOhm, MOhm or GOhm with four figures

@@ -11,6 +11,10 @@ namespace eval qg::rsweep {
     variable high 1e9
     variable per_decade 4
 
+    # The bias resistors are opened after the last point by setting them to this value, which
+    # conducts a millionth of ngspice's gmin (1e-12 S across each junction).
+    variable open 1e18
+
     # The leakage corners, each with the rail at its maximum, and leaky_125's models at 25 C, where the
     # headroom row is judged cold.
     variable rail 1.32
@@ -60,8 +64,9 @@ proc qg::rsweep::corner {limits name} {
 }
 
 # One sweep of a netlist's .subckt llcds at one corner: an operating point at every resistance, in one
-# ngspice run that sets each bias resistor in turn. Returns a row a point {r_ohm leak_na sub_na
-# margin_v least}, where least is the least headroom record, and writes the sweep file csv.
+# ngspice run that sets each bias resistor in turn, and once more with them open. Returns {rows open}:
+# a row a point {r_ohm leak_na sub_na margin_v least voltages}, where least is the least headroom
+# record, and the same for the open resistors; writes the sweep file csv.
 proc qg::rsweep::run {netlist corner values folder csv} {
     variable deck
     file mkdir $folder
@@ -89,9 +94,10 @@ proc qg::rsweep::run {netlist corner values folder csv} {
     # when stdout is flushed part way.
     set lines [list ".include [file normalize $header]" ".include [file normalize $tapped]" \
         ".param rbias=[lindex $values 0]" ".control"]
+    variable open
     set figures {}
     set point 0
-    foreach value $values {
+    foreach value [concat $values [list $open]] {
         incr point
         foreach resistor $resistors {
             lappend lines "alter r.xdut.$resistor = $value"
@@ -114,14 +120,14 @@ proc qg::rsweep::run {netlist corner values folder csv} {
     set printed [qg::spice::run $folder [qg::spice::compose $deck $lines] $figures]
     qg::headroom::analysis_temperature [file join $folder run.log] [dict get $corner temp]
 
-    # judge each point and write the sweep file
+    # judge each point, the open resistors last, and write the sweep file
     set rows {}
     set text [list "# LLCDS R sweep: written by src/rsweep.tcl, do not edit" \
         "# netlist $netlist" "# corner [dict get $corner name]: [dict get $corner process], hbt [dict get $corner hbt], [dict get $corner temp] C, rail [dict get $corner vdd] V" \
         "# bias resistors: [expr {[llength $resistors] ? [join $resistors {, }] : {none}}]" \
         r_ohm,leak_na,sub_na,margin_v]
     set point 0
-    foreach value $values {
+    foreach value [concat $values [list $open]] {
         incr point
         set voltages {}
         foreach net $nets {
@@ -140,13 +146,20 @@ proc qg::rsweep::run {netlist corner values folder csv} {
         if {$leak <= 0} {
             error "quellgen rsweep: vdd delivers $leak nA at $value ohm in $folder, which is no leakage"
         }
-        lappend rows [dict create r_ohm $value leak_na $leak sub_na $sub margin_v [dict get $least margin_v] \
+        set row [dict create r_ohm $value leak_na $leak sub_na $sub margin_v [dict get $least margin_v] \
             least $least voltages $voltages]
-        lappend text [join [list $value [format %.6g $leak] [format %.6g $sub] [format %.6g [dict get $least margin_v]]] ,]
+        set fields [list [format %.6g $leak] [format %.6g $sub] [format %.6g [dict get $least margin_v]]]
+        if {$point > [llength $values]} {
+            set opened $row
+            lappend text "# open: leak_na,sub_na,margin_v = [join $fields ,]"
+        } else {
+            lappend rows $row
+            lappend text [join [concat [list $value] $fields] ,]
+        }
     }
     file mkdir [file dirname $csv]
     qg::write_file [join $text \n]\n $csv
-    return $rows
+    return [list $rows $opened]
 }
 
 # Sweep one mapping at the leakage corners into folder, one sweep file a corner, and print the

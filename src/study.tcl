@@ -78,11 +78,12 @@ proc qg::study::script {source call} {
 proc qg::study::sweep_job {netlist name folder csv} {
     variable limits
     set corner [qg::rsweep::corner $limits $name]
-    set rows [qg::rsweep::run $netlist $corner [qg::rsweep::values] $folder $csv]
-    return [lmap row $rows {
+    lassign [qg::rsweep::run $netlist $corner [qg::rsweep::values] $folder $csv] rows opened
+    set entries [lmap row [concat $rows [list $opened]] {
         list [dict get $row r_ohm] [dict get $row leak_na] [dict get $row sub_na] [dict get $row margin_v] \
             "[dict get $row least device] [dict get $row least pair]"
     }]
+    return [list [lrange $entries 0 end-1] [lindex $entries end]]
 }
 
 proc qg::study::pulse_job {netlist name value dir folder} {
@@ -208,12 +209,13 @@ proc qg::study::report {results} {
     foreach value $decades {
         append header [format " %9s" [qg::study::decade $value]]
     }
+    set wide "$header [format %9s open]"
 
-    # leakage and substrate current against R
+    # leakage and substrate current against R, and with R open
     foreach size $sizes {
         foreach {figure column what} {leak_na 1 "total leakage (nA), every current vdd delivers"
                 sub_na 2 "substrate current (nA)"} {
-            lappend lines "" "$what, $size npn13G2 a stage, rail 1.32 V, ideal wires" $header
+            lappend lines "" "$what, $size npn13G2 a stage, rail 1.32 V, ideal wires" $wide
             foreach mapping [qg::llcds::names] {
                 set label [dict get [qg::llcds::mapping $mapping] label]
                 foreach name $names {
@@ -221,13 +223,14 @@ proc qg::study::report {results} {
                     foreach value $decades {
                         append line [format " %9s" [qg::study::number [qg::study::figure $results $mapping $size $name $value $column]]]
                     }
+                    append line [format " %9s" [qg::study::number [lindex [dict get $results [list open $mapping $size $name]] $column]]]
                     lappend lines $line
                 }
             }
         }
 
         # picker and floor onset
-        lappend lines "" "least-leakage picker over 1k to 1G, $size npn13G2 a stage (floor onset: the least R within a factor $onset_factor of the least leakage)"
+        lappend lines "" "least-leakage picker over 1k to 1G, $size npn13G2 a stage (floor: the leakage with R open; onset: the least R within a factor $onset_factor of it)"
         foreach mapping [qg::llcds::names] {
             if {![qg::llcds::biased $mapping]} {
                 continue
@@ -235,10 +238,12 @@ proc qg::study::report {results} {
             foreach name $names {
                 set points [qg::study::points $results $mapping $size $name]
                 set pick [qg::picker::pick $points $::qg::rsweep::low $::qg::rsweep::high]
-                set onset [qg::picker::onset $points $onset_factor]
-                lappend lines [format "%-4s %-12s %-10s %s; floor %s nA, onset %s ohm" \
+                set floor [lindex [dict get $results [list open $mapping $size $name]] 1]
+                set onset [qg::picker::onset $points $onset_factor $floor]
+                set where [expr {[dict get $onset beyond_upper_end] ? "beyond 1G" : "[qg::study::number [dict get $onset onset_r_ohm]] ohm"}]
+                lappend lines [format "%-4s %-12s %-10s %s; floor %s nA, onset %s" \
                     [dict get [qg::llcds::mapping $mapping] label] $mapping $name [qg::picker::line $pick] \
-                    [qg::study::number [dict get $onset floor_na]] [qg::study::number [dict get $onset onset_r_ohm]]]
+                    [qg::study::number $floor] $where]
             }
         }
     }
@@ -421,7 +426,13 @@ proc qg::study::main {folder} {
         if {[lindex $result 0] ne "ok"} {
             error "quellgen study: $key failed: [lindex $result 1]"
         }
-        dict set results $key [lindex $result 1]
+        if {[lindex $key 0] eq "sweep"} {
+            lassign [lindex $result 1] rows opened
+            dict set results $key $rows
+            dict set results [lreplace $key 0 0 open] $opened
+        } else {
+            dict set results $key [lindex $result 1]
+        }
     }
     set lines [qg::study::report $results]
     lassign [qg::study::choice $results] chosen best windows

@@ -71,9 +71,11 @@ proc ::picker_test::read_fault {name args} {
     return [lacks [failure {qg::picker::read $path}] $path {*}$args]
 }
 
-proc ::picker_test::onset {points factor} {
-    set result [qg::picker::onset $points $factor]
-    dict set result onset_r_ohm [format %.6g [dict get $result onset_r_ohm]]
+proc ::picker_test::onset {points factor args} {
+    set result [qg::picker::onset $points $factor {*}$args]
+    if {[dict get $result onset_r_ohm] ne ""} {
+        dict set result onset_r_ohm [format %.6g [dict get $result onset_r_ohm]]
+    }
     return $result
 }
 
@@ -255,11 +257,11 @@ picker_test::progress "finding the floor onset"
 # so the onset is 10^4.5 = 31622.8 ohm.
 test picker-4.1 {the onset is interpolated in log R against log leakage} -body {
     picker_test::onset {{1e3 100} {1e4 40} {1e5 10} {1e6 10.5}} 2
-} -result {floor_na 10 onset_r_ohm 31622.8 at_lower_end 0}
+} -result {floor_na 10 onset_r_ohm 31622.8 at_lower_end 0 beyond_upper_end 0}
 
 test picker-4.2 {a first point within the factor of the floor is the onset, at the lower end} -body {
     picker_test::onset {{1e3 12} {1e4 10} {1e5 11}} 1.5
-} -result {floor_na 10 onset_r_ohm 1000 at_lower_end 1}
+} -result {floor_na 10 onset_r_ohm 1000 at_lower_end 1 beyond_upper_end 0}
 
 # Floor 4 nA and threshold 8 nA in both. From 100 nA at 1 kOhm to 5 nA at 10 kOhm:
 # ln(8/100) / ln(5/100) = 2.52573 / 2.99573 = 0.843108, 10^3.843108 = 6968.01 ohm. From 100 nA to
@@ -267,17 +269,34 @@ test picker-4.2 {a first point within the factor of the floor is the onset, at t
 test picker-4.3 {of two dips of unequal depth the deeper is the floor, in both orders} -body {
     list [picker_test::onset {{1e3 100} {1e4 5} {1e5 50} {1e6 4} {1e7 60}} 2] \
         [picker_test::onset {{1e3 100} {1e4 4} {1e5 50} {1e6 5} {1e7 60}} 2]
-} -result {{floor_na 4 onset_r_ohm 6968.01 at_lower_end 0} {floor_na 4 onset_r_ohm 6090.62 at_lower_end 0}}
+} -result {{floor_na 4 onset_r_ohm 6968.01 at_lower_end 0 beyond_upper_end 0} {floor_na 4 onset_r_ohm 6090.62 at_lower_end 0 beyond_upper_end 0}}
 
 test picker-4.4 {a point exactly at the threshold is the onset} -body {
     picker_test::onset {{1e3 100} {1e4 8} {1e5 50} {1e6 4}} 2
-} -result {floor_na 4 onset_r_ohm 10000 at_lower_end 0}
+} -result {floor_na 4 onset_r_ohm 10000 at_lower_end 0 beyond_upper_end 0}
 
 test picker-4.5 {a factor of 1 or less, or not a number, fails} -body {
     lmap factor {1 0.5 two} {
         picker_test::failure {qg::picker::onset {{1e3 12} {1e4 10} {1e5 11}} $factor}
     }
 } -result {{quellgen picker: the onset factor '1' must be a finite number above 1} {quellgen picker: the onset factor '0.5' must be a finite number above 1} {quellgen picker: the onset factor 'two' must be a finite number above 1}}
+
+# With the open floor of 2 nA and a factor of 2 the threshold is 4 nA, crossed between 1e5 ohm (8 nA)
+# and 1e6 ohm (3 nA): log(4/8) / log(3/8) = 0.70669 of the decade, so the onset is 10^5.70669 =
+# 508,973 ohm.
+test picker-4.7 {an open floor below the sweep's least sets the threshold} -body {
+    picker_test::onset {{1e3 100} {1e4 20} {1e5 8} {1e6 3}} 2 2
+} -result {floor_na 2 onset_r_ohm 508973 at_lower_end 0 beyond_upper_end 0}
+
+test picker-4.8 {no point within the factor of an open floor puts the onset beyond the upper end} -body {
+    picker_test::onset {{1e3 100} {1e4 20} {1e5 8} {1e6 5}} 2 2
+} -result {floor_na 2 onset_r_ohm {} at_lower_end 0 beyond_upper_end 1}
+
+test picker-4.9 {a floor above the sweep's least, or not a positive number, fails} -body {
+    lmap floor {6 -1 0 two} {
+        regexp {lies above|not a positive finite} [picker_test::failure {qg::picker::onset {{1e3 100} {1e4 20} {1e5 8} {1e6 5}} 2 $floor}]
+    }
+} -result {1 1 1 1}
 
 test picker-4.6 {the onset of a garbled sweep fails} -body {
     picker_test::failure {qg::picker::onset {{1e3 12} {1e4 -10} {1e5 11}} 2}

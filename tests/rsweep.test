@@ -35,9 +35,9 @@ proc ::rsweep_test::sweep {mapping devices name values} {
     if {![info exists cache($key)]} {
         set folder [file join $scratch [join [list $mapping $devices $name [llength $values] [lindex $values 0]] _]]
         set netlist [qg::llcds::netlist $mapping $devices [file join $folder llcds.spice]]
-        set rows [qg::rsweep::run $netlist [qg::rsweep::corner $limits $name] $values [file join $folder run] \
-            [file join $folder sweep.csv]]
-        set cache($key) [list $rows [file join $folder sweep.csv] $netlist]
+        lassign [qg::rsweep::run $netlist [qg::rsweep::corner $limits $name] $values [file join $folder run] \
+            [file join $folder sweep.csv]] rows opened
+        set cache($key) [list $rows [file join $folder sweep.csv] $netlist $opened]
     }
     return $cache($key)
 }
@@ -123,7 +123,16 @@ test rsweep-4.2 {the leakage at a point of the sweep equals a plain run at that 
     lappend checks [expr {[dict get [lindex $rows 0] leak_na] / [dict get [lindex $rows 1] leak_na] > 100}]
 } -result {1 1 1}
 
-test rsweep-4.3 {a mapping without R gives one leakage at every point} -body {
+test rsweep-4.3 {with its resistors open bc_stage leaks as the floating-emitter string, and unlike its 1 GOhm point} -body {
+    rsweep_test::progress "bc_stage open against bc_floating at typ_25"
+    lassign [rsweep_test::sweep bc_stage 15 typ_25 {1e3 1e9}] rows csv netlist opened
+    lassign [rsweep_test::sweep bc_floating 15 typ_25 {1e3 1e9}] floating
+    set open [dict get $opened leak_na]
+    list [expr {abs($open / [dict get [lindex $floating 0] leak_na] - 1.0) < 1e-3}] \
+        [expr {[dict get [lindex $rows end] leak_na] / $open > 2}] [expr {[dict get $opened r_ohm] > 1e15}]
+} -result {1 1 1}
+
+test rsweep-4.7 {a mapping without R gives one leakage at every point} -body {
     lassign [rsweep_test::sweep bc_tied 1 typ_25 {1e3 1e9}] rows
     expr {[dict get [lindex $rows 0] leak_na] == [dict get [lindex $rows 1] leak_na]}
 } -result 1
