@@ -51,9 +51,10 @@ search: build/rules.tcl build/ring.tcl
 	for cell in $(CELLS); do $(QUELLGEN) search $$cell || exit 1; done
 
 # the LLCDS mapping study: every mapping's R sweep, headroom and pulse, and the mapping taken
-# (build/study/llcds.txt)
+# (build/study/llcds.txt); then the fit of the thesis's equations against the cell mapping's sweep
 study:
 	tclsh src/study.tcl
+	tclsh src/optimum.tcl
 
 clean:
 	rm -rf build
