@@ -81,13 +81,19 @@ Findings
      - LLCDS leakage falls with R up to 10 GOhm, and a least-leakage picker
        returns whichever end of the sweep was taken as the optimum.
      - High
-     - Not built yet (release 0.2). The picker is to report a curve with no
-       inner minimum as such and name the end, and R is then set by the
-       hot-leakage row and the drawable area.
-     - Tests with curves falling each way, a minimum at either end and
-       unequal values in both orders, and the planted greatest-leakage
-       fault. Pending rows ``plan:check:optimum_r`` and
-       ``plan:fault:picker_greatest``.
+     - The least-leakage picker (src/picker.tcl) reports 'no inner minimum'
+       at the lower end, the upper end, both ends or flat as its own result,
+       and puts only an interior point under an optimum. Every sweep of the
+       LLCDS study is judged so, and none has an inner minimum, so qg_llcds4
+       takes R from the hot-leakage row (1.78 MOhm) and the rhigh the frame
+       can hold (3.2 MOhm a stage), as doc/derivation.rst, Window and
+       choice, gives them.
+     - tests/picker.test (curves falling each way, a minimum at either end
+       and one point inside it, a flat curve and one just past the flat
+       limit, unequal values in both orders, a sweep one point past or
+       short of either end, and missing, empty and garbled sweep files) and
+       the planted fault picker_greatest, which its unequal-input cases
+       catch. Pending row ``study:llcds:optimum_in_band``.
    * - B5
      - The LLCDS emitter-base reverse voltage is largest at 25 C, and a
        headroom row judged only at 125 C would pass a cell that breaks down
@@ -101,7 +107,11 @@ Findings
        an emitter-base junction more at 25 C than at 125 C and finds the
        least margin cold, with the temperatures given in both orders. The
        signoff spec row ``string4_headroom`` (5.68 V at both temperatures,
-       the npn13G2V reverse diodes' base-collector junctions).
+       the npn13G2V reverse diodes' base-collector junctions). The LLCDS
+       study judges every point of its R sweeps at leaky_125's models at
+       both 25 and 125 C. Both candidates' least margin is cold, 0.067 V at
+       1 kOhm at 25 C against 0.44 to 0.59 V at 125 C (stage 4's
+       emitter-base junction), as doc/derivation.rst, Headroom, gives it.
    * - C1
      - At slow_25 a stage needs 14 or more npn13G2 of Nx = 10 to keep vpeak
        within its row, and with one stage a column the cell is 117 um wide,
@@ -138,12 +148,16 @@ Findings
        settles near 201 nA a device, which allows at most 7 devices a stage
        while vpeak at slow_25 needs 8 or more.
      - Medium
-     - Not built yet (release 0.2). A study with R open is to compare one
-       shared node, one node a stage and floating emitters before any
-       search, and pick a mapping that leaves a window between the two rows.
-     - The LLCDS study, with the rows listed as misses and their records if
-       no mapping leaves a window. Pending rows ``quellgen:spec:llcds4_*``
-       and ``quellgen:spec:llcds2_4_*``.
+     - The LLCDS study (``make study``) runs one shared node, one node a
+       stage, tied and floating emitters, and R open, with 15 devices a
+       stage and with one. The shared node settles at 3.02 uA at leaky_125
+       (204 nA with one device a stage), as the case says, and at 4.53 V of
+       pulse peak. No mapping leaves a window, and qg_llcds4 takes one node
+       a stage, which meets leak_hot from 1.78 MOhm and misses leak_cold,
+       headroom and vpeak.
+     - doc/derivation.rst, Mapping study, from the ``make study`` run at
+       commit 6f7b138, and tests/rsweep.test for the sweep. Pending rows
+       ``quellgen:spec:llcds4_*`` and ``quellgen:spec:llcds2_4_*``.
    * - C4
      - An ideal current source into a string of 16 devices a stage at
        leaky_125 stops with 'timestep too small', and signoff voids the run
@@ -247,6 +261,22 @@ Findings
      - tests/ring.test for the pitch and the unequal widths. tests/bench.test
        for the substrate tap, and tests/figures.test, which compares sub_na
        at typ_125 with single devices within 1%.
+   * - D1
+     - The emitter-base LLCDS mapping has no inner optimum and misses the
+       leakage rows, because the npn13G2's forward beta near 250 takes the
+       place of the thesis's weak parasitic n-p-n.
+     - High
+     - The cells keep base-collector diodes, and the emitter-base family is
+       run beside them in the LLCDS study as a comparison only. The study
+       finds no inner minimum on any sweep, eb_shared settling at 8.97 nA
+       at typ_25 and 27.4 uA at leaky_125 with R open. The scipy fit of
+       equations 1 to 20 (fit/) predicts no inner minimum for the cells'
+       candidates either, and its floor onsets agree with the sweep's, as a
+       comparison, because the optimum-in-band requirement cannot be met
+       without an inner minimum.
+     - doc/derivation.rst (Mapping study, Independent fit), tests/fit.test,
+       tests/optimum.test (optimum-1.1 to 1.3 and the judgement's cases),
+       and pending row ``study:llcds:optimum_in_band``.
    * - D2
      - Emitter-base strings share a pulse with vss positive unevenly and
        take a junction past BVEBO, and VBIC has no breakdown to show it.
@@ -261,7 +291,12 @@ Findings
        data, and the built qg_string4 at typ_25 against a hand
        calculation), tests/search.test (search-1.13 and 1.14), and
        pending row ``review:string4:reverse_breakdown`` for the 0.088 V
-       left at slow_25.
+       left at slow_25. The LLCDS study prints pulse_margin_v for every
+       mapping in both directions: with the cell's four npn13G2V reverse
+       diodes, stage 1's emitter-base junction of eb_shared reaches 1.35 V
+       at 1 MOhm with vss positive (-0.35 V margin), and every
+       emitter-base mapping and both base-collector candidates take a
+       junction past its breakdown (doc/derivation.rst, Pulse).
    * - D3
      - Two npn13G2 in series do not hold the forward peak as a reverse
        diode, and an npn13G2V holds 7.0 V only while the peak stays under
@@ -290,6 +325,18 @@ Findings
        tests/layout.test (layout-4.9), tests/segment.test (segment-1.7
        to 1.22 and 6.1 to 6.4), and pending row
        ``quellgen:spec:string4_vpeak``.
+   * - D5
+     - The headroom rule judged BVCEO on the HBT clamp only, while an
+       emitter-base string's stage 4 collector stands 1.28 V above its
+       grounded emitter at 10 kOhm and 25 C.
+     - High
+     - The headroom judgement (src/headroom.tcl) takes collector-emitter
+       against BVCEO on every device whose base is not tied to its emitter,
+       and the R sweep judges every point with it. The study finds
+       eb_shared's margin at 0.123 V at 10 kOhm and 25 C (stage 4 C-E), and
+       the C-E pair sets bc_stage's margin at 125 C from 10 MOhm up.
+     - tests/rsweep.test (rsweep-4.4, a C-E record judged against BVCEO
+       1.4 V), tests/headroom.test, and doc/derivation.rst, Headroom.
    * - R2.1
      - The four vdd-to-vss clamps have no path for a pulse of reversed
        polarity.

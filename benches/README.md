@@ -36,3 +36,14 @@ Every substrate pin of the link is on vss. When iovss lies below vss, the collec
 signoff passes voff only to the dc bench, whose leakage rows name it. The headroom bench therefore reads the two offsets from those rows in the locked limits (`qg::corners::offsets`) and runs the deck once at each, in the folders voff_-0.3 and voff_0.3 beside a summary headroom.txt. At either end one set of diodes sees 0.3 V in reverse, which leaves 3.5 V below BVCBO.
 
 The link's tlp deck heats each QF by some 320 K at M = 10, because every device carries 133 mA at about 1.7 V. At M = 8 and slow_25 the heating passes 500 K and the transient stops with 'timestep too small' at about 33 ns in both directions, with the peak already near 2.7 V.
+
+## The LLCDS study
+
+Two decks serve the LLCDS study (`make study`) and the R sweep of src/rsweep.tcl. Each instantiates a string written by src/llcds.tcl as `.subckt llcds vdd vss`, four stages of npn13G2 with ideal wires and qg_string4's four npn13G2V reverse diodes, in one of eight mappings (doc/derivation.rst).
+
+| Bench | Prints | Stimulus |
+|---|---|---|
+| llcds_rsweep | leak_na, sub_na and every net's voltage at each point | the rail at 1.32 V; one operating point at each bias resistance, set with `alter`, and one with the resistors open (1e18 ohm) |
+| llcds_tlp | vpeak_v, pulse_margin_v | the pulse of CELL_tlp into the unpowered string, with no wiring, at the bias resistance rbias |
+
+The figures of each sweep point are kept in ngspice variables and echoed after the last point, because a gmin-stepping note on stderr can otherwise land inside a printed line.
