@@ -42,6 +42,10 @@ proc ::fit_test::fit {folder out} {
 
 # run the sweeps and the fit once for every test
 namespace eval ::fit_test {
+    variable began
+    variable status
+    variable message
+    variable predicted
     set began [clock milliseconds]
     progress "running fit/devices.tcl into $devices"
     exec [info nameofexecutable] [file join $root fit devices.tcl] --out $devices >@ stdout 2>@ stderr

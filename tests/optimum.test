@@ -55,7 +55,11 @@ proc ::optimum_test::agrees {pick onset entry} {
 }
 
 # The comparison itself: the fit is run first, then the cell's mapping is swept
+# The variables are declared, because a global of the same name left by another suite would take
+# a plain set inside namespace eval.
 namespace eval ::optimum_test {
+    variable results
+    variable began
     progress "running the fit, then the bc_stage sweep, into $scratch"
     set began [clock milliseconds]
     set results [qg::optimum::run $scratch]
