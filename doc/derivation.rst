@@ -845,10 +845,10 @@ checked at one point or more by a second calculation.
        at each corner
      - tests/optimum.test, optimum-1.3
    * - floor onset
-     - interpolations worked by hand in the test's comments
+     - interpolations worked out in the test's comments
      - tests/picker.test, picker-4.1 and 4.7
    * - the fit's solver
-     - a string of one tied-emitter device a stage worked by hand from the
+     - a closed-form calculation of a string of one tied-emitter device a stage from the
        fitted equation, within 1%
      - tests/fit.test, fit-2.1
    * - the fit's device equations
