@@ -7,7 +7,6 @@ namespace eval qg::optimum {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable mapping bc_stage
     variable devices 15
-    variable corners {typ_25 typ_125 leaky_125}
 
     # floor onset of the sweep, as the fit states it: the least R within a factor 2 of the leakage
     # with R open
@@ -80,7 +79,6 @@ proc qg::optimum::run {folder} {
     variable root
     variable mapping
     variable devices
-    variable corners
     variable factor
     file delete -force $folder
     file mkdir $folder
@@ -98,7 +96,7 @@ proc qg::optimum::run {folder} {
     # the cell's sweep, read only after the prediction stands
     set netlist [qg::llcds::netlist $mapping $devices [file join $folder $mapping.spice]]
     set results {}
-    foreach corner $corners {
+    foreach corner $::qg::rsweep::leakage_corners {
         set entry [qg::optimum::prediction $prediction $mapping $corner]
         set csv [file join $folder rsweep $corner.csv]
         lassign [qg::rsweep::run $netlist [qg::rsweep::corner $limits $corner] [qg::rsweep::values] \

@@ -19,6 +19,9 @@ namespace eval qg::rsweep {
     # headroom row is judged cold.
     variable rail 1.32
     variable corners {typ_25 {typ_25 {}} typ_125 {typ_125 {}} leaky_125 {leaky_125 {}} leaky_125_25C {leaky_125 25}}
+
+    # the corners of the leakage rows, at which the cell's mapping is swept
+    variable leakage_corners {typ_25 typ_125 leaky_125}
 }
 
 # Resistances from low to high, per_decade a decade, both ends included
@@ -166,9 +169,10 @@ proc qg::rsweep::run {netlist corner values folder csv} {
 # picker's result for each
 proc qg::rsweep::main {mapping devices folder} {
     variable root
+    variable leakage_corners
     set limits [file join $root signoff quellgen.limits.toml]
     set netlist [qg::llcds::netlist $mapping $devices [file join $folder $mapping.spice]]
-    foreach name {typ_25 typ_125 leaky_125} {
+    foreach name $leakage_corners {
         set csv [file join $folder $name.csv]
         qg::rsweep::run $netlist [qg::rsweep::corner $limits $name] [qg::rsweep::values] [file join $folder runs $name] $csv
         set points [qg::picker::read $csv]
