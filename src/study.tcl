@@ -1,5 +1,5 @@
 # LLCDS mapping study
-foreach file {files netlist spice corners headroom llcds rsweep picker sweep} {
+foreach file {files netlist spice corners spec headroom llcds rsweep picker sweep} {
     source [file join [file dirname [file normalize [info script]]] $file.tcl]
 }
 package require json
@@ -11,24 +11,74 @@ namespace eval qg::study {
     variable sizes {15 1}
     variable pulse_size 15
     variable pulse_corner slow_25
-    variable pulse_values {1e3 1e4 1e5 1e6 1e7 1e8 1e9}
+
+    # decades of R at which the tables are given and the pulse is run
     variable decades {1e3 1e4 1e5 1e6 1e7 1e8 1e9}
 
     # floor onset: the least R at which the leakage comes within this factor of its least
     variable onset_factor 2
 
-    # The locked rows that the window is judged on, as the study's own figures give them: ideal
-    # wires and the rail at 1.32 V at every leakage corner. pulse_margin_v is not a locked row; the
-    # search rejects a candidate under 0.2 V, so the window is also given with it.
+    # The locked rows that the window is judged on, each with the study's figure and corners: ideal
+    # wires and the rail at 1.32 V at every leakage corner. The limits are read from the locked
+    # file. pulse_margin_v is not a locked row; the search rejects a candidate under 0.2 V, so the
+    # window is also given with it.
     variable rows {
-        leak_cold    {figure leak_na corners {typ_25} max 2}
-        leak_hot     {figure leak_na corners {typ_125 leaky_125} max 1500}
-        sub          {figure sub_na corners {typ_25 typ_125 leaky_125} max 1500}
-        headroom     {figure margin_v corners {leaky_125 leaky_125_25C} min 0.2}
-        vpeak        {figure vpeak_v corners {slow_25} max 6.5}
+        leak_cold    {spec llcds4_leak_cold figure leak_na corners {typ_25}}
+        leak_hot     {spec llcds4_leak_hot figure leak_na corners {typ_125 leaky_125}}
+        sub          {spec llcds4_sub figure sub_na corners {typ_25 typ_125 leaky_125}}
+        headroom     {spec llcds4_headroom figure margin_v corners {leaky_125 leaky_125_25C}}
+        vpeak        {spec llcds4_vpeak figure vpeak_v corners {slow_25}}
     }
-    variable stretch {leak_hot_target {figure leak_na corners {typ_125 leaky_125} max 500}}
+    variable stretch {leak_hot_target {spec llcds4_leak_hot_target figure leak_na corners {typ_125 leaky_125}}}
     variable search_margin 0.2
+
+    # the columns of a sweep entry
+    variable columns {r_ohm leak_na sub_na margin_v}
+}
+
+# The study's rows, or its stretch rows, each with the min or max of its locked row
+proc qg::study::locked {which} {
+    variable limits
+    variable locked_rows
+    if {![info exists locked_rows]} {
+        set locked_rows [qg::spec::read $limits]
+    }
+    set result {}
+    dict for {row entry} [set ::qg::study::$which] {
+        set found {}
+        foreach spec $locked_rows {
+            if {[dict get $spec name] eq [dict get $entry spec]} {
+                set found $spec
+            }
+        }
+        if {$found eq ""} {
+            error "quellgen study: $limits holds no row [dict get $entry spec]"
+        }
+        foreach bound {min max} {
+            if {[dict exists $found $bound]} {
+                dict set entry $bound [dict get $found $bound]
+            }
+        }
+        dict set result $row $entry
+    }
+    return $result
+}
+
+# Whether a value meets a row's min or max
+proc qg::study::holds {spec value} {
+    if {[dict exists $spec max]} {
+        return [expr {$value <= [dict get $spec max]}]
+    }
+    return [expr {$value >= [dict get $spec min]}]
+}
+
+proc qg::study::column {figure} {
+    variable columns
+    set index [lsearch -exact $columns $figure]
+    if {$index < 0} {
+        error "quellgen study: a sweep entry has no $figure"
+    }
+    return $index
 }
 
 # Jobs of the study: a sweep for every mapping, size and corner, and a pulse for every swept point
@@ -37,8 +87,7 @@ proc qg::study::jobs {folder} {
     variable sizes
     variable pulse_size
     variable pulse_corner
-    variable pulse_values
-    variable limits
+    variable decades
     variable source
     set jobs {}
     foreach mapping [qg::llcds::names] {
@@ -52,7 +101,7 @@ proc qg::study::jobs {folder} {
             }
         }
         set netlist [file join $folder netlists $mapping.M$pulse_size.spice]
-        set values [lsort -unique [lmap value $pulse_values {qg::study::key $mapping $value}]]
+        set values [lsort -unique [lmap value $decades {qg::study::key $mapping $value}]]
         foreach value $values {
             foreach dir {1 -1} {
                 set key [list pulse $mapping $pulse_size $value $dir]
@@ -141,13 +190,11 @@ proc qg::study::points {results mapping size name} {
 
 # Every row's verdict at one R of a mapping: a dict of row to {value pass}
 proc qg::study::verdicts {results mapping value} {
-    variable rows
-    variable stretch
     variable pulse_size
     variable search_margin
     set key [qg::study::key $mapping $value]
     set result {}
-    foreach {row spec} [dict merge $rows $stretch] {
+    foreach {row spec} [dict merge [qg::study::locked rows] [qg::study::locked stretch]] {
         set figure [dict get $spec figure]
         set values {}
         foreach name [dict get $spec corners] {
@@ -156,17 +203,11 @@ proc qg::study::verdicts {results mapping value} {
                     lappend values [lindex [dict get $results [list pulse $mapping $pulse_size $key $dir]] 0]
                 }
             } else {
-                set column [lsearch -exact {r_ohm leak_na sub_na margin_v} $figure]
-                lappend values [qg::study::figure $results $mapping $pulse_size $name $value $column]
+                lappend values [qg::study::figure $results $mapping $pulse_size $name $value [qg::study::column $figure]]
             }
         }
-        if {[dict exists $spec max]} {
-            set worst [tcl::mathfunc::max {*}$values]
-            dict set result $row [list $worst [expr {$worst <= [dict get $spec max]}]]
-        } else {
-            set worst [tcl::mathfunc::min {*}$values]
-            dict set result $row [list $worst [expr {$worst >= [dict get $spec min]}]]
-        }
+        set worst [expr {[dict exists $spec max] ? [tcl::mathfunc::max {*}$values] : [tcl::mathfunc::min {*}$values]}]
+        dict set result $row [list $worst [qg::study::holds $spec $worst]]
     }
     set margins [lmap dir {1 -1} {lindex [dict get $results [list pulse $mapping $pulse_size $key $dir]] 1}]
     set least [tcl::mathfunc::min {*}$margins]
@@ -199,10 +240,8 @@ proc qg::study::number {value} {
 proc qg::study::report {results} {
     variable sizes
     variable decades
-    variable pulse_values
     variable pulse_size
     variable onset_factor
-    variable rows
     set lines {}
     set names {typ_25 typ_125 leaky_125}
     set header [format "%-4s %-12s %-10s" "" mapping corner]
@@ -279,8 +318,8 @@ proc qg::study::report {results} {
                     append line [format " %9s" [qg::study::number $entry]]
                 }
                 if {$column == 1} {
-                    set key [qg::study::key $mapping [lindex $pulse_values 0]]
-                    append line "  ([lindex [dict get $results [list pulse $mapping $pulse_size $key $dir]] 2] at [qg::study::decade [lindex $pulse_values 0]])"
+                    set key [qg::study::key $mapping [lindex $decades 0]]
+                    append line "  ([lindex [dict get $results [list pulse $mapping $pulse_size $key $dir]] 2] at [qg::study::decade [lindex $decades 0]])"
                 }
                 lappend lines $line
             }
@@ -292,11 +331,11 @@ proc qg::study::report {results} {
 # The window of each candidate: the R of the pulse's list at which every locked row holds, and the
 # choice among the candidates with the reasons
 proc qg::study::choice {results} {
-    variable rows
-    variable pulse_values
+    variable decades
+    set rows [qg::study::locked rows]
     set lines [list "" "window of the candidates (locked rows with ideal wires and 1.32 V; + met, x missed)"]
     set header [format "%-4s %-12s %-16s" "" mapping row]
-    foreach value $pulse_values {
+    foreach value $decades {
         append header [format " %9s" [qg::study::decade $value]]
     }
     lappend lines $header
@@ -306,7 +345,7 @@ proc qg::study::choice {results} {
             continue
         }
         set label [dict get [qg::llcds::mapping $mapping] label]
-        set verdicts [lmap value $pulse_values {qg::study::verdicts $results $mapping $value}]
+        set verdicts [lmap value $decades {qg::study::verdicts $results $mapping $value}]
         foreach row [concat [dict keys $rows] leak_hot_target pulse_margin] {
             set line [format "%-4s %-12s %-16s" $label $mapping $row]
             foreach verdict $verdicts {
@@ -317,7 +356,7 @@ proc qg::study::choice {results} {
         }
         set window {}
         set misses {}
-        foreach value $pulse_values verdict $verdicts {
+        foreach value $decades verdict $verdicts {
             set missed {}
             foreach row [dict keys $rows] {
                 if {![lindex [dict get $verdict $row] 1]} {
@@ -362,7 +401,7 @@ proc qg::study::choice {results} {
     dict for {mapping entry} $windows {
         set found [qg::study::least_r $results $mapping leak_hot]
         dict set windows $mapping leak_hot_r $found
-        lappend lines "  $mapping meets leak_hot [expr {$found eq {} ? {at no R of the sweep} : "from [qg::study::number $found] ohm"}], headroom [qg::study::range_text [qg::study::least_r $results $mapping headroom]]"
+        lappend lines "  $mapping meets leak_hot [qg::study::range_text $found], headroom [qg::study::range_text [qg::study::least_r $results $mapping headroom]]"
         if {$found ne "" && ($least eq "" || $found < $least)} {
             set least $found
             set best $mapping
@@ -379,16 +418,15 @@ proc qg::study::choice {results} {
 # Least R of the sweep at which one row holds at every corner of the row and at every R above it, or
 # nothing
 proc qg::study::least_r {results mapping row} {
-    variable rows
     variable pulse_size
-    set spec [dict get $rows $row]
-    set column [lsearch -exact {r_ohm leak_na sub_na margin_v} [dict get $spec figure]]
+    set spec [dict get [qg::study::locked rows] $row]
+    set column [qg::study::column [dict get $spec figure]]
     set holds {}
     foreach name [dict get $spec corners] {
         set index 0
         foreach entry [dict get $results [list sweep $mapping $pulse_size $name]] {
             set value [lindex $entry $column]
-            set pass [expr {[dict exists $spec max] ? $value <= [dict get $spec max] : $value >= [dict get $spec min]}]
+            set pass [qg::study::holds $spec $value]
             if {[llength $holds] <= $index} {
                 lappend holds [list [lindex $entry 0] $pass]
             } elseif {!$pass} {
