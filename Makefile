@@ -50,8 +50,9 @@ segment: build/rules.tcl $(foreach cell,$(CELLS),build/gds/$(cell).gds build/lef
 search: build/rules.tcl build/ring.tcl
 	for cell in $(CELLS); do $(QUELLGEN) search $$cell || exit 1; done
 
-# the LLCDS mapping study: every mapping's R sweep, headroom and pulse, and the mapping taken
-# (build/study/llcds.txt); then the fit of the thesis's equations against the cell mapping's sweep
+# the LLCDS and LLCDS2 mapping study: every mapping's R sweep, headroom, regions and pulse, and the
+# mapping each cell takes (build/study/llcds.txt, llcds2.txt); then the fit of the thesis's equations
+# against the cell mappings' sweeps
 study:
 	tclsh src/study.tcl
 	tclsh src/optimum.tcl

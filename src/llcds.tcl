@@ -1,4 +1,4 @@
-# LLCDS mapping netlists
+# LLCDS and LLCDS2 mapping netlists
 source [file join [file dirname [file normalize [info script]]] files.tcl]
 namespace eval qg::llcds {
     # Each mapping: the junction that forms the string's diode, what its free terminal joins, and
@@ -21,6 +21,12 @@ namespace eval qg::llcds {
             text "emitter-base diodes with floating collectors"}
         eb_diode    {label d4 diode emitter-base free tied       part comparison
             text "emitter-base diodes with each collector tied to its base (a diode-connected HBT)"}
+        bc_ladder   {label e1 diode base-collector free ladder end vss part candidate circuit llcds2
+            text "base-collector diodes, a ladder of R from vdd down the emitters of stages 1 to 3, stage 4's emitter on vss"}
+        bc_ladder4  {label e2 diode base-collector free ladder end ladder part candidate circuit llcds2
+            text "base-collector diodes, a ladder of R from vdd down the emitters of all four stages"}
+        eb_ladder   {label d5 diode emitter-base free ladder end vss part comparison circuit llcds2
+            text "emitter-base diodes, a ladder of R from vdd down the collectors of stages 1 to 3, stage 4's collector on vss (Fig. 4.5)"}
     }
     variable stages 4
     variable nx 10
@@ -30,23 +36,33 @@ namespace eval qg::llcds {
     variable reverse {count 4 model npn13G2v parameters "Nx=8 El=5"}
 }
 
-# One mapping's entry; an unknown name is an error
+# One mapping's entry, with its circuit (llcds unless it says llcds2); an unknown name is an error
 proc qg::llcds::mapping {name} {
     variable mappings
     if {![dict exists $mappings $name]} {
         error "quellgen llcds: no mapping $name (known: [join [dict keys $mappings] {, }])"
     }
-    return [dict get $mappings $name]
+    set entry [dict get $mappings $name]
+    if {![dict exists $entry circuit]} {
+        dict set entry circuit llcds
+    }
+    return $entry
 }
 
-proc qg::llcds::names {} {
+# Names of every mapping, or of one circuit's
+proc qg::llcds::names {{circuit ""}} {
     variable mappings
-    return [dict keys $mappings]
+    if {$circuit eq ""} {
+        return [dict keys $mappings]
+    }
+    return [lmap name [dict keys $mappings] {
+        expr {[dict get [qg::llcds::mapping $name] circuit] eq $circuit ? $name : [continue]}
+    }]
 }
 
 # Whether a mapping has bias resistors
 proc qg::llcds::biased {name} {
-    return [expr {[dict get [qg::llcds::mapping $name] free] in {shared stage}}]
+    return [expr {[dict get [qg::llcds::mapping $name] free] in {shared stage ladder}}]
 }
 
 # Text of the .subckt llcds (ports vdd vss) of one mapping with devices a stage; the bias resistors
@@ -82,6 +98,12 @@ proc qg::llcds::subckt {name devices} {
             shared {set node $letter}
             stage - floating {set node $letter$stage}
             tied {set node $anode}
+            ladder {
+                set node $letter$stage
+                if {$stage == $stages && [dict get $entry end] eq "vss"} {
+                    set node vss
+                }
+            }
         }
         for {set index 1} {$index <= $devices} {incr index} {
             if {$diode eq "base-collector"} {
@@ -103,6 +125,15 @@ proc qg::llcds::subckt {name devices} {
                 lappend lines "rbias$stage vdd $letter$stage {rbias}"
             }
         }
+        ladder {
+            # rbias1 from vdd to stage 1's node, then one between each node and the next
+            set last [expr {[dict get $entry end] eq "vss" ? $stages - 1 : $stages}]
+            set above vdd
+            for {set stage 1} {$stage <= $last} {incr stage} {
+                lappend lines "rbias$stage $above $letter$stage {rbias}"
+                set above $letter$stage
+            }
+        }
     }
 
     # reverse diodes, base-collector junctions from vss to vdd
@@ -111,6 +142,48 @@ proc qg::llcds::subckt {name devices} {
     }
     lappend lines ".ends llcds"
     return [join $lines \n]\n
+}
+
+# Each stage's region as the thesis names its parasitic transistor, from an operating point's net
+# voltages: {region vbe vbc} a stage. In both junction families the thesis's V_BE is the stage's
+# anode less its cathode and its V_BC the anode less the stage's free terminal (the deep N-well's
+# place). A junction is forward when its voltage is above zero.
+proc qg::llcds::regions {name voltages} {
+    variable stages
+    set entry [qg::llcds::mapping $name]
+    set letter [expr {[dict get $entry diode] eq "base-collector" ? "e" : "c"}]
+    set nodes [list vdd]
+    for {set stage 1} {$stage < $stages} {incr stage} {
+        lappend nodes n$stage
+    }
+    lappend nodes vss
+    set result {}
+    for {set stage 1} {$stage <= $stages} {incr stage} {
+        set anode [lindex $nodes [expr {$stage - 1}]]
+        set cathode [lindex $nodes $stage]
+        switch -- [dict get $entry free] {
+            shared {set node $letter}
+            tied {set node $anode}
+            default {set node $letter$stage}
+        }
+        if {[dict get $entry free] eq "ladder" && $stage == $stages && [dict get $entry end] eq "vss"} {
+            set node vss
+        }
+        foreach net [list $anode $cathode $node] {
+            if {![dict exists $voltages $net] || ![string is double -strict [dict get $voltages $net]]} {
+                error "quellgen llcds: no voltage of $net for $name's stage $stage"
+            }
+        }
+        set vbe [expr {[dict get $voltages $anode] - [dict get $voltages $cathode]}]
+        set vbc [expr {[dict get $voltages $anode] - [dict get $voltages $node]}]
+        if {$vbe > 0} {
+            set region [expr {$vbc > 0 ? "saturated" : "active"}]
+        } else {
+            set region [expr {$vbc > 0 ? "inverse" : "off"}]
+        }
+        lappend result [list $region $vbe $vbc]
+    }
+    return $result
 }
 
 # Write one mapping's netlist and return its path

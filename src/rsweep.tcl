@@ -94,7 +94,12 @@ proc qg::rsweep::run {netlist corner values folder csv} {
 
     # One operating point a resistance. Each figure is kept in a variable and every one is echoed
     # after the last point, because a gmin-stepping note on stderr can land inside a figure's line
-    # when stdout is flushed part way.
+    # when stdout is flushed part way. echo gives six digits, so each net is printed as its
+    # difference from the rail, which keeps a drop of microvolts below the rail.
+    if {![dict exists $probes vdd]} {
+        error "quellgen rsweep: the bench gives .subckt llcds in $netlist no rail node"
+    }
+    set rail_node [dict get $probes vdd]
     set lines [list ".include [file normalize $header]" ".include [file normalize $tapped]" \
         ".param rbias=[lindex $values 0]" ".control"]
     variable open
@@ -109,10 +114,12 @@ proc qg::rsweep::run {netlist corner values folder csv} {
             "let qg_leak = -i(vvdd) * 1e9" "set qg_leak_na_$point = \"\$&qg_leak\"" \
             "let qg_sub = i(v.xdut.vqg_substrate) * 1e9" "set qg_sub_na_$point = \"\$&qg_sub\""
         lappend figures leak_na_$point sub_na_$point
+        lappend lines "let qg_v = v($rail_node)" "set qg_rail_$point = \"\$&qg_v\""
+        lappend figures rail_$point
         set index 0
         dict for {net node} $probes {
             incr index
-            lappend lines "let qg_v = v($node)" "set qg_v${index}_$point = \"\$&qg_v\""
+            lappend lines "let qg_v = v($node) - v($rail_node)" "set qg_v${index}_$point = \"\$&qg_v\""
             lappend figures v${index}_$point
         }
     }
@@ -141,7 +148,7 @@ proc qg::rsweep::run {netlist corner values folder csv} {
         set index 0
         dict for {net node} $probes {
             incr index
-            dict set voltages $net [dict get $printed v${index}_$point]
+            dict set voltages $net [expr {[dict get $printed rail_$point] + [dict get $printed v${index}_$point]}]
         }
         set least [qg::headroom::least [qg::headroom::judge $devices $voltages]]
         set leak [dict get $printed leak_na_$point]

@@ -1,4 +1,4 @@
-# LLCDS mapping study
+# LLCDS and LLCDS2 mapping study
 foreach file {files netlist spice corners spec headroom llcds rsweep picker sweep} {
     source [file join [file dirname [file normalize [info script]]] $file.tcl]
 }
@@ -8,8 +8,14 @@ namespace eval qg::study {
     variable root [file dirname $source]
     variable limits [file join $root signoff quellgen.limits.toml]
     variable tlp [file join $root benches llcds_tlp.sp]
-    variable sizes {15 1}
     variable pulse_size 15
+
+    # Each circuit's sizes, the prefix of its cell's locked rows and the cell. LLCDS2 is run at the
+    # cell's size only.
+    variable circuits {
+        llcds  {sizes {15 1} prefix llcds4 cell qg_llcds4}
+        llcds2 {sizes {15} prefix llcds2_4 cell qg_llcds2_4}
+    }
     variable pulse_corner slow_25
 
     # decades of R at which the tables are given and the pulse is run
@@ -23,28 +29,30 @@ namespace eval qg::study {
     # file. pulse_margin_v is not a locked row; the search rejects a candidate under 0.2 V, so the
     # window is also given with it.
     variable rows {
-        leak_cold    {spec llcds4_leak_cold figure leak_na corners {typ_25}}
-        leak_hot     {spec llcds4_leak_hot figure leak_na corners {typ_125 leaky_125}}
-        sub          {spec llcds4_sub figure sub_na corners {typ_25 typ_125 leaky_125}}
-        headroom     {spec llcds4_headroom figure margin_v corners {leaky_125 leaky_125_25C}}
-        vpeak        {spec llcds4_vpeak figure vpeak_v corners {slow_25}}
+        leak_cold    {spec leak_cold figure leak_na corners {typ_25}}
+        leak_hot     {spec leak_hot figure leak_na corners {typ_125 leaky_125}}
+        sub          {spec sub figure sub_na corners {typ_25 typ_125 leaky_125}}
+        headroom     {spec headroom figure margin_v corners {leaky_125 leaky_125_25C}}
+        vpeak        {spec vpeak figure vpeak_v corners {slow_25}}
     }
-    variable stretch {leak_hot_target {spec llcds4_leak_hot_target figure leak_na corners {typ_125 leaky_125}}}
+    variable stretch {leak_hot_target {spec leak_hot_target figure leak_na corners {typ_125 leaky_125}}}
     variable search_margin 0.2
 
     # the columns of a sweep entry
     variable columns {r_ohm leak_na sub_na margin_v}
 }
 
-# The study's rows, or its stretch rows, each with the min or max of its locked row
-proc qg::study::locked {which} {
+# The study's rows, or its stretch rows, each with the min or max of one circuit's locked row
+proc qg::study::locked {which {circuit llcds}} {
     variable limits
     variable locked_rows
+    variable circuits
     if {![info exists locked_rows]} {
         set locked_rows [qg::spec::read $limits]
     }
     set result {}
     dict for {row entry} [set ::qg::study::$which] {
+        dict set entry spec [dict get $circuits $circuit prefix]_[dict get $entry spec]
         set found {}
         foreach spec $locked_rows {
             if {[dict get $spec name] eq [dict get $entry spec]} {
@@ -84,20 +92,20 @@ proc qg::study::column {figure} {
 # Jobs of the study: a sweep for every mapping, size and corner, and a pulse for every swept point
 # of the pulse's list (or one, for a mapping without R) in both directions
 proc qg::study::jobs {folder} {
-    variable sizes
+    variable circuits
     variable pulse_size
     variable pulse_corner
     variable decades
     variable source
     set jobs {}
     foreach mapping [qg::llcds::names] {
-        foreach size $sizes {
+        foreach size [dict get $circuits [dict get [qg::llcds::mapping $mapping] circuit] sizes] {
             set netlist [qg::llcds::netlist $mapping $size [file join $folder netlists $mapping.M$size.spice]]
             foreach name [dict keys $::qg::rsweep::corners] {
                 set key [list sweep $mapping $size $name]
                 set run [file join $folder runs $mapping M$size $name]
                 set csv [file join $folder rsweep $mapping M$size $name.csv]
-                lappend jobs $key [qg::study::script $source [list qg::study::sweep_job $netlist $name $run $csv]]
+                lappend jobs $key [qg::study::script $source [list qg::study::sweep_job $mapping $netlist $name $run $csv]]
             }
         }
         set netlist [file join $folder netlists $mapping.M$pulse_size.spice]
@@ -124,13 +132,16 @@ proc qg::study::script {source call} {
         {puts [list ok $result]}] \n]\n
 }
 
-proc qg::study::sweep_job {netlist name folder csv} {
+# A sweep's entries: R, leakage, substrate current, headroom margin, the pair that sets it, and each
+# stage's region with the thesis's V_BE and V_BC
+proc qg::study::sweep_job {mapping netlist name folder csv} {
     variable limits
     set corner [qg::rsweep::corner $limits $name]
     lassign [qg::rsweep::run $netlist $corner [qg::rsweep::values] $folder $csv] rows opened
     set entries [lmap row [concat $rows [list $opened]] {
         list [dict get $row r_ohm] [dict get $row leak_na] [dict get $row sub_na] [dict get $row margin_v] \
-            "[dict get $row least device] [dict get $row least pair]"
+            "[dict get $row least device] [dict get $row least pair]" \
+            [qg::llcds::regions $mapping [dict get $row voltages]]
     }]
     return [list [lrange $entries 0 end-1] [lindex $entries end]]
 }
@@ -151,21 +162,22 @@ proc qg::study::pulse_job {netlist name value dir folder} {
         "[dict get $result device] [dict get $result pair]" [dict get $result rise_k]]
 }
 
-# Largest rhigh resistance that a serpentine of the kit's least width and bend space draws in an area
-proc qg::study::rhigh_squares {area} {
+# Largest resistance of one of the kit's resistor types (rhigh or rppd) that a serpentine of its least
+# width and bend space draws in an area
+proc qg::study::rhigh_squares {area {type rhigh}} {
     set tech [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout python sg13g2_pycell_lib sg13g2_tech_mod.json]
     if {![file readable $tech]} {
         error "quellgen study: the kit's $tech is missing"
     }
     set params [dict get [::json::json2dict [qg::read_file $tech]] pcells]
-    foreach key {rhigh_rspec rhigh_minW rhigh_minPS} {
+    foreach key [list ${type}_rspec ${type}_minW ${type}_minPS] {
         if {![dict exists $params $key]} {
             error "quellgen study: $tech gives no $key"
         }
     }
-    set sheet [dict get $params rhigh_rspec]
-    set width [expr {[string map {u ""} [dict get $params rhigh_minW]]}]
-    set space [expr {[string map {u ""} [dict get $params rhigh_minPS]]}]
+    set sheet [dict get $params ${type}_rspec]
+    set width [expr {[string map {u ""} [dict get $params ${type}_minW]]}]
+    set space [expr {[string map {u ""} [dict get $params ${type}_minPS]]}]
     set squares [expr {$area / ($width * ($width + $space))}]
     return [dict create sheet $sheet width $width space $space squares $squares r_ohm [expr {$squares * $sheet}]]
 }
@@ -193,8 +205,9 @@ proc qg::study::verdicts {results mapping value} {
     variable pulse_size
     variable search_margin
     set key [qg::study::key $mapping $value]
+    set circuit [dict get [qg::llcds::mapping $mapping] circuit]
     set result {}
-    foreach {row spec} [dict merge [qg::study::locked rows] [qg::study::locked stretch]] {
+    foreach {row spec} [dict merge [qg::study::locked rows $circuit] [qg::study::locked stretch $circuit]] {
         set figure [dict get $spec figure]
         set values {}
         foreach name [dict get $spec corners] {
@@ -238,7 +251,7 @@ proc qg::study::number {value} {
 
 # The study's tables as text lines
 proc qg::study::report {results} {
-    variable sizes
+    variable circuits
     variable decades
     variable pulse_size
     variable onset_factor
@@ -251,11 +264,11 @@ proc qg::study::report {results} {
     set wide "$header [format %9s open]"
 
     # leakage and substrate current against R, and with R open
-    foreach size $sizes {
+    foreach size [dict get $circuits llcds sizes] {
         foreach {figure column what} {leak_na 1 "total leakage (nA), every current vdd delivers"
                 sub_na 2 "substrate current (nA)"} {
             lappend lines "" "$what, $size npn13G2 a stage, rail 1.32 V, ideal wires" $wide
-            foreach mapping [qg::llcds::names] {
+            foreach mapping [qg::llcds::names llcds] {
                 set label [dict get [qg::llcds::mapping $mapping] label]
                 foreach name $names {
                     set line [format "%-4s %-12s %-10s" $label $mapping $name]
@@ -270,7 +283,7 @@ proc qg::study::report {results} {
 
         # picker and floor onset
         lappend lines "" "least-leakage picker over 1k to 1G, $size npn13G2 a stage (floor: the leakage with R open; onset: the least R within a factor $onset_factor of it)"
-        foreach mapping [qg::llcds::names] {
+        foreach mapping [qg::llcds::names llcds] {
             if {![qg::llcds::biased $mapping]} {
                 continue
             }
@@ -289,7 +302,7 @@ proc qg::study::report {results} {
 
     # headroom at leaky_125's models and 1.32 V, cold and hot
     lappend lines "" "headroom margin (V) at leaky_125's models, 1.32 V, $pulse_size a stage, and the pair that sets it at the lowest and highest R" $header
-    foreach mapping [qg::llcds::names] {
+    foreach mapping [qg::llcds::names llcds] {
         set label [dict get [qg::llcds::mapping $mapping] label]
         foreach name {leaky_125_25C leaky_125} {
             set line [format "%-4s %-12s %-10s" $label $mapping [dict get {leaky_125_25C 25C leaky_125 125C} $name]]
@@ -304,7 +317,7 @@ proc qg::study::report {results} {
 
     # pulse at slow_25
     lappend lines "" "1.33 A pulse at slow_25, $pulse_size a stage, ideal wires: vpeak_v (V) and pulse_margin_v (V) in each direction" $header
-    foreach mapping [qg::llcds::names] {
+    foreach mapping [qg::llcds::names llcds] {
         set label [dict get [qg::llcds::mapping $mapping] label]
         foreach dir {1 -1} {
             foreach {column what} {0 vpeak 1 margin} {
@@ -328,11 +341,11 @@ proc qg::study::report {results} {
     return $lines
 }
 
-# The window of each candidate: the R of the pulse's list at which every locked row holds, and the
-# choice among the candidates with the reasons
-proc qg::study::choice {results} {
+# The window of each candidate of a circuit: the R of the pulse's list at which every locked row of its
+# cell holds, and the choice among the candidates with the reasons
+proc qg::study::choice {results {circuit llcds}} {
     variable decades
-    set rows [qg::study::locked rows]
+    set rows [qg::study::locked rows $circuit]
     set lines [list "" "window of the candidates (locked rows with ideal wires and 1.32 V; + met, x missed)"]
     set header [format "%-4s %-12s %-16s" "" mapping row]
     foreach value $decades {
@@ -340,7 +353,7 @@ proc qg::study::choice {results} {
     }
     lappend lines $header
     set windows {}
-    foreach mapping [qg::llcds::names] {
+    foreach mapping [qg::llcds::names $circuit] {
         if {[dict get [qg::llcds::mapping $mapping] part] ne "candidate"} {
             continue
         }
@@ -419,7 +432,7 @@ proc qg::study::choice {results} {
 # nothing
 proc qg::study::least_r {results mapping row} {
     variable pulse_size
-    set spec [dict get [qg::study::locked rows] $row]
+    set spec [dict get [qg::study::locked rows [dict get [qg::llcds::mapping $mapping] circuit]] $row]
     set column [qg::study::column [dict get $spec figure]]
     set holds {}
     foreach name [dict get $spec corners] {
@@ -450,6 +463,245 @@ proc qg::study::range_text {found} {
         return "at no R of the sweep"
     }
     return "from [qg::study::number $found] ohm"
+}
+
+# LLCDS2 tables
+
+# Each LLCDS2 mapping with the LLCDS mappings of its junction family run beside it
+proc qg::study::beside {mapping} {
+    if {[dict get [qg::llcds::mapping $mapping] diode] eq "base-collector"} {
+        return {bc_stage bc_shared}
+    }
+    return {eb_shared eb_stage}
+}
+
+# Regions of an entry as one letter a stage (s saturated, a active, i inverse, o off)
+proc qg::study::letters {regions} {
+    return [join [lmap stage $regions {dict get {saturated s active a inverse i off o} [lindex $stage 0]}] ""]
+}
+
+# Entry of a sweep at one R, or with R open
+proc qg::study::entry {results mapping name value} {
+    variable pulse_size
+    if {$value eq "open"} {
+        return [dict get $results [list open $mapping $pulse_size $name]]
+    }
+    foreach row [dict get $results [list sweep $mapping $pulse_size $name]] {
+        if {abs([lindex $row 0] / $value - 1.0) < 1e-6} {
+            return $row
+        }
+    }
+    error "quellgen study: the $mapping sweep at $name has no point at $value ohm"
+}
+
+# Point-by-point comparison of a ladder's leakage with an LLCDS mapping's at one corner: the count of
+# points at which the ladder leaks less, those at which it does not, and the least and greatest ratio
+# with their R. Within the picker's tolerance the two count as level, not less.
+proc qg::study::compare {results ladder other name} {
+    variable pulse_size
+    set tolerance $::qg::picker::tolerance
+    set rows [concat [dict get $results [list sweep $ladder $pulse_size $name]] [list [dict get $results [list open $ladder $pulse_size $name]]]]
+    set others [concat [dict get $results [list sweep $other $pulse_size $name]] [list [dict get $results [list open $other $pulse_size $name]]]]
+    if {[llength $rows] != [llength $others]} {
+        error "quellgen study: $ladder and $other were swept at different points at $name"
+    }
+    set less 0
+    set higher {}
+    set least {}
+    set greatest {}
+    foreach row $rows against $others index [qg::study::indices [llength $rows]] {
+        set where [expr {$index == [llength $rows] - 1 ? "open" : [lindex $row 0]}]
+        if {$where ne "open" && abs([lindex $row 0] / [lindex $against 0] - 1.0) > 1e-6} {
+            error "quellgen study: $ladder and $other were swept at different points at $name"
+        }
+        set ratio [expr {double([lindex $row 1]) / [lindex $against 1]}]
+        if {$ratio < 1.0 - $tolerance} {
+            incr less
+        } else {
+            lappend higher $where
+        }
+        if {$least eq "" || $ratio < [lindex $least 0]} {
+            set least [list $ratio $where]
+        }
+        if {$greatest eq "" || $ratio > [lindex $greatest 0]} {
+            set greatest [list $ratio $where]
+        }
+    }
+    return [dict create points [llength $rows] less $less higher $higher least $least greatest $greatest]
+}
+
+proc qg::study::indices {count} {
+    set result {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend result $index
+    }
+    return $result
+}
+
+proc qg::study::where {value} {
+    if {$value eq "open"} {
+        return open
+    }
+    return "[qg::study::number $value] ohm"
+}
+
+# The LLCDS2 tables as text lines
+proc qg::study::report2 {results} {
+    variable decades
+    variable pulse_size
+    variable onset_factor
+    set lines {}
+    set names {typ_25 typ_125 leaky_125}
+    set header [format "%-4s %-12s %-10s" "" mapping corner]
+    foreach value $decades {
+        append header [format " %9s" [qg::study::decade $value]]
+    }
+    set wide "$header [format %9s open]"
+    set ladders [qg::llcds::names llcds2]
+
+    # leakage and substrate current, each ladder with its family's LLCDS mappings beside it
+    foreach {figure column what} {leak_na 1 "total leakage (nA), every current vdd delivers"
+            sub_na 2 "substrate current (nA)"} {
+        lappend lines "" "LLCDS2: $what, $pulse_size npn13G2 a stage, rail 1.32 V, ideal wires, with the LLCDS mappings of the same junction beside" $wide
+        foreach ladder $ladders {
+            foreach mapping [concat [list $ladder] [qg::study::beside $ladder]] {
+                set label [dict get [qg::llcds::mapping $mapping] label]
+                foreach name $names {
+                    set line [format "%-4s %-12s %-10s" $label $mapping $name]
+                    foreach value [concat $decades open] {
+                        append line [format " %9s" [qg::study::number [lindex [qg::study::entry $results $mapping $name $value] $column]]]
+                    }
+                    lappend lines $line
+                }
+            }
+        }
+    }
+
+    # the thesis's claim, point by point over the whole sweep and R open
+    lappend lines "" "LLCDS2 against LLCDS, point by point (25 values of R and open): points at which the ladder leaks more than 1% less, and the least and greatest ratio"
+    foreach ladder $ladders {
+        foreach other [qg::study::beside $ladder] {
+            foreach name $names {
+                set found [qg::study::compare $results $ladder $other $name]
+                set verdict [expr {[dict get $found less] == [dict get $found points] ? "held" : "not held"}]
+                if {[dict get $found higher] eq "open" && [dict get $found less] == [dict get $found points] - 1} {
+                    set verdict "held at every R"
+                }
+                set line [format "%-12s against %-12s %-10s %s at %d of %d; ratio %s at %s to %s at %s" \
+                    $ladder $other $name $verdict [dict get $found less] [dict get $found points] \
+                    [qg::study::number [lindex [dict get $found least] 0]] [qg::study::where [lindex [dict get $found least] 1]] \
+                    [qg::study::number [lindex [dict get $found greatest] 0]] [qg::study::where [lindex [dict get $found greatest] 1]]]
+                if {[llength [dict get $found higher]]} {
+                    append line "; not less at [join [lmap value [dict get $found higher] {qg::study::where $value}] {, }]"
+                }
+                lappend lines $line
+            }
+        }
+    }
+
+    # regions and the thesis's V_BC of each stage at 25 and 125 C
+    lappend lines "" "LLCDS2: region of each stage's parasitic transistor in the thesis's terms (s saturated, a active, i inverse, o off; the thesis assumes ssas), rail 1.32 V" $wide
+    foreach ladder $ladders {
+        set label [dict get [qg::llcds::mapping $ladder] label]
+        foreach name $names {
+            set line [format "%-4s %-12s %-10s" $label $ladder $name]
+            foreach value [concat $decades open] {
+                append line [format " %9s" [qg::study::letters [lindex [qg::study::entry $results $ladder $name $value] 5]]]
+            }
+            lappend lines $line
+        }
+    }
+    lappend lines "" "LLCDS2: the thesis's V_BE of stage 1 (anode less cathode) and V_BC of stages 1 to 4 (anode less the stage's free terminal), mV, rail 1.32 V"
+    foreach ladder $ladders {
+        foreach name {typ_25 typ_125} {
+            foreach value [concat $decades open] {
+                set regions [lindex [qg::study::entry $results $ladder $name $value] 5]
+                lappend lines [format "%-12s %-10s %9s  %9.4g  %s" $ladder $name [expr {$value eq "open" ? "open" : [qg::study::decade $value]}] \
+                    [expr {[lindex $regions 0 1] * 1000}] [join [lmap stage $regions {format %9.4g [expr {[lindex $stage 2] * 1000}]}] " "]]
+            }
+        }
+    }
+    lappend lines "" "LLCDS2: R at which the thesis's regions (ssas) hold"
+    foreach ladder $ladders {
+        foreach name $names {
+            set held {}
+            set all 0
+            foreach value [concat [lmap row [dict get $results [list sweep $ladder $pulse_size $name]] {lindex $row 0}] open] {
+                incr all
+                if {[qg::study::letters [lindex [qg::study::entry $results $ladder $name $value] 5]] eq "ssas"} {
+                    lappend held [qg::study::where $value]
+                }
+            }
+            lappend lines [format "%-12s %-10s %d of %d points%s" $ladder $name [llength $held] $all \
+                [expr {[llength $held] ? ": [join $held {, }]" : ""}]]
+        }
+    }
+
+    # picker and floor onset
+    lappend lines "" "LLCDS2: least-leakage picker over 1k to 1G (floor: the leakage with R open; onset: the least R within a factor $onset_factor of it)"
+    foreach ladder $ladders {
+        foreach name $names {
+            set points [qg::study::points $results $ladder $pulse_size $name]
+            set pick [qg::picker::pick $points $::qg::rsweep::low $::qg::rsweep::high]
+            set floor [lindex [qg::study::entry $results $ladder $name open] 1]
+            set onset [qg::picker::onset $points $onset_factor $floor]
+            set where [expr {[dict get $onset beyond_upper_end] ? "beyond 1G" : "[qg::study::number [dict get $onset onset_r_ohm]] ohm"}]
+            lappend lines [format "%-4s %-12s %-10s %s; floor %s nA, onset %s" \
+                [dict get [qg::llcds::mapping $ladder] label] $ladder $name [qg::picker::line $pick] \
+                [qg::study::number $floor] $where]
+        }
+    }
+
+    # headroom at leaky_125's models and 1.32 V, cold and hot
+    lappend lines "" "LLCDS2: headroom margin (V) at leaky_125's models, 1.32 V, and the pair that sets it at the lowest and highest R" $header
+    foreach ladder $ladders {
+        set label [dict get [qg::llcds::mapping $ladder] label]
+        foreach name {leaky_125_25C leaky_125} {
+            set line [format "%-4s %-12s %-10s" $label $ladder [dict get {leaky_125_25C 25C leaky_125 125C} $name]]
+            foreach value $decades {
+                append line [format " %9s" [qg::study::number [qg::study::figure $results $ladder $pulse_size $name $value 3]]]
+            }
+            set low [qg::study::figure $results $ladder $pulse_size $name [lindex $decades 0] 4]
+            set high [qg::study::figure $results $ladder $pulse_size $name [lindex $decades end] 4]
+            lappend lines "$line  ($low; $high)"
+        }
+    }
+
+    # pulse at slow_25
+    lappend lines "" "LLCDS2: 1.33 A pulse at slow_25, ideal wires: vpeak_v (V) and pulse_margin_v (V) in each direction" $header
+    foreach ladder $ladders {
+        set label [dict get [qg::llcds::mapping $ladder] label]
+        foreach dir {1 -1} {
+            foreach {column what} {0 vpeak 1 margin} {
+                set line [format "%-4s %-12s %-10s" $label $ladder "$what $dir"]
+                foreach value $decades {
+                    append line [format " %9s" [qg::study::number [lindex [dict get $results [list pulse $ladder $pulse_size $value $dir]] $column]]]
+                }
+                if {$column == 1} {
+                    append line "  ([lindex [dict get $results [list pulse $ladder $pulse_size [lindex $decades 0] $dir]] 2] at [qg::study::decade [lindex $decades 0]])"
+                }
+                lappend lines $line
+            }
+        }
+    }
+    return $lines
+}
+
+# Least R of each row of a circuit's cell for every candidate, and the largest resistance that rhigh
+# and rppd draw in the frame for one of its resistors
+proc qg::study::ranges {results circuit best} {
+    set lines [list "" "least R of the sweep from which each row holds at every corner of the row and every R above it"]
+    foreach mapping [qg::llcds::names $circuit] {
+        if {[dict get [qg::llcds::mapping $mapping] part] ne "candidate"} {
+            continue
+        }
+        set parts {}
+        foreach row {leak_cold leak_hot sub headroom} {
+            lappend parts "$row [qg::study::range_text [qg::study::least_r $results $mapping $row]]"
+        }
+        lappend lines "  $mapping: [join $parts {, }]"
+    }
+    return $lines
 }
 
 # Run the whole study into folder and print its tables
@@ -488,7 +740,21 @@ proc qg::study::main {folder} {
         [dict get $left r_ohm] [expr {$frame - $devices}] [dict get $left r_ohm] [expr {[dict get $left r_ohm] / 4}]]
     qg::write_file [join $lines \n]\n [file join $folder llcds.txt]
     puts [join $lines \n]
-    return $best
+
+    # LLCDS2: tables, window and choice, and the largest rhigh and rppd for each of a ladder's resistors
+    set lines [qg::study::report2 $results]
+    lassign [qg::study::choice $results llcds2] chosen best2 windows2
+    lappend lines {*}$chosen {*}[qg::study::ranges $results llcds2 $best2]
+    lappend lines ""
+    foreach type {rhigh rppd} {
+        set left [qg::study::rhigh_squares [expr {$frame - $devices}] $type]
+        lappend lines [format "largest %s (%s ohm/sq, %.2f um wide, %.2f um bends) in the %.0f um2 the devices leave: %.3g ohm, so at most %.3g ohm for each of the three resistors of bc_ladder and %.3g ohm for each of the four of bc_ladder4" \
+            $type [dict get $left sheet] [dict get $left width] [dict get $left space] [expr {$frame - $devices}] \
+            [dict get $left r_ohm] [expr {[dict get $left r_ohm] / 3}] [expr {[dict get $left r_ohm] / 4}]]
+    }
+    qg::write_file [join $lines \n]\n [file join $folder llcds2.txt]
+    puts [join $lines \n]
+    return [list $best $best2]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
