@@ -21,7 +21,12 @@ except ImportError:
 BOLTZMANN_OVER_Q = 8.617333262e-5
 KELVIN = 273.15
 CORNERS = ("typ_25", "typ_125", "leaky_125")
-MAPPINGS = ("bc_shared", "bc_stage")
+MAPPINGS = ("bc_shared", "bc_stage", "bc_ladder", "bc_ladder4")
+LADDERS = ("bc_ladder", "bc_ladder4")
+
+# Emitter nodes that each mapping adds to n1 to n3 as unknowns
+EMITTERS = {"bc_shared": 1, "bc_stage": 4, "bc_tied": 0, "bc_ladder": 3, "bc_ladder4": 4}
+
 STAGES = 4
 DEVICES = 15
 REVERSE_DIODES = 4
@@ -64,6 +69,10 @@ NEWTON_LIMIT = 0.05
 DIFFERENCE = 1e-7
 
 CHECK_RAIL = 2.0
+CHECK_LADDER_OHM = 1e7
+
+# The thesis's regions for LLCDS2 (its equation 24): transistors 1, 2 and 4 saturated, 3 active
+ASSUMED = ("saturated", "saturated", "active", "saturated")
 
 TRANSISTOR = [
     # name, log scale, initial, low, high, meaning
@@ -417,7 +426,7 @@ class String:
             raise Broken("no mapping %s" % mapping)
         self.mapping, self.p, self.q, self.vt = mapping, p, q, vt
         self.devices, self.rail, self.diodes = devices, rail, diodes
-        self.size = {"bc_shared": 4, "bc_stage": 7, "bc_tied": 3}[mapping]
+        self.size = 3 + EMITTERS[mapping]
 
     def junctions(self, x):
         """V_BE, V_BC and V_SC of each stage"""
@@ -425,14 +434,24 @@ class String:
         base, collector = nodes[:-1], nodes[1:]
         if self.mapping == "bc_shared":
             vbe = (base - self.rail) + x[3]
-        elif self.mapping == "bc_stage":
+        elif self.mapping in ("bc_stage", "bc_ladder4"):
             vbe = (base - self.rail) + x[3:7]
+        elif self.mapping == "bc_ladder":
+            # stage 4's emitter is on vss, so its V_BE is n3 itself
+            vbe = np.concatenate(((base[:3] - self.rail) + x[3:6], base[3:]))
         else:
             vbe = np.zeros(STAGES)
         return vbe, base - collector, -collector
 
     def drops(self, x):
-        return {"bc_shared": x[3:4], "bc_stage": x[3:7], "bc_tied": x[3:3]}[self.mapping]
+        return x[3:3 + EMITTERS[self.mapping]]
+
+    def rungs(self, x, resistance):
+        """Current of each ladder resistor, rbias1 from vdd to e1 and rbias(k) from e(k-1) to e(k)"""
+        drops = self.drops(x)
+        if resistance is None:
+            return np.zeros(len(drops))
+        return np.diff(np.concatenate(([0.0], drops))) / resistance
 
     def currents(self, x):
         return junction_currents(self.p, self.vt, *self.junctions(x))
@@ -452,6 +471,11 @@ class String:
         elif self.mapping == "bc_stage":
             for k in range(STAGES):
                 rows.append(([m * ie[k], -feeds[k]], max(largest[k], abs(feeds[k]))))
+        elif self.mapping in LADDERS:
+            rungs = np.append(self.rungs(x, resistance), 0.0)
+            for k in range(len(drops)):
+                rows.append(([m * ie[k], -rungs[k], rungs[k + 1]],
+                             max(largest[k], abs(rungs[k]), abs(rungs[k + 1]))))
         return rows
 
     def residual(self, x, resistance):
@@ -503,15 +527,21 @@ class String:
         m = self.devices
         into, out = diode(self.q, self.vt, self.rail)
         drops = self.drops(x)
-        fed = 0.0 if resistance is None else float(np.sum(drops)) / resistance
+        if self.mapping in LADDERS:
+            fed = float(self.rungs(x, resistance)[0])
+        else:
+            fed = 0.0 if resistance is None else float(np.sum(drops)) / resistance
         anode = m * (ib[0] + ie[0]) if self.mapping == "bc_tied" else m * ib[0]
         leak = float(anode + fed + self.diodes * into)
-        back = float(-m * ic[-1] - m * np.sum(ibn) + self.diodes * into)
+        returned = -m * ic[-1] - m * ie[-1] if self.mapping == "bc_ladder" else -m * ic[-1]
+        back = float(returned - m * np.sum(ibn) + self.diodes * into)
         if abs(leak - back) > 1e-6 * abs(leak):
             raise Broken("the string at %s loses current: %.6g A from vdd, %.6g A back" % (
                 self.where(resistance), leak, back))
         substrate = float(-m * np.sum(ibn) + self.diodes * out)
-        return {"leak": leak, "sub": substrate, "vbe": vbe, "vbc": vbc, "ic": ic, "ib": ib, "ie": ie}
+        nodes = np.concatenate((x[:3], self.rail - drops))
+        return {"leak": leak, "sub": substrate, "vbe": vbe, "vbc": vbc, "ic": ic, "ib": ib, "ie": ie,
+                "drops": drops, "nodes": nodes, "rungs": self.rungs(x, resistance), "into": into}
 
 
 # The thesis's transistor runs inverse here, so its a11 and a12 are the fitted a22 and a21 and its
@@ -541,6 +571,41 @@ def equation_20(string, solved, equivalent):
             "bjt1_saturated": saturated, "others_active": active, "holds": saturated and active}
 
 
+def region(vbe, vbc):
+    """The thesis's name for a transistor's region from its own V_BE and V_BC"""
+    if vbe > 0:
+        return "saturated" if vbc > 0 else "active"
+    return "inverse" if vbc > 0 else "off"
+
+
+# In the thesis's frame V_BE(k) is the stage's npn13G2 V_BC and V_BC(k) its V_BE, and the thesis's
+# a11, a12, a21 and a22 are the fitted a22, a21, a12 and a11
+def equation_44(string, solved, equivalent, resistance):
+    """The thesis's total I_E1 + I_C2 + I_C3 of LLCDS2 from the solved ladder currents"""
+    vt = string.vt
+    m = string.devices
+    thesis_vbe, thesis_vbc = solved["vbc"], solved["vbe"]
+    regions = [region(a, b) for a, b in zip(thesis_vbe, thesis_vbc)]
+
+    # take V_BC1 = R I_b and V_BC2 = R (I_b + I_2) from the solved ladder currents
+    rungs = solved["rungs"]
+    first = 0.0 if resistance is None else resistance * rungs[0]
+    second = 0.0 if resistance is None else resistance * (rungs[0] + rungs[1])
+
+    emitter1 = m * (equivalent["a22"] * math.expm1(thesis_vbe[0] / vt) - equivalent["a21"] * math.expm1(first / vt))
+    emitter2 = m * (equivalent["a22"] * math.expm1(thesis_vbe[1] / vt) - equivalent["a21"] * math.expm1(second / vt))
+    collector2 = m * (equivalent["a12"] * math.expm1(thesis_vbe[1] / vt) - equivalent["a11"] * math.expm1(second / vt))
+
+    # stage 3's base current is stage 2's emitter current, and its beta the fitted inverse beta
+    beta3 = float(inverse_beta(string.p, vt, [thesis_vbe[2]])[0])
+    collector3 = beta3 * emitter2
+    total = emitter1 + collector2 + collector3
+    string_only = solved["leak"] - string.diodes * solved["into"]
+    return {"leak": total, "ratio": total / string_only, "i_e1": emitter1, "i_c2": collector2, "i_c3": collector3,
+            "beta3": beta3, "regions": regions, "thesis_vbe": [float(value) for value in thesis_vbe],
+            "thesis_vbc": [float(value) for value in thesis_vbc], "holds": tuple(regions) == ASSUMED}
+
+
 def sweep(string, label, equivalent):
     """Solve the string from the least R upward, then with R open"""
     x = string.guess()
@@ -548,6 +613,7 @@ def sweep(string, label, equivalent):
     worst = 0.0
     comparisons = []
     beyond = []
+    ladder = string.mapping in LADDERS
     for resistance in GRID + BEYOND + [None]:
         x = string.solve(x, resistance, label)
         worst = max(worst, string.relative(x, resistance))
@@ -556,14 +622,72 @@ def sweep(string, label, equivalent):
             beyond.append((resistance, solved["leak"], solved["sub"]))
             continue
         curve.append((resistance, solved["leak"], solved["sub"]))
-        comparisons.append(equation_20(string, solved, equivalent))
+        if ladder:
+            comparisons.append(dict(equation_44(string, solved, equivalent, resistance), nodes=solved["nodes"],
+                                    drops=solved["drops"], rungs=solved["rungs"]))
+        else:
+            comparisons.append(equation_20(string, solved, equivalent))
     return curve[:-1], curve[-1][1:], worst, comparisons, beyond
+
+
+def decade_points():
+    """Grid indices of every decade of R, and R open last"""
+    return [index for index, resistance in enumerate(GRID)
+            if any(abs(resistance / decade - 1) < 1e-9 for decade in DECADES)] + [len(GRID)]
+
+
+def spans(flags):
+    """R ranges of the grid over which flags are true, each as [least, greatest]"""
+    found = []
+    previous = False
+    for resistance, flag in zip(GRID, flags):
+        if flag and previous:
+            found[-1][1] = resistance
+        elif flag:
+            found.append([resistance, resistance])
+        previous = flag
+    return found
+
+
+def comparison_44(comparisons):
+    """Equation 44 and the stages' regions at every decade and R open"""
+    picked = decade_points()
+    chosen = [comparisons[index] for index in picked]
+    return {
+        "r_ohm": [GRID[index] if index < len(GRID) else None for index in picked],
+        "regions": [entry["regions"] for entry in chosen],
+        "thesis_vbe_v": [entry["thesis_vbe"] for entry in chosen],
+        "thesis_vbc_v": [entry["thesis_vbc"] for entry in chosen],
+        "holds": [entry["holds"] for entry in chosen],
+        "leak_na": [entry["leak"] * 1e9 for entry in chosen],
+        "i_e1_na": [entry["i_e1"] * 1e9 for entry in chosen],
+        "i_c2_na": [entry["i_c2"] * 1e9 for entry in chosen],
+        "i_c3_na": [entry["i_c3"] * 1e9 for entry in chosen],
+        "beta3": [entry["beta3"] for entry in chosen],
+        "ratio": [entry["ratio"] for entry in chosen],
+        "holds_r_ohm": spans([entry["holds"] for entry in comparisons[:-1]]),
+        "holds_open": comparisons[-1]["holds"],
+    }
+
+
+def ladder_figures(comparisons, emitters):
+    """Node voltages and ladder resistor currents at every decade and R open"""
+    picked = decade_points()
+    chosen = [comparisons[index] for index in picked]
+    names = ["n1", "n2", "n3"] + ["e%d" % (k + 1) for k in range(emitters)]
+    return {
+        "r_ohm": [GRID[index] if index < len(GRID) else None for index in picked],
+        "node_v": {name: [rounded(float(entry["nodes"][k]), 7) for entry in chosen] for k, name in enumerate(names)},
+        "drop_v": {name: [rounded(float(entry["drops"][k])) for entry in chosen]
+                   for k, name in enumerate(names[3:])},
+        "resistor_na": {"rbias%d" % (k + 1): [rounded(float(entry["rungs"][k]) * 1e9) for entry in chosen]
+                        for k in range(emitters)},
+    }
 
 
 def comparison(comparisons):
     """Equation 20 at every decade and R open, and the R range over which its assumption holds"""
-    picked = [index for index, resistance in enumerate(GRID)
-              if any(abs(resistance / decade - 1) < 1e-9 for decade in DECADES)] + [len(GRID)]
+    picked = decade_points()
     holding = [GRID[index] for index, entry in enumerate(comparisons[:-1]) if entry["holds"]]
     return {
         "r_ohm": [GRID[index] if index < len(GRID) else None for index in picked],
@@ -691,8 +815,16 @@ def main():
                 entry.update(judge(curve, beyond, opened[0]))
                 if not entry["inner_minimum"]:
                     entry["floor_open_na"] = opened[0] * 1e9
-                entry["equation_20"] = comparison(comparisons)
+                if mapping in LADDERS:
+                    entry["equation_44"] = comparison_44(comparisons)
+                else:
+                    entry["equation_20"] = comparison(comparisons)
                 mappings[mapping]["corners"][corner] = rounded(entry)
+
+                # node voltages keep 7 digits, because the drops below the rail are microvolts
+                if mapping in LADDERS:
+                    mappings[mapping]["corners"][corner]["ladder"] = ladder_figures(comparisons,
+                                                                                     EMITTERS[mapping])
                 if entry["inner_minimum"]:
                     verdict = "inner minimum at %.4g ohm" % entry["optimum_r_ohm"]
                 else:
@@ -711,6 +843,26 @@ def main():
             checks[corner] = {"leak_na": rounded(solved["leak"] * 1e9, 8),
                               "stage_v": rounded(solved["vbc"].tolist(), 8)}
 
+        # the ladders with one device a stage and no reverse diodes at one R, for the second solution
+        ladders = {}
+        for mapping in LADDERS:
+            ladders[mapping] = {}
+            for corner in CORNERS:
+                fit = fits[corner]
+                string = String(mapping, fit["p"], fit["q"], fit["vt"], devices=1, diodes=0)
+                label = "%s %s check" % (mapping, corner)
+                x = string.guess()
+                for resistance in [value for value in GRID if value <= CHECK_LADDER_OHM * (1 + 1e-9)]:
+                    x = string.solve(x, resistance, label)
+                solved = string.figures(x, CHECK_LADDER_OHM)
+                names = ["n1", "n2", "n3"] + ["e%d" % (k + 1) for k in range(EMITTERS[mapping])]
+                ladders[mapping][corner] = {
+                    "leak_na": rounded(solved["leak"] * 1e9, 8),
+                    "node_v": {name: rounded(float(value), 10) for name, value in zip(names, solved["nodes"])},
+                    "resistor_na": {"rbias%d" % (k + 1): rounded(float(value) * 1e9, 8)
+                                    for k, value in enumerate(solved["rungs"])},
+                }
+
         prediction = {
             "generator": "fit/llcds_fit.py",
             "stated_before": "written from the single-device sweeps alone, before any cell sweep is read",
@@ -718,8 +870,8 @@ def main():
             "rail_v": RAIL, "stages": STAGES, "devices_per_stage": DEVICES, "reverse_diodes": REVERSE_DIODES,
             "rules": {
                 "grid": "r_ohm = 10^(3 + i/16), i = 0 to 96, and R open",
-                "leak_na": "every current that vdd delivers: the first stage's anodes, every bias resistor and "
-                           "the reverse diodes",
+                "leak_na": "every current that vdd delivers: the first stage's anodes, every bias resistor on vdd "
+                           "and the reverse diodes",
                 "sub_na": "current out of the bn pins of the string's npn13G2 devices and the reverse diodes",
                 "inner_minimum": "an interior grid point more than %g%% below both ends of the grid"
                                  % (INNER_MARGIN * 100),
@@ -739,6 +891,28 @@ def main():
                                "the same chain with each stage's fitted currents at its solved voltages; it holds "
                                "where stage 1 has both junctions 3 V_T forward and stages 2 to 4 have V_BE < 0 "
                                "and V_BC 3 V_T forward",
+                "equation_44": "LLCDS2 (bc_ladder, bc_ladder4) in the thesis's frame, where its transistor is the "
+                               "npn13G2 run inverse: V_BE(k) is stage k's anode less its cathode and V_BC(k) its "
+                               "anode less its free terminal (e(k), or vss for stage 4 of bc_ladder). regions by "
+                               "sign: saturated with both above 0, active with V_BE above 0 and V_BC at or below 0, "
+                               "inverse with V_BE at or below 0 and V_BC above 0, else off. holds where stages 1, 2 "
+                               "and 4 are saturated and 3 active, as the thesis assumes (its equation 24); "
+                               "holds_r_ohm the grid ranges where it does. leak_na is I_E1 + I_C2 + I_C3 (equation "
+                               "43) with the fitted Ebers-Moll coefficients, the thesis's a11, a12, a21, a22 being "
+                               "the fitted a22, a21, a12, a11: I_E1 by equation 32 at stage 1's solved V_BE and "
+                               "V_BC1 = R I_b, I_b the solved current of rbias1; I_C2 by equation 37 and I_E2 by "
+                               "equation 36 at stage 2's solved V_BE and V_BC2 = R (I_b + I_2), I_2 the solved "
+                               "current of rbias2; I_C3 = beta3 I_E2. Substituted: the solved V_BE(k) stands for "
+                               "equation 31's logarithm of I_E(k), and beta3 is the fitted inverse beta at stage 3's "
+                               "solved V_BE in place of equation 38's doping form, because the kit's VBIC carries "
+                               "no N_B or V_bi. The sum has no term for rbias4 of bc_ladder4, which the thesis's "
+                               "circuit lacks. ratio is leak_na over the solved total without the reverse diodes. "
+                               "A comparison only",
+                "ladder": "node_v the solved n1 to n3 and ladder nodes (V, to 7 digits), drop_v each ladder node's "
+                          "drop below the rail, resistor_na each ladder resistor's current from its first node "
+                          "to its second (rbias1 vdd to e1, rbias(k) e(k-1) to e(k)), at every decade and R open",
+                "ladder_one_device": "each ladder mapping with one device a stage and no reverse diodes at r_ohm, "
+                                     "solved from 1 kOhm upward, for a second solution of the node equations",
                 "meanings": dict([(entry[0], entry[5]) for entry in TRANSISTOR]
                                  + [("avv", "built-in voltage of the weak avalanche, fixed (V)")]),
                 "diode_meanings": {entry[0]: entry[5] for entry in DIODE},
@@ -757,7 +931,11 @@ def main():
                 } for corner, fit in fits.items()
             },
             "mappings": mappings,
-            "checks": {"bc_tied_one_device": {"rail_v": CHECK_RAIL, "reverse_diodes": 0, "corners": checks}},
+            "checks": {
+                "bc_tied_one_device": {"rail_v": CHECK_RAIL, "reverse_diodes": 0, "corners": checks},
+                "ladder_one_device": {"rail_v": RAIL, "r_ohm": CHECK_LADDER_OHM, "devices_per_stage": 1,
+                                      "reverse_diodes": 0, "mappings": ladders},
+            },
         }
         folder = os.path.dirname(os.path.abspath(args.out))
         os.makedirs(folder, exist_ok=True)

@@ -1,11 +1,11 @@
 # Fit against R sweep
-foreach file {files rsweep picker} {
+foreach file {files rsweep picker sweep} {
     source [file join [file dirname [file normalize [info script]]] $file.tcl]
 }
 package require json
 namespace eval qg::optimum {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable mapping bc_stage
+    variable source [file dirname [file normalize [info script]]]
     variable devices 15
 
     # floor onset of the sweep, as the fit states it: the least R within a factor 2 of the leakage
@@ -73,13 +73,44 @@ proc qg::optimum::agree {pick onset high entry} {
     return [dict create agree $inside what $what reason $reason]
 }
 
-# Run the fit, then sweep the cell's mapping, and compare them at every corner. The prediction is
-# written before the sweep starts. Returns a list of {corner C pick P onset O entry E verdict V}.
-proc qg::optimum::run {folder} {
+# The fit's prediction for every mapping and corner, read before any sweep starts, so that a mapping
+# missing from the prediction stops the run at once. Returns a dict of {mapping corner} -> entry.
+proc qg::optimum::entries {path mappings corners} {
+    set result {}
+    foreach mapping $mappings {
+        foreach corner $corners {
+            dict set result [list $mapping $corner] [qg::optimum::prediction $path $mapping $corner]
+        }
+    }
+    return $result
+}
+
+# Child script of one sweep, run by qg::sweep::pool; it prints the open resistors' row
+proc qg::optimum::job {netlist limits corner runs csv} {
+    variable source
+    return [join [list [list source [file join $source rsweep.tcl]] \
+        [list set arguments [list $netlist $limits $corner $runs $csv]] \
+        {lassign $arguments netlist limits corner runs csv} \
+        {if {[catch {qg::rsweep::run $netlist [qg::rsweep::corner $limits $corner] [qg::rsweep::values] $runs $csv} result]} {
+            puts [list failed [string map {\n " | "} $result]]
+            exit 1
+        }} \
+        {puts [list ok [lindex $result 1]]}] \n]\n
+}
+
+# Report each sweep as it ends
+proc qg::optimum::finished {key result} {
+    puts "optimum: swept [lindex $key 0] at [lindex $key 1] ([lindex $result 0])"
+    flush stdout
+}
+
+# Run the fit, then sweep each mapping at every leakage corner, and compare them. The prediction is
+# written and read before the first sweep starts. Returns a list of
+# {mapping M corner C pick P onset O entry E verdict V open_na N}, in the order of mappings and corners.
+proc qg::optimum::run {folder {mappings {bc_stage bc_ladder bc_ladder4}}} {
     variable root
-    variable mapping
     variable devices
-    variable factor
+    set corners $::qg::rsweep::leakage_corners
     file delete -force $folder
     file mkdir $folder
     set limits [file join $root signoff quellgen.limits.toml]
@@ -92,28 +123,52 @@ proc qg::optimum::run {folder} {
     if {![file readable $prediction]} {
         error "quellgen optimum: the fit wrote no $prediction"
     }
+    set entries [qg::optimum::entries $prediction $mappings $corners]
 
-    # the cell's sweep, read only after the prediction stands
-    set netlist [qg::llcds::netlist $mapping $devices [file join $folder $mapping.spice]]
+    # one ngspice run a mapping and corner, each in its own child process
+    set jobs {}
+    foreach mapping $mappings {
+        set netlist [qg::llcds::netlist $mapping $devices [file join $folder netlists $mapping.spice]]
+        foreach corner $corners {
+            lappend jobs [list $mapping $corner] [qg::optimum::job $netlist $limits $corner \
+                [file join $folder runs $mapping $corner] [file join $folder rsweep $mapping $corner.csv]]
+        }
+    }
+    puts "optimum: [expr {[llength $jobs] / 2}] sweeps on [qg::sweep::cores] cores"
+    flush stdout
+    set swept [qg::sweep::pool $jobs [qg::sweep::cores] qg::optimum::finished]
+    return [qg::optimum::judge $folder $swept $entries $mappings $corners]
+}
+
+# Judge each mapping's sweep files under folder/rsweep against its prediction entry; swept holds the
+# pool's {status open-row} of each {mapping corner}. A sweep that failed or is missing is an error.
+proc qg::optimum::judge {folder swept entries mappings corners} {
+    variable factor
     set results {}
-    foreach corner $::qg::rsweep::leakage_corners {
-        set entry [qg::optimum::prediction $prediction $mapping $corner]
-        set csv [file join $folder rsweep $corner.csv]
-        lassign [qg::rsweep::run $netlist [qg::rsweep::corner $limits $corner] [qg::rsweep::values] \
-            [file join $folder runs $corner] $csv] rows opened
-        set points [qg::picker::read $csv]
-        set pick [qg::picker::pick $points $::qg::rsweep::low $::qg::rsweep::high]
-        set onset [qg::picker::onset $points $factor [dict get $opened leak_na]]
-        set verdict [qg::optimum::agree $pick $onset $::qg::rsweep::high $entry]
-        lappend results [dict create corner $corner pick $pick onset $onset entry $entry verdict $verdict \
-            open_na [dict get $opened leak_na]]
+    foreach mapping $mappings {
+        foreach corner $corners {
+            set key [list $mapping $corner]
+            if {![dict exists $swept $key]} {
+                error "quellgen optimum: the sweep of $mapping at $corner gave no result"
+            }
+            lassign [dict get $swept $key] status opened
+            if {$status ne "ok"} {
+                error "quellgen optimum: the sweep of $mapping at $corner failed: $opened"
+            }
+            set entry [dict get $entries $key]
+            set points [qg::picker::read [file join $folder rsweep $mapping $corner.csv]]
+            set pick [qg::picker::pick $points $::qg::rsweep::low $::qg::rsweep::high]
+            set onset [qg::picker::onset $points $factor [dict get $opened leak_na]]
+            set verdict [qg::optimum::agree $pick $onset $::qg::rsweep::high $entry]
+            lappend results [dict create mapping $mapping corner $corner pick $pick onset $onset entry $entry \
+                verdict $verdict open_na [dict get $opened leak_na]]
+        }
     }
     return $results
 }
 
 # Lines of words for the results
 proc qg::optimum::report {results} {
-    variable mapping
     set lines {}
     foreach result $results {
         set entry [dict get $result entry]
@@ -121,7 +176,7 @@ proc qg::optimum::report {results} {
         set swept [expr {[dict get $onset beyond_upper_end] ? "beyond 1 GOhm" : [qg::picker::ohms [dict get $onset onset_r_ohm]]}]
         set fitted [expr {[dict get $entry inner_minimum] eq "true" ? "inner minimum at [qg::picker::ohms [dict get $entry optimum_r_ohm]]" : "no inner minimum, onset [qg::picker::ohms [dict get $entry onset_r_ohm]]"}]
         lappend lines [format "optimum: %s at %s: sweep %s, open %s, onset %s; fit %s, open %s, band %s to %s; %s (%s)" \
-            $mapping [dict get $result corner] [qg::picker::line [dict get $result pick]] \
+            [dict get $result mapping] [dict get $result corner] [qg::picker::line [dict get $result pick]] \
             [qg::picker::nanoamps [dict get $result open_na]] $swept $fitted \
             [qg::picker::nanoamps [dict get $entry open_leak_na]] \
             [qg::picker::ohms [lindex [dict get $entry band] 0]] [qg::picker::ohms [lindex [dict get $entry band] 1]] \

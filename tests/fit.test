@@ -11,7 +11,8 @@ namespace eval ::fit_test {
     variable devices [file join $scratch devices]
     variable prediction [file join $scratch prediction.json]
     variable corners {typ_25 typ_125 leaky_125}
-    variable mappings {bc_shared bc_stage}
+    variable mappings {bc_shared bc_stage bc_ladder bc_ladder4}
+    variable ladders {bc_ladder bc_ladder4}
     variable transistor_sweeps {forward_gummel inverse_gummel eb_reverse bc_reverse forward_output inverse_output}
 
     # The fit must reproduce every pin current within 4% over the string's bias range (junctions
@@ -22,6 +23,11 @@ namespace eval ::fit_test {
     variable floor 1e-15
     variable share 0.01
     variable boltzmann 8.617333262e-5
+
+    # The ladder solver and its second solution must agree within 1% on every current and 1 mV on
+    # every node, far closer than a factor of 2 or a resistor on the wrong node would leave them
+    variable current_share 0.01
+    variable node_volts 1e-3
 }
 file delete -force $fit_test::scratch
 file mkdir $fit_test::scratch
@@ -209,6 +215,142 @@ test fit-2.1 {a tied string of one device a stage matches the closed form at an 
     return $result
 } -result {}
 
+# Figures on which the fit's ladder check and its second solution differ, by the bounds above. A
+# figure missing on either side, or one that is not a number, is a difference too.
+proc ::fit_test::ladder_misses {fitted second} {
+    variable current_share
+    variable node_volts
+    set misses {}
+    foreach {group kind} {leak_na current node_v voltage resistor_na current} {
+        set values {}
+        foreach side {fitted second} {
+            if {![dict exists [set $side] $group]} {
+                lappend misses "the $side figures have no $group"
+                continue
+            }
+            set figures [dict get [set $side] $group]
+            dict set values $side [expr {$group eq "leak_na" ? [list leak_na $figures] : $figures}]
+        }
+        if {[dict size $values] != 2} {
+            continue
+        }
+        set names [lsort -unique [concat [dict keys [dict get $values fitted]] [dict keys [dict get $values second]]]]
+        foreach name $names {
+            set pair {}
+            foreach side {fitted second} {
+                if {![dict exists $values $side $name]} {
+                    lappend misses "the $side figures have no $name"
+                } elseif {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} [dict get $values $side $name]]} {
+                    lappend misses "the $side $name is '[dict get $values $side $name]'"
+                } else {
+                    lappend pair [dict get $values $side $name]
+                }
+            }
+            if {[llength $pair] != 2} {
+                continue
+            }
+            lassign $pair a b
+            if {$kind eq "voltage"} {
+                set out [expr {abs($a - $b) > $node_volts}]
+            } else {
+                set out [expr {abs($a - $b) > $current_share * min(abs($a), abs($b))}]
+            }
+            if {$out} {
+                lappend misses "$name: $a against $b"
+            }
+        }
+    }
+    return $misses
+}
+
+# Solve the fit's one-device ladder check again with the case file's own Kirchhoff equations
+proc ::fit_test::second {path mapping corner args} {
+    variable cases
+    if {[catch {exec [qg::python] [file join $cases ladder.py] $path $mapping $corner {*}$args} output]} {
+        error "the second solution of $mapping at $corner failed: $output"
+    }
+    return [json::json2dict $output]
+}
+
+proc ::fit_test::ladder_check {mapping corner} {
+    variable predicted
+    return [dict get $predicted checks ladder_one_device mappings $mapping $corner]
+}
+
+# A ladder of one npn13G2 a stage and no reverse diode at 1.32 V and 10 MOhm, where the ladder
+# carries most of the current at 125 C
+test fit-2.2 {the ladder solver agrees with a second solution of the node equations} -body {
+    set result {}
+    foreach mapping $fit_test::ladders {
+        foreach corner $fit_test::corners {
+            set fitted [fit_test::ladder_check $mapping $corner]
+            set second [fit_test::second $fit_test::prediction $mapping $corner]
+            fit_test::progress [format "  %s %s: fit %.6g nA, second %.6g nA, rbias1 %.6g and %.6g nA" $mapping \
+                $corner [dict get $fitted leak_na] [dict get $second leak_na] \
+                [dict get $fitted resistor_na rbias1] [dict get $second resistor_na rbias1]]
+            foreach miss [fit_test::ladder_misses $fitted $second] {
+                lappend result "$mapping $corner: $miss"
+            }
+        }
+    }
+    return $result
+} -result {}
+
+test fit-2.3 {the comparison sees rbias2 fed from vdd instead of e1} -body {
+    set result {}
+    foreach mapping $fit_test::ladders {
+        foreach corner $fit_test::corners {
+            set moved [fit_test::second $fit_test::prediction $mapping $corner --move rbias2=vdd]
+            set misses [fit_test::ladder_misses [fit_test::ladder_check $mapping $corner] $moved]
+            fit_test::progress "  $mapping $corner, rbias2 from vdd: [llength $misses] figures differ, first [lindex $misses 0]"
+            if {![llength $misses]} {
+                lappend result "$mapping $corner: not seen"
+            }
+        }
+    }
+    return $result
+} -result {}
+
+test fit-2.4 {the comparison's bounds, just inside and just past, in both orders} -body {
+    set base {leak_na 1.0 node_v {n1 1.0} resistor_na {rbias1 1.0}}
+    set found {}
+    foreach {group name value} {
+            leak_na {} 1.0099 leak_na {} 1.0101 leak_na {} 0.9901 leak_na {} 0.9899
+            resistor_na rbias1 1.0099 resistor_na rbias1 1.0101
+            node_v n1 1.00099 node_v n1 1.00101 node_v n1 0.99901 node_v n1 0.99899} {
+        set other [expr {$name eq "" ? [dict replace $base $group $value] : [dict replace $base $group [dict create $name $value]]}]
+        lappend found [llength [fit_test::ladder_misses $base $other]] [llength [fit_test::ladder_misses $other $base]]
+    }
+    return $found
+} -result {0 0 1 1 0 0 1 1 0 0 1 1 0 0 1 1 0 0 1 1}
+
+test fit-2.5 {a missing, garbled or non-numeric ladder figure is a difference} -body {
+    set base {leak_na 1.0 node_v {n1 1.0 e1 1.3} resistor_na {rbias1 1.0}}
+    list [fit_test::ladder_misses $base {leak_na 1.0 node_v {n1 1.0 e1 1.3}}] \
+        [fit_test::ladder_misses $base {leak_na 1.0 node_v {n1 1.0} resistor_na {rbias1 1.0}}] \
+        [fit_test::ladder_misses {leak_na 1.0 node_v {n1 1.0 e1 1.3} resistor_na {rbias1 1.0 rbias2 1.0}} $base] \
+        [fit_test::ladder_misses $base {leak_na nan node_v {n1 1.0 e1 1.3} resistor_na {rbias1 1.0}}]
+} -result {{{the second figures have no resistor_na}} {{the second figures have no e1}} {{the second figures have no rbias2}} {{the second leak_na is 'nan'}}}
+
+test fit-2.6 {the second solution fails on a missing, garbled or incomplete prediction, a mapping it does not know and a solve out of steps} -body {
+    set incomplete [file join $fit_test::scratch no_ladder_check.json]
+    qg::write_file [string map {{"ladder_one_device"} {"renamed"}} [qg::read_file $fit_test::prediction]] $incomplete
+    set found {}
+    foreach {arguments pattern} [list \
+            [list [file join $fit_test::scratch none.json] bc_ladder typ_25] {cannot read .*none.json} \
+            [list [file join $fit_test::cases garbled.csv] bc_ladder typ_25] {cannot read .*garbled.csv} \
+            [list $incomplete bc_ladder typ_25] {lacks 'ladder_one_device'} \
+            [list $fit_test::prediction bc_ladder slow_25] {lacks 'slow_25'} \
+            [list $fit_test::prediction nokit typ_25] {no ladder mapping nokit} \
+            [list $fit_test::prediction bc_ladder typ_125 --move rbias9=vdd] {cannot move 'rbias9=vdd'} \
+            [list $fit_test::prediction bc_ladder typ_125 --steps 2] {no solution at 1000 ohm after 2 steps}] {
+        set status [catch {exec [qg::python] [file join $fit_test::cases ladder.py] {*}$arguments} message]
+        fit_test::progress "  [lrange $arguments 1 end]: [lindex [split $message \n] end]"
+        lappend found [expr {$status && [regexp $pattern $message]}]
+    }
+    return $found
+} -result {1 1 1 1 1 1 1}
+
 # broken device files, each in a copy of the swept folder
 proc ::fit_test::broken {name how} {
     variable devices
@@ -255,6 +397,40 @@ test fit-3.3 {a garbled device file fails, naming it} -body {
 } -result ok
 
 # the prediction file
+
+# What a ladder mapping's equation_44 and ladder blocks lack: a figure at every decade and R open,
+# a region name for every stage, every node and every resistor
+proc ::fit_test::ladder_block {mapping entry} {
+    set misses {}
+    set emitters [expr {$mapping eq "bc_ladder" ? 3 : 4}]
+    set nodes [list n1 n2 n3 {*}[lmap k [lrange {1 2 3 4} 0 $emitters-1] {string cat e $k}]]
+    set resistors [lmap k [lrange {1 2 3 4} 0 $emitters-1] {string cat rbias $k}]
+    set lists {}
+    foreach key {r_ohm regions holds ratio leak_na thesis_vbe_v thesis_vbc_v} {
+        lappend lists "equation_44 $key" [list equation_44 $key]
+    }
+    foreach node $nodes {
+        lappend lists "node $node" [list ladder node_v $node]
+    }
+    foreach resistor $resistors {
+        lappend lists "resistor $resistor" [list ladder resistor_na $resistor]
+    }
+    foreach {what path} $lists {
+        if {![dict exists $entry {*}$path]} {
+            lappend misses "no $what"
+        } elseif {[llength [dict get $entry {*}$path]] != 8} {
+            lappend misses "$what holds [llength [dict get $entry {*}$path]] points, not 8"
+        }
+    }
+    if {[dict exists $entry equation_44 regions]} {
+        foreach stages [dict get $entry equation_44 regions] {
+            if {[llength $stages] != 4 || [llength [lsearch -all -inline -not -regexp $stages {^(saturated|active|inverse|off)$}]]} {
+                lappend misses "the regions '$stages' are not four region names"
+            }
+        }
+    }
+    return $misses
+}
 test fit-4.1 {the prediction holds every mapping and corner with its curve and verdict} -body {
     set result {}
     foreach mapping $fit_test::mappings {
@@ -265,7 +441,13 @@ test fit-4.1 {the prediction holds every mapping and corner with its curve and v
                 continue
             }
             set entry [dict get $fit_test::predicted mappings $mapping corners $corner]
-            set keys {r_ohm leak_na sub_na inner_minimum band floor_open_na}
+            set keys {r_ohm leak_na sub_na inner_minimum band floor_open_na open_leak_na}
+            if {$mapping in $fit_test::ladders} {
+                lappend keys equation_44 ladder
+                foreach miss [fit_test::ladder_block $mapping $entry] {
+                    lappend result "$where: $miss"
+                }
+            }
             if {![dict exists $entry inner_minimum]} {
                 lappend result "$where has no inner_minimum"
                 continue
@@ -335,5 +517,10 @@ test fit-5.1 {the inner-minimum judgement} -body {
     }
     return $found
 } -result {falling none rising none dip_past_margin {inner 1e+06} dip_short_of_margin none deeper_first {inner 1e+05} deeper_second {inner 1e+07}}
+
+# The thesis's region rule on either side of zero, and the R ranges over which a flag holds
+test fit-5.2 {the region rule and the holding ranges} -body {
+    split [string trim [exec [qg::python] [file join $fit_test::cases regions.py]]] \n
+} -result {{active saturated off inverse off active} {{} {{1000 1000}} {{1154.782 1539.927} {2053.525 2053.525}} {{1000 1e+09}}}}
 
 cleanupTests

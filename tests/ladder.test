@@ -174,4 +174,27 @@ test ladder-5.4 {a missing or garbled voltage fails, naming the net} -body {
         [regexp {no voltage of n1} [ladder_test::failure {qg::llcds::regions bc_ladder [dict replace $voltages n1 0.9x]}]]
 } -result {1 1}
 
+# rhigh at the leakage corners, for the drawn R of the choice
+
+proc ::ladder_test::rhigh {name} {
+    variable scratch
+    variable limits
+    set folder [file join $scratch rhigh $name]
+    file mkdir $folder
+    set header [file join $folder header.spice]
+    qg::write_file [qg::corners::header [qg::corners::find [qg::corners::read $limits] $name]] $header
+    set text [join [list "rhigh at one corner" ".include [file normalize $header]" "vr a 0 1" \
+        "xr a 0 0 rhigh w=0.5e-6 l=100e-6" ".control" "op" "let qg_r = -1 / i(vr)" {echo "r_ohm = $&qg_r"} ".endc" ".end"] \n]
+    return [dict get [qg::spice::run $folder $text\n {r_ohm}] r_ohm]
+}
+
+test ladder-6.1 {an rhigh of 100 by 0.5 um acts as 0.79 of its typ_25 value at typ_125 and 0.59 at leaky_125} -body {
+    set typical [ladder_test::rhigh typ_25]
+    set hot [ladder_test::rhigh typ_125]
+    set leaky [ladder_test::rhigh leaky_125]
+    ladder_test::progress [format "rhigh 100 x 0.5 um: %.4g, %.4g and %.4g ohm at typ_25, typ_125 and leaky_125" $typical $hot $leaky]
+    list [expr {abs(double($hot) / $typical - 0.791) < 0.01}] [expr {abs(double($leaky) / $typical - 0.594) < 0.01}] \
+        [expr {abs($typical / 326e3 - 1.0) < 0.01}]
+} -result {1 1 1}
+
 cleanupTests
