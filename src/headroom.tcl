@@ -224,7 +224,7 @@ proc qg::headroom::device_copy {path cell copy} {
             set inside [expr {[lindex $words 1] eq $cell}]
         } elseif {$head eq ".ends"} {
             set inside 0
-        } elseif {$inside && [regexp {^[cr]} $head]} {
+        } elseif {$inside && ([regexp {^[cr]} $head] || [qg::headroom::resistor $words])} {
             set dropping 1
             lappend result "* headroom: left out: $trimmed"
             continue
@@ -254,6 +254,21 @@ proc qg::headroom::device_copy {path cell copy} {
         }
     }
     qg::write_file [join $result \n] $copy
+}
+
+# Whether an instance line is one of the kit's resistor subcircuits, which hold no junction to judge
+proc qg::headroom::resistor {words} {
+    if {![string match x* [string tolower [lindex $words 0]]]} {
+        return 0
+    }
+    set positional {}
+    foreach word [lrange $words 1 end] {
+        if {[string first = $word] >= 0} {
+            break
+        }
+        lappend positional $word
+    }
+    return [expr {[string tolower [lindex $positional end]] in {rhigh rppd rsil}}]
 }
 
 # The deck's instance of the cell: {name NAME nodes {NODE ...}}, exactly one line

@@ -66,8 +66,9 @@ proc qg::llcds::biased {name} {
 }
 
 # Text of the .subckt llcds (ports vdd vss) of one mapping with devices a stage; the bias resistors
-# take the value {rbias}, which the bench sets
-proc qg::llcds::subckt {name devices} {
+# take the value {rbias}, which the bench sets, or are drawn as the kit's resistor given as
+# {model M width W length L} (um), their substrate on vss
+proc qg::llcds::subckt {name devices {drawn ""}} {
     variable stages
     variable nx
     variable reverse
@@ -140,6 +141,22 @@ proc qg::llcds::subckt {name devices} {
     for {set index 1} {$index <= [dict get $reverse count]} {incr index} {
         lappend lines "xqr$index vdd vss vss vss [dict get $reverse model] [dict get $reverse parameters]"
     }
+    # drawn resistors in place of the ideal ones
+    if {$drawn ne ""} {
+        foreach key {model width length} {
+            if {![dict exists $drawn $key]} {
+                error "quellgen llcds: a drawn resistor needs its $key"
+            }
+        }
+        set lines [lmap line $lines {
+            if {[regexp {^(rbias[0-9]*) (\S+) (\S+) \{rbias\}$} $line -> resistor above below]} {
+                format "x%s %s %s vss %s w=%.6gu l=%.6gu" $resistor $above $below [dict get $drawn model] \
+                    [dict get $drawn width] [dict get $drawn length]
+            } else {
+                set line
+            }
+        }]
+    }
     lappend lines ".ends llcds"
     return [join $lines \n]\n
 }
@@ -187,9 +204,9 @@ proc qg::llcds::regions {name voltages} {
 }
 
 # Write one mapping's netlist and return its path
-proc qg::llcds::netlist {name devices path} {
+proc qg::llcds::netlist {name devices path {drawn ""}} {
     file mkdir [file dirname $path]
-    qg::write_file [qg::llcds::subckt $name $devices] $path
+    qg::write_file [qg::llcds::subckt $name $devices $drawn] $path
     return $path
 }
 

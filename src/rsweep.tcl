@@ -49,8 +49,9 @@ proc qg::rsweep::values {{low ""} {high ""} {per_decade ""}} {
     return $result
 }
 
-# The locked corner of one sweep corner's name, with the rail at its maximum
-proc qg::rsweep::corner {limits name} {
+# The locked corner of one sweep corner's name, with the rail at its maximum, or at the locked
+# corner's own rail when own is set
+proc qg::rsweep::corner {limits name {own 0}} {
     variable corners
     variable rail
     if {![dict exists $corners $name]} {
@@ -58,7 +59,9 @@ proc qg::rsweep::corner {limits name} {
     }
     lassign [dict get $corners $name] locked temp
     set corner [qg::corners::find [qg::corners::read $limits] $locked]
-    dict set corner vdd $rail
+    if {!$own} {
+        dict set corner vdd $rail
+    }
     if {$temp ne ""} {
         dict set corner temp $temp
     }

@@ -8,6 +8,17 @@ namespace eval qg::study {
     variable root [file dirname $source]
     variable limits [file join $root signoff quellgen.limits.toml]
     variable tlp [file join $root benches llcds_tlp.sp]
+    variable clamp [file join $root benches llcds_vclamp.sp]
+
+    # the corners of the clamp voltage row, every locked corner
+    variable clamp_corners {typ_25 typ_125 slow_25 leaky_125}
+    variable clamp_current 0.1
+    variable clamp_steps 20
+
+    # The cell mapping of LLCDS2 drawn with the kit's rhigh, 0.5 um wide, each R given at typ_25
+    variable drawn_mapping bc_ladder
+    variable drawn_width 0.5
+    variable drawn_values {2.5e5 3e5 5e5 1e6 1.5e6 3e6 4.28e6}
     variable pulse_size 15
 
     # Each circuit's sizes, the prefix of its cell's locked rows and the cell. LLCDS2 is run at the
@@ -34,6 +45,7 @@ namespace eval qg::study {
         sub          {spec sub figure sub_na corners {typ_25 typ_125 leaky_125}}
         headroom     {spec headroom figure margin_v corners {leaky_125 leaky_125_25C}}
         vpeak        {spec vpeak figure vpeak_v corners {slow_25}}
+        vclamp       {spec vclamp figure vclamp_v corners {typ_25 typ_125 slow_25 leaky_125}}
     }
     variable stretch {leak_hot_target {spec leak_hot_target figure leak_na corners {typ_125 leaky_125}}}
     variable search_margin 0.2
@@ -109,6 +121,14 @@ proc qg::study::jobs {folder} {
             }
         }
         set netlist [file join $folder netlists $mapping.M$pulse_size.spice]
+        variable clamp_corners
+        foreach name $clamp_corners {
+            foreach dir {1 -1} {
+                set key [list vclamp $mapping $pulse_size $name $dir]
+                set run [file join $folder runs $mapping M$pulse_size vclamp_${name}_$dir]
+                lappend jobs $key [qg::study::script $source [list qg::study::vclamp_job $netlist $name $dir $decades $run]]
+            }
+        }
         set values [lsort -unique [lmap value $decades {qg::study::key $mapping $value}]]
         foreach value $values {
             foreach dir {1 -1} {
@@ -144,6 +164,50 @@ proc qg::study::sweep_job {mapping netlist name folder csv} {
             [qg::llcds::regions $mapping [dict get $row voltages]]
     }]
     return [list [lrange $entries 0 end-1] [lindex $entries end]]
+}
+
+# 100 mA forced across the string in direction dir at every value of R, in one ngspice run, or once for
+# a netlist without bias resistors; returns a list of {R vclamp_v}, R none for the single point
+proc qg::study::vclamp_job {netlist name dir values folder} {
+    variable limits
+    variable clamp
+    variable clamp_current
+    variable clamp_steps
+    if {![file readable $netlist]} {
+        error "quellgen study: the netlist $netlist is missing"
+    }
+    set corner [qg::corners::find [qg::corners::read $limits] $name]
+    file mkdir $folder
+    set header [file join $folder header.spice]
+    qg::write_file [qg::corners::header $corner] $header
+    set resistors [qg::llcds::resistors $netlist]
+    if {![llength $resistors]} {
+        set values none
+    }
+    set lines [list ".include [file normalize $header]" ".include [file normalize $netlist]" \
+        ".param rbias=[expr {$values eq {none} ? 1 : [lindex $values 0]}]" ".control"]
+    set end [expr {$dir * $clamp_current}]
+    set figures {}
+    set point 0
+    foreach value $values {
+        incr point
+        foreach resistor $resistors {
+            lappend lines "alter r.xdut.$resistor = $value"
+        }
+        lappend lines "dc iforce 0 $end [expr {$end / $clamp_steps}]" "let qg_v = abs(v(vdd)\[$clamp_steps\])" \
+            "set qg_vclamp_$point = \"\$&qg_v\""
+        lappend figures vclamp_$point
+    }
+    foreach figure $figures {
+        lappend lines "echo \"$figure = \$qg_$figure\""
+    }
+    lappend lines ".endc"
+    set printed [qg::spice::run $folder [qg::spice::compose $clamp $lines] $figures]
+    set point 0
+    return [lmap value $values {
+        incr point
+        list $value [dict get $printed vclamp_$point]
+    }]
 }
 
 proc qg::study::pulse_job {netlist name value dir folder} {
@@ -215,6 +279,10 @@ proc qg::study::verdicts {results mapping value} {
                 foreach dir {1 -1} {
                     lappend values [lindex [dict get $results [list pulse $mapping $pulse_size $key $dir]] 0]
                 }
+            } elseif {$figure eq "vclamp_v"} {
+                foreach dir {1 -1} {
+                    lappend values [qg::study::clamp $results $mapping $name $dir $value]
+                }
             } else {
                 lappend values [qg::study::figure $results $mapping $pulse_size $name $value [qg::study::column $figure]]
             }
@@ -226,6 +294,24 @@ proc qg::study::verdicts {results mapping value} {
     set least [tcl::mathfunc::min {*}$margins]
     dict set result pulse_margin [list $least [expr {$least >= $search_margin}]]
     return $result
+}
+
+# Clamp voltage of a mapping at one corner, direction and R (any R for a mapping without R)
+proc qg::study::clamp {results mapping name dir value} {
+    variable pulse_size
+    foreach entry [dict get $results [list vclamp $mapping $pulse_size $name $dir]] {
+        lassign $entry at vclamp
+        if {$at eq "none" || abs($at / $value - 1.0) < 1e-6} {
+            return $vclamp
+        }
+    }
+    error "quellgen study: the $mapping clamp run at $name has no point at $value ohm"
+}
+
+# Worst clamp voltage of a mapping in one direction over the row's corners at one R
+proc qg::study::worst_clamp {results mapping dir value} {
+    variable clamp_corners
+    return [tcl::mathfunc::max {*}[lmap name $clamp_corners {qg::study::clamp $results $mapping $name $dir $value}]]
 }
 
 # Key of a pulse run: its R, or none for a mapping without R
@@ -336,6 +422,30 @@ proc qg::study::report {results} {
                 }
                 lappend lines $line
             }
+        }
+    }
+    lappend lines {*}[qg::study::clamp_table $results [qg::llcds::names llcds] ""]
+    return $lines
+}
+
+# Clamp voltage at 100 mA of each mapping at every decade of R, the worst of the row's corners in each
+# direction
+proc qg::study::clamp_table {results mappings what} {
+    variable decades
+    variable clamp_corners
+    set header [format "%-4s %-12s %-10s" "" mapping direction]
+    foreach value $decades {
+        append header [format " %9s" [qg::study::decade $value]]
+    }
+    set lines [list "" "${what}vclamp_v (V) at 100 mA, ideal wires, the worst of [join $clamp_corners {, }] in each direction" $header]
+    foreach mapping $mappings {
+        set label [dict get [qg::llcds::mapping $mapping] label]
+        foreach dir {1 -1} {
+            set line [format "%-4s %-12s %-10s" $label $mapping "dir $dir"]
+            foreach value $decades {
+                append line [format " %9s" [qg::study::number [qg::study::worst_clamp $results $mapping $dir $value]]]
+            }
+            lappend lines $line
         }
     }
     return $lines
@@ -684,6 +794,7 @@ proc qg::study::report2 {results} {
             }
         }
     }
+    lappend lines {*}[qg::study::clamp_table $results $ladders "LLCDS2: "]
     return $lines
 }
 
@@ -704,11 +815,166 @@ proc qg::study::ranges {results circuit best} {
     return $lines
 }
 
+# The cell mapping of LLCDS2 drawn with rhigh
+
+# Resistance of an rhigh of the drawn width and one length (um) at typ_25
+proc qg::study::rhigh_ohms {length folder} {
+    variable limits
+    variable drawn_width
+    file mkdir $folder
+    set header [file join $folder header.spice]
+    qg::write_file [qg::corners::header [qg::corners::find [qg::corners::read $limits] typ_25]] $header
+    set text [join [list "rhigh resistance" ".include [file normalize $header]" "vr a 0 1" \
+        "xr a 0 0 rhigh w=${drawn_width}u l=${length}u" ".control" "op" "let qg_r = -1 / i(vr)" \
+        {echo "r_ohm = $&qg_r"} ".endc" ".end"] \n]
+    return [dict get [qg::spice::run $folder $text\n {r_ohm}] r_ohm]
+}
+
+# Length (um) of an rhigh for each value at typ_25, from the resistances of two lengths, because the
+# ends add a fixed part to the sheet's
+proc qg::study::rhigh_lengths {folder values} {
+    set short 10.0
+    set long 100.0
+    set low [qg::study::rhigh_ohms $short [file join $folder short]]
+    set high [qg::study::rhigh_ohms $long [file join $folder long]]
+    set slope [expr {($high - $low) / ($long - $short)}]
+    set offset [expr {$low - $slope * $short}]
+    if {$slope <= 0} {
+        error "quellgen study: rhigh gives $low ohm at $short um and $high ohm at $long um"
+    }
+    return [lmap value $values {format %.2f [expr {($value - $offset) / $slope}]}]
+}
+
+# One operating point of a drawn netlist at a corner's own rail; returns its sweep entry
+proc qg::study::drawn_sweep_job {mapping netlist name value folder csv} {
+    variable limits
+    set corner [qg::rsweep::corner $limits $name 1]
+    lassign [qg::rsweep::run $netlist $corner [list $value] $folder $csv] rows
+    set row [lindex $rows 0]
+    return [list [dict get $row r_ohm] [dict get $row leak_na] [dict get $row sub_na] [dict get $row margin_v] \
+        "[dict get $row least device] [dict get $row least pair]" \
+        [qg::llcds::regions $mapping [dict get $row voltages]] [dict get $corner vdd]]
+}
+
+# Jobs of the drawn cell mapping: leakage and headroom at the leakage corners, the pulse and the clamp
+proc qg::study::drawn_jobs {folder lengths} {
+    variable drawn_mapping
+    variable drawn_values
+    variable drawn_width
+    variable pulse_corner
+    variable clamp_corners
+    variable source
+    set jobs {}
+    foreach value $drawn_values length $lengths {
+        set netlist [qg::llcds::netlist $drawn_mapping 15 [file join $folder netlists $drawn_mapping.drawn.$value.spice] \
+            [dict create model rhigh width $drawn_width length $length]]
+        set runs [file join $folder runs drawn $value]
+        foreach name [dict keys $::qg::rsweep::corners] {
+            lappend jobs [list drawn sweep $value $name] [qg::study::script $source [list qg::study::drawn_sweep_job \
+                $drawn_mapping $netlist $name $value [file join $runs $name] [file join $folder drawn $value $name.csv]]]
+        }
+        foreach dir {1 -1} {
+            lappend jobs [list drawn pulse $value $dir] [qg::study::script $source [list qg::study::pulse_job \
+                $netlist $pulse_corner none $dir [file join $runs tlp_$dir]]]
+            foreach name $clamp_corners {
+                lappend jobs [list drawn vclamp $value $name $dir] [qg::study::script $source [list qg::study::vclamp_job \
+                    $netlist $name $dir {} [file join $runs vclamp_${name}_$dir]]]
+            }
+        }
+    }
+    return $jobs
+}
+
+# The drawn cell mapping's table, each figure marked + where its locked row (or the search's pulse
+# margin) holds
+proc qg::study::drawn_report {results lengths} {
+    variable drawn_mapping
+    variable drawn_values
+    variable drawn_width
+    variable clamp_corners
+    variable search_margin
+    set rows [dict merge [qg::study::locked rows llcds2] [qg::study::locked stretch llcds2]]
+    set header [format "%-34s" "R drawn at typ_25 (ohm)"]
+    foreach value $drawn_values {
+        append header [format " %9s" [qg::study::number $value]]
+    }
+    set lines [list "" "LLCDS2 cell mapping $drawn_mapping with three rhigh ${drawn_width} um wide, at the locked corners' own rails and ideal wires (+ met, x missed)" $header]
+    set line [format "%-34s" "length (um)"]
+    foreach length $lengths {
+        append line [format " %9s" $length]
+    }
+    lappend lines $line
+
+    # leakage and substrate current at each leakage corner
+    foreach name {typ_25 typ_125 leaky_125} row {leak_cold leak_hot leak_hot} {
+        set rail [lindex [dict get $results [list drawn sweep [lindex $drawn_values 0] $name]] 6]
+        set line [format "%-34s" "leak_na at $name, $rail V"]
+        foreach value $drawn_values {
+            set leak [lindex [dict get $results [list drawn sweep $value $name]] 1]
+            append line [format " %9s" [qg::study::mark [dict get $rows $row] $leak]]
+        }
+        lappend lines $line
+        if {$row eq "leak_hot"} {
+            set line [format "%-34s" "  against the 500 nA target"]
+            foreach value $drawn_values {
+                set leak [lindex [dict get $results [list drawn sweep $value $name]] 1]
+                append line [format " %9s" [qg::study::mark [dict get $rows leak_hot_target] $leak]]
+            }
+            lappend lines $line
+        }
+    }
+    set line [format "%-34s" "sub_na, the worst of the three"]
+    foreach value $drawn_values {
+        set worst [tcl::mathfunc::max {*}[lmap name {typ_25 typ_125 leaky_125} {lindex [dict get $results [list drawn sweep $value $name]] 2}]]
+        append line [format " %9s" [qg::study::mark [dict get $rows sub] $worst]]
+    }
+    lappend lines $line
+
+    # headroom at leaky_125's models, cold and hot
+    foreach name {leaky_125_25C leaky_125} what {"headroom at 25 C, leaky models" "headroom at 125 C, leaky models"} {
+        set line [format "%-34s" $what]
+        foreach value $drawn_values {
+            append line [format " %9s" [qg::study::mark [dict get $rows headroom] [lindex [dict get $results [list drawn sweep $value $name]] 3]]]
+        }
+        lappend lines $line
+    }
+
+    # pulse at slow_25 and clamp voltage
+    foreach dir {1 -1} {
+        set line [format "%-34s" "vpeak_v at slow_25, dir $dir"]
+        foreach value $drawn_values {
+            append line [format " %9s" [qg::study::mark [dict get $rows vpeak] [lindex [dict get $results [list drawn pulse $value $dir]] 0]]]
+        }
+        lappend lines $line
+        set line [format "%-34s" "pulse_margin_v, dir $dir"]
+        foreach value $drawn_values {
+            set margin [lindex [dict get $results [list drawn pulse $value $dir]] 1]
+            append line [format " %9s" "[expr {$margin >= $search_margin ? {+} : {x}}][qg::study::number $margin]"]
+        }
+        lappend lines $line
+        set line [format "%-34s" "vclamp_v, the worst corner, dir $dir"]
+        foreach value $drawn_values {
+            set worst [tcl::mathfunc::max {*}[lmap name $clamp_corners {lindex [dict get $results [list drawn vclamp $value $name $dir]] 0 1}]]
+            append line [format " %9s" [qg::study::mark [dict get $rows vclamp] $worst]]
+        }
+        lappend lines $line
+    }
+    set value [lindex $drawn_values 0]
+    lappend lines "pulse_margin_v is set by [lindex [dict get $results [list drawn pulse $value 1]] 2] (dir 1) and [lindex [dict get $results [list drawn pulse $value -1]] 2] (dir -1) at [qg::study::number $value] ohm"
+    return $lines
+}
+
+# A value with + where it meets its row, x where it misses
+proc qg::study::mark {spec value} {
+    return "[expr {[qg::study::holds $spec $value] ? {+} : {x}}][qg::study::number $value]"
+}
+
 # Run the whole study into folder and print its tables
 proc qg::study::main {folder} {
     file delete -force [file join $folder runs]
     file mkdir $folder
-    set jobs [qg::study::jobs $folder]
+    set lengths [qg::study::rhigh_lengths [file join $folder runs rhigh] $::qg::study::drawn_values]
+    set jobs [concat [qg::study::jobs $folder] [qg::study::drawn_jobs $folder $lengths]]
     puts "study: [expr {[llength $jobs] / 2}] ngspice runs on [qg::sweep::cores] cores"
     flush stdout
     set results {}
@@ -745,6 +1011,7 @@ proc qg::study::main {folder} {
     set lines [qg::study::report2 $results]
     lassign [qg::study::choice $results llcds2] chosen best2 windows2
     lappend lines {*}$chosen {*}[qg::study::ranges $results llcds2 $best2]
+    lappend lines {*}[qg::study::drawn_report $results $lengths]
     lappend lines ""
     foreach type {rhigh rppd} {
         set left [qg::study::rhigh_squares [expr {$frame - $devices}] $type]

@@ -278,6 +278,13 @@ test headroom-4.2 {a device model not in the table fails} {
     list [headroom_test::lacks $message npn13G2L "breakdown table" "line 4"] $table
 } {{} 0}
 
+test headroom-4.6 {the kit's resistor instances are left out of the judged copy, and a device beside them stays} {
+    set copy [file join $headroom_test::scratch resistor_drawn.spice]
+    qg::headroom::device_copy [headroom_test::case resistor_drawn.spice] qg_string4 $copy
+    set text [qg::read_file $copy]
+    list [regexp {left out: xr1 vdd n1 vss rhigh} $text] [regexp {left out: xr2 n1 vss vss rppd} $text] [regexp {\nx1 vdd} $text]
+} {1 1 1}
+
 test headroom-4.3 {an instance with three pins fails} {
     lassign [headroom_test::bench_failure pins_wrong $headroom_test::deck $headroom_test::header_typ_25 [headroom_test::case pins_wrong.spice]] message table
     list [headroom_test::lacks $message x2 "3 pins" "line 4"] $table

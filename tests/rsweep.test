@@ -78,6 +78,13 @@ test rsweep-2.1 {every sweep corner runs at 1.32 V, and the cold one at leaky_12
     }
 } -result {{1.32 25 typ} {1.32 125 typ} {1.32 125 bcs} {1.32 25 bcs}}
 
+test rsweep-2.3 {with its own rail a sweep corner keeps the locked one, 1.2 V at typ_25 and 1.32 V at leaky_125} -body {
+    lmap name {typ_25 typ_125 leaky_125 leaky_125_25C} {
+        set corner [qg::rsweep::corner $rsweep_test::limits $name 1]
+        list [dict get $corner vdd] [dict get $corner temp]
+    }
+} -result {{1.2 25} {1.2 125} {1.32 125} {1.32 25}}
+
 test rsweep-2.2 {an unknown sweep corner fails} -body {
     rsweep_test::failure {qg::rsweep::corner $rsweep_test::limits slow_25}
 } -match glob -result {*no sweep corner slow_25*}
