@@ -87,7 +87,10 @@ Findings
        LLCDS study is judged so, and none has an inner minimum, so qg_llcds4
        takes R from the hot-leakage row (1.78 MOhm) and the rhigh the frame
        can hold (3.2 MOhm a stage), as doc/derivation.rst, Window and
-       choice, gives them.
+       choice, gives them. The LLCDS2 ladders have none either, and
+       qg_llcds2_4 takes R from the same row (300 kOhm drawn, which acts
+       as 178 kOhm at leaky_125) up to the 4.28 MOhm of rhigh a resistor
+       that the frame can hold.
      - tests/picker.test (curves falling each way, a minimum at either end
        and one point inside it, a flat curve and one just past the flat
        limit, unequal values in both orders, a sweep one point past or
@@ -273,7 +276,9 @@ Findings
        equations 1 to 20 (fit/) predicts no inner minimum for the cells'
        candidates either, and its floor onsets agree with the sweep's, as a
        comparison, because the optimum-in-band requirement cannot be met
-       without an inner minimum.
+       without an inner minimum. The emitter-base ladder of LLCDS2
+       (eb_ladder) is run beside the cells' ladder as a comparison only,
+       and has no inner minimum either.
      - doc/derivation.rst (Mapping study, Independent fit), tests/fit.test,
        tests/optimum.test (optimum-1.1 to 1.3 and the judgement's cases),
        and pending row ``study:llcds:optimum_in_band``.
@@ -334,7 +339,10 @@ Findings
        against BVCEO on every device whose base is not tied to its emitter,
        and the R sweep judges every point with it. The study finds
        eb_shared's margin at 0.123 V at 10 kOhm and 25 C (stage 4 C-E), and
-       the C-E pair sets bc_stage's margin at 125 C from 10 MOhm up.
+       the C-E pair sets bc_stage's margin at 125 C from 10 MOhm up. In
+       the LLCDS2 study stage 3's C-E pair sets eb_ladder's margin (0.570 V
+       at 1 kOhm and 25 C), and stage 1's C-E pair takes bc_ladder 0.81 V
+       past BVCEO in the pulse with vss positive at 1 MOhm.
      - tests/rsweep.test (rsweep-4.4, a C-E record judged against BVCEO
        1.4 V), tests/headroom.test, and doc/derivation.rst, Headroom.
    * - R2.1
@@ -684,3 +692,85 @@ kit's models and lumped wiring.
        that npn13G2.bR sets.
      - The cell notes.
 
+
+The LLCDS2 study chose the ladder that qg_llcds2_4 will draw: three equal
+resistors from vdd down the emitters of stages 1 to 3, with stage 4's
+emitters on vss, read from the thesis's equations 23, 27, 28, 40 and 43
+because the project's copy of Fig. 4.5 is text only. One reviewer, given
+the requirements, the plan and the proposed choice with its study figures,
+judged it before it landed. The reviewer found the reading of the thesis
+sound and ran its own ngspice probes with the kit's models, whose leakage
+figures matched the study's (1.32 nA at typ_25, 318 and 319 nA at 1 MOhm at
+125 C, all at 1.32 V).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 32 22
+
+   * - Finding
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The proposal never studied the clamp row. At 100 mA with vdd
+       positive the ladder clamps at 4.09 V at typ_25 and 4.11 V at
+       slow_25 against 4.0 V (probe), because its emitters carry no
+       current.
+     - High
+     - The study runs the clamp bench (benches/llcds_vclamp.sp) on every
+       mapping at every locked corner in both directions, judges the
+       vclamp row in both circuits' windows, and lists the miss for
+       qg_llcds2_4 and qg_llcds4 (4.11 V and 4.10 V at slow_25). The
+       study's figures match the probe's within 0.02 V.
+     - tests/study.test (study-2.1 to 2.4, the bench against a plain
+       operating point), pending rows ``quellgen:spec:llcds2_4_*`` and
+       ``quellgen:spec:llcds4_*``.
+   * - L2
+     - The lower end of the R range, 178 kOhm, was an ideal resistor's.
+       Drawn in the kit's rhigh, 178 kOhm leaks 1,711 nA at leaky_125
+       (probe), because rhigh's sheet is 1020 ohm/sq at bcs and falls
+       with temperature.
+     - High
+     - The study also runs the cell mapping with three rhigh drawn to each
+       R at typ_25, at the locked corners' own rails, and the range is
+       given as drawn: 300 kOhm (1,270 nA) to 4.28 MOhm, never under
+       1 MOhm for the 500 nA target, aimed at 3 MOhm. The same factor,
+       0.59 at leaky_125, narrows qg_llcds4's range to about 3.0 to
+       3.2 MOhm, by arithmetic.
+     - tests/ladder.test (ladder-6.1, rhigh at the three corners),
+       tests/study.test (study-2.5, the drawn length), doc/derivation.rst,
+       Window and choice for qg_llcds2_4.
+   * - L3
+     - The cell's search refuses every candidate, because vpeak, vclamp
+       and pulse_margin_v are missed at every R, and the proposal said
+       neither how R is then set nor what the search should report.
+     - Medium
+     - The derivation states the rule: R is set by the hot leakage with the
+       drawn resistor, the reverse pulse's margin and the frame, and the
+       misses stay listed. The search's own result for no passing candidate
+       belongs to the cell's issue, where the search is run.
+     - Pending row ``quellgen:spec:llcds2_4_*``.
+   * - L4
+     - With vss positive the margin worsens with the ideal R, so a larger
+       R would give up margin for the stretch row.
+     - Medium
+     - The drawn runs report the margin at every R. With rhigh it improves
+       with R (-0.71 V at 300 kOhm, -0.34 V at 3 MOhm), so the longest
+       resistor the floorplan holds is taken.
+     - doc/derivation.rst, the drawn table.
+   * - L5
+     - Every figure of the study was at 1.32 V, while the locked typ
+       corners judge leakage at 1.2 V (0.56 nA at typ_25, probe).
+     - Low
+     - The study keeps 1.32 V for its tables, as the issue asks, and says
+       so. The drawn runs are at the corners' own rails (0.558 nA at
+       typ_25 and 1.2 V) and give sub and headroom at 125 C.
+     - tests/rsweep.test (rsweep-2.3).
+   * - L6
+     - The proposal gave no inner-minimum verdict or fit for LLCDS2.
+     - Low
+     - Neither the sweep nor the fit finds an inner minimum on either
+       ladder, and their floor onsets agree, reported as a comparison.
+     - tests/optimum.test (optimum-1.4 to 1.6), pending row
+       ``study:llcds2:optimum_in_band``.

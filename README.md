@@ -9,7 +9,7 @@ The first cells are qg_string4, a four-stage forward diode string from vdd to vs
 | qg_string4 | vdd to vss, both polarities | drawn, DRC and LVS clean; every row met but the pulse peak with vdd positive at slow_25 (6.91 V against 6.5 V) |
 | qg_vsslink | vss to iovss, both ways | drawn, DRC and LVS clean; every row met but leakage with iovss 0.3 V below vss (3.8 nA at typ_25 against 2 nA, 23.9 uA at 125 C against 1.5 uA) |
 | qg_llcds4 | vdd to vss, low leakage | studied, not drawn: no mapping of LLCDS onto npn13G2 meets every row, and the cell will take one emitter node a stage (doc/derivation.rst) |
-| qg_llcds2_4 | vdd to vss, low leakage | planned (release 0.2) |
+| qg_llcds2_4 | vdd to vss, low leakage | studied, not drawn: the LLCDS2 ladder with stage 4's emitters on vss and rhigh of 0.3 to 4.28 MOhm meets every leakage and headroom row and misses the pulse and clamp rows (doc/derivation.rst) |
 | qg_hbtclamp | vdd to vss, HBT triggered | planned (release 0.3) |
 
 ## What you need
@@ -56,7 +56,7 @@ The steps behind them can also be run one at a time.
 | `make segment` | the ring-segment check of every cell in both flips, between the kit's pads and fillers |
 | `make review` | runs the probe decks of the design review in build/review |
 | `make compare` | runs the dc and tlp benches on qg_string4 and on the kit's sg13g2_IOPadVdd, for doc/comparison.rst |
-| `make study` | the LLCDS mapping study (build/study/llcds.txt, about 25 s on 8 cores), then the fit of the thesis's equations against the cell mapping's R sweep (build/optimum) |
+| `make study` | the LLCDS and LLCDS2 mapping study (build/study/llcds.txt and llcds2.txt, about a minute on 8 cores), then the fit of the thesis's equations against the R sweeps of bc_stage, bc_ladder and bc_ladder4 (build/optimum) |
 | `tclsh src/rsweep.tcl bc_stage` | the R sweep of one LLCDS mapping at typ_25, typ_125 and leaky_125 into build/rsweep/bc_stage/, with the least-leakage picker's verdict on each |
 | `tclsh fit/devices.tcl` and `python3 fit/llcds_fit.py --devices build/fit/devices --out build/fit/prediction.json` | the single-device sweeps of npn13G2 and the fit's prediction of the LLCDS leakage against R |
 
@@ -129,12 +129,12 @@ In a ring of the kit's cells both grounds are joined through the substrate. The 
 | Path | Holds |
 |---|---|
 | bin/quellgen | the command line |
-| src/ | rule table, ring frame, schematic writer, netlist reader, floorplan, Magic drawing, wiring resistance and its sheet solve, rail resistance, views, the benches' ngspice runner, headroom and pulse margin, locked corners and rows, convergence sweep, area search, the LLCDS mappings, R sweep, least-leakage picker and study |
+| src/ | rule table, ring frame, schematic writer, netlist reader, floorplan, Magic drawing, wiring resistance and its sheet solve, rail resistance, views, the benches' ngspice runner, headroom and pulse margin, locked corners and rows, convergence sweep, area search, the LLCDS and LLCDS2 mappings, R sweep, least-leakage picker, the ladder's hand calculation and study |
 | benches/ | the ngspice decks of each cell and the command bench that signoff runs |
 | devices/ | KLayout Python that writes the kit's PCells and measures their terminals |
 | cells/CELL/ | the schematic, symbol, search space and design notes of each cell |
 | lef/ | committed LEF views, each naming its generator in its header |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| fit/ | the single-device sweeps and the scipy fit of the thesis's LLCDS equations |
+| fit/ | the single-device sweeps and the scipy fit of the thesis's LLCDS and LLCDS2 equations |
 | doc/ | the design review, the derivation of the low-leakage strings, the comparison with the kit's clamp pad and the datasheets |
 | tests/ | tcltest suites, own inputs in tests/cases, planted faults in tests/faults |
