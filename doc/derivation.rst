@@ -888,9 +888,9 @@ and the collector of the next".
 
 In the cells' mapping the bias node of a stage is its emitters, as in
 LLCDS, and the emitter-base ladder, with the resistors between consecutive
-collector nodes, is run beside it as a comparison only. The literal reading
-of "a resistor between the bias nodes of consecutive stages", with a fourth
-resistor from stage 3's node to stage 4's, is run as a second candidate.
+collector nodes, is run beside it as a comparison only. The other reading,
+with a fourth resistor from stage 3's node to stage 4's and stage 4's node
+on nothing else, is run as a second candidate.
 
 .. list-table::
    :header-rows: 1
