@@ -386,9 +386,26 @@ proc qg::study::report {results} {
         }
     }
 
-    # headroom at leaky_125's models and 1.32 V, cold and hot
-    lappend lines "" "headroom margin (V) at leaky_125's models, 1.32 V, $pulse_size a stage, and the pair that sets it at the lowest and highest R" $header
-    foreach mapping [qg::llcds::names llcds] {
+    # headroom at leaky_125's models and 1.32 V, cold and hot, and the pulse at slow_25
+    lappend lines {*}[qg::study::headroom_table $results [qg::llcds::names llcds] \
+        "headroom margin (V) at leaky_125's models, 1.32 V, $pulse_size a stage, and the pair that sets it at the lowest and highest R"]
+    lappend lines {*}[qg::study::pulse_table $results [qg::llcds::names llcds] \
+        "1.33 A pulse at slow_25, $pulse_size a stage, ideal wires: vpeak_v (V) and pulse_margin_v (V) in each direction"]
+    lappend lines {*}[qg::study::clamp_table $results [qg::llcds::names llcds] ""]
+    return $lines
+}
+
+# Headroom margin of each mapping at leaky_125's models, cold and hot, at every decade of R, with the
+# pair that sets it at the lowest and highest R
+proc qg::study::headroom_table {results mappings title} {
+    variable decades
+    variable pulse_size
+    set header [format "%-4s %-12s %-10s" "" mapping corner]
+    foreach value $decades {
+        append header [format " %9s" [qg::study::decade $value]]
+    }
+    set lines [list "" $title $header]
+    foreach mapping $mappings {
         set label [dict get [qg::llcds::mapping $mapping] label]
         foreach name {leaky_125_25C leaky_125} {
             set line [format "%-4s %-12s %-10s" $label $mapping [dict get {leaky_125_25C 25C leaky_125 125C} $name]]
@@ -400,10 +417,20 @@ proc qg::study::report {results} {
             lappend lines "$line  ($low; $high)"
         }
     }
+    return $lines
+}
 
-    # pulse at slow_25
-    lappend lines "" "1.33 A pulse at slow_25, $pulse_size a stage, ideal wires: vpeak_v (V) and pulse_margin_v (V) in each direction" $header
-    foreach mapping [qg::llcds::names llcds] {
+# vpeak_v and pulse_margin_v of each mapping in each direction at every decade of R, with the pair
+# that sets the margin at the lowest R
+proc qg::study::pulse_table {results mappings title} {
+    variable decades
+    variable pulse_size
+    set header [format "%-4s %-12s %-10s" "" mapping corner]
+    foreach value $decades {
+        append header [format " %9s" [qg::study::decade $value]]
+    }
+    set lines [list "" $title $header]
+    foreach mapping $mappings {
         set label [dict get [qg::llcds::mapping $mapping] label]
         foreach dir {1 -1} {
             foreach {column what} {0 vpeak 1 margin} {
@@ -424,7 +451,6 @@ proc qg::study::report {results} {
             }
         }
     }
-    lappend lines {*}[qg::study::clamp_table $results [qg::llcds::names llcds] ""]
     return $lines
 }
 
@@ -762,38 +788,11 @@ proc qg::study::report2 {results} {
         }
     }
 
-    # headroom at leaky_125's models and 1.32 V, cold and hot
-    lappend lines "" "LLCDS2: headroom margin (V) at leaky_125's models, 1.32 V, and the pair that sets it at the lowest and highest R" $header
-    foreach ladder $ladders {
-        set label [dict get [qg::llcds::mapping $ladder] label]
-        foreach name {leaky_125_25C leaky_125} {
-            set line [format "%-4s %-12s %-10s" $label $ladder [dict get {leaky_125_25C 25C leaky_125 125C} $name]]
-            foreach value $decades {
-                append line [format " %9s" [qg::study::number [qg::study::figure $results $ladder $pulse_size $name $value 3]]]
-            }
-            set low [qg::study::figure $results $ladder $pulse_size $name [lindex $decades 0] 4]
-            set high [qg::study::figure $results $ladder $pulse_size $name [lindex $decades end] 4]
-            lappend lines "$line  ($low; $high)"
-        }
-    }
-
-    # pulse at slow_25
-    lappend lines "" "LLCDS2: 1.33 A pulse at slow_25, ideal wires: vpeak_v (V) and pulse_margin_v (V) in each direction" $header
-    foreach ladder $ladders {
-        set label [dict get [qg::llcds::mapping $ladder] label]
-        foreach dir {1 -1} {
-            foreach {column what} {0 vpeak 1 margin} {
-                set line [format "%-4s %-12s %-10s" $label $ladder "$what $dir"]
-                foreach value $decades {
-                    append line [format " %9s" [qg::study::number [lindex [dict get $results [list pulse $ladder $pulse_size $value $dir]] $column]]]
-                }
-                if {$column == 1} {
-                    append line "  ([lindex [dict get $results [list pulse $ladder $pulse_size [lindex $decades 0] $dir]] 2] at [qg::study::decade [lindex $decades 0]])"
-                }
-                lappend lines $line
-            }
-        }
-    }
+    # headroom at leaky_125's models and 1.32 V, cold and hot, and the pulse at slow_25
+    lappend lines {*}[qg::study::headroom_table $results $ladders \
+        "LLCDS2: headroom margin (V) at leaky_125's models, 1.32 V, and the pair that sets it at the lowest and highest R"]
+    lappend lines {*}[qg::study::pulse_table $results $ladders \
+        "LLCDS2: 1.33 A pulse at slow_25, ideal wires: vpeak_v (V) and pulse_margin_v (V) in each direction"]
     lappend lines {*}[qg::study::clamp_table $results $ladders "LLCDS2: "]
     return $lines
 }
