@@ -327,6 +327,16 @@ proc qg::study::decade {value} {
     return [dict get {3 1k 4 10k 5 100k 6 1M 7 10M 8 100M 9 1G} $exponent]
 }
 
+# Header line of a table with a column a decade of R
+proc qg::study::header {what} {
+    variable decades
+    set header [format "%-4s %-12s %-10s" "" mapping $what]
+    foreach value $decades {
+        append header [format " %9s" [qg::study::decade $value]]
+    }
+    return $header
+}
+
 # Number in a table: three significant figures, or the word for no value
 proc qg::study::number {value} {
     if {$value eq ""} {
@@ -343,10 +353,7 @@ proc qg::study::report {results} {
     variable onset_factor
     set lines {}
     set names {typ_25 typ_125 leaky_125}
-    set header [format "%-4s %-12s %-10s" "" mapping corner]
-    foreach value $decades {
-        append header [format " %9s" [qg::study::decade $value]]
-    }
+    set header [qg::study::header corner]
     set wide "$header [format %9s open]"
 
     # leakage and substrate current against R, and with R open
@@ -400,10 +407,7 @@ proc qg::study::report {results} {
 proc qg::study::headroom_table {results mappings title} {
     variable decades
     variable pulse_size
-    set header [format "%-4s %-12s %-10s" "" mapping corner]
-    foreach value $decades {
-        append header [format " %9s" [qg::study::decade $value]]
-    }
+    set header [qg::study::header corner]
     set lines [list "" $title $header]
     foreach mapping $mappings {
         set label [dict get [qg::llcds::mapping $mapping] label]
@@ -425,10 +429,7 @@ proc qg::study::headroom_table {results mappings title} {
 proc qg::study::pulse_table {results mappings title} {
     variable decades
     variable pulse_size
-    set header [format "%-4s %-12s %-10s" "" mapping corner]
-    foreach value $decades {
-        append header [format " %9s" [qg::study::decade $value]]
-    }
+    set header [qg::study::header corner]
     set lines [list "" $title $header]
     foreach mapping $mappings {
         set label [dict get [qg::llcds::mapping $mapping] label]
@@ -459,10 +460,7 @@ proc qg::study::pulse_table {results mappings title} {
 proc qg::study::clamp_table {results mappings what} {
     variable decades
     variable clamp_corners
-    set header [format "%-4s %-12s %-10s" "" mapping direction]
-    foreach value $decades {
-        append header [format " %9s" [qg::study::decade $value]]
-    }
+    set header [qg::study::header direction]
     set lines [list "" "${what}vclamp_v (V) at 100 mA, ideal wires, the worst of [join $clamp_corners {, }] in each direction" $header]
     foreach mapping $mappings {
         set label [dict get [qg::llcds::mapping $mapping] label]
@@ -688,10 +686,7 @@ proc qg::study::report2 {results} {
     variable onset_factor
     set lines {}
     set names {typ_25 typ_125 leaky_125}
-    set header [format "%-4s %-12s %-10s" "" mapping corner]
-    foreach value $decades {
-        append header [format " %9s" [qg::study::decade $value]]
-    }
+    set header [qg::study::header corner]
     set wide "$header [format %9s open]"
     set ladders [qg::llcds::names llcds2]
 
