@@ -237,13 +237,7 @@ proc qg::headroom::device_copy {path cell copy} {
     foreach entry $logical {
         lassign $entry number line
         set words [regexp -all -inline {\S+} $line]
-        set positional {}
-        foreach word [lrange $words 1 end] {
-            if {[string first = $word] >= 0} {
-                break
-            }
-            lappend positional $word
-        }
+        set positional [qg::headroom::positional $words]
         set model [lindex $positional end]
         if {![dict exists $breakdown [string tolower $model]]} {
             error "quellgen headroom: $path line $number: device [lindex $words 0] is a $model, which is not in the breakdown table"
@@ -256,11 +250,8 @@ proc qg::headroom::device_copy {path cell copy} {
     qg::write_file [join $result \n] $copy
 }
 
-# Whether an instance line is one of the kit's resistor subcircuits, which hold no junction to judge
-proc qg::headroom::resistor {words} {
-    if {![string match x* [string tolower [lindex $words 0]]]} {
-        return 0
-    }
+# Pins and model of an instance line's words, the words before the first parameter
+proc qg::headroom::positional {words} {
     set positional {}
     foreach word [lrange $words 1 end] {
         if {[string first = $word] >= 0} {
@@ -268,7 +259,15 @@ proc qg::headroom::resistor {words} {
         }
         lappend positional $word
     }
-    return [expr {[string tolower [lindex $positional end]] in {rhigh rppd rsil}}]
+    return $positional
+}
+
+# Whether an instance line is one of the kit's resistor subcircuits, which hold no junction to judge
+proc qg::headroom::resistor {words} {
+    if {![string match x* [string tolower [lindex $words 0]]]} {
+        return 0
+    }
+    return [expr {[string tolower [lindex [qg::headroom::positional $words] end]] in {rhigh rppd rsil}}]
 }
 
 # The deck's instance of the cell: {name NAME nodes {NODE ...}}, exactly one line

@@ -158,7 +158,7 @@ proc qg::ladder::check {currents ladder value leak_na voltages} {
         set bench [expr {[dict get $voltages vdd] - [dict get $voltages $node]}]
         set hand [dict get $drops $node]
         if {abs($hand - $bench) > $drop_bound * abs($bench)} {
-            lappend misses [format "%s: %.6g V below the rail by hand, %.6g V on the bench" $node $hand $bench]
+            lappend misses [format "%s: %.6g V below the rail from the currents, %.6g V on the bench" $node $hand $bench]
         }
     }
     return $misses

@@ -65,6 +65,28 @@ proc qg::llcds::biased {name} {
     return [expr {[dict get [qg::llcds::mapping $name] free] in {shared stage ladder}}]
 }
 
+# Nets of one stage of a mapping: {anode cathode free}, free being the net of the terminal that is
+# not part of the diode
+proc qg::llcds::stage_nets {name stage} {
+    variable stages
+    set entry [qg::llcds::mapping $name]
+    set letter [expr {[dict get $entry diode] eq "base-collector" ? "e" : "c"}]
+    set anode [expr {$stage == 1 ? "vdd" : "n[expr {$stage - 1}]"}]
+    set cathode [expr {$stage == $stages ? "vss" : "n$stage"}]
+    switch -- [dict get $entry free] {
+        shared {set node $letter}
+        stage - floating {set node $letter$stage}
+        tied {set node $anode}
+        ladder {
+            set node $letter$stage
+            if {$stage == $stages && [dict get $entry end] eq "vss"} {
+                set node vss
+            }
+        }
+    }
+    return [list $anode $cathode $node]
+}
+
 # Text of the .subckt llcds (ports vdd vss) of one mapping with devices a stage; the bias resistors
 # take the value {rbias}, which the bench sets, or are drawn as the kit's resistor given as
 # {model M width W length L} (um), their substrate on vss
@@ -83,29 +105,10 @@ proc qg::llcds::subckt {name devices {drawn ""}} {
         "* $stages stages of $devices npn13G2 (Nx=$nx) a stage, [dict get $reverse count] reverse diodes, ideal wires" \
         ".subckt llcds vdd vss"]
 
-    # stage nodes: stage k runs from its anode n(k-1) to its cathode n(k)
-    set nodes [list vdd]
-    for {set stage 1} {$stage < $stages} {incr stage} {
-        lappend nodes n$stage
-    }
-    lappend nodes vss
-
-    # free terminal of each stage
+    # stage k runs from its anode n(k-1) to its cathode n(k), with its free terminal on node
     set letter [expr {$diode eq "base-collector" ? "e" : "c"}]
     for {set stage 1} {$stage <= $stages} {incr stage} {
-        set anode [lindex $nodes [expr {$stage - 1}]]
-        set cathode [lindex $nodes $stage]
-        switch -- $free {
-            shared {set node $letter}
-            stage - floating {set node $letter$stage}
-            tied {set node $anode}
-            ladder {
-                set node $letter$stage
-                if {$stage == $stages && [dict get $entry end] eq "vss"} {
-                    set node vss
-                }
-            }
-        }
+        lassign [qg::llcds::stage_nets $name $stage] anode cathode node
         for {set index 1} {$index <= $devices} {incr index} {
             if {$diode eq "base-collector"} {
                 set pins [list $cathode $anode $node vss]
@@ -167,25 +170,9 @@ proc qg::llcds::subckt {name devices {drawn ""}} {
 # place). A junction is forward when its voltage is above zero.
 proc qg::llcds::regions {name voltages} {
     variable stages
-    set entry [qg::llcds::mapping $name]
-    set letter [expr {[dict get $entry diode] eq "base-collector" ? "e" : "c"}]
-    set nodes [list vdd]
-    for {set stage 1} {$stage < $stages} {incr stage} {
-        lappend nodes n$stage
-    }
-    lappend nodes vss
     set result {}
     for {set stage 1} {$stage <= $stages} {incr stage} {
-        set anode [lindex $nodes [expr {$stage - 1}]]
-        set cathode [lindex $nodes $stage]
-        switch -- [dict get $entry free] {
-            shared {set node $letter}
-            tied {set node $anode}
-            default {set node $letter$stage}
-        }
-        if {[dict get $entry free] eq "ladder" && $stage == $stages && [dict get $entry end] eq "vss"} {
-            set node vss
-        }
+        lassign [qg::llcds::stage_nets $name $stage] anode cathode node
         foreach net [list $anode $cathode $node] {
             if {![dict exists $voltages $net] || ![string is double -strict [dict get $voltages $net]]} {
                 error "quellgen llcds: no voltage of $net for $name's stage $stage"
