@@ -158,12 +158,14 @@ proc qg::study::sweep_job {mapping netlist name folder csv} {
     variable limits
     set corner [qg::rsweep::corner $limits $name]
     lassign [qg::rsweep::run $netlist $corner [qg::rsweep::values] $folder $csv] rows opened
-    set entries [lmap row [concat $rows [list $opened]] {
-        list [dict get $row r_ohm] [dict get $row leak_na] [dict get $row sub_na] [dict get $row margin_v] \
-            "[dict get $row least device] [dict get $row least pair]" \
-            [qg::llcds::regions $mapping [dict get $row voltages]]
-    }]
+    set entries [lmap row [concat $rows [list $opened]] {qg::study::sweep_entry $mapping $row}]
     return [list [lrange $entries 0 end-1] [lindex $entries end]]
+}
+
+proc qg::study::sweep_entry {mapping row} {
+    return [list [dict get $row r_ohm] [dict get $row leak_na] [dict get $row sub_na] [dict get $row margin_v] \
+        "[dict get $row least device] [dict get $row least pair]" \
+        [qg::llcds::regions $mapping [dict get $row voltages]]]
 }
 
 # 100 mA forced across the string in direction dir at every value of R, in one ngspice run, or once for
@@ -844,10 +846,7 @@ proc qg::study::drawn_sweep_job {mapping netlist name value folder csv} {
     variable limits
     set corner [qg::rsweep::corner $limits $name 1]
     lassign [qg::rsweep::run $netlist $corner [list $value] $folder $csv] rows
-    set row [lindex $rows 0]
-    return [list [dict get $row r_ohm] [dict get $row leak_na] [dict get $row sub_na] [dict get $row margin_v] \
-        "[dict get $row least device] [dict get $row least pair]" \
-        [qg::llcds::regions $mapping [dict get $row voltages]] [dict get $corner vdd]]
+    return [concat [qg::study::sweep_entry $mapping [lindex $rows 0]] [list [dict get $corner vdd]]]
 }
 
 # Jobs of the drawn cell mapping: leakage and headroom at the leakage corners, the pulse and the clamp
