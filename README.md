@@ -92,7 +92,7 @@ When no candidate passes, the search names the rows that none meets and chooses 
 | qg_string4 | 140 | 80 | 12 | 48 | 153 s |
 | qg_vsslink | 20 | 10 | 3 | 7 | 12 s |
 
-On a clean clone of commit 26290a6 held to 2 cores (`taskset -c 0,1`, empty HOME), `.ci/run` took 1033 s in all and passed 694 of 694 tests; in it tests/search.test took 406.5 s for qg_string4 (140 candidates, 60 judged, 80 refused) and 33.2 s for qg_vsslink (20 candidates, 10 judged, 10 refused), inside the 60-minute budget for `make test` on a 2-core machine.
+On a clean clone of commit 0b72eca held to 2 cores (`taskset -c 0,1`, empty HOME), `.ci/run` took 1086 s in all and passed 806 of 806 (805 tcltest cases and the sign-off run); in it tests/search.test took 388.9 s for qg_string4 (140 candidates, 60 judged, 80 refused) and 37.1 s for qg_vsslink (20 candidates, 10 judged, 10 refused), inside the 60-minute budget for `make test` on a 2-core machine.
 
 `bin/quellgen search CELL -write` writes the choice into the schematic, and `-check` fails, naming each parameter, when the committed schematic does not hold it. tests/search.test reruns the search on both cells in `make test`.
 
