@@ -9,9 +9,6 @@ namespace eval qg::study {
     variable limits [file join $root signoff quellgen.limits.toml]
     variable tlp [file join $root benches llcds_tlp.sp]
     variable clamp [file join $root benches llcds_vclamp.sp]
-
-    # the corners of the clamp voltage row, every locked corner
-    variable clamp_corners {typ_25 typ_125 slow_25 leaky_125}
     variable clamp_current 0.1
     variable clamp_steps 20
 
@@ -48,6 +45,9 @@ namespace eval qg::study {
         vclamp       {spec vclamp figure vclamp_v corners {typ_25 typ_125 slow_25 leaky_125}}
     }
     variable stretch {leak_hot_target {spec leak_hot_target figure leak_na corners {typ_125 leaky_125}}}
+
+    # the corners of the clamp voltage row, every locked corner
+    variable clamp_corners [dict get $rows vclamp corners]
     variable search_margin 0.2
 
     # the columns of a sweep entry
@@ -105,6 +105,7 @@ proc qg::study::column {figure} {
 # of the pulse's list (or one, for a mapping without R) in both directions
 proc qg::study::jobs {folder} {
     variable circuits
+    variable clamp_corners
     variable pulse_size
     variable pulse_corner
     variable decades
@@ -121,7 +122,6 @@ proc qg::study::jobs {folder} {
             }
         }
         set netlist [file join $folder netlists $mapping.M$pulse_size.spice]
-        variable clamp_corners
         foreach name $clamp_corners {
             foreach dir {1 -1} {
                 set key [list vclamp $mapping $pulse_size $name $dir]
@@ -250,16 +250,10 @@ proc qg::study::rhigh_squares {area {type rhigh}} {
 
 # Figures of one mapping at one R (a value of the sweep, or the first point for a mapping without R)
 proc qg::study::figure {results mapping size name value column} {
-    set rows [dict get $results [list sweep $mapping $size $name]]
     if {![qg::llcds::biased $mapping]} {
-        return [lindex $rows 0 $column]
+        return [lindex [dict get $results [list sweep $mapping $size $name]] 0 $column]
     }
-    foreach row $rows {
-        if {abs([lindex $row 0] / $value - 1.0) < 1e-6} {
-            return [lindex $row $column]
-        }
-    }
-    error "quellgen study: the $mapping sweep at $name has no point at $value ohm"
+    return [lindex [qg::study::entry $results $mapping $name $value $size] $column]
 }
 
 proc qg::study::points {results mapping size name} {
@@ -616,13 +610,16 @@ proc qg::study::letters {regions} {
     return [join [lmap stage $regions {dict get {saturated s active a inverse i off o} [lindex $stage 0]}] ""]
 }
 
-# Entry of a sweep at one R, or with R open
-proc qg::study::entry {results mapping name value} {
+# Entry of a sweep at one R, or with R open, at the pulse's size unless another is given
+proc qg::study::entry {results mapping name value {size ""}} {
     variable pulse_size
-    if {$value eq "open"} {
-        return [dict get $results [list open $mapping $pulse_size $name]]
+    if {$size eq ""} {
+        set size $pulse_size
     }
-    foreach row [dict get $results [list sweep $mapping $pulse_size $name]] {
+    if {$value eq "open"} {
+        return [dict get $results [list open $mapping $size $name]]
+    }
+    foreach row [dict get $results [list sweep $mapping $size $name]] {
         if {abs([lindex $row 0] / $value - 1.0) < 1e-6} {
             return $row
         }
@@ -645,7 +642,9 @@ proc qg::study::compare {results ladder other name} {
     set higher {}
     set least {}
     set greatest {}
-    foreach row $rows against $others index [qg::study::indices [llength $rows]] {
+    set index -1
+    foreach row $rows against $others {
+        incr index
         set where [expr {$index == [llength $rows] - 1 ? "open" : [lindex $row 0]}]
         if {$where ne "open" && abs([lindex $row 0] / [lindex $against 0] - 1.0) > 1e-6} {
             error "quellgen study: $ladder and $other were swept at different points at $name"
@@ -664,14 +663,6 @@ proc qg::study::compare {results ladder other name} {
         }
     }
     return [dict create points [llength $rows] less $less higher $higher least $least greatest $greatest]
-}
-
-proc qg::study::indices {count} {
-    set result {}
-    for {set index 0} {$index < $count} {incr index} {
-        lappend result $index
-    }
-    return $result
 }
 
 proc qg::study::where {value} {
@@ -794,9 +785,8 @@ proc qg::study::report2 {results} {
     return $lines
 }
 
-# Least R of each row of a circuit's cell for every candidate, and the largest resistance that rhigh
-# and rppd draw in the frame for one of its resistors
-proc qg::study::ranges {results circuit best} {
+# Least R of each row of a circuit's cell for every candidate
+proc qg::study::ranges {results circuit} {
     set lines [list "" "least R of the sweep from which each row holds at every corner of the row and every R above it"]
     foreach mapping [qg::llcds::names $circuit] {
         if {[dict get [qg::llcds::mapping $mapping] part] ne "candidate"} {
@@ -1003,7 +993,7 @@ proc qg::study::main {folder} {
     # LLCDS2: tables, window and choice, and the largest rhigh and rppd for each of a ladder's resistors
     set lines [qg::study::report2 $results]
     lassign [qg::study::choice $results llcds2] chosen best2 windows2
-    lappend lines {*}$chosen {*}[qg::study::ranges $results llcds2 $best2]
+    lappend lines {*}$chosen {*}[qg::study::ranges $results llcds2]
     lappend lines {*}[qg::study::drawn_report $results $lengths]
     lappend lines ""
     foreach type {rhigh rppd} {
