@@ -13,7 +13,7 @@ namespace eval qg::ladder {
 
 # Copy of a ladder netlist with a 0 V ammeter in series with stage 1's anodes (vqg_anode), the top
 # of the ladder (vqg_top, rbias1's end at vdd), the reverse diodes (vqg_reverse) and each stage's
-# free terminals on the ladder (vqg_pinK); returns the ladder's nodes, top first
+# free terminals on each ladder node (vqg_pin_NODE); returns the ladder's nodes, top first
 proc qg::ladder::metered {netlist output} {
     if {![file readable $netlist]} {
         error "quellgen ladder: the netlist $netlist is missing"
