@@ -4,6 +4,9 @@ namespace eval qg::wiring {
     # signoff's res corners and the variants of the kit's Magic extraction rules that hold them
     variable variants {typ () wcs (hrhc) bcs (lrhc)}
     variable layers {metal1 metal2 metal3 metal4 via1 via2 via3}
+
+    # edges of the drawn cell at which the edge libraries feed each rail
+    variable feeds {left right}
 }
 
 # Sheet (ohm/sq) and cut (ohm) resistances of each res corner, with file and line; wanted names the
@@ -656,4 +659,48 @@ proc qg::wiring::section {path corner} {
         error "quellgen wiring: $path has no section $corner"
     }
     return ".lib $path $corner"
+}
+
+# Worse of the edge feeds' figures, with each feed's own vpeak, vclamp and pulse margin beside it.
+# measured holds {left {NAME VALUE ...} right {...}}, and every value is returned as it was printed.
+proc qg::wiring::worse_feed {measured} {
+    variable feeds
+    set picks {vpeak_v greatest 1 vclamp_v greatest 1 pulse_margin_v least 1 rise_k greatest 0}
+
+    # check the feeds
+    foreach feed [dict keys $measured] {
+        if {$feed ni $feeds} {
+            error "quellgen wiring: no edge feed '$feed', only [join $feeds { and }]"
+        }
+    }
+    foreach feed $feeds {
+        if {![dict exists $measured $feed]} {
+            error "quellgen wiring: no figures for the $feed feed"
+        }
+    }
+
+    # pick each figure's worse value
+    set worse {}
+    set each {}
+    foreach {name pick apart} $picks {
+        set kept ""
+        foreach feed $feeds {
+            if {![dict exists $measured $feed $name]} {
+                error "quellgen wiring: the $feed feed gives no $name"
+            }
+            set value [dict get $measured $feed $name]
+            if {![string is double -strict $value] || [string match -nocase *nan* $value]
+                    || [string match -nocase *inf* $value]} {
+                error "quellgen wiring: the $feed feed's $name '$value' is not a number"
+            }
+            if {$kept eq "" || ($pick eq "greatest" ? $value > $kept : $value < $kept)} {
+                set kept $value
+            }
+            if {$apart} {
+                dict set each [regsub {_v$} $name "_${feed}_v"] $value
+            }
+        }
+        dict set worse $name $kept
+    }
+    return [dict merge $worse $each]
 }

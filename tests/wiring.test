@@ -292,4 +292,64 @@ test wiring-5.4 {swapped anode and cathode strap ends in the lumped model leave 
     wiring_test::outside [wiring_test::compare $swapped $kit]
 } -result {{typ forward} {wcs forward}}
 
+# the worse of the two edge feeds
+namespace eval ::wiring_test {
+    # left worse in vpeak and the pulse margin, right worse in vclamp and the heating
+    variable left {vpeak_v 6.4 vclamp_v 3.8 pulse_margin_v 0.5 rise_k 180}
+    variable right {vpeak_v 6.2 vclamp_v 3.9 pulse_margin_v 0.7 rise_k 190}
+}
+
+# The combined figures of one pair of feeds, in a fixed order
+proc ::wiring_test::combined {left right} {
+    set result [qg::wiring::worse_feed [dict create left $left right $right]]
+    return [lmap name {vpeak_v vclamp_v pulse_margin_v rise_k vpeak_left_v vpeak_right_v vclamp_left_v
+        vclamp_right_v pulse_margin_left_v pulse_margin_right_v} {dict get $result $name}]
+}
+
+test wiring-6.1 {the worse feed is the greater vpeak, vclamp and heating and the least pulse margin, in both orders} -body {
+    wiring_test::progress "the worse edge feed"
+    list [wiring_test::combined $wiring_test::left $wiring_test::right] \
+        [wiring_test::combined $wiring_test::right $wiring_test::left]
+} -result {{6.4 3.9 0.5 190 6.4 6.2 3.8 3.9 0.5 0.7} {6.4 3.9 0.5 190 6.2 6.4 3.9 3.8 0.7 0.5}}
+
+test wiring-6.2 {a feed just past the other is the worse one, in both orders} -body {
+    set low {vpeak_v 6.5 vclamp_v 4.0 pulse_margin_v 0.2001 rise_k 433}
+    set high {vpeak_v 6.5001 vclamp_v 4.0001 pulse_margin_v 0.2 rise_k 433.01}
+    list [lrange [wiring_test::combined $low $high] 0 3] [lrange [wiring_test::combined $high $low] 0 3]
+} -result {{6.5001 4.0001 0.2 433.01} {6.5001 4.0001 0.2 433.01}}
+
+test wiring-6.3 {equal feeds give their figures as printed, negative margins included} -body {
+    set same {vpeak_v 6.3289 vclamp_v 3.7263 pulse_margin_v -0.088 rise_k 182.51}
+    wiring_test::combined $same $same
+} -result {6.3289 3.7263 -0.088 182.51 6.3289 6.3289 3.7263 3.7263 -0.088 -0.088}
+
+test wiring-6.4 {a missing feed or an unknown one fails} -body {
+    list [wiring_test::failure {qg::wiring::worse_feed [dict create left $wiring_test::left]}] \
+        [wiring_test::failure {qg::wiring::worse_feed [dict create right $wiring_test::right]}] \
+        [wiring_test::failure {qg::wiring::worse_feed {}}] \
+        [wiring_test::failure {qg::wiring::worse_feed [dict create left $wiring_test::left right $wiring_test::right \
+            middle $wiring_test::right]}]
+} -match glob -result {{*no figures for the right feed*} {*no figures for the left feed*} {*no figures for the left feed*} {*no edge feed 'middle'*}}
+
+test wiring-6.5 {a feed that lacks a figure fails} -body {
+    lmap name {vpeak_v vclamp_v pulse_margin_v rise_k} {
+        wiring_test::failure {qg::wiring::worse_feed [dict create left $wiring_test::left \
+            right [dict remove $wiring_test::right $name]]}
+    }
+} -match glob -result {{*the right feed gives no vpeak_v*} {*the right feed gives no vclamp_v*} {*the right feed gives no pulse_margin_v*} {*the right feed gives no rise_k*}}
+
+test wiring-6.6 {a value that is not a number fails} -body {
+    lmap value {{} 6.2V nan inf} {
+        wiring_test::failure {qg::wiring::worse_feed [dict create left [dict replace $wiring_test::left vpeak_v $value] \
+            right $wiring_test::right]}
+    }
+} -match glob -result {{*the left feed's vpeak_v '' is not a number*} {*the left feed's vpeak_v '6.2V' is not a number*} {*the left feed's vpeak_v 'nan' is not a number*} {*the left feed's vpeak_v 'inf' is not a number*}}
+
+test wiring-6.7 {a garbled pulse margin fails on either feed} -body {
+    list [wiring_test::failure {qg::wiring::worse_feed [dict create left [dict replace $wiring_test::left pulse_margin_v 0.5.1] \
+            right $wiring_test::right]}] \
+        [wiring_test::failure {qg::wiring::worse_feed [dict create left $wiring_test::left \
+            right [dict replace $wiring_test::right pulse_margin_v {0.7 0.6}]]}]
+} -match glob -result {{*the left feed's pulse_margin_v '0.5.1' is not a number*} {*the right feed's pulse_margin_v '0.7 0.6' is not a number*}}
+
 cleanupTests
