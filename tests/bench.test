@@ -154,6 +154,22 @@ test bench-5.4 {an unknown bench kind fails} -body {
     list $status [string match {*no bench kind ac*} $message]
 } -result {1 1}
 
+test bench-5.5 {the edge bench fails on a missing feed library before any run} -body {
+    set saved [array get ::env SIGNOFF_*]
+    set folder [file join $bench_test::scratch edge]
+    set ::env(SIGNOFF_DIR) $folder
+    set ::env(SIGNOFF_HEADER) [bench_test::case divider.sp]
+    set ::env(SIGNOFF_NETLIST) [bench_test::case two_stage.spice]
+    set ::env(SIGNOFF_RES) typ
+    set status [catch {exec tclsh [file join $bench_test::root benches bench.tcl] edge qg_nocell} message]
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_RES} {
+        unset ::env($name)
+    }
+    array set ::env $saved
+    list $status [string match {*qg_nocell.left.lib is missing*} $message] \
+        [llength [glob -nocomplain -directory $folder edge_*]]
+} -result {1 1 0}
+
 # transients run again at smaller or larger steps when ngspice stops them
 namespace eval ::bench_test {
     variable fake [file join $scratch fake]
