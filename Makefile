@@ -4,7 +4,7 @@ CELL ?= qg_string4
 CELLS := qg_string4 qg_vsslink
 QUELLGEN := bin/quellgen
 CONFIG := signoff/quellgen.toml
-SOURCES := $(filter-out src/segment.tcl,$(wildcard src/*.tcl)) devices/npn.py
+SOURCES := $(filter-out src/segment.tcl,$(wildcard src/*.tcl)) src/sheet.py devices/npn.py
 
 .PHONY: all cell views test tests signoff segment search review compare study clean
 

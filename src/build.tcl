@@ -1,5 +1,5 @@
 # Build steps run from bin/quellgen
-foreach file {rules ring schematic views netlist floorplan} {
+foreach file {rules ring schematic views netlist floorplan sheet} {
     source [file join [file dirname [file normalize [info script]]] $file.tcl]
 }
 namespace eval qg {}
@@ -82,8 +82,11 @@ proc qg::build_cell {root cell} {
         draw_cell $root $deviceCell
     }
 
-    # layout
+    # layout; the edge-fed libraries of an earlier layout go first, so that a failed solve leaves none
     set gds [file join $root build gds $cell.gds]
+    set input [file join $root build wiring $cell.sheet.json]
+    set libraries [dict create left [file join $root build wiring $cell.left.lib] right [file join $root build wiring $cell.right.lib]]
+    file delete {*}[dict values $libraries]
     set started [clock seconds]
     set ::env(QG_CELL) $cell
     set log [run "Magic layout of $cell" magic -dnull -noconsole \
@@ -97,6 +100,21 @@ proc qg::build_cell {root cell} {
         puts $log
         error "quellgen build: Magic wrote no new $gds"
     }
+    if {![file exists $input] || [file mtime $input] < $started} {
+        puts $log
+        error "quellgen build: Magic wrote no new $input"
+    }
+
+    # wiring with each rail fed at one edge only, solved from the drawn metal
+    puts "quellgen: sheet solve of $cell, each rail fed at the left and at the right edge"
+    set figures [qg::sheet::run $input --feed left,right]
+    set words {}
+    dict for {feed library} $libraries {
+        qg::sheet::write_library $cell $feed [dict get $figures $feed] $library
+        lappend words [format "%s edge %.3f ohm forward, %.3f ohm reverse" $feed \
+            [dict get $figures $feed typ forward] [dict get $figures $feed typ reverse]]
+    }
+    puts "quellgen build: $cell wiring at typ fed at one edge: [join $words {; }]"
 }
 
 proc qg::views_cell {root cell} {

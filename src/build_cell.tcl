@@ -28,7 +28,8 @@ proc qg::build {root cell} {
         [dict get $plan columns] columns, [dict get $plan rows] rows a block, [llength [dict get $plan shapes]] shapes"
 
     # series resistance of the straps and via stacks
-    set kit [qg::wiring::read_kit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2-extract.tech]]
+    set tech [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2-extract.tech]
+    set kit [qg::wiring::read_kit $tech]
     set elements [qg::wiring::elements $plan $geometry $frame]
     set typical [qg::wiring::write $cell $elements $kit [file join $root build wiring $cell.lib]]
     puts "quellgen build: $cell wiring at typ [format %.3f [dict get $typical forward]] ohm forward,\
@@ -46,12 +47,11 @@ proc qg::build {root cell} {
     qg::draw::set_boundary [dict get $plan cell_width] [dict get $plan cell_height]
     qg::draw::write_gds $cell [file join $root build gds $cell.gds]
 
-    # input of the sheet solve that checks the wiring figures, each device as its stated resistance
-    if {[dict get $plan kind] eq "string"} {
-        qg::sheet::write_input [file join $root build wiring $cell.sheet.json] $cell [file join $root build gds $cell.gds] \
-            [dict get $plan cell_width] [dict get $plan cell_height] $frame $kit \
-            [qg::sheet::devices $plan [array get ::qg::device::geometry] $::qg::sheet::resistance]
-    }
+    # input of the sheet solve of the drawn metal, each device as its stated resistance
+    qg::sheet::write_input [file join $root build wiring $cell.sheet.json] $cell [file join $root build gds $cell.gds] \
+        [dict get $plan cell_width] [dict get $plan cell_height] $frame [qg::wiring::read_kit $tech $::qg::sheet::order] \
+        [qg::sheet::devices $plan [array get ::qg::device::geometry] $::qg::sheet::resistance] \
+        [qg::sheet::nets [dict get $plan kind]]
 
     # keep the plan for the views and the resistance figures
     qg::write_file "# $cell floorplan, written by src/build_cell.tcl, do not edit\n[list set ::qg::plan($cell) $plan]\n" \

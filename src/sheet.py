@@ -26,10 +26,11 @@ except ImportError:
     sys.exit("sheet: scipy is missing from %s (python3 -m pip install scipy)" % sys.executable)
 
 SEGMENTS = 20
-VDD, VSS = 0, 1
-RAILS = ("vdd", "vss")
+SOURCE, SINK = 0, 1
+NETS = ["vdd", "vss"]
+FEEDS = ("band", "left", "right")
 KEYS = ("cell", "gds", "width", "height", "layers", "order", "corners", "rails", "devices")
-OPTIONAL_KEYS = ("paths", "note")
+OPTIONAL_KEYS = ("paths", "note", "nets")
 DEVICE_KEYS = ("name", "path", "resistance", "layer", "anode", "cathode")
 PATHS = ["forward", "reverse"]
 
@@ -140,12 +141,16 @@ def read_input(path):
                 raise Broken("corner %s has no resistance for %s" % (corner, name))
             corners[corner][name] = positive(values[name], "the %s resistance of %s" % (corner, name))
 
+    nets = data.get("nets", NETS)
+    if (not isinstance(nets, list) or len(nets) != 2 or any(not isinstance(net, str) or not net for net in nets)
+            or nets[0] == nets[1]):
+        raise Broken("nets must name two different rail nets, not %r" % (nets,))
     rails = {}
     mapping(data["rails"], "rails")
     for net in data["rails"]:
-        if net not in RAILS:
-            raise Broken("rails may hold vdd and vss only, not %s" % net)
-    for net in RAILS:
+        if net not in nets:
+            raise Broken("rails may hold %s and %s only, not %s" % (nets[0], nets[1], net))
+    for net in nets:
         if net not in data["rails"]:
             raise Broken("rails has no %s" % net)
         rails[net] = {}
@@ -197,7 +202,7 @@ def read_input(path):
             raise Broken("path %s has no device" % path_name)
 
     return {"cell": data["cell"], "gds": gds, "width": width, "height": height, "layers": layers,
-            "order": order, "metals": metals, "vias": vias, "corners": corners, "rails": rails,
+            "order": order, "metals": metals, "vias": vias, "corners": corners, "nets": nets, "rails": rails,
             "paths": paths, "devices": devices}
 
 
@@ -217,9 +222,12 @@ def read_layout(path, cell):
     return layout, top
 
 
-def layer_polygons(layout, top, name, pair, gds):
+def layer_polygons(layout, top, name, pair, gds, cut=False):
+    """Polygons of one layer in the cell; a cut layer may have none, a metal may not"""
     index = layout.find_layer(pair[0], pair[1])
     if index is None:
+        if cut:
+            return []
         raise Broken("%s (%d/%d) is absent from %s" % (name, pair[0], pair[1], gds))
     polygons = []
     shapes = top.begin_shapes_rec(index)
@@ -236,7 +244,7 @@ def layer_polygons(layout, top, name, pair, gds):
                              % (name, box.left * layout.dbu, box.bottom * layout.dbu))
             polygons.append(polygon)
         shapes.next()
-    if not polygons:
+    if not polygons and not cut:
         raise Broken("%s (%d/%d) has no shapes in %s" % (name, pair[0], pair[1], top.name))
     return polygons
 
@@ -277,26 +285,13 @@ class Sheet:
         self.dy = np.diff(self.ys)
         self.cx = (self.xs[:-1] + self.xs[1:]) / 2
         self.cy = (self.ys[:-1] + self.ys[1:]) / 2
-        self.rail = np.full((self.nx, self.ny), -1, dtype=np.int8)
-        self.node = np.full((self.nx, self.ny), -1, dtype=np.int64)
 
-    def hold(self, net, low, high, width):
-        inside = ((self.cx >= 0) & (self.cx <= width))[:, None] & ((self.cy >= low) & (self.cy <= high))[None, :]
-        inside &= self.mask
-        clash = inside & (self.rail >= 0) & (self.rail != net)
-        if clash.any():
-            raise Broken("the vdd and vss ranges overlap on %s" % self.name)
-        self.rail[inside] = net
+    def held(self, x0, x1, low, high):
+        """Metal cells whose centres lie in a rectangle"""
+        inside = ((self.cx >= x0) & (self.cx <= x1))[:, None] & ((self.cy >= low) & (self.cy <= high))[None, :]
+        return inside & self.mask
 
-    def number(self, start):
-        self.node[self.rail == VDD] = VDD
-        self.node[self.rail == VSS] = VSS
-        free = self.mask & (self.rail < 0)
-        count = int(free.sum())
-        self.node[free] = np.arange(start, start + count)
-        return start + count
-
-    def edges(self, dbu):
+    def edges(self, rail, node, nets, dbu):
         """Finite-volume conductance times the sheet resistance between neighbouring cells"""
         result = []
         for axis in (0, 1):
@@ -310,20 +305,20 @@ class Sheet:
                 low_i, low_j = np.nonzero(both)
                 high_i, high_j = low_i, low_j + 1
                 long_low, long_high, shared = self.dy[low_j], self.dy[high_j], self.dx[low_i]
-            rail_low = self.rail[low_i, low_j]
-            rail_high = self.rail[high_i, high_j]
+            rail_low = rail[low_i, low_j]
+            rail_high = rail[high_i, high_j]
 
             # a rail cell is ideal metal, so only the free cell's half length counts
             both_rail = (rail_low >= 0) & (rail_high >= 0)
             short = both_rail & (rail_low != rail_high)
             if short.any():
                 where = np.nonzero(short)[0][0]
-                raise Broken("vdd and vss are joined by %s at (%.3f, %.3f) um" % (
-                    self.name, self.cx[low_i[where]] * dbu, self.cy[low_j[where]] * dbu))
+                raise Broken("%s and %s are joined by %s at (%.3f, %.3f) um" % (
+                    nets[0], nets[1], self.name, self.cx[low_i[where]] * dbu, self.cy[low_j[where]] * dbu))
             keep = ~both_rail
             half = np.where(rail_low >= 0, 0.0, long_low / 2) + np.where(rail_high >= 0, 0.0, long_high / 2)
-            a = self.node[low_i, low_j][keep]
-            b = self.node[high_i, high_j][keep]
+            a = node[low_i, low_j][keep]
+            b = node[high_i, high_j][keep]
             result.append((a, b, shared[keep] / half[keep]))
         return [np.concatenate(parts) for parts in zip(*result)]
 
@@ -344,7 +339,7 @@ class Sheet:
         return found_i, found_j
 
     def widest_cell(self, x0, y0, x1, y1):
-        """Node of the metal cell that overlaps a rectangle most, or -1"""
+        """Flat index of the metal cell that overlaps a rectangle most, or -1"""
         i0 = max(int(np.searchsorted(self.xs, x0, "right")) - 1, 0)
         i1 = min(int(np.searchsorted(self.xs, x1, "left")), self.nx)
         j0 = max(int(np.searchsorted(self.ys, y0, "right")) - 1, 0)
@@ -358,7 +353,7 @@ class Sheet:
         if area.flat[best] <= 0:
             return -1
         i, j = divmod(best, j1 - j0)
-        return int(self.node[i0 + i, j0 + j])
+        return (i0 + i) * self.ny + j0 + j
 
 
 def segments(rects, count):
@@ -382,39 +377,118 @@ def segments(rects, count):
     return result
 
 
-def terminal_nodes(sheet, rects, scale):
-    nodes = []
+def terminal_cells(sheet, rects, scale):
+    """Flat cell index of each segment of a terminal, -1 where it faces no metal"""
+    cells = []
     for pieces in segments(rects, SEGMENTS):
         best = -1
         best_area = 0.0
         for x0, y0, x1, y1 in pieces:
-            node = sheet.widest_cell(x0 * scale, y0 * scale, x1 * scale, y1 * scale)
+            cell = sheet.widest_cell(x0 * scale, y0 * scale, x1 * scale, y1 * scale)
             area = (x1 - x0) * (y1 - y0)
-            if node >= 0 and (best < 0 or area > best_area):
-                best, best_area = node, area
-        nodes.append(best)
-    return nodes
+            if cell >= 0 and (best < 0 or area > best_area):
+                best, best_area = cell, area
+        cells.append(best)
+    return np.array(cells, dtype=np.int64)
 
 
 # Network
 
+class Wiring:
+    """Nodes and branches of the sheets with the rails held as ideal nodes over one feed's stretch"""
+
+    def __init__(self, network, feed):
+        spec = network.spec
+        nets = spec["nets"]
+        scale = 1.0 / network.dbu
+        width = spec["width"] * scale
+        edge = network.edge * scale
+        stretch = {"band": (0.0, width), "left": (0.0, edge), "right": (width - edge, width)}[feed]
+        self.feed = feed
+
+        # rail cells and node numbers, the two rails first
+        self.nodes = {}
+        held = 0
+        held_nets = [0, 0]
+        count = 2
+        for name in spec["metals"]:
+            sheet = network.sheets[name]
+            rail = np.full((sheet.nx, sheet.ny), -1, dtype=np.int8)
+            for index, net in enumerate(nets):
+                for low, high in spec["rails"][net].get(name, []):
+                    inside = sheet.held(stretch[0], stretch[1], low * scale, high * scale)
+                    if (inside & (rail >= 0) & (rail != index)).any():
+                        raise Broken("the %s and %s ranges overlap on %s" % (nets[0], nets[1], name))
+                    rail[inside] = index
+                    held_nets[index] += int(inside.sum())
+            node = np.full((sheet.nx, sheet.ny), -1, dtype=np.int64)
+            node[rail == SOURCE] = SOURCE
+            node[rail == SINK] = SINK
+            free = sheet.mask & (rail < 0)
+            node[free] = np.arange(count, count + int(free.sum()))
+            count += int(free.sum())
+            held += int((rail >= 0).sum())
+            self.nodes[name] = (rail, node)
+        self.count = count
+        self.held = held
+        for index, net in enumerate(nets):
+            if not held_nets[index]:
+                if feed == "band":
+                    raise Broken("the %s rail's ranges hold no drawn metal" % net)
+                raise Broken("the %s rail holds no drawn metal within %g um of the cell's %s edge"
+                             % (net, network.edge, feed))
+
+        # metal edges, one kind for each layer
+        parts = []
+        for name in spec["metals"]:
+            rail, node = self.nodes[name]
+            a, b, factor = network.sheets[name].edges(rail, node, nets, network.dbu)
+            parts.append((a, b, factor, np.full(len(a), network.kinds.index(name))))
+
+        # cuts between the nodes of the metal below and above
+        for name, below, above, below_cells, above_cells, x, y in network.cuts:
+            a = self.nodes[below][1].ravel()[below_cells]
+            b = self.nodes[above][1].ravel()[above_cells]
+            rail_pair = (a < 2) & (b < 2)
+            if (rail_pair & (a != b)).any():
+                where = np.nonzero(rail_pair & (a != b))[0][0]
+                raise Broken("%s and %s are joined by a %s cut at (%.3f, %.3f) um" % (
+                    nets[0], nets[1], name, x[where] * network.dbu, y[where] * network.dbu))
+            keep = a != b
+            kept = int(keep.sum())
+            parts.append((a[keep], b[keep], np.ones(kept), np.full(kept, network.kinds.index(name))))
+        self.a, self.b, self.factor, self.kind = [np.concatenate(items) for items in zip(*parts)]
+
+        # devices: facing segments of the two terminals, each a resistor of its share of the device
+        self.devices = []
+        for (path, sheet_name, anodes, cathodes, conductance) in network.devices:
+            node = self.nodes[sheet_name][1].ravel()
+            self.devices.append((path, node[anodes], node[cathodes], conductance))
+
+    def path_devices(self, path):
+        chosen = [item for item in self.devices if item[0] == path]
+        return [np.concatenate(items) for items in zip(*[item[1:] for item in chosen])]
+
+
 class Network:
-    def __init__(self, spec, step):
+    def __init__(self, spec, step, edge):
         self.spec = spec
+        self.edge = edge
+        nets = spec["nets"]
         layout, top = read_layout(spec["gds"], spec["cell"])
         dbu = layout.dbu
         self.dbu = dbu
         scale = 1.0 / dbu
         width = spec["width"] * scale
 
-        # grids: every metal's own polygon edges, the rail ranges and the device terminals
+        # grids: every metal's own polygon edges, the rail ranges with both feed edges, and the device terminals
         self.sheets = {}
         for name in spec["metals"]:
             polygons = layer_polygons(layout, top, name, spec["layers"][name], spec["gds"])
             extra_x, extra_y = [], []
-            for net in RAILS:
+            for net in nets:
                 for low, high in spec["rails"][net].get(name, []):
-                    extra_x.extend((0, round(width)))
+                    extra_x.extend((0, round(edge * scale), round(width - edge * scale), round(width)))
                     extra_y.extend((round(low * scale), round(high * scale)))
             for device in spec["devices"]:
                 if device["layer"] == name:
@@ -422,33 +496,18 @@ class Network:
                         extra_x.extend((round(x0 * scale), round(x1 * scale)))
                         extra_y.extend((round(y0 * scale), round(y1 * scale)))
             sheet = Sheet(name, polygons, extra_x, extra_y, step * scale)
-            for index, net in enumerate(RAILS):
-                for low, high in spec["rails"][net].get(name, []):
-                    sheet.hold(index, low * scale, high * scale, width)
             self.sheets[name] = sheet
-        count = 2
-        for name in spec["metals"]:
-            count = self.sheets[name].number(count)
-        self.count = count
-
-        # metal edges, one kind for each layer
-        kinds = []
-        parts = []
-        for name in spec["metals"]:
-            sheet = self.sheets[name]
-            a, b, factor = sheet.edges(dbu)
-            parts.append((a, b, factor, np.full(len(a), len(kinds))))
-            kinds.append(name)
-            progress("%s: %d x %d grid, %d metal cells, %d held by the rails" % (
-                name, sheet.nx, sheet.ny, int(sheet.mask.sum()), int((sheet.rail >= 0).sum())))
+            progress("%s: %d x %d grid, %d metal cells" % (name, sheet.nx, sheet.ny, int(sheet.mask.sum())))
+        self.kinds = list(spec["metals"]) + list(spec["vias"])
 
         # cuts, each from the metal below to the metal above at its centre
+        self.cuts = []
         for position, name in enumerate(spec["vias"]):
             below = self.sheets[spec["order"][2 * position]]
             above = self.sheets[spec["order"][2 * position + 2]]
-            polygons = layer_polygons(layout, top, name, spec["layers"][name], spec["gds"])
+            polygons = layer_polygons(layout, top, name, spec["layers"][name], spec["gds"], cut=True)
             boxes = np.array([[p.bbox().left, p.bbox().bottom, p.bbox().right, p.bbox().top] for p in polygons],
-                             dtype=np.float64)
+                             dtype=np.float64).reshape(-1, 4)
             x = (boxes[:, 0] + boxes[:, 2]) / 2
             y = (boxes[:, 1] + boxes[:, 3]) / 2
             ends = []
@@ -458,78 +517,79 @@ class Network:
                 if len(missing):
                     raise Broken("a %s cut at (%.3f, %.3f) um has no %s %s it" % (
                         name, x[missing[0]] * dbu, y[missing[0]] * dbu, sheet.name, side))
-                ends.append(sheet.node[i, j])
-            a, b = ends
-            rail_pair = (a < 2) & (b < 2)
-            if (rail_pair & (a != b)).any():
-                where = np.nonzero(rail_pair & (a != b))[0][0]
-                raise Broken("vdd and vss are joined by a %s cut at (%.3f, %.3f) um" % (name, x[where] * dbu, y[where] * dbu))
-            keep = a != b
-            parts.append((a[keep], b[keep], np.ones(int(keep.sum())), np.full(int(keep.sum()), len(kinds))))
-            kinds.append(name)
+                ends.append(i * sheet.ny + j)
+            self.cuts.append((name, below.name, above.name, ends[0], ends[1], x, y))
             progress("%s: %d cuts" % (name, len(polygons)))
-        self.kinds = kinds
-        self.a, self.b, self.factor, self.kind = [np.concatenate(items) for items in zip(*parts)]
-
-        # pieces of metal, rails included
-        self.pieces = self.components(self.count, self.a, self.b)
-        if self.pieces[VDD] == self.pieces[VSS]:
-            raise Broken("vdd and vss are joined by metal, so no device carries the current")
 
         # devices: facing segments of the two terminals, each a resistor of SEGMENTS times the device's
         self.devices = []
         dropped = 0
         for device in spec["devices"]:
             sheet = self.sheets[device["layer"]]
-            anodes = terminal_nodes(sheet, device["anode"], scale)
-            cathodes = terminal_nodes(sheet, device["cathode"], scale)
-            for side, nodes in (("anode", anodes), ("cathode", cathodes)):
-                if max(nodes) < 0:
+            anodes = terminal_cells(sheet, device["anode"], scale)
+            cathodes = terminal_cells(sheet, device["cathode"], scale)
+            for side, cells in (("anode", anodes), ("cathode", cathodes)):
+                if cells.max() < 0:
                     raise Broken("device %s: its %s touches no %s" % (device["name"], side, device["layer"]))
-            pairs = [(anode, cathode) for anode, cathode in zip(anodes, cathodes) if anode >= 0 and cathode >= 0]
-            if not pairs:
+            facing = (anodes >= 0) & (cathodes >= 0)
+            if not facing.any():
                 raise Broken("device %s: no part of its anode on metal faces a part of its cathode on metal"
                              % device["name"])
-            dropped += SEGMENTS - len(pairs)
-            a = np.array([pair[0] for pair in pairs], dtype=np.int64)
-            b = np.array([pair[1] for pair in pairs], dtype=np.int64)
-            if (self.pieces[a] == self.pieces[b]).any():
-                raise Broken("device %s: its anode and cathode are on one piece of %s" % (device["name"], device["layer"]))
+            dropped += SEGMENTS - int(facing.sum())
             # a segment over a gap in the terminal's metal is left out, and the rest share the device
-            conductance = np.full(len(pairs), 1.0 / (len(pairs) * device["resistance"]))
-            self.devices.append((device["path"], a, b, conductance))
+            conductance = np.full(int(facing.sum()), 1.0 / (int(facing.sum()) * device["resistance"]))
+            self.devices.append((device["path"], device["layer"], anodes[facing], cathodes[facing], conductance))
         progress("%d devices, %d of %d facing segments over gaps left out" % (
             len(spec["devices"]), dropped, SEGMENTS * len(spec["devices"])))
+
+        # pieces of metal with the rails held over the whole band
+        self.band = Wiring(self, "band")
+        progress("band feed: each rail's whole band held, %d cells" % self.band.held)
+        self.pieces = self.components(self.band.count, self.band.a, self.band.b)
+        if self.pieces[SOURCE] == self.pieces[SINK]:
+            raise Broken("%s and %s are joined by metal, so no device carries the current" % (nets[0], nets[1]))
+        for device, (path, anodes, cathodes, conductance) in zip(spec["devices"], self.band.devices):
+            if (self.pieces[anodes] == self.pieces[cathodes]).any():
+                raise Broken("device %s: its anode and cathode are on one piece of %s"
+                             % (device["name"], device["layer"]))
 
     @staticmethod
     def components(count, a, b):
         graph = sparse.coo_matrix((np.ones(len(a)), (a, b)), shape=(count, count))
         return connected_components(graph, directed=False)[1]
 
-    def path_devices(self, path):
-        chosen = [item for item in self.devices if item[0] == path]
-        return [np.concatenate(items) for items in zip(*[item[1:] for item in chosen])]
+    def wiring(self, feed):
+        if feed == "band":
+            return self.band
+        wiring = Wiring(self, feed)
+        progress("%s feed: the first %.3g um of each rail at the cell's %s edge held, %d cells" % (
+            feed, self.edge, feed, wiring.held))
+        return wiring
 
     def ideal(self, path):
-        """Resistance with every piece of metal as one node"""
-        a, b, conductance = self.path_devices(path)
+        """Resistance with every piece of metal as one node, rails held over the whole band"""
+        a, b, conductance = self.band.path_devices(path)
         pieces = self.pieces
         count = int(pieces.max()) + 1
-        return solve(count, pieces[a], pieces[b], conductance, pieces[VDD], pieces[VSS], path, "ideal")
+        return solve(count, pieces[a], pieces[b], conductance, pieces[SOURCE], pieces[SINK],
+                     self.spec["nets"], path, "ideal", "band")
 
-    def total(self, path, corner):
+    def total(self, wiring, path, corner):
         values = self.spec["corners"][corner]
         unit = np.array([1.0 / values[name] for name in self.kinds])
-        a, b, conductance = self.path_devices(path)
-        return solve(self.count, np.concatenate((self.a, a)), np.concatenate((self.b, b)),
-                     np.concatenate((self.factor * unit[self.kind], conductance)), VDD, VSS, path, corner)
+        a, b, conductance = wiring.path_devices(path)
+        return solve(wiring.count, np.concatenate((wiring.a, a)), np.concatenate((wiring.b, b)),
+                     np.concatenate((wiring.factor * unit[wiring.kind], conductance)), SOURCE, SINK,
+                     self.spec["nets"], path, corner, wiring.feed)
 
 
-def solve(count, a, b, conductance, source, sink, path, label):
+def solve(count, a, b, conductance, source, sink, nets, path, corner, feed):
     """Resistance from source (1 V) to sink (0 V), on the part of the network that joins them"""
+    label = corner if feed == "band" else "%s, %s feed" % (corner, feed)
     labels = Network.components(count, a, b)
     if labels[source] != labels[sink]:
-        raise Broken("vdd and vss are not joined through the %s devices" % path)
+        raise Broken("%s and %s are not joined through the %s devices%s" % (
+            nets[0], nets[1], path, "" if feed == "band" else " fed at the %s edge" % feed))
     keep = labels == labels[source]
     index = np.full(count, -1, dtype=np.int64)
     index[keep] = np.arange(int(keep.sum()))
@@ -562,31 +622,58 @@ def solve(count, a, b, conductance, source, sink, path, label):
         raise Broken("the %s network at %s gives no finite current" % (path, label))
     if abs(leaving - arriving) > 1e-6 * leaving:
         raise Broken("the %s network at %s loses current (%.6g A in, %.6g A out)" % (path, label, leaving, arriving))
-    if label != "ideal":
+    if corner != "ideal":
         progress("%s %s: %d unknowns, solved in %.2f s" % (path, label, len(free), elapsed))
     return 1.0 / leaving
+
+
+def feed_list(text):
+    feeds = [item.strip() for item in text.split(",")]
+    for feed in feeds:
+        if feed not in FEEDS:
+            raise Broken("--feed takes band, left and right, not %r" % feed)
+    for feed in feeds:
+        if feeds.count(feed) > 1:
+            raise Broken("--feed names %s twice" % feed)
+    return feeds
 
 
 def main():
     parser = argparse.ArgumentParser(description="Wiring resistance of a cell from its drawn metal, solved as sheets")
     parser.add_argument("input", help="JSON input written by qg::sheet::write_input")
     parser.add_argument("--max-cell", type=float, default=1.0, help="longest grid cell side (um)")
+    parser.add_argument("--feed", default="band",
+                        help="rail feeds to solve, comma separated: band (each rail's whole band), left or right "
+                             "(each rail only over --edge at that side of the cell)")
+    parser.add_argument("--edge", type=float, default=0.5, help="length of each rail held at an edge feed (um)")
     args = parser.parse_args()
     try:
         step = positive(args.max_cell, "--max-cell")
+        feeds = feed_list(args.feed)
+        edge = positive(args.edge, "--edge")
         spec = read_input(args.input)
-        progress("%s from %s, cells of %.3g um at most" % (spec["cell"], spec["gds"], step))
-        network = Network(spec, step)
+        if edge >= spec["width"] / 2:
+            raise Broken("--edge must be below half the width (%g um), not %g um" % (spec["width"] / 2, edge))
+        progress("%s from %s, cells of %.3g um at most, %s to %s, fed over %s" % (
+            spec["cell"], spec["gds"], step, spec["nets"][0], spec["nets"][1], ", ".join(feeds)))
+        started = time.perf_counter()
+        network = Network(spec, step, edge)
         ideal = {path: network.ideal(path) for path in spec["paths"]}
         lines = []
-        for corner in spec["corners"]:
-            for path in spec["paths"]:
-                total = network.total(path, corner)
-                wire = total - ideal[path]
-                if not math.isfinite(wire) or wire < -1e-9 * total:
-                    raise Broken("the %s wire at %s is %r (total %r, ideal %r)" % (path, corner, wire, total, ideal[path]))
-                progress("%s %s: total %.6f ohm, ideal %.6f ohm" % (path, corner, total, ideal[path]))
-                lines.append("wire_%s_%s = %.4f" % (path, corner, wire))
+        for feed in feeds:
+            wiring = network.wiring(feed)
+            suffix = "" if feed == "band" else "_" + feed
+            for corner in spec["corners"]:
+                where = corner if feed == "band" else "%s, %s feed" % (corner, feed)
+                for path in spec["paths"]:
+                    total = network.total(wiring, path, corner)
+                    wire = total - ideal[path]
+                    if not math.isfinite(wire) or wire < -1e-9 * total:
+                        raise Broken("the %s wire at %s is %r (total %r, ideal %r)"
+                                     % (path, where, wire, total, ideal[path]))
+                    progress("%s %s: total %.6f ohm, ideal %.6f ohm" % (path, where, total, ideal[path]))
+                    lines.append("wire_%s_%s%s = %.4f" % (path, corner, suffix, wire))
+        progress("%s solved in %.1f s" % (spec["cell"], time.perf_counter() - started))
     except Broken as error:
         print("sheet: %s" % error, file=sys.stderr)
         return 1

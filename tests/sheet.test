@@ -71,8 +71,11 @@ proc ::sheet_test::built {} {
     return [list $::qg::plan(qg_string4) [array get ::qg::device::geometry] $::qg::ring::frame]
 }
 
-# A kit dict of the given layers in the form of qg::wiring::read_kit
-proc ::sheet_test::kit {layers} {
+# A kit dict of the given layers in the form of qg::wiring::read_kit, by default every layer of the solve
+proc ::sheet_test::kit {{layers {}}} {
+    if {![llength $layers]} {
+        set layers $qg::sheet::order
+    }
     set kit {}
     foreach {corner metal1 metal cut} {typ 0.110 0.088 9.0 wcs 0.135 0.103 20.0 bcs 0.085 0.073 5.0} {
         foreach layer $layers {
@@ -88,6 +91,7 @@ namespace eval ::sheet_test {
         rails {
             vdd {Metal3 {{160.0 178.0}} Metal4 {{140.0 155.8}} Metal5 {{140.0 158.0}}}
             vss {Metal3 {{140.0 158.0}} Metal4 {{162.2 178.0}} Metal5 {{160.0 178.0}}}
+            iovss {Metal3 {{7.0 32.5}} TopMetal1 {{7.0 32.5}} TopMetal2 {{8.5 31.0}}}
         }
     }
 }
@@ -159,6 +163,59 @@ test sheet-1.8 {segments of a terminal over no metal are left out} -body {
     sheet_test::near [sheet_test::solve overhang] {typ 4.3076 wcs 5.0419}
 } -result {ok ok}
 
+# rails fed at one edge
+# A cell 40 um wide holds a vdd band on Metal5 4 um tall and a vss band 2 um tall, and one device whose
+# terminals cross both bands at x = 29.5 to 30.5 um, so the current leaves each band at x = 30 um. Fed at
+# the left edge, it runs from x = 0.5 to 30 um: 29.5 / 4 + 29.5 / 2 = 22.125 squares, 0.088 * 22.125 =
+# 1.9470 ohm at typ and 0.103 * 22.125 = 2.2789 ohm at wcs. Fed at the right edge, from x = 39.5 to 30 um:
+# 9.5 / 4 + 9.5 / 2 = 7.125 squares, 0.6270 ohm and 0.7339 ohm. Over the whole band the device stands on
+# both rails, so the band's wiring is zero.
+test sheet-1.9 {a rail band fed at either edge is Rs times the squares from that edge to the device} -body {
+    sheet_test::progress "rail bands fed at the left and at the right edge"
+    set figures [sheet_test::solve edge --feed band,left,right]
+    list [lsort [dict keys $figures]] [dict get $figures band typ forward] [dict get $figures band wcs forward] \
+        {*}[sheet_test::near [dict get $figures left] {typ 1.9470 wcs 2.2789}] \
+        {*}[sheet_test::near [dict get $figures right] {typ 0.6270 wcs 0.7339}]
+} -result {{band left right} 0.0000 0.0000 ok ok ok ok}
+
+# With --edge 2 the current runs from x = 2 to 30 um: 28 * 0.75 = 21 squares, 1.848 ohm at typ and
+# 2.163 ohm at wcs.
+test sheet-1.10 {--edge sets the length of each rail held at the edge} -body {
+    sheet_test::progress "left feed over 2 um"
+    sheet_test::near [dict get [sheet_test::solve edge --feed left --edge 2] left] {typ 1.848 wcs 2.163}
+} -result {ok ok}
+
+# The vdd band of sheet-1.9 drawn on Metal5 and on TopMetal1 over the same 4 um, joined only at the device
+# by eight TopVia1 cuts. Fed at the left edge, Metal5 gives 0.088 * 29.5 / 4 = 0.6490 ohm and TopMetal1
+# 0.018 * 29.5 / 4 = 0.1328 ohm plus 2.2 / 8 = 0.275 ohm of cuts, 0.4078 ohm. In parallel that is 0.2504 ohm,
+# and with the vss band's 0.088 * 29.5 / 2 = 1.298 ohm, 1.5484 ohm at typ. At wcs 0.7596 ohm against
+# 0.1549 + 4.0 / 8 = 0.6549 ohm is 0.3517 ohm, and with 1.5193 ohm 1.8709 ohm. Fed at the right edge, over
+# 9.5 um: 0.2090 ohm against 0.0428 + 0.275 ohm is 0.1261 ohm, and with 0.418 ohm 0.5441 ohm at typ;
+# 0.2446 ohm against 0.0499 + 0.5 ohm is 0.1693 ohm, and with 0.4893 ohm 0.6586 ohm at wcs.
+test sheet-1.11 {an upper layer of a rail joined by cuts at the device carries its share from either edge} -body {
+    sheet_test::progress "rail band on Metal5 and TopMetal1, fed at either edge"
+    set figures [sheet_test::solve edge_two_layers --feed left,right]
+    list {*}[sheet_test::near [dict get $figures left] {typ 1.5484 wcs 1.8709}] \
+        {*}[sheet_test::near [dict get $figures right] {typ 0.5441 wcs 0.6586}]
+} -result {ok ok ok ok}
+
+test sheet-1.12 {the band feed asked for by name gives the figures of the default} -body {
+    sheet_test::progress "band feed by name and by default"
+    lmap name {strap two_paths parallel} {
+        expr {[dict get [sheet_test::solve $name --feed band] band] eq [sheet_test::solve $name]}
+    }
+} -result {1 1 1}
+
+# The strap of sheet-1.1 and the bands of sheet-1.9 between vss and iovss give the same figures.
+test sheet-1.13 {the link's nets vss and iovss} -body {
+    sheet_test::progress "vss and iovss"
+    set figures [sheet_test::solve link_edge --feed left,right]
+    list {*}[sheet_test::near [sheet_test::solve link_strap] {typ 4.3076 wcs 5.0419}] \
+        {*}[sheet_test::near [dict get $figures left] {typ 1.9470 wcs 2.2789}] \
+        {*}[sheet_test::near [dict get $figures right] {typ 0.6270 wcs 0.7339}] \
+        [sheet_test::failure {sheet_test::solve link_shorted}]
+} -match glob -result {ok ok ok ok ok ok {*vss and iovss are joined by metal, so no device carries the current}}
+
 # failing inputs
 test sheet-2.1 {a missing GDS fails} -body {
     sheet_test::progress "failing inputs"
@@ -218,6 +275,71 @@ test sheet-2.12 {an output line that is not a figure fails} -body {
     }
 } -result {quellgen sheet: cannot read 'wire_forward_wcs = 0.12' from src/sheet.py}
 
+test sheet-2.13 {an unknown or repeated feed fails} -body {
+    list [sheet_test::failure {sheet_test::solve edge --feed band,top}] \
+        [sheet_test::failure {sheet_test::solve edge --feed left,left}]
+} -match glob -result {{*--feed takes band, left and right, not 'top'} {*--feed names left twice}}
+
+test sheet-2.14 {an edge of zero, below zero, or of half the width or more fails} -body {
+    lmap edge {0 -1 20 25} {sheet_test::failure {sheet_test::solve edge --feed left --edge $edge}}
+} -match glob -result {{*--edge must be above zero, not 0} {*--edge must be above zero, not -1}\
+    {*--edge must be below half the width (20 um), not 20 um} {*--edge must be below half the width (20 um), not 25 um}}
+
+test sheet-2.15 {an edge just below half the width is taken} -body {
+    dict get [sheet_test::solve edge --feed right --edge 19.99] right typ forward
+} -result 0.0000
+
+test sheet-2.16 {nets naming a net that rails lacks fails} -body {
+    sheet_test::failure {sheet_test::solve nets_beyond_rails}
+} -match glob -result {*rails has no iovss}
+
+test sheet-2.17 {rails holding a net that nets lacks fails} -body {
+    sheet_test::failure {sheet_test::solve rails_beyond_nets}
+} -match glob -result {*rails may hold vdd and vss only, not iovss}
+
+test sheet-2.18 {a metal layer with no shapes in the cell fails} -body {
+    sheet_test::failure {sheet_test::solve empty_metal}
+} -match glob -result {*metal5 (67/0) has no shapes in empty_layers}
+
+# Via2 has shapes only in a cell that nothing places and Via3 none at all, so the floating Metal3 and
+# Metal4 plates join nothing and the figure is that of sheet-1.1.
+test sheet-2.19 {cut layers with no shapes in the cell count no cuts and do not fail} -body {
+    sheet_test::progress "empty cut layers"
+    set output [exec [qg::python] [file join $sheet_test::root src sheet.py] [file join $sheet_test::cases empty_cut.json] 2>@1]
+    list [regexp -line {^sheet: via2: 0 cuts$} $output] [regexp -line {^sheet: via3: 0 cuts$} $output] \
+        {*}[sheet_test::near [sheet_test::solve empty_cut] {typ 4.3076}]
+} -result {1 1 ok}
+
+test sheet-2.20 {a rail with no metal at the fed edge fails} -body {
+    sheet_test::failure {sheet_test::solve strap --feed left}
+} -match glob -result {*the vdd rail holds no drawn metal within 0.5 um of the cell's left edge}
+
+# src/sheet.py stood in for by a script that prints the given lines
+proc ::sheet_test::fake {lines script} {
+    variable scratch
+    set fake [file join $scratch fake_python]
+    qg::write_file "#!/bin/sh\n[join [lmap line $lines {string cat "echo '" $line "'"}] \n]\n" $fake
+    file attributes $fake -permissions 0755
+    set saved [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : ""}]
+    set ::env(PYTHON_EXE) $fake
+    try {
+        return [failure $script]
+    } finally {
+        set ::env(PYTHON_EXE) $saved
+    }
+}
+
+test sheet-2.21 {a feed asked for and not printed, or one printed and not asked for, fails} -body {
+    list [sheet_test::fake {{wire_forward_typ_left = 0.1234}} {sheet_test::solve strap --feed left,right}] \
+        [sheet_test::fake {{wire_forward_typ_left = 0.1234} {wire_forward_typ = 0.1000}} {sheet_test::solve strap --feed left}] \
+        [sheet_test::fake {{wire_forward_typ_left = 0.1234} {wire_forward_typ_right = 0.1000} {wire_reverse_typ_right = 0.1000}} \
+            {sheet_test::solve strap --feed left,right}] \
+        [sheet_test::fake {{wire_forward_typ = 0.1234} {wire_forward_typ_left = 0.1000}} {sheet_test::solve strap}]
+} -match glob -result {{*printed no figures of the right feed for *strap.json}\
+    {quellgen sheet: 'wire_forward_typ = 0.1000' from src/sheet.py is of the band feed, which was not asked for}\
+    {*printed no reverse figure at typ of the left feed for *strap.json}\
+    {quellgen sheet: 'wire_forward_typ_left = 0.1000' from src/sheet.py is of the left feed, which was not asked for}}
+
 # devices and the input file
 test sheet-3.1 {the built plan's devices, with the terminals of XQS1_1 and of the first reverse diode in cell coordinates} -body {
     sheet_test::progress "devices of the built plan"
@@ -269,41 +391,104 @@ test sheet-3.5 {a kit without metal3 fails, naming it} -body {
         $sheet_test::frame [sheet_test::kit {metal1 metal2 via1 via2}] $devices}
 } -result {quellgen sheet: the kit gives no metal3 resistance at the typ corner}
 
-test sheet-3.6 {the input file holds the layers, the kit's values, the frame's Metal3 and Metal4 rails and the devices} -body {
+test sheet-3.6 {the input file holds the layers, the kit's values, the frame's rails of vdd and vss and the devices} -body {
     sheet_test::progress "input file"
     set devices [list [dict create name D1 path forward resistance 7.0 layer metal1 anode {{0 0 1 1}} cathode {{2 0 3 1}}] \
         [dict create name D2 path reverse resistance 7.0 layer metal1 anode {{4 0 5 1}} cathode {{6 0 7 1}}]]
     set path [qg::sheet::write_input [file join $sheet_test::scratch cell.json] cell cell.gds 74.0 180.0 \
-        $sheet_test::frame [sheet_test::kit {metal1 metal2 metal3 metal4 via1 via2 via3}] $devices]
+        $sheet_test::frame [sheet_test::kit] $devices]
     set data [json::json2dict [qg::read_file $path]]
-    list [dict get $data order] [dict get $data layers via3] [dict get $data corners wcs metal3] \
-        [dict get $data corners typ metal1] [dict get $data corners bcs via3] [dict get $data rails vdd] \
-        [dict get $data rails vss metal4] [llength [dict get $data devices]] \
+    list [dict get $data order] [dict get $data layers via3] [dict get $data layers metal7] [dict get $data corners wcs metal3] \
+        [dict get $data corners typ metal1] [dict get $data corners bcs via3] [dict get $data nets] [dict get $data rails vdd] \
+        [dict get $data rails vss metal4] [dict keys [dict get $data rails]] [llength [dict get $data devices]] \
         [dict get [lindex [dict get $data devices] 1] path] [dict get [lindex [dict get $data devices] 1] cathode] \
         [expr {[dict get $data gds] eq [file normalize cell.gds]}]
-} -result {{metal1 via1 metal2 via2 metal3 via3 metal4} {49 0} 0.103 0.11 5 {metal3 {{160 178}} metal4 {{140 155.8}}} {{162.2 178}} 2 reverse {{6 0 7 1}} 1}
+} -result {{metal1 via1 metal2 via2 metal3 via3 metal4 via4 metal5 via5 metal6 via6 metal7} {49 0} {134 0} 0.103 0.11 5 {vdd vss} {metal3 {{160 178}} metal4 {{140 155.8}} metal5 {{140 158}}} {{162.2 178}} {vdd vss} 2 reverse {{6 0 7 1}} 1}
 
-test sheet-3.7 {the seven-layer input on a Metal2-only GDS fails on the first absent layer} -body {
+test sheet-3.7 {the full input on a Metal2-only GDS fails on the first absent layer} -body {
     set devices [list [dict create name D1 path forward resistance 7.0 layer metal2 anode {{1 12 3 12.2}} cathode {{5 4 7 4.2}}] \
         [dict create name D2 path reverse resistance 7.0 layer metal2 anode {{1 12 3 12.2}} cathode {{5 4 7 4.2}}]]
     set path [qg::sheet::write_input [file join $sheet_test::scratch strap.json] strap [file join $sheet_test::cases strap.gds] \
-        10.0 120.0 $sheet_test::frame [sheet_test::kit {metal1 metal2 metal3 metal4 via1 via2 via3}] $devices]
+        10.0 120.0 $sheet_test::frame [sheet_test::kit] $devices]
     sheet_test::failure {qg::sheet::run $path}
 } -match glob -result {*metal1 (8/0) is absent from */strap.gds}
 
 test sheet-3.8 {a frame without a vss rail fails} -body {
     set frame {rails {vdd {Metal3 {{160.0 178.0}}}}}
     sheet_test::failure {qg::sheet::write_input [file join $sheet_test::scratch cell.json] cell cell.gds 74.0 180.0 \
-        $frame [sheet_test::kit {metal1 metal2 metal3 metal4 via1 via2 via3}] {}}
+        $frame [sheet_test::kit] {}}
 } -result {quellgen sheet: the frame has no vss rail}
+
+test sheet-3.9 {the link's input names vss and iovss and holds their rails up to TopMetal2} -body {
+    set devices [list [dict create name D1 path forward resistance 7.0 layer metal1 anode {{0 0 1 1}} cathode {{2 0 3 1}}]]
+    set path [qg::sheet::write_input [file join $sheet_test::scratch link.json] link link.gds 74.0 180.0 \
+        $sheet_test::frame [sheet_test::kit] $devices [qg::sheet::nets link]]
+    set data [json::json2dict [qg::read_file $path]]
+    list [dict get $data nets] [dict keys [dict get $data rails]] [dict get $data rails iovss] \
+        [sheet_test::failure {qg::sheet::nets ladder}] \
+        [sheet_test::failure {qg::sheet::write_input [file join $sheet_test::scratch link.json] link link.gds 74.0 180.0 \
+            $sheet_test::frame [sheet_test::kit] $devices {vss vss}}]
+} -result {{vss iovss} {vss iovss} {metal3 {{7 32.5}} metal6 {{7 32.5}} metal7 {{8.5 31}}} {quellgen sheet: no rail nets are known for a plan of kind 'ladder'} {quellgen sheet: the solve takes two different rail nets, not 'vss vss'}}
+
+# the built link's plan, device geometries and frame
+proc ::sheet_test::built_link {} {
+    variable root
+    foreach needed {build/ring.tcl build/gds/qg_vsslink.plan.tcl build/gds/qg_vsslink.gds} {
+        if {![file readable [file join $root $needed]]} {
+            error "sheet test: $needed is missing, run `make build/gds/qg_vsslink.gds` first"
+        }
+    }
+    lassign [built] - geometries frame
+    source [file join $root build gds qg_vsslink.plan.tcl]
+    return [list $::qg::plan(qg_vsslink) $geometries $frame]
+}
+
+test sheet-3.10 {the link's devices take their path from their block: stage F forward, stage R reverse} -body {
+    sheet_test::progress "devices of the built link"
+    lassign [sheet_test::built_link] plan geometries frame
+    set devices [qg::sheet::devices $plan $geometries 7]
+    set result {}
+    foreach stage {F R} {
+        set paths [lsort -unique [lmap device $devices placed [dict get $plan devices] {
+            expr {[dict get $placed block stage] eq $stage ? [dict get $device path] : [continue]}
+        }]]
+        lappend result $stage $paths [llength [lsearch -all -glob [lmap device $devices {dict get $device name}] XQ${stage}*]]
+    }
+    set odd [lindex [dict get $plan devices] 0]
+    dict set odd block stage S
+    dict set plan devices [list $odd]
+    lappend result [sheet_test::failure {qg::sheet::devices $plan $geometries 7}]
+} -result {F forward 10 R reverse 10 {quellgen sheet: device XQF1 is in stage S, not F or R of the link}}
+
+test sheet-3.11 {an edge feed's library is read by qg::wiring::section and holds the figures of every res corner} -body {
+    sheet_test::progress "edge-fed wiring library"
+    set figures {typ {forward 0.7300 reverse 0.3989} wcs {forward 0.9392 reverse 0.5556} bcs {forward 0.5804 reverse 0.3073}}
+    set path [qg::sheet::write_library qg_string4 left $figures [file join $sheet_test::scratch qg_string4.left.lib]]
+    set text [qg::read_file $path]
+    list [lmap corner {typ wcs bcs} {lindex [qg::wiring::section $path $corner] end}] \
+        [lindex [split $text \n] 0] [lrange [split $text \n] 1 end]
+} -result [list {typ wcs bcs} \
+    {* qg_string4 wiring resistance: generated by `quellgen build qg_string4` from the sheet solve of the built GDS, each rail fed only at the cell's left edge as drawn; do not edit} \
+    [list {} {.lib typ} {.param wire_forward = 0.7300} {.param wire_reverse = 0.3989} {.endl typ} \
+        {} {.lib wcs} {.param wire_forward = 0.9392} {.param wire_reverse = 0.5556} {.endl wcs} \
+        {} {.lib bcs} {.param wire_forward = 0.5804} {.param wire_reverse = 0.3073} {.endl bcs} {}]]
+
+test sheet-3.12 {a library of the band feed, or with a figure missing or garbled, fails} -body {
+    set figures {typ {forward 0.7300 reverse 0.3989} wcs {forward 0.9392 reverse 0.5556} bcs {forward 0.5804 reverse 0.3073}}
+    set path [file join $sheet_test::scratch broken.lib]
+    list [sheet_test::failure {qg::sheet::write_library cell band $figures $path}] \
+        [sheet_test::failure {qg::sheet::write_library cell right [dict remove $figures bcs] $path}] \
+        [sheet_test::failure {qg::sheet::write_library cell right [dict replace $figures wcs {forward x reverse 0.1}] $path}] \
+        [file exists $path]
+} -result {{quellgen sheet: a library is written for the left or right feed, not 'band'} {quellgen sheet: no forward figure at bcs for the right feed of cell} {quellgen sheet: the forward figure at wcs for the right feed of cell is 'x'} 0}
 
 # the built cell
 test sheet-4.1 {the built cell's figures move by under 2% when the grid is refined from 1 to 0.5 um} -body {
     sheet_test::progress "built cell at 1 and 0.5 um"
     lassign [sheet_test::built] plan geometries frame
     set kitPath [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2-extract.tech]
-    set kit [qg::wiring::read_kit $kitPath]
-    foreach layer {metal3 metal4 via3} {
+    set kit [qg::wiring::read_kit $kitPath $qg::sheet::order]
+    foreach layer {metal3 metal4 via3 metal7 via6} {
         if {![dict exists $kit typ $layer]} {
             error "sheet test: qg::wiring::read_kit gives no $layer"
         }
@@ -324,5 +509,38 @@ test sheet-4.1 {the built cell's figures move by under 2% when the grid is refin
     }
     return $result
 } -result {1 1 1 1 1 1}
+
+# The link's forward diodes fill the left half and its reverse diodes the right half, so each path's
+# wiring is least over the whole band, then fed at its own half's edge, and most fed at the far edge.
+test sheet-4.2 {the built link fed at each edge, against the band and the built libraries} -body {
+    sheet_test::progress "built link fed over the band and at each edge"
+    set input [file join $sheet_test::root build wiring qg_vsslink.sheet.json]
+    if {![file readable $input]} {
+        error "sheet test: $input is missing, run `make build/gds/qg_vsslink.gds` first"
+    }
+    set figures [qg::sheet::run $input --feed band,left,right]
+    set result {}
+    foreach corner {typ wcs bcs} {
+        foreach {route near far} {forward left right reverse right left} {
+            set band [dict get $figures band $corner $route]
+            set close [dict get $figures $near $corner $route]
+            set away [dict get $figures $far $corner $route]
+            sheet_test::progress "  wire_${route}_$corner: band $band ohm, $near edge $close ohm, $far edge $away ohm"
+            lappend result [expr {$band < $close && $close < $away}]
+        }
+    }
+
+    # the libraries that the build wrote hold the same figures
+    foreach feed {left right} {
+        set library [file join $sheet_test::root build wiring qg_vsslink.$feed.lib]
+        set text [qg::read_file $library]
+        foreach corner {typ wcs bcs} {
+            qg::wiring::section $library $corner
+            regexp ".lib $corner\\n.param wire_forward = (\\S+)\\n.param wire_reverse = (\\S+)\\n.endl $corner" $text -> forward reverse
+            lappend result [expr {$forward eq [dict get $figures $feed $corner forward] && $reverse eq [dict get $figures $feed $corner reverse]}]
+        }
+    }
+    return $result
+} -result {1 1 1 1 1 1 1 1 1 1 1 1}
 
 cleanupTests

@@ -11,21 +11,26 @@ if len(sys.argv) != 2:
     sys.exit("make_cases: usage: python3 make_cases.py FOLDER")
 HERE = sys.argv[1]
 os.makedirs(HERE, exist_ok=True)
-LAYERS = {"metal1": [8, 0], "via1": [19, 0], "metal2": [10, 0], "via2": [29, 0], "metal3": [30, 0]}
+LAYERS = {"metal1": [8, 0], "via1": [19, 0], "metal2": [10, 0], "via2": [29, 0], "metal3": [30, 0], "via3": [49, 0],
+          "metal4": [50, 0], "via4": [66, 0], "metal5": [67, 0], "via5": [125, 0], "metal6": [126, 0]}
 NOTE = "written by tests/cases/sheet/make_cases.py"
 
 
-def write_gds(name, shapes):
+def write_gds(name, shapes, spare=None):
     layout = db.Layout()
     layout.dbu = 0.001
-    top = layout.create_cell(name)
-    for layer, items in shapes.items():
-        index = layout.layer(*LAYERS[layer])
-        for item in items:
-            if not isinstance(item[0], (tuple, list)):
-                top.shapes(index).insert(db.DBox(*item))
-            else:
-                top.shapes(index).insert(db.DPolygon([db.DPoint(x, y) for x, y in item]))
+    cells = [(layout.create_cell(name), shapes)]
+    # a cell that nothing places, so that its layers exist in the file but hold nothing in the case's cell
+    if spare:
+        cells.append((layout.create_cell(name + "_spare"), spare))
+    for cell, cell_shapes in cells:
+        for layer, items in cell_shapes.items():
+            index = layout.layer(*LAYERS[layer])
+            for item in items:
+                if not isinstance(item[0], (tuple, list)):
+                    cell.shapes(index).insert(db.DBox(*item))
+                else:
+                    cell.shapes(index).insert(db.DPolygon([db.DPoint(x, y) for x, y in item]))
     options = db.SaveLayoutOptions()
     options.format = "GDS2"
     options.libname = "make_cases.py"
@@ -103,6 +108,47 @@ write_json("widest_piece", case("widest", ["metal2"], strap_corners, strap_rails
 write_json("overhang", case("strap", ["metal2"], strap_corners, strap_rails,
                             [device("D1", [0.5, 12.0, 3.5, 12.2], [5.0, 4.0, 7.0, 4.2])]))
 
+# rails fed at one edge: a cell 40 um wide with a vdd band 4 um tall and a vss band 2 um tall across it,
+# and a device whose terminals cross both bands at x = 29.5 to 30.5 um
+edge_corners = {"typ": {"metal5": 0.088}, "wcs": {"metal5": 0.103}}
+edge_rails = {"vdd": {"metal5": [[100.0, 104.0]]}, "vss": {"metal5": [[10.0, 12.0]]}}
+edge_device = device("D1", [29.5, 100.0, 30.5, 104.0], [29.5, 10.0, 30.5, 12.0], layer="metal5")
+write_gds("edge", {"metal5": [(0, 100, 40, 104), (0, 10, 40, 12)]})
+write_json("edge", case("edge", ["metal5"], edge_corners, edge_rails, [edge_device], width=40.0))
+
+# the vdd band drawn on Metal5 and TopMetal1, joined at the device by eight TopVia1 cuts
+topvias = [(x - 0.21, y - 0.21, x + 0.21, y + 0.21) for x in (29.75, 30.25) for y in (100.5, 101.5, 102.5, 103.5)]
+write_gds("edge_two_layers", {"metal5": [(0, 100, 40, 104), (0, 10, 40, 12)], "via5": topvias,
+                              "metal6": [(0, 100, 40, 104)]})
+write_json("edge_two_layers", case(
+    "edge_two_layers", ["metal5", "via5", "metal6"],
+    {"typ": {"metal5": 0.088, "via5": 2.2, "metal6": 0.018}, "wcs": {"metal5": 0.103, "via5": 4.0, "metal6": 0.021}},
+    {"vdd": {"metal5": [[100.0, 104.0]], "metal6": [[100.0, 104.0]]}, "vss": {"metal5": [[10.0, 12.0]]}},
+    [edge_device], width=40.0))
+
+# the edge case between the link's grounds
+write_json("link_edge", case("edge", ["metal5"], edge_corners,
+                             {"vss": edge_rails["vdd"], "iovss": edge_rails["vss"]}, [edge_device], width=40.0,
+                             nets=["vss", "iovss"]))
+
+# the strap between the link's grounds, vss above and iovss below
+link_rails = {"vss": {"metal2": [[110.0, 120.0]]}, "iovss": {"metal2": [[0.0, 10.0]]}}
+write_json("link_strap", case("strap", ["metal2"], strap_corners, link_rails, [strap_device], nets=["vss", "iovss"]))
+write_json("link_shorted", case("strap", ["metal2"], strap_corners,
+                                {"vss": {"metal2": [[110.0, 120.0]]}, "iovss": {"metal2": [[50.0, 60.0]]}},
+                                [strap_device], nets=["vss", "iovss"]))
+
+# the strap with a floating Metal3 and Metal4 plate and no cuts in the cell: Via2 exists only in a cell that
+# nothing places, Via3 nowhere, and Metal5 only in that cell
+empty_order = ["metal2", "via2", "metal3", "via3", "metal4"]
+empty_values = {"metal2": 0.088, "via2": 9.0, "metal3": 0.088, "via3": 9.0, "metal4": 0.088, "via4": 9.0, "metal5": 0.088}
+write_gds("empty_layers", {"metal2": [(1, 12, 3, 120), (5, 2, 7, 8)], "metal3": [(5, 50, 7, 60)], "metal4": [(5, 50, 7, 60)]},
+          spare={"via2": [(5.905, 54.905, 6.095, 55.095)], "metal5": [(5, 50, 7, 60)]})
+write_json("empty_cut", case("empty_layers", empty_order, {"typ": {name: empty_values[name] for name in empty_order}},
+                             strap_rails, [strap_device]))
+write_json("empty_metal", case("empty_layers", empty_order + ["via4", "metal5"], {"typ": empty_values},
+                               strap_rails, [strap_device]))
+
 # failing inputs
 write_gds("no_metal_below", {"metal1": [(5, 2, 7, 8)], "via1": [(1.905, 49.905, 2.095, 50.095)],
                              "metal2": [(1, 12, 3, 120), (5, 2, 7, 8)]})
@@ -126,6 +172,11 @@ write_json("absent_layer", case("strap", ["metal2", "via2", "metal3"],
 write_json("no_device", case("strap", ["metal2"], strap_corners, strap_rails, [strap_device], paths=["forward", "reverse"]))
 write_json("negative", case("strap", ["metal2"], strap_corners, strap_rails,
                             [device("D1", [1.0, 12.0, 3.0, 12.2], [5.0, 4.0, 7.0, 4.2], resistance=-7.0)]))
+write_json("nets_beyond_rails", case("strap", ["metal2"], strap_corners, {"vss": {"metal2": [[110.0, 120.0]]}},
+                                     [strap_device], nets=["vss", "iovss"]))
+write_json("rails_beyond_nets", case("strap", ["metal2"], strap_corners,
+                                     {"vdd": {"metal2": [[110.0, 120.0]]}, "vss": {"metal2": [[0.0, 10.0]]},
+                                      "iovss": {"metal2": [[50.0, 60.0]]}}, [strap_device]))
 with open(os.path.join(HERE, "garbled.json"), "w", encoding="utf-8") as handle:
     handle.write('{"cell": "strap", "gds": "strap.gds", "width": 10.0, "height"\n')
 print("make_cases: cases written to %s" % HERE)
