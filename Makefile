@@ -4,7 +4,7 @@ CELL ?= qg_string4
 CELLS := qg_string4 qg_vsslink
 QUELLGEN := bin/quellgen
 CONFIG := signoff/quellgen.toml
-SOURCES := $(filter-out src/segment.tcl,$(wildcard src/*.tcl)) src/sheet.py devices/npn.py
+SOURCES := $(filter-out src/segment.tcl,$(wildcard src/*.tcl)) devices/npn.py
 
 .PHONY: all cell views test tests signoff segment search review compare study clean
 
@@ -13,7 +13,7 @@ all: cell
 	@echo "make: sign-off of $(CELL): drawn checks"
 	@signoff run $(CONFIG) --only lock,drc,lvs,pex,lef,original,rebuilt | tail -n 1
 
-cell: build/gds/$(CELL).gds build/lef/$(CELL).lef
+cell: build/gds/$(CELL).gds build/lef/$(CELL).lef build/wiring/$(CELL).left.lib
 
 build/rules.tcl: src/rules.tcl
 	$(QUELLGEN) rules
@@ -29,6 +29,10 @@ build/gds/%.gds: cells/$$*/$$*.sch $(SOURCES) build/rules.tcl build/ring.tcl
 build/lef/%.lef: build/gds/%.gds src/views.tcl
 	$(QUELLGEN) views $*
 
+# wiring fed at either edge, a step of its own so that a planted layout fault still reaches LVS
+build/wiring/%.left.lib build/wiring/%.right.lib: build/gds/%.gds src/sheet.py src/sheet.tcl
+	$(QUELLGEN) wiring $*
+
 # copy the built views over the committed ones
 views: $(foreach cell,$(CELLS),build/lef/$(cell).lef)
 	cp $^ lef/
@@ -36,10 +40,10 @@ views: $(foreach cell,$(CELLS),build/lef/$(cell).lef)
 # tests first, then the whole sign-off
 test: tests signoff
 
-tests: build/rules.tcl build/ring.tcl $(foreach cell,$(CELLS),build/gds/$(cell).gds build/lef/$(cell).lef)
+tests: build/rules.tcl build/ring.tcl $(foreach cell,$(CELLS),build/gds/$(cell).gds build/lef/$(cell).lef build/wiring/$(cell).left.lib)
 	tclsh tests/all.tcl
 
-signoff: $(foreach cell,$(CELLS),build/gds/$(cell).gds build/lef/$(cell).lef)
+signoff: $(foreach cell,$(CELLS),build/gds/$(cell).gds build/lef/$(cell).lef build/wiring/$(cell).left.lib)
 	tclsh tests/signoff.tcl $(CONFIG)
 
 # every cell between the kit's pads and fillers, in both flips (report in build/segment/CELL.FLIP)

@@ -82,11 +82,10 @@ proc qg::build_cell {root cell} {
         draw_cell $root $deviceCell
     }
 
-    # layout; the edge-fed libraries of an earlier layout go first, so that a failed solve leaves none
+    # layout; the edge-fed libraries of an earlier layout go first, so that none outlives its layout
     set gds [file join $root build gds $cell.gds]
     set input [file join $root build wiring $cell.sheet.json]
-    set libraries [dict create left [file join $root build wiring $cell.left.lib] right [file join $root build wiring $cell.right.lib]]
-    file delete {*}[dict values $libraries]
+    file delete {*}[dict values [edge_libraries $root $cell]]
     set started [clock seconds]
     set ::env(QG_CELL) $cell
     set log [run "Magic layout of $cell" magic -dnull -noconsole \
@@ -104,17 +103,34 @@ proc qg::build_cell {root cell} {
         puts $log
         error "quellgen build: Magic wrote no new $input"
     }
+}
 
-    # wiring with each rail fed at one edge only, solved from the drawn metal
+proc qg::edge_libraries {root cell} {
+    return [dict create left [file join $root build wiring $cell.left.lib] right [file join $root build wiring $cell.right.lib]]
+}
+
+# Wiring with each rail fed at one edge only, solved from the drawn metal. It is a step of its own,
+# after the layout, so that a layout fault that leaves the rails unjoined still reaches LVS.
+proc qg::wiring_cell {root cell} {
+    set input [file join $root build wiring $cell.sheet.json]
+    set gds [file join $root build gds $cell.gds]
+    foreach needed [list $gds $input] {
+        if {![file readable $needed]} {
+            error "quellgen wiring: $needed is missing, run `quellgen build $cell` first"
+        }
+    }
+    if {[file mtime $input] < [file mtime $gds]} {
+        error "quellgen wiring: $input is older than $gds, run `quellgen build $cell` again"
+    }
     puts "quellgen: sheet solve of $cell, each rail fed at the left and at the right edge"
     set figures [qg::sheet::run $input --feed left,right]
     set words {}
-    dict for {feed library} $libraries {
+    dict for {feed library} [edge_libraries $root $cell] {
         qg::sheet::write_library $cell $feed [dict get $figures $feed] $library
         lappend words [format "%s edge %.3f ohm forward, %.3f ohm reverse" $feed \
             [dict get $figures $feed typ forward] [dict get $figures $feed typ reverse]]
     }
-    puts "quellgen build: $cell wiring at typ fed at one edge: [join $words {; }]"
+    puts "quellgen wiring: $cell at typ fed at one edge: [join $words {; }]"
 }
 
 proc qg::views_cell {root cell} {

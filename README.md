@@ -48,7 +48,8 @@ The steps behind them can also be run one at a time.
 | `bin/quellgen schematic qg_string4 -stages 4 -devices 15 -reverse 4 -nx 10 -emitter tied` | cells/qg_string4/qg_string4.sch and .sym, with four npn13G2V reverse diodes of Nx = 8 and le = 5 um |
 | `bin/quellgen schematic qg_vsslink -stages 0 -devices 10 -nx 10 -emitter tied` | cells/qg_vsslink/qg_vsslink.sch and .sym, ten diodes each way |
 | `bin/quellgen build qg_string4` | build/schematic/qg_string4.spice, build/devices/, build/gds/qg_string4.gds, build/wiring/qg_string4.lib (the wiring's resistance) and build/wiring/qg_string4.sheet.json (the sheet solve's input) |
-| `python3 src/sheet.py build/wiring/qg_string4.sheet.json` | the wiring's resistance solved from the drawn metal, as a check of the library |
+| `bin/quellgen wiring qg_string4` | build/wiring/qg_string4.left.lib and .right.lib, the wiring solved from the drawn metal with each rail fed only at the cell's left or right edge |
+| `python3 src/sheet.py build/wiring/qg_string4.sheet.json` | the wiring's resistance solved from the drawn metal, as a check of the library (`--feed left,right` for one edge) |
 | `tclsh src/rails.tcl qg_string4` | each rail's resistance across the cell beside sg13g2_Filler200's |
 | `bin/quellgen views qg_string4` | build/lef/qg_string4.lef |
 | `make views` | copies the built LEFs over the committed ones in lef/ |
