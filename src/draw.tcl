@@ -46,7 +46,7 @@ proc qg::draw::place_devices {plan common} {
 
 # Paint metal before contacts: a metal painted later would replace a contact on its plane
 proc qg::draw::paint_shapes {shapes} {
-    set order {metal1 metal2 metal3 metal4 metal5 metal6 metal7 ptapc via1 via2 via3}
+    set order {metal1 metal2 metal3 metal4 metal5 metal6 metal7 ptapc via1 via2 via3 via4 via5 via6}
     foreach layer $order {
         foreach shape $shapes {
             lassign $shape kind net rect

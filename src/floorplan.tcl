@@ -6,6 +6,9 @@ namespace eval qg::floorplan {
 
     # Magic names of the freed layers and of the cuts that join each to the layer below
     variable copies {Metal3 {metal3 via2} Metal4 {metal4 via3}}
+
+    # pairs of inner fingers in the tabs that join vdd's and vss's Metal3 to the layers above
+    variable tab_pairs 3
 }
 namespace eval qg::device {
     variable geometry
@@ -206,6 +209,7 @@ proc qg::floorplan::string_plan {geometry devices frame {freed default}} {
     lappend shapes {*}$rowShapes
     lappend shapes {*}[bus_shapes $geometry $plan $frame]
     lappend shapes {*}[rail_shapes $frame $width $freed]
+    lappend shapes {*}[rail_joins $frame $width {vdd vss}]
     dict set plan shapes $shapes
     return $plan
 }
@@ -476,6 +480,7 @@ proc qg::floorplan::link_plan {geometry devices frame} {
     lappend shapes {*}[join_halves $geometry $plan]
     lappend shapes {*}[tie_vias $geometry $plan $frame]
     lappend shapes {*}[rail_shapes $frame $width]
+    lappend shapes {*}[rail_joins $frame $width {vdd vss iovss}]
     dict set plan shapes $shapes
     return $plan
 }
@@ -939,6 +944,145 @@ proc qg::floorplan::rail_shapes {frame width {freed {}}} {
                 lappend shapes [shape [dict get $layers $layer] $net [list 0 $y0 $width $y1] $net]
             }
         }
+    }
+    return $shapes
+}
+
+# Cut rules of each via from Metal3 up: the metals it joins, and the Magic border its squares keep
+proc qg::floorplan::via_rules {via} {
+    switch -- $via {
+        via3 - via4 {
+            return [dict create size [qg::rule Vn_a] space [qg::rule Vn_b1] enclosure [qg::rule Vn_c1] border [qg::rule Vn_c]]
+        }
+        via5 {
+            return [dict create size [qg::rule TV1_a] space [qg::rule TV1_b] \
+                enclosure [expr {max([qg::rule TV1_c], [qg::rule TV1_d])}] border [qg::rule TV1_c]]
+        }
+        via6 {
+            return [dict create size [qg::rule TV2_a] space [qg::rule TV2_b] \
+                enclosure [expr {max([qg::rule TV2_c], [qg::rule TV2_d])}] border [qg::rule TV2_c]]
+        }
+        default {
+            error "quellgen floorplan: no cut rules for $via"
+        }
+    }
+}
+
+# Via region over a cut area inset from its metal by the enclosure, or nothing where no cut fits.
+# Each array stays a cut space plus the enclosure from the cell's sides, so that it keeps its
+# spacing to a neighbour's cuts at the seam and its enclosure on the cell alone.
+proc qg::floorplan::cut_region {via x0 y0 x1 y1 width} {
+    set rules [via_rules $via]
+    set enclosure [dict get $rules enclosure]
+    set side [expr {$enclosure + [dict get $rules space]}]
+    set cuts [list [snap_up [expr {max($x0 + $enclosure, $side)}]] [snap_up [expr {$y0 + $enclosure}]] \
+        [snap_down [expr {min($x1 - $enclosure, $width - $side)}]] [snap_down [expr {$y1 - $enclosure}]]]
+    lassign $cuts cx0 cy0 cx1 cy1
+    if {$cx1 - $cx0 < [dict get $rules size] || $cy1 - $cy0 < [dict get $rules size]} {
+        return {}
+    }
+    return [grow $cuts [dict get $rules border]]
+}
+
+# Joins of a rail's layers inside the cell, as the kit's power pads join them: a via array across
+# the width wherever two neighbouring layers of the net overlap, and for vdd and vss, whose Metal3
+# and Metal4 lie in each other's bands, Metal4 tabs over Metal3 stubs in the gap between the bands
+proc qg::floorplan::rail_joins {frame width nets} {
+    set stack {Metal3 via3 Metal4 via4 Metal5 via5 TopMetal1 via6 TopMetal2}
+    set shapes {}
+
+    # arrays where neighbouring layers of a net overlap
+    foreach net $nets {
+        set layers [dict get $frame rails $net]
+        for {set index 0} {$index < [llength $stack] - 2} {incr index 2} {
+            lassign [lrange $stack $index [expr {$index + 2}]] lower via upper
+            if {![dict exists $layers $lower] || ![dict exists $layers $upper]} {
+                continue
+            }
+            foreach below [dict get $layers $lower] {
+                foreach above [dict get $layers $upper] {
+                    set y0 [expr {max([lindex $below 0], [lindex $above 0])}]
+                    set y1 [expr {min([lindex $below 1], [lindex $above 1])}]
+                    if {$y1 <= $y0} {
+                        continue
+                    }
+                    set region [cut_region $via 0 $y0 $width $y1 $width]
+                    if {[llength $region]} {
+                        lappend shapes [shape $via $net $region]
+                    }
+                }
+            }
+        }
+    }
+    if {"vdd" in $nets && "vss" in $nets} {
+        lappend shapes {*}[crossed_tabs $frame $width]
+    }
+    return $shapes
+}
+
+# Metal4 tabs across the gap between the vdd and vss bands, in fingers that alternate between the
+# nets, each over a Metal3 stub of its own net, with Via3 where tab and Metal3 overlap. The net
+# whose Metal3 lies low gets the outer fingers, because it carries the string's last stage.
+proc qg::floorplan::crossed_tabs {frame width} {
+    set space [qg::rule Mn_f]
+    foreach net {vdd vss} {
+        foreach layer {Metal3 Metal4} {
+            if {![dict exists $frame rails $net $layer] || [llength [dict get $frame rails $net $layer]] != 1} {
+                error "quellgen floorplan: the $net rail needs one range on $layer for its tabs"
+            }
+            set range($net,$layer) [lindex [dict get $frame rails $net $layer] 0]
+        }
+    }
+    foreach layer {Metal3 Metal4} {
+        set order [lsort -real -index 1 [list [list vdd [lindex $range(vdd,$layer) 0]] [list vss [lindex $range(vss,$layer) 0]]]]
+        set low($layer) [lindex $order 0 0]
+        set high($layer) [lindex $order 1 0]
+    }
+    if {$low(Metal4) ne $high(Metal3)} {
+        return {}
+    }
+
+    # gaps between the bands on each layer
+    set gap4 [list [lindex $range($low(Metal4),Metal4) 1] [lindex $range($high(Metal4),Metal4) 0]]
+    set gap3 [list [lindex $range($low(Metal3),Metal3) 1] [lindex $range($high(Metal3),Metal3) 0]]
+
+    # tab of each net from its own Metal4 band to the other net's band less the space, over a Metal3
+    # stub from the net's own Metal3 band as far as the other net's band less the space
+    set outer $low(Metal3)
+    set inner $high(Metal3)
+    dict set reach $outer metal4 [list [expr {[lindex $gap4 0] + $space}] [lindex $gap4 1]]
+    dict set reach $outer metal3 [list [expr {[lindex $gap4 0] + $space}] [expr {[lindex $gap3 1] - $space}]]
+    dict set reach $inner metal4 [list [lindex $gap4 0] [expr {[lindex $gap4 1] - $space}]]
+    dict set reach $inner metal3 [list [expr {[lindex $gap3 0] + $space}] [expr {[lindex $gap4 1] - $space}]]
+
+    # fingers across the width, the outer net's at both ends, mirrored about the middle, which takes
+    # what the grid leaves over
+    variable tab_pairs
+    set fingers [expr {2 * $tab_pairs + 1}]
+    set room [expr {$width - 2 * $space - ($fingers - 1) * $space}]
+    set fingerWidth [snap_down [expr {$room / $fingers}]]
+    set middle [expr {$fingers / 2}]
+    set shapes {}
+    for {set index 0} {$index < $fingers} {incr index} {
+        set net [expr {$index % 2 ? $inner : $outer}]
+        set from [expr {min($index, $fingers - 1 - $index)}]
+        set x0 [round [expr {$space + $from * ($fingerWidth + $space)}]]
+        set x1 [round [expr {$x0 + $fingerWidth}]]
+        if {$index == $middle} {
+            set x1 [round [expr {$width - $x0}]]
+        } elseif {$index > $middle} {
+            lassign [list [round [expr {$width - $x1}]] [round [expr {$width - $x0}]]] x0 x1
+        }
+        lassign [dict get $reach $net metal4] t0 t1
+        lassign [dict get $reach $net metal3] s0 s1
+        lappend shapes [shape metal4 $net [list $x0 $t0 $x1 $t1]] [shape metal3 $net [list $x0 $s0 $x1 $s1]]
+
+        # Via3 where the stub lies under the tab
+        set region [cut_region via3 $x0 [expr {max($s0, $t0)}] $x1 [expr {min($s1, $t1)}] $width]
+        if {![llength $region]} {
+            error "quellgen floorplan: the $net tab at [round $x0] um holds no Via3"
+        }
+        lappend shapes [shape via3 $net $region]
     }
     return $shapes
 }

@@ -4,7 +4,7 @@ namespace eval qg::views {}
 
 proc qg::views::lef_layer {layer} {
     set names {metal1 Metal1 metal2 Metal2 metal3 Metal3 metal4 Metal4 metal5 Metal5 metal6 TopMetal1 metal7 TopMetal2
-        via1 Via1 via2 Via2 via3 Via3}
+        via1 Via1 via2 Via2 via3 Via3 via4 Via4 via5 TopVia1 via6 TopVia2}
     if {![dict exists $names $layer]} {
         error "quellgen views: no LEF name for layer $layer"
     }

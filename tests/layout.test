@@ -553,8 +553,9 @@ test layout-4.7 {every Metal2, Metal3 and Metal4 piece is narrower than Slt_c on
     }
 } {}
 
-# The copies keep Mn_f from every rail of another net on their layer and run into their own
-test layout-4.9 {the Metal3 and Metal4 copies keep the wide-metal space from the other nets' rails} {
+# The copies and the rail tabs keep Mn_f from every rail of another net on their layer and run into
+# their own; vdd's Metal3 stubs are the tabs'
+test layout-4.9 {the Metal3 and Metal4 copies and tabs keep the wide-metal space from the other nets' rails} {
     set space [qg::rule Mn_f]
     set close {}
     set joined {}
@@ -581,7 +582,111 @@ test layout-4.9 {the Metal3 and Metal4 copies keep the wide-metal space from the
         }
     }
     list $close [lsort [dict keys $joined]]
-} {{} {{vdd Metal4} {vss Metal3}}}
+} {{} {{vdd Metal3} {vdd Metal4} {vss Metal3}}}
+
+# Rail joins
+
+layout_test::progress "rail joins"
+
+# Cuts of one layer and net in the plan, and whether each lies inside metal of that net on both layers
+proc ::layout_test::joins {plan via net below above} {
+    set result {}
+    foreach shape [shapes $plan $via] {
+        lassign $shape - cutNet rect
+        if {$cutNet ne $net} {
+            continue
+        }
+        set inside {}
+        foreach metal [list $below $above] {
+            set held 0
+            foreach piece [shapes $plan $metal] {
+                lassign $piece - pieceNet pieceRect
+                lassign $rect x0 y0 x1 y1
+                lassign $pieceRect px0 py0 px1 py1
+                if {$pieceNet eq $net && $x0 >= $px0 - 1e-6 && $x1 <= $px1 + 1e-6 && $y0 >= $py0 - 1e-6 && $y1 <= $py1 + 1e-6} {
+                    set held 1
+                }
+            }
+            lappend inside $held
+        }
+        lappend result [list $rect $inside]
+    }
+    return $result
+}
+
+test layout-9.1 {vdd and vss join Metal4, Metal5 and TopMetal1 across their bands, inside both metals} {
+    lmap {net via below above} {vdd via4 metal4 metal5 vdd via5 metal5 metal6 vss via4 metal4 metal5 vss via5 metal5 metal6} {
+        layout_test::joins $layout_test::plan $via $net $below $above
+    }
+} {{{{0.335 140.045 73.665 155.755} {1 1}}} {{{0.74 140.32 73.26 157.68} {1 1}}} {{{0.335 162.245 73.665 177.955} {1 1}}} {{{0.74 160.32 73.26 177.68} {1 1}}}}
+
+# Seven fingers of 9.885 um, 0.6 um apart and from the sides, the middle one 9.89 um; the vss tabs
+# reach from 0.6 um over vdd's Metal4 to vss's Metal4, the vdd tabs from vdd's Metal4 to 0.6 um under
+# vss's, each over a Metal3 stub of its own net that holds its Via3
+test layout-9.2 {the tabs alternate vss and vdd across the gap, mirrored, each with Via3 inside its stub and tab} {
+    set tabs {}
+    foreach shape [layout_test::shapes $layout_test::plan metal4] {
+        lassign $shape - net rect label
+        lassign $rect x0 y0 x1 y1
+        if {$label eq "" && $y0 >= 155.8 - 1e-6} {
+            lappend tabs [list $x0 $net $y0 $y1 [format %.3f [expr {$x1 - $x0}]]]
+        }
+    }
+    set tabs [lsort -real -index 0 $tabs]
+    set stubs [lsort -real -index 0 [lmap shape [layout_test::shapes $layout_test::plan metal3] {
+        lassign $shape - net rect label
+        expr {$label eq "" && [lindex $rect 1] >= 155.8 - 1e-6 ? [list [lindex $rect 0] $net [lindex $rect 1] [lindex $rect 3]] : [continue]}
+    }]]
+    set cuts [concat {*}[lmap net {vss vdd} {layout_test::joins $layout_test::plan via3 $net metal3 metal4}]]
+    set tabCuts [lmap cut $cuts {expr {[lindex $cut 0 1] > 155.8 ? [lindex $cut 1] : [continue]}}]
+    list [lmap tab $tabs {lrange $tab 1 end}] [lmap stub $stubs {lrange $stub 1 end}] \
+        [expr {abs([lindex $tabs 0 0] + [lindex $tabs end 0] + [lindex $tabs end end] - 74.0) < 1e-6}] [lsort -unique $tabCuts] [llength $tabCuts]
+} [list [list {vss 156.4 162.2 9.885} {vdd 155.8 161.6 9.885} {vss 156.4 162.2 9.885} {vdd 155.8 161.6 9.890} \
+    {vss 156.4 162.2 9.885} {vdd 155.8 161.6 9.885} {vss 156.4 162.2 9.885}] \
+    [list {vss 156.4 159.4} {vdd 158.6 161.6} {vss 156.4 159.4} {vdd 158.6 161.6} {vss 156.4 159.4} {vdd 158.6 161.6} {vss 156.4 159.4}] \
+    1 {{1 1}} 7]
+
+test layout-9.3 {the link also joins every layer of iovss over each of its bands, TopMetal2 included} {
+    set devices [dict get [qg::netlist::read [file join $layout_test::root build schematic qg_vsslink.spice] qg_vsslink] devices]
+    set link [qg::floorplan::link_plan $layout_test::geometry $devices $layout_test::frame]
+    lmap via {via3 via4 via5 via6} {
+        set joined [layout_test::joins $link $via iovss [dict get {via3 metal3 via4 metal4 via5 metal5 via6 metal6} $via] \
+            [dict get {via3 metal4 via4 metal5 via5 metal6 via6 metal7} $via]]
+        list [llength $joined] [lsort -unique [lmap cut $joined {lindex $cut 1}]]
+    }
+} {{3 {{1 1}}} {3 {{1 1}}} {3 {{1 1}}} {3 {{1 1}}}}
+
+test layout-9.4 {a TopVia1 array keeps its cuts 0.42 um inside TopMetal1 and a cut space plus that from the sides} {
+    set border [qg::rule TV1_c]
+    lassign [qg::floorplan::cut_region via5 0 140 74 158 74] x0 y0 x1 y1
+    lmap value [list [expr {$x0 + $border}] [expr {$y0 + $border - 140}] [expr {74 - ($x1 - $border)}] [expr {158 - ($y1 - $border)}]] {
+        format %.3f $value
+    }
+} {0.840 0.420 0.840 0.420}
+
+test layout-9.5 {no cut fits a band a cut too narrow, and one just wide enough holds a region} {
+    set size [qg::rule Vn_a]
+    set enclosure [qg::rule Vn_c1]
+    list [qg::floorplan::cut_region via3 0 0 74 [expr {2 * $enclosure + $size - 0.005}] 74] \
+        [llength [qg::floorplan::cut_region via3 0 0 74 [expr {2 * $enclosure + $size}] 74]]
+} {{} 4}
+
+test layout-9.6 {rails whose Metal3 and Metal4 are not crossed get no tabs} {
+    set frame [dict create rails [dict create vdd {Metal3 {{140 158}} Metal4 {{140 155.8}}} vss {Metal3 {{160 178}} Metal4 {{162.2 178}}}]]
+    qg::floorplan::crossed_tabs $frame 74.0
+} {}
+
+test layout-9.7 {a rail with two ranges on Metal3 or none on Metal4 fails, naming it} {
+    set frame [dict create rails [dict create vdd {Metal3 {{160 170} {172 178}} Metal4 {{140 155.8}}} vss {Metal3 {{140 158}} Metal4 {{162.2 178}}}]]
+    set other [dict create rails [dict create vdd {Metal3 {{160 178}} Metal4 {{140 155.8}}} vss {Metal3 {{140 158}}}]]
+    list [layout_test::failure {qg::floorplan::crossed_tabs $frame 74.0}] [layout_test::failure {qg::floorplan::crossed_tabs $other 74.0}]
+} {{quellgen floorplan: the vdd rail needs one range on Metal3 for its tabs} {quellgen floorplan: the vss rail needs one range on Metal4 for its tabs}}
+
+# vss's Metal4 starts 0.8 um over vdd's, so its tabs are 0.2 um tall and take no cut
+test layout-9.8 {a gap between the bands too narrow for the tab's Via3 fails} {
+    set frame [dict create rails [dict create vdd {Metal3 {{160 178}} Metal4 {{140 155.8}}} vss {Metal3 {{140 158}} Metal4 {{156.6 178}}}]]
+    layout_test::failure {qg::floorplan::crossed_tabs $frame 74.0}
+} {quellgen floorplan: the vss tab at 0.6 um holds no Via3}
 
 # Floorplan limits
 
