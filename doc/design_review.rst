@@ -449,7 +449,7 @@ landed.
        resistance between the cell and the pad that joins the upper
        metals.
      - Low
-     - Stated in the cell notes, Ports: place the clamp beside a kit pad.
+     - Superseded by Y13, which joins the layers inside the cell.
      - The cell notes.
    * - X1.7
      - The change moves devices near both side edges, where the kit's pads
@@ -617,8 +617,7 @@ kit's models and lumped wiring.
      - Medium
      - Stage 1 lands on vdd's Metal4 and stage 4 on vss's Metal3, the only
        groups each can reach. The cell notes give each rail's resistance
-       across the cell beside sg13g2_Filler200's and state that the
-       figures take the rails as ideal nodes at the cell.
+       across the cell beside sg13g2_Filler200's. Superseded by Y13.
      - tests/rails.test, the cell notes, Ports.
    * - Y4
      - A sheet solve that reads the same table as the lumped model cannot
@@ -691,6 +690,12 @@ kit's models and lumped wiring.
      - The cell notes give both counts and the limit of six cells a chip
        that npn13G2.bR sets.
      - The cell notes.
+   * - Y13
+     - Fed at one edge, the unjoined rail layers put rail metal in series:
+       qg_vsslink reached 3.36 V against 2.5 V.
+     - High
+     - Each cell joins its rails' layers, and edge rows judge both feeds.
+     - Rows ``*_vpeak_edge``, tests/layout.test 9.1 to 9.8.
 
 
 The LLCDS2 study chose the ladder that qg_llcds2_4 will draw: three equal

@@ -4,8 +4,8 @@ qg_string4
 qg_string4 is a pad-ring spacer of 74 x 180 um that clamps the core supply
 vdd to the core ground vss with a string of four npn13G2 base-collector
 diodes, 15 in each stage, and carries a pulse of the other polarity through
-four npn13G2V reverse diodes. Place it in the ring like a kit filler, beside
-a kit power pad. It abuts the kit's pads and fillers in either flip.
+four npn13G2V reverse diodes. Place it in the ring like a kit filler. It
+abuts the kit's pads and fillers in either flip.
 
 Ports
 -----
@@ -27,10 +27,11 @@ Ports
      - Metal5, TopMetal1 and TopMetal2 at the kit's heights
 
 The cell takes Metal3 and Metal4 of iovdd and iovss for its own wiring
-inside its frame, as the kit's sg13g2_IOPadVdd takes TopMetal2. The pieces of
-one rail on different layers are not joined inside the cell, as in the kit's
-fillers, and the string reaches vdd on Metal4 and vss on Metal3, so place
-the cell beside a kit pad that joins them.
+inside its frame, as the kit's sg13g2_IOPadVdd takes TopMetal2. It joins
+every layer of vdd and of vss inside its frame, as the kit's power pads do,
+with Via4 and TopVia1 across each band and Metal4 tabs with Via3 across the
+gap between the bands, so a pulse that enters at either side spreads on
+TopMetal1.
 
 Rails across the cell
 ---------------------
@@ -109,6 +110,30 @@ the locked specification.
      - 3.00 V
      - 2.25 V
      - 6.5 V
+   * - Pulse peak at 1.33 A, vdd positive, entering at the left edge
+     - 6.44 V
+     - 6.35 V
+     - 7.09 V
+     - 5.77 V
+     - 6.5 V
+   * - Pulse peak at 1.33 A, vdd positive, entering at the right edge
+     - 6.41 V
+     - 6.32 V
+     - 7.03 V
+     - 5.75 V
+     - 6.5 V
+   * - Pulse peak at 1.33 A, vss positive, entering at either edge
+     - 2.72 V
+     - 2.72 V
+     - 3.20 V
+     - 2.36 V
+     - 6.5 V
+   * - Clamp voltage at 100 mA, vdd positive, entering at either edge
+     - 3.59 V
+     - 3.26 V
+     - 3.67 V
+     - 3.19 V
+     - 4.0 V
    * - Headroom at 1.32 V, 25 and 125 C
      -
      -
@@ -118,10 +143,15 @@ the locked specification.
 
 Every figure is a simulation on the kit's device models with the cell's
 wiring in series, and none claims that the cell survives an ESD event. The
-pulse peak with vdd positive misses its 6.5 V limit at slow_25, where the
-wiring of the folded plan, 0.58 ohm at its least, adds 0.77 V to the string's
-6.15 V. The npn13G2V reverse diodes then keep only 0.09 V below their BVCBO
-of 7.0 V.
+rows without an edge take each rail as one node across the cell. The rows
+entering at an edge solve the drawn metal with the pulse fed at that side of
+the cell as drawn, where the kit pad abuts it, and a pad on the right of the
+drawn cell is a pad on the left of the mirrored one. The pulse peak with vdd
+positive misses its 6.5 V limit at slow_25 in every placement, because the
+wiring of the folded plan, 0.58 ohm at its least, adds 0.77 V to the
+string's 6.15 V, and up to 0.94 V when the pulse enters at the left edge.
+The npn13G2V reverse diodes then keep only 0.09 V below their BVCBO of
+7.0 V with ideal rails, and stand 0.09 V past it with the pad on the left.
 
 Budgets
 -------

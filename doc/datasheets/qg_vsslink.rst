@@ -22,6 +22,10 @@ Ports
    * - vdd, iovdd
      - pass through at the kit's rail heights
 
+The cell joins every layer of vdd, vss and iovss inside its frame, as the
+kit's power pads do, so that a pulse entering at either side spreads on the
+thick top layers.
+
 Grounds in a kit ring
 ---------------------
 
@@ -34,6 +38,12 @@ link alone.
 
 Figures
 -------
+
+The pulse peak across the link at 1.33 A, either direction, with the
+drawn metal solved and the pulse entering at the side of the half that does
+not conduct, the worse placement, is 2.05 V at typ_25 and typ_125, 2.43 V at
+slow_25 and 1.79 V at leaky_125 against 2.5 V. Its clamp voltage at 100 mA
+is at most 0.97 V there against 1.5 V.
 
 The full datasheet, with rail capacitance and Liberty leakage, comes with
 release 0.3. The figures of the sign-off corners, the leakage miss with

@@ -6,8 +6,8 @@ The first cells are qg_string4, a four-stage forward diode string from vdd to vs
 
 | Cell | Clamps | State |
 |---|---|---|
-| qg_string4 | vdd to vss, both polarities | drawn, DRC and LVS clean; every row met but the pulse peak with vdd positive at slow_25 (6.91 V against 6.5 V) |
-| qg_vsslink | vss to iovss, both ways | drawn, DRC and LVS clean; every row met but leakage with iovss 0.3 V below vss (3.8 nA at typ_25 against 2 nA, 23.9 uA at 125 C against 1.5 uA) |
+| qg_string4 | vdd to vss, both polarities | drawn, DRC and LVS clean; every row met but the pulse peak with vdd positive at slow_25 (6.91 V against 6.5 V, and 7.09 V when the pulse enters at the cell's left edge, 7.03 V at its right) |
+| qg_vsslink | vss to iovss, both ways | drawn, DRC and LVS clean; every row met but leakage with iovss 0.3 V below vss (3.8 nA at typ_25 against 2 nA, 23.9 uA at 125 C against 1.5 uA); the pulse peak entering at either edge is at most 2.43 V (slow_25) against 2.5 V |
 | qg_llcds4 | vdd to vss, low leakage | studied, not drawn: no mapping of LLCDS onto npn13G2 meets every row, and the cell will take one emitter node a stage (doc/derivation.rst) |
 | qg_llcds2_4 | vdd to vss, low leakage | studied, not drawn: the LLCDS2 ladder with stage 4's emitters on vss and rhigh of 0.3 to 4.28 MOhm meets every leakage and headroom row and misses the pulse and clamp rows (doc/derivation.rst) |
 | qg_hbtclamp | vdd to vss, HBT triggered | planned (release 0.3) |
@@ -104,6 +104,8 @@ The specification is signoff/quellgen.limits.toml, a locked copy of the project'
     signoff run signoff/quellgen.toml
 
 A run takes about two minutes on 8 cores (1 min 43 s on this release). Its report is build/signoff/quellgen/report.json. Every item that is not met yet, and every cell, check and fault of the plan that is not built yet, has a row with its reason in signoff/pending. No release is tagged while that file holds a row.
+
+Beside the locked rows, signoff/quellgen.toml holds four rows of the project's own: the pulse peak and the clamp voltage of each cell with the wiring solved from the drawn metal and each rail fed at one cell edge, the left and then the right, judged on the worse against the locked rows' limits (benches/README.md, Wiring fed at one edge). In the ring the pulse enters a cell beside one pad, so these rows show any figure that depends on which side the pad is on. Each cell joins every layer of its rails inside its frame, as the kit's power pads do, for the same reason.
 
 Density rules are not judged on a single cell, because the kit's own pads and fillers fail them. They are judged on the filled chip.
 

@@ -12,7 +12,7 @@ qg_string4 is the conventional forward diode string of the thesis *ESD protectio
 | npn13G2 emitters | 600 | 60 devices of 10 emitters |
 | npn13G2V emitters | 32 | 4 devices of 8 emitters |
 
-The schematic is written by `bin/quellgen schematic qg_string4 -stages 4 -devices 15 -reverse 4 -nx 10 -emitter tied` and is the source of truth for the layout, which reads device counts, sizes and nets from its netlist. The sizes are the choice of `bin/quellgen search qg_string4`, described under Sizing. Every row of the specification holds at every corner except the pulse peak with vdd positive at slow_25, which the wiring puts 0.41 V over its limit. That row is listed in signoff/pending.
+The schematic is written by `bin/quellgen schematic qg_string4 -stages 4 -devices 15 -reverse 4 -nx 10 -emitter tied` and is the source of truth for the layout, which reads device counts, sizes and nets from its netlist. The sizes are the choice of `bin/quellgen search qg_string4`, described under Sizing. Every row of the specification holds at every corner except the pulse peak with vdd positive at slow_25, which the wiring puts 0.41 V over its limit, and 0.59 V over it when the pulse enters at one edge of the cell. Both are listed in signoff/pending.
 
 The deck caps npn13G2 at 4,000 emitters a chip (rule npn13G2.bR) and npn13G2V at 800 (rule npn13G2V.cR), so a chip holds at most six qg_string4, a limit that the npn13G2 set.
 
@@ -27,7 +27,9 @@ The deck caps npn13G2 at 4,000 emitters a chip (rule npn13G2.bR) and npn13G2V at
 
 Every rail crosses the full width at the heights of the kit's sg13g2_Filler200, so the cell abuts the kit's pads and fillers. Inside its frame the cell takes Metal3 and Metal4 out of the iovdd and iovss rails for its own wiring, as the kit's sg13g2_IOPadVdd takes TopMetal2 out of the same rails for its pad, and the LEF declares those rails on the three layers kept. The neighbours' Metal3 and Metal4 rails of iovdd and iovss then end at the cell's sides, and the cell keeps its own Metal3 and Metal4 0.6 um (rule Mn.f) from both sides.
 
-The pieces of one rail on different layers are not joined inside the cell, as in the kit's fillers. Each net's Metal3 lies at the height of the other net's Metal4 and above, so no via stack can join them within the rail band. The power pads of the ring join them, so place the clamp beside a kit pad. The string reaches the ring where it can: stage 1 runs its Metal4 straps into vdd's Metal4 at 140 um, stage 4 its Metal3 straps into vss's Metal3 at 140 um, and the reverse diodes reach vss's Metal3 below 158 um and vdd's Metal3 above 160 um through Via2. The figures below take each rail as an ideal node at the cell. The current then runs along the ring to the pad on those layers.
+The cell joins every layer of vdd and of vss inside its frame, as the kit's power pads do, so a pulse that enters beside one pad spreads on TopMetal1 and not on one thin layer. Via4 and TopVia1 arrays run across the width wherever two neighbouring layers of a net overlap: vdd's Metal4, Metal5 and TopMetal1 at 140 to 158 um and vss's at 160 to 178 um. Each net's Metal3 lies in the other net's band, so seven Metal4 tabs bridge the gap between the bands, alternating vss, vdd, vss and so on across the width with vss at both ends. Each tab runs from its own net's Metal4 to 0.6 um (rule Mn.f) short of the other net's and lies over a Metal3 stub of its own net, and the six rows of Via3 under each tab join the two (484 cuts for vss, 363 for vdd). The arrays and tabs keep their enclosure and a cut space from both sides, where the rails are exactly those of the kit's filler.
+
+The string reaches the rails where it can: stage 1 runs its Metal4 straps into vdd's Metal4 at 140 um, stage 4 its Metal3 straps into vss's Metal3 at 140 um, and the reverse diodes reach vss's Metal3 below 158 um and vdd's Metal3 above 160 um through Via2.
 
 Each rail's resistance across the cell, on the layers that the cell keeps, beside sg13g2_Filler200's over the same 74 um on every layer its LEF declares, from `tclsh src/rails.tcl qg_string4` (the kit's Magic extraction rules, tests/rails.test compares one rail at one corner with a hand calculation):
 
@@ -111,7 +113,7 @@ The elements are counted in three ways.
 
 With the emitter tied to the base, the inverse transistor carries nearly all of a string device's anode current through its emitter, so the anode stack is the PCell's 80 emitter cuts a device and the base cuts are left out. In an npn13G2V the model puts three quarters of the current through the base at 0.44 A (a dc operating point at hbt_typ), so its anode stack is the base bar's cuts, and the PCell's emitter cuts are left out. At typ the forward path is 0.293 ohm of straps (stage 1's anode straps 0.018 ohm, the cathode straps of stages 1 to 3 about 0.050 ohm each), 0.064 ohm of return plate, 0.019 ohm of buses, 0.045 ohm of Via1 and 0.019 ohm of stitching.
 
-A second calculation, `python3 src/sheet.py build/wiring/qg_string4.sheet.json` (input written by the build), solves the drawn Metal1 to Metal4 of the GDS as resistive sheets on a rectilinear grid of cells up to 1 um, joined by every drawn cut, with each device a stated 7 ohm between its terminal strips (the emitter and collector strips of an npn13G2, the base and collector bars of an npn13G2V) and the vdd and vss rails as ideal nodes. It reports the wiring as the solved resistance less that of the devices alone. tests/wiring.test requires the two to agree within 10% at typ and wcs, and fails when the lumped model takes a doubled sheet resistance, half the cuts, or anode and cathode straps fed from each other's ends.
+A second calculation, `python3 src/sheet.py build/wiring/qg_string4.sheet.json` (input written by the build), solves the drawn Metal1 to TopMetal2 of the GDS as resistive sheets on a rectilinear grid of cells up to 1 um, joined by every drawn cut, with each device a stated 7 ohm between its terminal strips (the emitter and collector strips of an npn13G2, the base and collector bars of an npn13G2V) and the vdd and vss rails as ideal nodes across the whole cell. It reports the wiring as the solved resistance less that of the devices alone. tests/wiring.test requires the two to agree within 10% at typ and wcs, and fails when the lumped model takes a doubled sheet resistance, half the cuts, or anode and cathode straps fed from each other's ends.
 
 | Figure | Lumped | Sheet solve | Lumped / solve |
 |---|---|---|---|
@@ -122,9 +124,22 @@ A second calculation, `python3 src/sheet.py build/wiring/qg_string4.sheet.json` 
 
 The lumped forward figure lies above the solve, because it takes every device to carry an equal share, while the sheet's current finds the paths of least resistance.
 
+In the ring the pulse enters the cell at one side, from the kit pad beside it, so the rail metal between that side and the devices is in series too. `bin/quellgen wiring qg_string4` solves the same sheets with each rail's ideal node cut to its first 0.5 um at one edge, on every layer of the rail, and writes build/wiring/qg_string4.left.lib and .right.lib in the form of the lumped library. Left and right are the edges of the cell as drawn, and a pad on the right of the drawn cell is the same placement as a pad on the left of the mirrored cell. The string4_edge bench runs the tlp and dc decks with both and judges the worse (benches/README.md, Wiring fed at one edge).
+
+| Path, res corner | Rails ideal across the cell | Fed at the left edge | Fed at the right edge |
+|---|---|---|---|
+| forward, typ | 0.414 ohm | 0.525 ohm | 0.498 ohm |
+| forward, wcs | 0.566 ohm | 0.715 ohm | 0.673 ohm |
+| forward, bcs | 0.320 ohm | 0.405 ohm | 0.387 ohm |
+| reverse, typ | 0.104 ohm | 0.213 ohm | 0.212 ohm |
+| reverse, wcs | 0.210 ohm | 0.357 ohm | 0.356 ohm |
+| reverse, bcs | 0.064 ohm | 0.147 ohm | 0.146 ohm |
+
+Most of the rise over the ideal rails is on vss's side: stage 4's current climbs 16 um of vss's Metal3 to the tabs and then runs along vss's joined layers to the fed edge.
+
 ## Figures
 
-The figures below come from `signoff run signoff/quellgen.toml` on this layout (build/signoff/quellgen/spec/values.csv), with the wiring above in series, and pulse_margin_v and rise_k from `signoff sim signoff/quellgen.toml string4_tlp --corner CORNER --at dir=-1,1`.
+The figures below come from `signoff run signoff/quellgen.toml` on this layout (build/signoff/quellgen/spec/values.csv), with the lumped wiring above in series, and pulse_margin_v and rise_k from `signoff sim signoff/quellgen.toml string4_tlp --corner CORNER --at dir=-1,1`. The rows marked one edge come from the string4_edge bench of the same run, with the wiring fed at the left or right edge, and each gives the worse feed with its placement (build/signoff/quellgen/spec/string4_edge/CORNER_dir_DIR/command.log holds both).
 
 | Figure | typ_25 | typ_125 | slow_25 | leaky_125 | Limit |
 |---|---|---|---|---|---|
@@ -136,11 +151,18 @@ The figures below come from `signoff run signoff/quellgen.toml` on this layout (
 | vpeak_v at 1.33 A, dir -1, V | 2.577 | 2.577 | 2.996 | 2.246 | 6.5 |
 | pulse_margin_v, dir 1, V | 0.671 | 0.760 | 0.088 | 1.308 | 0.2, the search's own row |
 | pulse_margin_v, dir -1, V | 1.673 | 1.422 | 1.238 | 1.782 | 0.2, the search's own row |
+| vpeak_v one edge, dir 1, V, pad on the left | 6.442 | 6.353 | 7.090 | 5.770 | 6.5, missed at slow_25 |
+| vpeak_v one edge, dir 1, V, pad on the right | 6.407 | 6.318 | 7.034 | 5.745 | 6.5, missed at slow_25 |
+| vpeak_v one edge, dir -1, V, pad on the left | 2.722 | 2.722 | 3.195 | 2.358 | 6.5 |
+| vclamp_v one edge at 100 mA, dir 1, V, pad on the left | 3.591 | 3.263 | 3.665 | 3.193 | 4.0 |
+| vclamp_v one edge at 100 mA, dir -1, V, either pad | 1.000 | 0.924 | 1.036 | 0.895 | 4.0 |
+| pulse_margin_v one edge, dir 1, V, pad on the left | 0.558 | 0.647 | -0.090 | 1.230 | 0.2, the search's own row |
+| pulse_margin_v one edge, dir -1, V, pad on the left | 1.528 | 1.277 | 1.039 | 1.671 | 0.2, the search's own row |
 | rise_k, dir 1, K | 182.5 | 179.5 | 197.7 | 164.1 | 433, the search's own row |
 | rise_k, dir -1, K | 335.0 | 333.9 | 376.7 | 290.7 | 433, the search's own row |
 | margin_v at 1.32 V, 25 and 125 C, V | | | | 5.68 | at least 0.2 |
 
-With vdd positive the reverse diodes carry no current and stand on the rails, so the tlp bench judges them at the pad's voltage. Their base-collector junctions then keep 0.088 V below BVCBO (7.0 V) at slow_25 and 0.67 V at typ_25. The SG13G2 process specification, section 3.1, gives BVCBO at 0.1 uA on an emitter of 0.12 x 1 um2, and the four devices hold 160 um2, so they reach 0.1 uA somewhat lower. The slow_25 margin is also smaller than the 10% by which the lumped wiring may stand off the sheet solve (0.06 V), so review:string4:reverse_breakdown stays listed. With vss positive the least margin is on a string device's base-collector junction, which takes most of the reverse peak because the collector-substrate junctions pull the inner nodes toward vss.
+With vdd positive the reverse diodes carry no current and stand on the rails, so the tlp bench judges them at the pad's voltage. Their base-collector junctions then keep 0.088 V below BVCBO (7.0 V) at slow_25 and 0.67 V at typ_25. Fed at one edge the peak is higher, and at slow_25 they stand 0.090 V past BVCBO with the pad on the left and 0.034 V past it with the pad on the right, while they keep 0.56 V at typ_25. The SG13G2 process specification, section 3.1, gives BVCBO at 0.1 uA on an emitter of 0.12 x 1 um2, and the four devices hold 160 um2, so they reach 0.1 uA somewhat lower. The slow_25 margin is also smaller than the 10% by which the lumped wiring may stand off the sheet solve (0.06 V), so review:string4:reverse_breakdown stays listed. With vss positive the least margin is on a string device's base-collector junction, which takes most of the reverse peak because the collector-substrate junctions pull the inner nodes toward vss.
 
 At the rail the headroom is set by the reverse diodes' base-collector junctions, which stand at 1.32 V against BVCBO 7.0 V. Their collectors also sit 1.32 V above their emitters, but a device whose base is tied to its emitter is judged on its base-collector junction, because BVCEO is an open-base rating and section 3.1 gives no BVCES. The string's own junctions are all forward-biased at the rail.
 
@@ -208,5 +230,6 @@ More devices a stage lower the peak by about 0.15 V a device near M = 15. With t
 | spec width and height | 74 um, 180 um |
 | spec leakage, substrate, vclamp and headroom rows | met at every corner |
 | spec vpeak row | met with vss positive, and with vdd positive but at slow_25 (listed in signoff/pending) |
+| edge rows (vpeak and vclamp fed at one edge, the project's own) | vclamp met everywhere, vpeak met in both placements but at slow_25 with vdd positive (listed in signoff/pending) |
 | ring segment | between kit pads and fillers in both flips (tests/segment.test) |
 | wiring | lumped against the sheet solve within 10% (tests/wiring.test) |

@@ -21,7 +21,9 @@ The schematic is written by `bin/quellgen schematic qg_vsslink -stages 0 -device
 | vdd | core supply, passes through | the kit's vdd rail heights on Metal3 to TopMetal1 |
 | iovdd | I/O supply, passes through | the kit's iovdd rail heights on Metal3 to TopMetal2 |
 
-The rails cross the full width at the heights of the kit's sg13g2_Filler200, so the cell abuts the kit's pads and fillers. The diodes reach the rails through Via2 onto Metal3 only: vss at 140 to 158 um and iovss at 126 to 134 um.
+The rails cross the full width at the heights of the kit's sg13g2_Filler200, so the cell abuts the kit's pads and fillers. The diodes reach the rails through Via2 onto Metal3: vss at 140 to 158 um and iovss at 126 to 134 um.
+
+The cell joins every layer of vdd, vss and iovss inside its frame, as the kit's power pads do, so that a pulse entering beside one pad spreads on the thick top layers. Each iovss band holds Via3, Via4, TopVia1 and TopVia2 arrays across the width (over the band at 126 to 134 um, 2,601 Via3, 2,601 Via4, 774 TopVia1 and 72 TopVia2). vdd and vss get the Via4 and TopVia1 arrays and the seven Metal4 tabs over Metal3 stubs that qg_string4 draws (qg_string4 cell notes, Ports), 484 Via3 for vss and 363 for vdd.
 
 ## Substrate
 
@@ -55,9 +57,20 @@ QF fills the left half and QR the right half, each in 5 columns of turned device
 
 Magic squares two abutting via regions as one array, which can hold a column of cuts more than the two counted apart, so the Via2 stacks are counted on the safe side (340 cuts to iovss in the left half against 374 drawn). tests/link.test compares the left half's vss straps with a hand calculation and the outer column's 68 Via2 cuts with the drawn GDS.
 
+The sheet solve of the drawn metal (`python3 src/sheet.py build/wiring/qg_vsslink.sheet.json --feed band,left,right`, described for qg_string4) runs between vss and iovss. With the rails ideal across the cell it gives about half the lumped figure, which the benches of the locked rows carry. `bin/quellgen wiring qg_vsslink` writes the figures fed at one edge to build/wiring/qg_vsslink.left.lib and .right.lib for the vsslink_edge bench. QF sits in the left half and QR in the right, so the half away from the pad is the worse one in each direction.
+
+| Path, res corner | Rails ideal across the cell | Fed at the left edge | Fed at the right edge |
+|---|---|---|---|
+| forward (QF), typ | 0.109 ohm | 0.162 ohm | 0.245 ohm |
+| forward (QF), wcs | 0.200 ohm | 0.272 ohm | 0.389 ohm |
+| forward (QF), bcs | 0.071 ohm | 0.111 ohm | 0.172 ohm |
+| reverse (QR), typ | 0.110 ohm | 0.246 ohm | 0.163 ohm |
+| reverse (QR), wcs | 0.203 ohm | 0.392 ohm | 0.275 ohm |
+| reverse (QR), bcs | 0.071 ohm | 0.173 ohm | 0.111 ohm |
+
 ## Figures
 
-The figures below come from `signoff run signoff/quellgen.toml` on this layout (build/signoff/quellgen/spec/values.csv), with the wiring above in series. voff is v(iovss) - v(vss). dir 1 forces current from vss into iovss.
+The figures below come from `signoff run signoff/quellgen.toml` on this layout (build/signoff/quellgen/spec/values.csv), with the lumped wiring in series. The rows marked one edge come from the vsslink_edge bench of the same run, with the worse of the two feeds, which is the pad beside the half that does not conduct. voff is v(iovss) - v(vss). dir 1 forces current from vss into iovss.
 
 | Figure | typ_25 | typ_125 | slow_25 | leaky_125 | Limit |
 |---|---|---|---|---|---|
@@ -67,11 +80,16 @@ The figures below come from `signoff run signoff/quellgen.toml` on this layout (
 | vclamp_v at 100 mA, dir -1, V | 0.939 | 0.862 | 0.967 | 0.839 | 1.5 |
 | vpeak_v at 1.33 A, dir 1, V | 2.004 | 2.007 | 2.339 | 1.766 | 2.5 |
 | vpeak_v at 1.33 A, dir -1, V | 2.000 | 2.004 | 2.335 | 1.763 | 2.5 |
+| vpeak_v one edge, dir 1, V, pad on the right | 2.051 | 2.054 | 2.430 | 1.788 | 2.5 |
+| vpeak_v one edge, dir -1, V, pad on the left | 2.049 | 2.052 | 2.431 | 1.786 | 2.5 |
+| vclamp_v one edge at 100 mA, dir 1, V, pad on the right | 0.942 | 0.865 | 0.973 | 0.839 | 1.5 |
+| vclamp_v one edge at 100 mA, dir -1, V, pad on the left | 0.942 | 0.866 | 0.974 | 0.841 | 1.5 |
+| pulse_margin_v one edge, either dir, V, pad beside the half that does not conduct | 1.749 | 1.746 | 1.369 | 2.012 | 0.2, the search's own row |
 | margin_v at 0.3 V offset, 25 and 125 C, V | | | | 3.50 | at least 0.2 |
 
 The headroom is set by the base-collector junctions of the diodes that are off, which stand at 0.3 V against BVCBO 3.8 V (SG13G2 process specification, section 3.1). The ground offsets are the locked leakage rows' voff values. The collector-substrate junctions have no rating in that section and are not judged.
 
-The tlp bench is only a simulation and claims no robustness. Ten devices each way is one more than the nine that the self-heating probe of qg_string4's reverse diodes (the same device and pulse, qg_string4 cell notes, Sizing) needs to converge at every corner, and it leaves 0.16 V of the pulse budget at slow_25.
+The tlp bench is only a simulation and claims no robustness. Ten devices each way is one more than the nine that the self-heating probe of qg_string4's reverse diodes (the same device and pulse, qg_string4 cell notes, Sizing) needs to converge at every corner, and it leaves 0.16 V of the pulse budget at slow_25, 0.07 V when the pulse enters at one edge.
 
 ## Sizing
 
@@ -101,5 +119,6 @@ Every one misses the leakage rows at their three points with iovss below vss. Th
 | original | differs from every kit cell |
 | spec width and height | 74 um, 180 um |
 | spec vclamp, vpeak and headroom rows | met at every corner |
+| edge rows (vpeak and vclamp fed at one edge, the project's own) | met at every corner in both placements |
 | spec leakage rows | met at voff = +0.3 V, missed at -0.3 V (listed in signoff/pending) |
 | ring segment | between kit pads and fillers in both flips (tests/segment.test) |
