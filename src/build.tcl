@@ -106,7 +106,11 @@ proc qg::build_cell {root cell} {
 }
 
 proc qg::edge_libraries {root cell} {
-    return [dict create left [file join $root build wiring $cell.left.lib] right [file join $root build wiring $cell.right.lib]]
+    set libraries {}
+    foreach feed $::qg::wiring::feeds {
+        dict set libraries $feed [file join $root build wiring $cell.$feed.lib]
+    }
+    return $libraries
 }
 
 # Wiring with each rail fed at one edge only, solved from the drawn metal. It is a step of its own,
@@ -122,8 +126,8 @@ proc qg::wiring_cell {root cell} {
     if {[file mtime $input] < [file mtime $gds]} {
         error "quellgen wiring: $input is older than $gds, run `quellgen build $cell` again"
     }
-    puts "quellgen: sheet solve of $cell, each rail fed at the left and at the right edge"
-    set figures [qg::sheet::run $input --feed left,right]
+    puts "quellgen: sheet solve of $cell, each rail fed at the [join $::qg::wiring::feeds { and at the }] edge"
+    set figures [qg::sheet::run $input --feed [join $::qg::wiring::feeds ,]]
     set words {}
     dict for {feed library} [edge_libraries $root $cell] {
         qg::sheet::write_library $cell $feed [dict get $figures $feed] $library
